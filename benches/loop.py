@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Closed-loop bench: finds the preset on the line alone, then runs the whole IP on transistors."""
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from quad_dll import measure, spice  # noqa: E402
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+VCTRL_MID = 0.9
+VCTRL_RANGE = (0.5, 1.3)
+BANDS = 16
+LAST_CYCLES = 20
+
+
+class Line:
+    """The line alone with its loads, at one corner and frequency."""
+
+    def __init__(self, folder, header, netlist, freq_mhz):
+        self.folder, self.header, self.netlist, self.freq_mhz = folder, header, netlist, freq_mhz
+        self.known = {}
+
+    def delay(self, band, vctrl):
+        if (band, vctrl) in self.known:
+            return self.known[band, vctrl]
+        params = {"freq_mhz": self.freq_mhz, "band": band, "vctrl": f"{vctrl:.5f}"}
+        text = spice.compose(BENCHES / "line_delay.sp", params, self.header, self.netlist)
+        log = spice.run(text, self.folder, f"line_{len(self.known):02d}")
+        self.known[band, vctrl] = spice.value(log, "delay_ps") * 1e-12
+        return self.known[band, vctrl]
+
+
+def preset(line, period, phase_error_deg):
+    """Band whose delay at mid-range is nearest one period, and the vctrl giving the asked error there."""
+    low, high = 0, BANDS - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if line.delay(middle, VCTRL_MID) > period:
+            high = middle
+        else:
+            low = middle
+    band = min((low, high), key=lambda code: abs(line.delay(code, VCTRL_MID) - period))
+
+    # secant on the line's delay, which falls as vctrl rises
+    target = period * (1 + phase_error_deg / 360)
+    points = [(VCTRL_MID, line.delay(band, VCTRL_MID))]
+    vctrl = VCTRL_MID + (0.1 if points[0][1] > target else -0.1)
+    for _ in range(6):
+        points.append((vctrl, line.delay(band, vctrl)))
+        (v0, d0), (v1, d1) = points[-2], points[-1]
+        if abs(d1 - target) < 0.5e-12 or d1 == d0:
+            break
+        vctrl = float(np.clip(v1 + (target - d1) * (v1 - v0) / (d1 - d0), *VCTRL_RANGE))
+    vctrl, delay = min(points, key=lambda point: abs(point[1] - target))
+    return band, vctrl, (delay / period - 1) * 360
+
+
+def figures(waves, period, vdd):
+    """The loop bench's figures from its written waveforms."""
+    names = waves.dtype.names
+    time = waves["time"]
+    level = vdd / 2
+
+    def edges(column, rising=True):
+        return measure.crossings(time, waves[column], level, rising)
+
+    ref = edges(names[1])
+    phases = [edges(name) for name in names[2:6]]
+    end = time[-1] - period / 2
+    window = measure.last_edges(ref, LAST_CYCLES + 1, end)
+    start, stop = window[0], window[-1]
+    inside = [edge[(edge >= start - period / 2) & (edge < stop - period / 2)] for edge in phases]
+
+    result = {}
+    release = edges(names[6])
+    if len(release):
+        before = ref[ref < release[0]]
+        if len(before):
+            result["start_error_deg"] = measure.hold_error(phases[0], before[-1:]) / period * -360
+        locked = edges(names[7])
+        locked = locked[locked > release[0]]
+        if len(locked):
+            result["lock_cycles"] = (locked[0] - release[0]) / period
+    result["hold_error_ps"] = abs(measure.hold_error(window, inside[0])) * 1e12
+    result["hold_error_signed_ps"] = measure.hold_error(window, inside[0]) * 1e12
+    result["quad_error_deg"] = measure.spacing_errors(inside, period)
+    result["duty_pct"] = [measure.duty(edges(name), edges(name, False), start, stop) for name in names[2:6]]
+    result["power_mw"] = measure.mean_power(time, waves[names[10]], vdd, start, stop) * 1e3
+    result["vctrl_end"] = float(np.mean(waves[names[9]][time >= start]))
+    return result
+
+
+def main():
+    folder = pathlib.Path(spice.setting("SIGNOFF_DIR"))
+    header, netlist = spice.setting("SIGNOFF_HEADER"), spice.setting("SIGNOFF_NETLIST")
+    vdd = float(spice.setting("SIGNOFF_VDD"))
+    freq_mhz = float(spice.setting("SIGNOFF_FREQ_MHZ"))
+    duty_in = float(spice.setting("SIGNOFF_DUTY_IN_PCT"))
+    phase_error = float(spice.setting("SIGNOFF_PHASE_ERROR_DEG"))
+    period = 1e-6 / freq_mhz
+
+    line = Line(folder, header, netlist, freq_mhz)
+    band, vctrl, preset_error = preset(line, period, phase_error)
+    print(f"band_start = {band}")
+    print(f"vctrl_start = {vctrl:.4f}")
+    print(f"preset_error_deg = {preset_error:.2f}")
+
+    params = {"freq_mhz": freq_mhz, "duty_in_pct": duty_in, "phase_error_deg": phase_error, "vdd": vdd,
+              "band_start": band, "vctrl_start": f"{vctrl:.5f}"}
+    text = spice.compose(BENCHES / "loop.sp", params, header, netlist)
+    spice.run(text, folder, "loop")
+    waves = np.genfromtxt(folder / "waves.txt", names=True, deletechars="")
+    if waves.size < 100 or len(waves.dtype.names) != 11:
+        raise spice.SimulationError("waves.txt is short or lacks a column")
+
+    found = figures(waves, period, vdd)
+    for name, value in found.items():
+        for one in np.atleast_1d(value):
+            print(f"{name} = {one:.4f}")
+    if "lock_cycles" not in found:
+        print("note: locked was never asserted after the detector's release")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

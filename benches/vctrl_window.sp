@@ -1,0 +1,40 @@
+Control voltage window bench
+
+.param ramp_time=4u
+
+.option method=trap
+
+vdd vdd 0 {vdd}
+
+* bias, 10 uA unit
+iref vdd nbias 10u
+xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* slow ramp of vctrl over the control range and back, through the pump's
+* loop capacitor value
+vramp ramp 0 pwl(0 0.4 {ramp_time} 1.4 {2*ramp_time} 0.4)
+rramp ramp vctrl 1k
+cloop vctrl 0 2p
+
+xdut vctrl nbias low high vdd 0 vctrl_window
+
+.tran 1n {2*ramp_time}
+.csparam half={vdd/2}
+
+.control
+set num_threads=1
+run
+meas tran v_low_up find v(vctrl) when v(low)=$&half fall=1
+meas tran v_high_up find v(vctrl) when v(high)=$&half rise=1
+meas tran v_high_down find v(vctrl) when v(high)=$&half fall=1
+meas tran v_low_down find v(vctrl) when v(low)=$&half rise=1
+meas tran supply avg i(vdd) from=100n to=7.9u
+let v_low = (v_low_up+v_low_down)/2
+let v_high = (v_high_up+v_high_down)/2
+let window_power_uw = -supply*2*half*1e6
+echo "v_low = $&v_low"
+echo "v_high = $&v_high"
+echo "window_power_uw = $&window_power_uw"
+.endc
+
+.end

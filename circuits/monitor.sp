@@ -1,0 +1,51 @@
+* Period-jitter monitor: front end, replica line, edge comparator, event counter and ring divider
+.subckt monitor ck_in mode_meas mode_ring trim c4 c3 c2 c1 c0 vbn vbp b3 b2 b1 b0
++ clear q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ring_div vdd vss
+
+* front end and replica line
+xfront ck_in ring_out mode_meas mode_ring trim c4 c3 c2 c1 c0 rep_out mux_out ring_out vdd vss mon_front
+xreplica mux_out r0 r0_n r1 r1_n r2 r2_n r3 r3_n rep_out r4_n vbn vbp b3 b2 b1 b0 vdd vss delay_line
+
+* edge buffers
+xedge_ref r0 edge_ref vdd vss out_buffer
+xedge_del rep_out edge_del vdd vss out_buffer
+* about 45 fF each, so both edges have the 40 ps ramp of a loaded phase output
+xload_ref edge_ref vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+xload_del edge_del vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+
+* comparator clock
+* taken from the r0 complement and inverted once, so it rises about half an edge after edge_ref crosses mid-supply
+xbuf_r0n r0_n r0n_buf vdd vss out_buffer
+xck_p sa_clk r0n_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xck_n sa_clk r0n_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tap loads, one buffer a tap as on the main line
+xbuf_r1 r1 dummy_r1 vdd vss out_buffer
+xbuf_r1n r1_n dummy_r1n vdd vss out_buffer
+xbuf_r2 r2 dummy_r2 vdd vss out_buffer
+xbuf_r2n r2_n dummy_r2n vdd vss out_buffer
+xbuf_r3 r3 dummy_r3 vdd vss out_buffer
+xbuf_r3n r3_n dummy_r3n vdd vss out_buffer
+xbuf_r4n r4_n dummy_r4n vdd vss out_buffer
+
+* comparator and counter
+xcompare edge_ref edge_del sa_clk lead vdd vss strongarm
+xcount lead clear q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss event_counter
+
+* ring divider
+xdivide ring_out ring_div vdd vss tspc_div4
+
+* estimated wire loads
+cw_ref edge_ref vss 2f
+cw_del edge_del vss 2f
+cw_r0n r0n_buf vss 2f
+cw_clk sa_clk vss 2f
+cw_lead lead vss 1f
+cw_d1 dummy_r1 vss 2f
+cw_d1n dummy_r1n vss 2f
+cw_d2 dummy_r2 vss 2f
+cw_d2n dummy_r2n vss 2f
+cw_d3 dummy_r3 vss 2f
+cw_d3n dummy_r3n vss 2f
+cw_d4n dummy_r4n vss 2f
+.ends

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. Each finding below comes with the case that showed
+it, its fix and the run that covers it. A finding whose run does not exist yet
+is marked pending, and its row or part is in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With the detector referenced to ``ck_in``, the loop held five stages
+       (dummy included) at one period, so the spacings came out 144, 72, 72
+       and 72 degrees and the replica was one stage short.
+     - serious
+     - The reference is ``t0``, the dummy stage's output, through a buffer and
+       load equal to those of ``p4``. The replica has its own dummy, and the
+       comparator's reference is its output ``r0``.
+     - ``loop`` rows ``quad_error`` and ``lock_*`` (built); ``bands`` (pending)
+   * - DR-2
+     - A band whose longest delay falls short of the period by less than the
+       phase window never sets ``early``, so lock was declared with ``vctrl``
+       on its rail (20 ps hold error at 800 MHz).
+     - serious
+     - ``vctrl_window`` with thresholds inside the band overlap. Lock needs
+       ``vctrl`` inside the window, the search steps on ``low``, and the
+       thresholds decide ``cal_fail`` at bands 0 and 15.
+     - ``vctrl_window`` built and in the lock condition of the first-cut
+       logic; logic bench case at a band edge and model cold start (pending)
+   * - DR-3
+     - The multiplexer sat only in the replica's path, adding 40 ps that no
+       loop removes, so no reading came out at 10 ps.
+     - serious
+     - Multiplexer and dummy are common to both comparator inputs.
+     - ``monitor`` bench (pending)
+   * - DR-4
+     - A loop that tracks each period deviation moves the replica's delay
+       with it, and the reading comes out high by up to 12.5%.
+     - serious
+     - The pump's ``hold`` freezes ``vctrl`` during the measurement.
+     - pump ``hold`` built; model run and logic bench check (pending)
+   * - DR-5
+     - At 600 MHz a 30 degree preset is 139 ps, and a release 150 ps after
+       the reference at ff catches the stale feedback edge, so the loop heads
+       for two periods.
+     - serious
+     - The release flip-flop acts at least 200 ps after the reference at ff and
+       below 70% of the shortest band-start delay at each corner.
+     - ``pfd`` bench prints the release delay at each corner; ``lock_600`` at
+       minus and plus 30 degrees
+   * - DR-6
+     - A stage sigma of 2% fails the mismatch quadrature limit on most seed
+       sets.
+     - serious
+     - Stage sigma budget of 1.3%, from starving devices of about 2.4 times
+       the area.
+     - ``quad_mismatch`` row (pending)
+   * - DR-7
+     - Replica and main line differ by eight stage mismatches, so at 7.5 ps
+       an offset of 15 ps pushes one count to 1000.
+     - serious
+     - A 5-bit centring code of about 3 ps a step on the trim load, searched
+       until n1 + n2 is within 1000 plus or minus 150.
+     - centring code built in ``mon_front``; mismatch sweep and logic
+       centring case (pending)
+   * - DR-8
+     - The monitor budget added a one-sigma sampling term to worst-case
+       terms.
+     - serious
+     - Budget by root sum of squares, with the injected sigma taken from the
+       sequence actually injected.
+     - ``monitor_accuracy`` (pending)
+   * - DR-9
+     - A 13-bit ring counter wraps when the replica is 22 ps fast.
+     - serious
+     - 14-bit counter with an overflow bit that the driver refuses.
+     - driver tests (pending)
+   * - DR-10
+     - Delta-d written as d2 - d1 gave a negative sigma.
+     - serious
+     - Delta-d = d1 - d2, from the two ring counts.
+     - driver known-answer test in both orders (pending)
+   * - DR-11
+     - 36 transistor runs at full device counts overran CI on two cores.
+     - serious
+     - 200-cycle loop runs and a delay-pair monitor bench whose script reads
+       the decisions.
+     - CPU time printed by ``.ci/run``
+   * - DR-12
+     - 86 ungated flip-flops at 200 MHz took the IP to 5.1 mW.
+     - serious
+     - Clock gates on the sections that are idle in lock.
+     - ``logic_power`` row and ``power_total_mw`` goal (pending)
+   * - DR-13
+     - A 100 ns stop of the input left ``locked`` high, wound up the corrector
+       and could relock at two periods.
+     - serious
+     - ``stall`` flag for any pump pulse over 2.5 ns, which clears lock and
+       restarts from the preset. The corrector's integrator is held at
+       mid-scale while the detector is in reset.
+     - ``lock_window`` bench (``stall_ns``), first-cut logic restarts on
+       ``stall``; logic bench case of a stopped clock (pending)
+   * - DR-14
+     - With 12.5 ps of input jitter and a 35 ps window, a phase flag sets on
+       2% of logic cycles, so three cycles of flags drop lock often.
+     - serious
+     - K, M and L are set in the model with 15 ps rms input jitter and the
+       window at ff.
+     - logic bench case with input jitter (pending)

@@ -1,0 +1,1 @@
+"""Phase-domain model, host driver and waveform measurements of the quadrature DLL."""

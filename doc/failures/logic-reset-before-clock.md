@@ -1,0 +1,5 @@
+# Reset released before the first logic clock edge
+
+A variant of the `cosim_smoke` deck released `rst_n` at 1 ns, before the first rising edge of `clk_logic` at 2.5 ns. Icarus sees no falling edge on `rst_n` when it starts low at time 0, so the asynchronous reset branch never ran, every register stayed unknown and `pfd_release` was never asserted. The flops are reset correctly in silicon, so this is a simulation hazard of the co-simulation rather than of the design. A deck must hold `rst_n` low across at least one rising edge of `clk_logic`, or start it high and pull it low, which gives Icarus the edge (tried with a 0.1 ns high start and release at 1 ns, which then locked normally).
+
+Run: `cosim_smoke` with `rst_n` released at 1 ns, plain ngspice (logic only, no corner).

@@ -1,0 +1,3 @@
+# Release delay chain too slow to switch
+
+The first release delay used three inverters with 1 um channels and 0.42 um widths. In the pfd bench at tt the first of them slewed for about 400 ps and reached only 1 V before the reference fell again, so the release flip-flop was never clocked and the detector stayed in reset. We now use two inverters with 0.35 um channels followed by two minimum inverters that restore the edge. Drel came out at 323 ps (ff), 439 ps (tt) and 614 ps (ss).
