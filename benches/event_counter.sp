@@ -17,6 +17,7 @@ ven en_src 0 pwl(0 0 0.5n 0 0.55n {vdd} {t_stop} {vdd} {t_stop+50p} 0)
 rclk clk_src clk 50
 ren en_src en 50
 
+* gate and driver
 xgp1 gated clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgp2 gated en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgn1 gated clk gx 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -28,25 +28,21 @@ vvc vctrl 0 {vctrl}
 xbias vctrl vbn vbp vdd_line 0 line_bias
 xline ck_in t0 t0_n p1 n1 p2 n2 p3 n3 p4 n4 vbn vbp b3 b2 b1 b0 vdd_line 0 delay_line
 
-* tap buffers
+* tap loads as at the top level
 xo_t0 t0 o_t0 vdd_buf 0 out_buffer
-xo_t0n t0_n o_t0n vdd_buf 0 out_buffer
 xo_p1 p1 o_p1 vdd_buf 0 out_buffer
-xo_n1 n1 o_n1 vdd_buf 0 out_buffer
 xo_p2 p2 o_p2 vdd_buf 0 out_buffer
-xo_n2 n2 o_n2 vdd_buf 0 out_buffer
 xo_p3 p3 o_p3 vdd_buf 0 out_buffer
-xo_n3 n3 o_n3 vdd_buf 0 out_buffer
 xo_p4 p4 o_p4 vdd_buf 0 out_buffer
 xo_n4 n4 o_n4 vdd_buf 0 out_buffer
+xl_t0n t0_n vdd_buf 0 tap_load
+xl_n1 n1 vdd_buf 0 tap_load
+xl_n2 n2 vdd_buf 0 tap_load
+xl_n3 n3 vdd_buf 0 tap_load
 cl_t0 o_t0 0 50f
-cl_t0n o_t0n 0 50f
 cl_p1 o_p1 0 50f
-cl_n1 o_n1 0 50f
 cl_p2 o_p2 0 50f
-cl_n2 o_n2 0 50f
 cl_p3 o_p3 0 50f
-cl_n3 o_n3 0 50f
 cl_p4 o_p4 0 50f
 cl_n4 o_n4 0 50f
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench: finds the preset on the line alone, then runs the whole IP on transistors."""
 
+import math
 import pathlib
 import sys
 
@@ -28,32 +29,40 @@ class Line:
             return self.known[band, vctrl]
         params = {"freq_mhz": self.freq_mhz, "band": band, "vctrl": f"{vctrl:.5f}"}
         text = spice.compose(BENCHES / "line_delay.sp", params, self.header, self.netlist)
-        log = spice.run(text, self.folder, f"line_{len(self.known):02d}")
-        self.known[band, vctrl] = spice.value(log, "delay_ps") * 1e-12
+        try:
+            log = spice.run(text, self.folder, f"line_{len(self.known):02d}")
+            self.known[band, vctrl] = spice.value(log, "delay_ps") * 1e-12
+        except spice.SimulationError as error:
+            # A stage slower than half a period never completes its swing, so its taps show no edge.
+            if "out of interval" not in str(error):
+                raise
+            self.known[band, vctrl] = math.inf
         return self.known[band, vctrl]
 
 
 def preset(line, period, phase_error_deg):
-    """Band whose delay at mid-range is nearest one period, and the vctrl giving the asked error there."""
-    low, high = 0, BANDS - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if line.delay(middle, VCTRL_MID) > period:
-            high = middle
-        else:
-            low = middle
-    band = min((low, high), key=lambda code: abs(line.delay(code, VCTRL_MID) - period))
+    """Shortest-delay band that reaches one period at mid-range, and the vctrl of the asked error.
+
+    Lock then sits in the upper half of the control range, where the line runs at every frequency, and
+    the preset error has room on both sides.
+    """
+    band = next((code for code in range(BANDS) if line.delay(code, VCTRL_MID) >= period), None)
+    if band is None:
+        raise spice.SimulationError(f"no band reaches one period at {VCTRL_MID} V")
 
     # secant on the line's delay, which falls as vctrl rises
     target = period * (1 + phase_error_deg / 360)
-    points = [(VCTRL_MID, line.delay(band, VCTRL_MID))]
-    vctrl = VCTRL_MID + (0.1 if points[0][1] > target else -0.1)
-    for _ in range(6):
-        points.append((vctrl, line.delay(band, vctrl)))
+    start = line.delay(band, VCTRL_MID)
+    second = VCTRL_MID + (0.1 if start > target else -0.1)
+    points = [(VCTRL_MID, start), (second, line.delay(band, second))]
+    if not all(math.isfinite(delay) for _, delay in points):
+        raise spice.SimulationError(f"band {band} does not run near {VCTRL_MID} V")
+    for _ in range(4):
         (v0, d0), (v1, d1) = points[-2], points[-1]
-        if abs(d1 - target) < 0.5e-12 or d1 == d0:
+        if abs(d1 - target) < 2e-12 or d1 == d0:
             break
         vctrl = float(np.clip(v1 + (target - d1) * (v1 - v0) / (d1 - d0), *VCTRL_RANGE))
+        points.append((vctrl, line.delay(band, vctrl)))
     vctrl, delay = min(points, key=lambda point: abs(point[1] - target))
     return band, vctrl, (delay / period - 1) * 360
 
@@ -79,7 +88,10 @@ def figures(waves, period, vdd):
     if len(release):
         before = ref[ref < release[0]]
         if len(before):
-            result["start_error_deg"] = measure.hold_error(phases[0], before[-1:]) / period * -360
+            offset = -measure.hold_error(phases[0], before[-1:])
+            # no feedback edge within half a period means the line was not yet passing every edge
+            if abs(offset) < period / 2:
+                result["start_error_deg"] = offset / period * 360
         locked = edges(names[7])
         locked = locked[locked > release[0]]
         if len(locked):

@@ -3,7 +3,7 @@ Closed loop on transistors from a preset band code and control voltage
 .param band_start=8 vctrl_start=0.9 cycles=200
 .param period={1e-6/freq_mhz} edge=50p vcm=0.9 vswing=0.2
 .param high_time={period*duty_in_pct/100}
-.option method=trap
+.option method=trap bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-10
 
 .include $ROOT/circuits/delay_line.sp
 .include $ROOT/circuits/monitor.sp

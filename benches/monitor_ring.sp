@@ -1,5 +1,6 @@
 Jitter monitor in ring mode, ring frequency at both trim states and the delay step
 .param vctrl=1.0 band=0 code=16 freq_mhz=800
+* band 0 at 1.0 V holds the main line near 1250 ps at tt
 .param period={1e-6/freq_mhz}
 .option method=trap
 

@@ -34,13 +34,16 @@ def main(folder, output):
     axes[1].plot(ref * 1e9, error * 1e12, ".", markersize=3)
     axes[1].axhline(10, color="grey", linewidth=0.5)
     axes[1].axhline(-10, color="grey", linewidth=0.5)
+    # the first edges of the line after power-up are left off the scale
+    settled = 1.2e12 * np.max(np.abs(error[ref > 20e-9])) + 10
+    axes[1].set_ylim(-settled, settled)
     axes[1].set_ylabel("p4 - t0 (ps)")
     axes[2].plot(time * 1e9, waves[names[6]], label="release")
     axes[2].plot(time * 1e9, waves[names[7]], label="locked")
     axes[2].set_ylabel("logic (V)")
     axes[2].set_xlabel("time (ns)")
     axes[2].legend(loc="center right", fontsize=8)
-    axes[0].set_title(f"Closed loop on transistors ({found[0].parent.name})", fontsize=9)
+    axes[0].set_title(f"Closed loop on transistors, schematic, {found[0].parent.name}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     print(f"wrote {output}")

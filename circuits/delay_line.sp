@@ -19,7 +19,7 @@ x4 p3 n3 p4 n4 vbn vbp b3 b2 b1 b0 vdd vss delay_stage
 
 * tail load
 * gives p4 and n4 the same next-stage load as the other taps
-xt p4 n4 e_p e_n vbn vbp b3 b2 b1 b0 vdd vss delay_stage
+xt p4 n4 vbn vbp vdd vss stage_load
 
 * estimated wire loads
 cw_spp sp_p vss 1f
@@ -34,6 +34,4 @@ cw_p3 p3 vss 2f
 cw_n3 n3 vss 2f
 cw_p4 p4 vss 2f
 cw_n4 n4 vss 2f
-cw_ep e_p vss 1f
-cw_en e_n vss 1f
 .ends

@@ -28,20 +28,17 @@ xri_p ring_out rep_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xri_n ring_out rep_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trim step, d2 against d1
-* 4 fF MIM behind its switch, about 20 ps at 800 MHz
+* 4 fF MIM behind its switch, about 20 ps on a rising edge at 800 MHz
 xct rep_out kt sky130_fd_pr__cap_mim_m3_1 w=1 l=2
 xst kt trim vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * centring code, binary
-* The two low bits use MIM squares of 1 um, the smallest width, in series, because
-* one step is only about half a femtofarad on rep_out.
-xcc0a rep_out m0a sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcc0b m0a m0b sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcc0c m0b k0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* The two low bits are NMOS gate capacitors, because one step is only about half a
+* femtofarad and a MIM series pair would leave a node with no DC path.
+xcc0 k0 rep_out k0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * switch widths scale with their capacitors
 xsc0 k0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc1a rep_out m1a sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcc1b m1a k1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2
+xcc1 k1 rep_out k1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsc1 k1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcc2 rep_out k2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.33
 xsc2 k2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -60,10 +57,7 @@ cw_mux mux_out vss 2f
 cw_ring ring_out vss 2f
 cw_rep rep_out vss 2f
 cw_kt kt vss 0.5f
-cw_m0a m0a vss 0.5f
-cw_m0b m0b vss 0.5f
 cw_k0 k0 vss 0.5f
-cw_m1a m1a vss 0.5f
 cw_k1 k1 vss 0.5f
 cw_k2 k2 vss 0.5f
 cw_k3 k3 vss 0.5f

@@ -19,14 +19,14 @@ xbuf_r0n r0_n r0n_buf vdd vss out_buffer
 xck_p sa_clk r0n_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xck_n sa_clk r0n_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tap loads, one buffer a tap as on the main line
-xbuf_r1 r1 dummy_r1 vdd vss out_buffer
-xbuf_r1n r1_n dummy_r1n vdd vss out_buffer
-xbuf_r2 r2 dummy_r2 vdd vss out_buffer
-xbuf_r2n r2_n dummy_r2n vdd vss out_buffer
-xbuf_r3 r3 dummy_r3 vdd vss out_buffer
-xbuf_r3n r3_n dummy_r3n vdd vss out_buffer
-xbuf_r4n r4_n dummy_r4n vdd vss out_buffer
+* tap loads, one buffer input a tap as on the main line
+xload_r1 r1 vdd vss tap_load
+xload_r1n r1_n vdd vss tap_load
+xload_r2 r2 vdd vss tap_load
+xload_r2n r2_n vdd vss tap_load
+xload_r3 r3 vdd vss tap_load
+xload_r3n r3_n vdd vss tap_load
+xload_r4n r4_n vdd vss tap_load
 
 * comparator and counter
 xcompare edge_ref edge_del sa_clk lead vdd vss strongarm
@@ -41,11 +41,4 @@ cw_del edge_del vss 2f
 cw_r0n r0n_buf vss 2f
 cw_clk sa_clk vss 2f
 cw_lead lead vss 1f
-cw_d1 dummy_r1 vss 2f
-cw_d1n dummy_r1n vss 2f
-cw_d2 dummy_r2 vss 2f
-cw_d2n dummy_r2n vss 2f
-cw_d3 dummy_r3 vss 2f
-cw_d3n dummy_r3n vss 2f
-cw_d4n dummy_r4n vss 2f
 .ends

@@ -28,11 +28,11 @@ xbufn4 n4 ph0_n vdd vss out_buffer
 cref ref_buf vss 50f
 cph0n ph0_n vss 50f
 
-* complement taps, each loaded by one buffer like the true taps
-xbuft0n t0_n dummy_t0n vdd vss out_buffer
-xbufn1 n1 dummy_n1 vdd vss out_buffer
-xbufn2 n2 dummy_n2 vdd vss out_buffer
-xbufn3 n3 dummy_n3 vdd vss out_buffer
+* complement taps, each loaded like a buffer input
+xloadt0n t0_n vdd vss tap_load
+xloadn1 n1 vdd vss tap_load
+xloadn2 n2 vdd vss tap_load
+xloadn3 n3 vdd vss tap_load
 
 * loop
 xpfd ref_buf ph0 release up up_n dn dn_n vdd vss pfd
@@ -57,8 +57,4 @@ cw_up up vss 3f
 cw_dn dn vss 3f
 cw_upn up_n vss 3f
 cw_dnn dn_n vss 3f
-cw_dum0 dummy_t0n vss 2f
-cw_dum1 dummy_n1 vss 2f
-cw_dum2 dummy_n2 vss 2f
-cw_dum3 dummy_n3 vss 2f
 .ends

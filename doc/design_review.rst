@@ -117,3 +117,64 @@ First review
      - K, M and L are set in the model with 15 ps rms input jitter and the
        window at ff.
      - logic bench case with input jitter (pending)
+
+Second review
+-------------
+
+A second reading of the plan found five more cases. Where the part exists, the
+shortest run that shows the case was made. The others are rules for parts not
+built yet, and each has its own line in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Holding the pump separately for the d1 and d2 windows freezes two
+       different samples of the loop's wander (about 4.3 ps rms at 40 MHz
+       bandwidth and 10 ps of input jitter) into the two delays, so the
+       reading is off by about 30% rms.
+     - serious
+     - Assert ``hold`` once before the centring search and keep it until both
+       windows end, and bound the droop of ``vctrl`` between them.
+     - pending: monitor control in the logic and a model run with a live,
+       jittered loop
+   * - R2-2
+     - With the clock stopped, ``clk_logic`` stops too, so nothing reads
+       ``stall``, ``locked`` stays high and the corrector winds up. When the
+       clock returns, a railed threshold can keep ``ck_in`` dead.
+     - serious
+     - ``clock_dead`` from the ``pclk`` domain clears ``locked`` and holds the
+       detector and corrector in reset until the heartbeat returns.
+     - pending: ``clock_dead`` and a stop-and-restart case in the logic bench
+   * - R2-3
+     - With window thresholds a tenth of a span inside each end, adjacent bands
+       that just meet the overlap row can leave a few megahertz that no band
+       accepts, once threshold offsets are added.
+     - serious
+     - Measure band coverage and overlap between the window thresholds with
+       their worst offsets, and space the bands on that basis.
+     - pending: ``bands`` bench. The first-cut line has bands of about three
+       to one in frequency, far wider than the case needs.
+   * - R2-4
+     - A TSPC event counter keeps its count on floating nodes, so at fast
+       process and 125 C an upper bit can flip during a 1.7 us window or the
+       read after it.
+     - serious
+     - ``event_counter`` is built of static master-slave flip-flops.
+     - project row ``counter_hold_hot``: 700 counts still read after a 2 us
+       hold at ff and 125 C
+   * - R2-5
+     - Lock is dropped at the same ``vctrl`` threshold that grants it, so a
+       small supply or temperature drift after lock drops a working link and
+       restarts the search.
+     - moderate
+     - Grant lock inside the present thresholds, but once locked report
+       ``low`` and ``high`` only near the ends of the control range.
+     - pending: hysteresis in the logic or the window comparator and a slow
+       drift case in the logic bench

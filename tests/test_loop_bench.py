@@ -1,0 +1,97 @@
+import importlib.util
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
+
+PERIOD = 1.25e-9
+VDD = 1.8
+NAMES = ["time", "ref", "ph0", "ph90", "ph180", "ph270", "release", "locked", "lost", "vctrl", "supply"]
+
+
+def square(time, delay, duty=0.5, edge=20e-12):
+    phase = np.mod(time - delay + edge / 2, PERIOD)
+    return np.clip(np.minimum(phase / edge, (duty * PERIOD + edge - phase) / edge), 0, 1) * VDD
+
+
+def step(time, at):
+    return np.clip((time - at) / 20e-12, 0, 1) * VDD
+
+
+def waves(feedback_offset=6e-12, spacing_deg=(90, 90, 90), duty=0.5, lock_at=40e-9, supply=-2.5e-3):
+    time = np.arange(0, 60 * PERIOD, 2e-12)
+    columns = [time, square(time, 100e-12)]
+    shifts = np.cumsum([0, *spacing_deg]) / 360 * PERIOD
+    columns += [square(time, 100e-12 + feedback_offset + shift, duty) for shift in shifts]
+    columns += [step(time, 10e-9), step(time, lock_at), np.zeros_like(time), np.full_like(time, 1.0),
+                np.full_like(time, supply)]
+    return np.rec.fromarrays(columns, names=NAMES)
+
+
+def test_figures_known_answers():
+    found = loop.figures(waves(), PERIOD, VDD)
+    assert found["hold_error_ps"] == pytest.approx(6.0, abs=0.2)
+    assert found["hold_error_signed_ps"] == pytest.approx(6.0, abs=0.2)
+    assert found["quad_error_deg"] == pytest.approx([0, 0, 0, 0], abs=0.1)
+    assert found["duty_pct"] == pytest.approx([50] * 4, abs=0.2)
+    assert found["lock_cycles"] == pytest.approx(24.0, abs=0.05)
+    assert found["power_mw"] == pytest.approx(4.5, rel=1e-3)
+
+
+def test_figures_sign_of_hold_error_and_spacing():
+    found = loop.figures(waves(feedback_offset=-8e-12, spacing_deg=(95, 85, 90)), PERIOD, VDD)
+    assert found["hold_error_signed_ps"] == pytest.approx(-8.0, abs=0.2)
+    assert found["hold_error_ps"] == pytest.approx(8.0, abs=0.2)
+    assert found["quad_error_deg"] == pytest.approx([5, -5, 0, 0], abs=0.1)
+
+
+def test_figures_duty_and_no_lock():
+    found = loop.figures(waves(duty=0.4, lock_at=1.0), PERIOD, VDD)
+    assert found["duty_pct"] == pytest.approx([40] * 4, abs=0.2)
+    assert "lock_cycles" not in found
+
+
+def test_figures_short_run_fails():
+    short = waves()[:5000]
+    with pytest.raises(loop.measure.MeasureError):
+        loop.figures(short, PERIOD, VDD)
+
+
+class FakeLine:
+    """A line whose delay grows with the band code and falls as vctrl rises."""
+
+    def __init__(self):
+        self.asked = []
+
+    def delay(self, band, vctrl):
+        self.asked.append((band, vctrl))
+        if vctrl < 0.55:
+            return math.inf
+        return 1.0e-9 * (1 + 0.2 * band) * (1 + 0.8 * (1.2 - vctrl))
+
+
+def test_preset_finds_band_and_error():
+    line = FakeLine()
+    band, vctrl, error = loop.preset(line, PERIOD, 30)
+    assert band == 1
+    assert error == pytest.approx(30, abs=0.6)
+    assert line.delay(band, vctrl) == pytest.approx(PERIOD * (1 + 30 / 360), abs=2e-12)
+    band, vctrl_minus, error = loop.preset(FakeLine(), PERIOD, -30)
+    assert band == 1
+    assert error == pytest.approx(-30, abs=0.6)
+    assert vctrl_minus > vctrl
+
+
+def test_preset_refuses_line_too_fast():
+    class FastLine(FakeLine):
+        def delay(self, band, vctrl):
+            return 0.5e-9
+
+    with pytest.raises(loop.spice.SimulationError):
+        loop.preset(FastLine(), PERIOD, 30)
