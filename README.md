@@ -31,7 +31,7 @@ Every figure below is from the schematic (no block is drawn yet), at the typical
 | Supply power in lock, monitor idle | 4.32 to 4.33 mW (met) | 5 mW | same runs |
 | CPU time of one loop run | about 27 CPU-minutes (missed) | 5 CPU-minutes | about 27 CPU-minutes (missed)_RUN |
 
-The sign-off run also closes the loop at the slow and fast corners and at 600 MHz (schematic, `signoff run signoff/quad_dll.toml`). At 600 MHz the phase error in lock is 7.1 to 7.7 ps at tt and 8.1 to 9.3 ps at ss. At 800 MHz and ss the loop locks near the top of the control range with 40 to 41 ps of phase error, and at ff it holds 17 to 18 ps, so those rows stay open with their reasons.
+The sign-off run also closes the loop at the slow and fast corners and at 600 MHz (schematic, `signoff run signoff/quad_dll.toml`). At 600 MHz the phase error in lock is 7.1 to 7.7 ps at tt, 8.1 to 9.3 ps at ss and 15.4 to 15.5 ps at ff. At 800 MHz and ss the loop locks near the top of the control range with 40 to 41 ps of phase error, and at ff it holds 17 to 18 ps, so those rows stay open with their reasons.
 
 The 84-cycle lock is the run with 40% input duty and a +30 degree preset. With the control voltage that low and the corrector held at mid-scale, the line passes the short input pulses only after the corrector is released, so the loop starts late. The plot below is the run with 40% input duty and a -30 degree preset.
 
@@ -52,7 +52,7 @@ make loop    # the closed loop on transistors at the typical corner, and doc/plo
 make test    # builds the logic and the Python environment, then runs the tests
 ```
 
-`make signoff` runs the whole sign-off. Its 18 closed-loop runs make it take over an hour on eight cores. `.ci/run` installs what it needs, builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`make signoff` runs the whole sign-off. Its 18 closed-loop runs took 94 minutes and 562 CPU-minutes on eight cores in the CI run of this version, which ended `SIGNOFF OPEN`. `.ci/run` installs what it needs, builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
 ## How the loop bench starts
 
