@@ -96,8 +96,9 @@ def figures(waves, period, vdd):
         locked = locked[locked > release[0]]
         if len(locked):
             result["lock_cycles"] = (locked[0] - release[0]) / period
-    result["hold_error_ps"] = abs(measure.hold_error(window, inside[0])) * 1e12
-    result["hold_error_signed_ps"] = measure.hold_error(window, inside[0]) * 1e12
+    hold = measure.hold_error(window, inside[0])
+    result["hold_error_ps"] = abs(hold) * 1e12
+    result["hold_error_signed_ps"] = hold * 1e12
     result["quad_error_deg"] = measure.spacing_errors(inside, period)
     result["duty_pct"] = [measure.duty(edges(name), edges(name, False), start, stop) for name in names[2:6]]
     result["power_mw"] = measure.mean_power(time, waves[names[10]], vdd, start, stop) * 1e3

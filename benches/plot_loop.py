@@ -26,7 +26,7 @@ def main(folder, output):
     vdd = float(np.max(waves[names[2]]))
     ref = measure.crossings(time, waves[names[1]], vdd / 2)
     feedback = measure.crossings(time, waves[names[2]], vdd / 2)
-    error = -np.array([measure.hold_error(feedback, [edge]) for edge in ref])
+    error = -measure.nearest_offsets(feedback, ref)
 
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 5), dpi=90)
     axes[0].plot(time * 1e9, waves[names[9]])
