@@ -1,7 +1,7 @@
 Main delay line, four-stage delay at one control voltage
 .param freq_mhz=800 vctrl=0.9 band=8
 .param period={1e-6/freq_mhz} settle={6*period}
-.option method=trap
+.option klu method=trap
 
 * supplies
 vline vdd_line 0 {vdd}
@@ -46,7 +46,7 @@ cl_p3 o_p3 0 50f
 cl_p4 o_p4 0 50f
 cl_n4 o_n4 0 50f
 
-.tran {period/80} {settle+1.6*period} 0 {period/80}
+.tran {period/50} {settle+1.6*period} 0 {period/50}
 
 * first edges after settling
 * Each stage is under one period, so a negative difference between the first edges after

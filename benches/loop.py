@@ -2,7 +2,9 @@
 """Closed-loop bench: finds the preset on the line alone, then runs the whole IP on transistors."""
 
 import math
+import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -123,8 +125,14 @@ def main():
 
     params = {"freq_mhz": freq_mhz, "duty_in_pct": duty_in, "phase_error_deg": phase_error, "vdd": vdd,
               "band_start": band, "vctrl_start": f"{vctrl:.5f}"}
+    # run settings of the convergence comparison; the deck's defaults otherwise
+    for name in ("steps", "cycles", "after_lock"):
+        if os.environ.get(f"SIGNOFF_{name.upper()}"):
+            params[name] = int(float(os.environ[f"SIGNOFF_{name.upper()}"]))
     text = spice.compose(BENCHES / "loop.sp", params, header, netlist)
-    spice.run(text, folder, "loop")
+    log = spice.run(text, folder, "loop")
+    if "mismatched XSPICE/co-simulator" in log:
+        raise spice.SimulationError("the logic's co-simulation lost its ports")
     waves = np.genfromtxt(folder / "waves.txt", names=True, deletechars="")
     if waves.size < 100 or len(waves.dtype.names) != 11:
         raise spice.SimulationError("waves.txt is short or lacks a column")
@@ -135,6 +143,10 @@ def main():
             print(f"{name} = {one:.4f}")
     if "lock_cycles" not in found:
         print("note: locked was never asserted after the detector's release")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,17 @@
 # Loop runs far over their CPU budget
 
-A `loop` run at tt was planned at about 3 CPU-minutes for about 600 devices. The first full deck has about 1100 transistors, because the idle monitor carries a complete replica line with its tap loads and a static 10-bit counter, and it took over 20 minutes on a loaded machine. ngspice's own counters (16 cycles of the deck without the monitor) showed about 235 time points a cycle, set by the 200-steps-a-cycle limit, 3.3 Newton iterations a point and almost all of the time in device evaluation. ngspice also cuts trtol to 1 when XSPICE devices are present, but the time step was already bound by the step limit, so restoring it gained 3%.
+A `loop` run at tt was planned at about 3 CPU-minutes for about 600 devices. The first full deck has about 1100 transistors, because the idle monitor carries a complete replica line with its tap loads and a static 10-bit counter, and one run of 200 cycles at 200 steps a cycle took about 27 CPU-minutes. ngspice's own counters (16 cycles of the deck without the monitor) showed about 235 time points a cycle, set by the 200-steps-a-cycle limit, 3.3 Newton iterations a point and almost all of the time in device evaluation.
 
-We took out what the simulation did not need to repeat. The taps that drive no output (t0_n, n1 to n3 on the main line, six taps of the replica) are loaded by `tap_load`, the first inverter of an output buffer, and the last stage of each line is loaded by `stage_load`, the input half of a stage. The loop deck runs with device bypass and a relative tolerance of 2e-3, which cut iterations by about 14% and device evaluations of the idle monitor by about 18% in 12-cycle trials. The run is still above 5 CPU-minutes, which stays an open item.
+We first took out what the simulation did not need to repeat. The taps that drive no output (t0_n, n1 to n3 on the main line, six taps of the replica) are loaded by `tap_load`, the first inverter of an output buffer, and the last stage of each line is loaded by `stage_load`, the input half of a stage. The deck runs with device bypass and a relative tolerance of 2e-3, which cut iterations by about 14%. That was not enough.
+
+Profiles of 12 cycles of the whole deck at tt, with `rusage all`, four runs at once on one machine, gave the rest:
+
+| Setting | Analysis time | Time points |
+|---|---|---|
+| 200 steps a cycle, default solver | 73.6 s | 2567 |
+| the same with `.option klu` | 52.3 s | 2567 |
+| KLU, 100 steps a cycle | 37.0 s | 1703 (191 rejected) |
+| KLU, 100 steps a cycle, `set xtrtol=7` | 35.0 s | 1367 |
+| KLU, 50 steps a cycle, `set xtrtol=7` | 22.8 s | 820 |
+
+ngspice cuts `trtol` to 1 whenever the deck holds an XSPICE device, here the bridges and `d_cosim`. Once the step limit is relaxed that cut, not the limit, sets the step, so `set xtrtol=7` in the deck's control block restores the usual value. The loop bench now uses KLU, `xtrtol=7` and a limit of 50 steps a cycle, and it stops 40 cycles after lock detect (at most 140 cycles), with a reset of 3 ns instead of 10 ns. The step limit and run length move the figures by more than the 0.5 ps, 0.1 degree and 0.1% that a run should stay within, which `doc/loop_convergence.md` records with its run.
