@@ -120,11 +120,11 @@ xrdiv_top divtop divtap vss sky130_fd_pr__res_high_po_0p35 l=4
 xrdiv_bot divtap vss vss sky130_fd_pr__res_high_po_0p35 l=12
 xppreset divtap preset_n vctrl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* loop capacitor, about 2 pF
+* loop capacitor, about 1 pF
+* With 60 uA and a delay gain near 1.7 ns/V the loop removes about a tenth of the phase error a
+* cycle at 800 MHz. At half this value it held a limit cycle of 20 ps at 600 MHz.
 xcloop1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcloop2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcloop3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcloop4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * estimated wire loads
 cw1 pgate vss 2f

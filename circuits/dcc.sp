@@ -52,8 +52,8 @@ xrup hold_up vctl vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrdn vctl hold_dn vss sky130_fd_pr__res_high_po w=0.35 l=20
 xnhd hold_dn hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integrating capacitor, about 0.3 pF
-xcint vctl vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* integrating capacitor, about 0.1 pF for a settling time near 30 ns
+xcint vctl vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * estimated wire loads
 cw1 hold_n vss 1f

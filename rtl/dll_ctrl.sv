@@ -1,7 +1,8 @@
 `timescale 1ps/1ps
 
 // Start-up sequencer and lock detector of the quadrature DLL, run on clk_logic.
-// After the bias wait it sets the band, presets vctrl with the detector held in reset and
+// After the bias wait it sets the band and presets vctrl with the detector held in reset, lets
+// the duty-cycle corrector settle for SETTLE_WAIT cycles with the detector still held, then
 // releases the detector, and it declares lock after LOCK_CYCLES clean logic cycles.
 // A stall, a phase flag on L consecutive samples or vctrl outside its window for L cycles
 // drops lock and starts again from the preset. In a cold start, vctrl held low for K cycles
@@ -9,6 +10,7 @@
 module dll_ctrl #(
   parameter int BIAS_WAIT   = 4,
   parameter int PRESET_WAIT = 4,
+  parameter int SETTLE_WAIT = 2,
   parameter int LOCK_CYCLES = 3,
   parameter int K           = 16,
   parameter int L           = 4
@@ -36,9 +38,10 @@ module dll_ctrl #(
   // A restart holds the window clear for at least two cycles, so that no stall sample from
   // before the restart is still in the synchronisers when the detector is released.
   localparam int PRESET_CYCLES = (PRESET_WAIT < 2) ? 2 : PRESET_WAIT;
-  localparam int WAIT_MAX = (BIAS_WAIT > PRESET_CYCLES) ? BIAS_WAIT : PRESET_CYCLES;
+  localparam int WAIT_LONGER = (BIAS_WAIT > PRESET_CYCLES) ? BIAS_WAIT : PRESET_CYCLES;
+  localparam int WAIT_MAX = (WAIT_LONGER > SETTLE_WAIT) ? WAIT_LONGER : SETTLE_WAIT;
 
-  typedef enum logic [1:0] {WAIT_BIAS, PRESET, ACQUIRE, TRACK} state_t;
+  typedef enum logic [2:0] {WAIT_BIAS, PRESET, SETTLE, ACQUIRE, TRACK} state_t;
 
   state_t state, state_next;
   logic [3:0] band_next, restart_band;
@@ -86,8 +89,11 @@ module dll_ctrl #(
   assign restart_band = start_direct ? start_band : 4'd0;
 
   always_comb begin
-    wait_done = (state == WAIT_BIAS) ? (wait_count == BIAS_WAIT - 1)
-                                     : (wait_count == PRESET_CYCLES - 1);
+    case (state)
+      WAIT_BIAS: wait_done = (wait_count == BIAS_WAIT - 1);
+      SETTLE:    wait_done = (wait_count == SETTLE_WAIT - 1);
+      default:   wait_done = (wait_count == PRESET_CYCLES - 1);
+    endcase
     lock_now  = clean_now && (clean_run == LOCK_CYCLES - 1);
     step_band = !start_direct && low_seen && (low_run == K - 1) && (band != 4'd15);
     loss_now  = (phase_dirty && (phase_run == L - 1)) || (!window_inside && (window_run == L - 1));
@@ -102,11 +108,16 @@ module dll_ctrl #(
       WAIT_BIAS:
         if (wait_done) begin
           band_next = restart_band;
-          if (start_direct) state_next = ACQUIRE;
+          if (start_direct) state_next = SETTLE;
           else state_next = PRESET;
         end
 
       PRESET:
+        if (wait_done) state_next = SETTLE;
+
+      // A line that swallows a short input pulse gives the detector no feedback edge, which
+      // reads as a stall, so the corrector runs before the detector is released.
+      SETTLE:
         if (wait_done) state_next = ACQUIRE;
 
       ACQUIRE:
@@ -158,7 +169,7 @@ module dll_ctrl #(
       state        <= state_next;
       band         <= band_next;
       pfd_release  <= release_next;
-      dcc_hold     <= !release_next;
+      dcc_hold     <= !release_next && (state_next != SETTLE);
       pump_preset  <= (state_next == PRESET);
       window_clear <= clear_next;
       locked       <= (state_next == TRACK);
