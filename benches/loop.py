@@ -144,9 +144,12 @@ def main():
     if "lock_cycles" not in found:
         print("note: locked was never asserted after the detector's release")
 
+
+def cpu_minutes():
+    """CPU time of this script and the simulations it ran."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60:.2f}")
+    return (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
 
 
 if __name__ == "__main__":
@@ -155,3 +158,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"cpu_minutes = {cpu_minutes():.2f}")

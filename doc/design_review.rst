@@ -178,3 +178,106 @@ built yet, and each has its own line in ``signoff/pending``.
        ``low`` and ``high`` only near the ends of the control range.
      - pending: hysteresis in the logic or the window comparator and a slow
        drift case in the logic bench
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was read block by block, with its
+sign-off results, its failure notes and a profile of one run. Each case below
+has its fix and the run that covers it, or is marked pending with its item in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - One ``loop`` run took about 27 CPU-minutes, so the 18 closed-loop runs
+       of a sign-off run needed 562 CPU-minutes and CI could not land on a
+       two-core machine.
+     - serious
+     - KLU for transients, ``trtol`` restored with ``set xtrtol=7``, a limit
+       of 50 steps a cycle, a 3 ns reset, and a run that stops 24 cycles after
+       lock detect (at most 92 cycles). The idle monitor stays on
+       transistors.
+     - CPU time of each sign-off run and of each ``loop`` run, printed by
+       ``.ci/run`` (ff runs still above 4 CPU-minutes); ``make convergence``,
+       recorded in ``doc/loop_convergence.md``, where spacings and duty still
+       move by more than the bar (pending)
+   * - RV-2
+     - The loop removes only about 5% of the phase error each cycle, so its
+       bandwidth is about 6 MHz against 15 to 50 MHz.
+     - serious
+     - A gain per cycle of 0.2 to 0.3 at every corner and band. A smaller loop
+       capacitor alone rang against the pole of ``vbp`` in ``line_bias``, so
+       the bias is now four units a branch. At a gain of 0.2 the loop still
+       held a limit cycle at 600 MHz, so the capacitor is 1 pF for now, a gain
+       of about 0.1 at 800 MHz.
+     - pending: ``bandwidth`` row and the model
+   * - RV-3
+     - Band 0 needs about 1.22 V for 857 MHz at ss, above the window's upper
+       threshold, so the loop locks outside the window and never declares
+       lock.
+     - serious
+     - Bands planned so that 840 MHz sits inside the window at ss and 570 MHz
+       at ff, with thresholds set from the control range that the pump and
+       line hold.
+     - pending: ``bands`` bench and ``lock_corners`` at ss
+   * - RV-4
+     - The pump's up and dn currents differ over the control range, which
+       gives 15 to 18 ps of static phase error at ff.
+     - serious
+     - Up and dn matched across the window at every corner, for example by a
+       servo of one current on the other.
+     - pending: a pump row of the project's own, ``lock_corners`` and
+       ``lock_600``
+   * - RV-5
+     - The corrector's integrator has finite gain, so 40% and 60% input give
+       about 47% and 53% output duty.
+     - serious
+     - Cascoded or regulated sources, or an integrating amplifier of high
+       gain.
+     - pending: ``duty`` row and a corrector row of the project's own
+   * - RV-6
+     - The receiver gives 37.9% and 57.0% duty at 0.6 and 1.2 V common mode.
+     - serious
+     - Receiver duty error held inside the corrector's range at the ends of
+       its common-mode range, or a receiver independent of common mode.
+     - pending: receiver rows of the project's own
+   * - RV-7
+     - The loop bench clipped its preset and still reported the row, and no
+       run went through the logic's own preset.
+     - serious
+     - The bench fails when its start error is more than 2 degrees from the
+       one asked, and one case per corner starts through the logic's preset.
+     - pending: ``loop`` bench check and preset case
+   * - RV-8
+     - Lock qualification takes eight logic cycles after the last flag and
+       the phase window is 60 to 100 ps wide.
+     - serious
+     - A window of about 35 ps and a qualification that fits 40 cycles with
+       the settling.
+     - pending: ``lock_time`` at every corner and the logic bench lock case
+   * - RV-9
+     - With 40% input duty and a +30 degree preset the line swallows the
+       short pulses until the corrector is released, and lock takes 84
+       cycles at tt.
+     - serious
+     - The corrector settles, or the line passes a 40% pulse, before the
+       detector is released. The logic runs the corrector for two logic
+       cycles with the detector still held.
+     - ``lock_time``: 36 cycles at tt and ff at both input duties; ss
+       pending with the band set
+   * - RV-10
+     - The replica is slower than the main line at every centring code, so
+       the comparator always sees ``r0`` lead.
+     - serious
+     - A matching fixed load on the main line's last tap, or the trim network
+       behind a buffer shared in kind, with a centring range over the offset
+       and mismatch.
+     - pending: ``monitor`` rows and the mismatch sweep

@@ -20,24 +20,29 @@ The circuits are hand-written SPICE subcircuits in `circuits/`, one block a file
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), at the typical corner (tt, 1.8 V, 27 C), from the run named beside it. The limits are the specification's.
+Every figure below is from the schematic (no block is drawn yet) and comes from the `signoff run signoff/quad_dll.toml` of this version, whose `loop` bench runs the whole IP on transistors with the logic in Icarus. The limits are the specification's.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Largest phase error in lock, last 20 cycles, 800 MHz | 5.6 to 6.8 ps (met) | 10 ps | `signoff sim signoff/quad_dll.toml loop --corner tt`, four points (input duty 40 and 60%, preset error -30 and +30 degrees) |
-| Quadrature error, each spacing | -1.17 to +0.59 degrees (met) | 3 degrees | same runs |
-| Output duty cycle, each phase | 46.9 to 47.0% at 40% input, 52.1 to 52.7% at 60% input (missed) | 48 to 52% | same runs |
-| Clock cycles from the detector's release to lock detect | 36, 84, 36 and 20 cycles (84 missed) | 40 cycles | same runs |
-| Supply power in lock, monitor idle | 4.32 to 4.33 mW (met) | 5 mW | same runs |
-| CPU time of one loop run | about 27 CPU-minutes (missed) | 5 CPU-minutes | about 27 CPU-minutes (missed)_RUN |
+| Figure, 800 MHz unless noted | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Largest phase error over the last 20 cycles | 4.3 to 6.6 ps (met) | 31.5 to 45.0 ps, lock not declared | 18.2 to 21.1 ps | 10 ps |
+| The same at 600 MHz | 10.2 to 10.6 ps | 8.6 to 8.9 ps | 24.6 to 28.3 ps | 10 ps |
+| Quadrature error, each spacing | -0.90 to +0.65 degrees | -9.59 to +3.66 degrees | -4.29 to +1.94 degrees | 3 degrees |
+| Output duty, 40% input | 46.6 to 47.0% | 40.7 to 41.6% | 46.7 to 47.9% | 48 to 52% |
+| Output duty, 60% input | 51.6 to 52.9% | 47.3 to 48.0% | 54.9 to 56.3% | 48 to 52% |
+| Clock cycles from the detector's release to lock detect | 36 (met) | not declared | 36 | 40 cycles |
+| Supply power in lock, monitor idle | 4.79 to 4.84 mW (met) | 4.70 to 4.73 mW | 5.20 to 5.24 mW | 5 mW at tt |
 
-The sign-off run also closes the loop at the slow and fast corners and at 600 MHz (schematic, `signoff run signoff/quad_dll.toml`). At 600 MHz the phase error in lock is 7.1 to 7.7 ps at tt, 8.1 to 9.3 ps at ss and 15.4 to 15.5 ps at ff. At 800 MHz and ss the loop locks near the top of the control range with 40 to 41 ps of phase error, and at ff it holds 17 to 18 ps, so those rows stay open with their reasons.
+Every loop row but `lock_typical` and `analog_power`, which are judged at tt alone, must hold at all three corners, so only those two are met. At ss band 0 cannot reach 800 MHz inside the control range, so the loop runs with `vctrl` above its window and never declares lock, and the run with 40% input duty and a +30 degree preset passes too few edges to be measured. At ff the pump's up and dn currents differ enough to hold the loop 18 to 28 ps off. Those and the other open rows are listed with their reasons in `signoff/pending`.
 
-The 84-cycle lock is the run with 40% input duty and a +30 degree preset. With the control voltage that low and the corrector held at mid-scale, the line passes the short input pulses only after the corrector is released, so the loop starts late. The plot below is the run with 40% input duty and a -30 degree preset.
-
-Only `SIGNOFF PASS` is signed off. The last `signoff run` of CI ends `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are still open. That list gives the reason for each, and CI prints it.
+Only `SIGNOFF PASS` is signed off. The last `signoff run` of CI ends `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are still open. CI prints that list.
 
 ![Lock transient](doc/plots/lock_transient.png)
+
+The plot is the run at tt, 800 MHz, 40% input duty and a -30 degree preset (`make loop`, schematic).
+
+## Run cost
+
+One `loop` run costs 3.5 to 3.8 CPU-minutes at tt, 3.2 to 3.5 at ss and 4.1 to 5.4 at ff, where the 600 MHz runs take longest. The whole sign-off run took 74 CPU-minutes and 14 minutes. These are from a run of `.ci/run` on this version on eight cores, where seven loop runs share the machine, and the 4 CPU-minutes a run that CI allows are exceeded at ff. The bench stops 24 cycles after lock detect, steps at most 50 times a cycle with KLU and `trtol` restored, and `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`). The failure note `doc/failures/loop-run-cpu.md` has the profile behind these settings.
 
 ## Tools
 
@@ -52,8 +57,10 @@ make loop    # the closed loop on transistors at the typical corner, and doc/plo
 make test    # builds the logic and the Python environment, then runs the tests
 ```
 
-`make signoff` runs the whole sign-off. Its 18 closed-loop runs took 94 minutes and 562 CPU-minutes on eight cores in the CI run of this version, which ended `SIGNOFF OPEN`. `.ci/run` installs what it needs, builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`make signoff` runs the whole sign-off, and `make convergence` the step and run-length comparison of the loop bench. `.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the CPU time of each sign-off run and of each `loop` run.
 
 ## How the loop bench starts
 
-The `loop` bench starts every run from a preset band code and control voltage. Its script first measures the line alone (`benches/line_delay.sp`) and takes the first band, counting from band 0 as the logic's search does, whose delay at 0.9 V reaches one period, then the `vctrl` that puts the feedback edge the asked number of degrees from the reference. It then runs the whole IP on transistors for 200 clock cycles at 200 time steps a cycle (`benches/loop.sp`), with the logic in Icarus, and measures the written waveforms with `quad_dll/measure.py`. Lock time is counted from the detector's release by the logic, which follows a short bias wait after reset.
+The `loop` bench starts every run from a preset band code and control voltage. Its script first measures the line alone (`benches/line_delay.sp`) and takes the first band, counting from band 0 as the logic's search does, whose delay at 0.9 V reaches one period, then the `vctrl` that puts the feedback edge the asked number of degrees from the reference. It then runs the whole IP on transistors (`benches/loop.sp`), with the logic in Icarus, until 24 cycles after lock detect or for at most 92 cycles, and measures the written waveforms with `quad_dll/measure.py`.
+
+After a 3 ns reset the logic waits four logic cycles for the bias, lets the duty-cycle corrector run for two more with the detector still held, and then releases the detector. Lock time is counted from that release.

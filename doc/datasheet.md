@@ -31,7 +31,7 @@ This sheet describes the first transistor-level cut. Every figure comes from the
 | bias_en | input | enables the bias generator |
 | vdd, vss | supply | 1.8 V |
 
-The analog top level is `circuits/quad_dll.sp`. The control logic `rtl/dll_ctrl.sv` drives the inputs above from `clk_logic` and reads the flags. In this cut it has the start-up sequence, band preset, `vctrl` preset, detector release, lock detection (both phase flags clear and `vctrl` inside its window for three logic cycles) and the restart on `stall` or loss of lock. The APB register block, the full band search and the monitor control are not built yet.
+The analog top level is `circuits/quad_dll.sp`. The control logic `rtl/dll_ctrl.sv` drives the inputs above from `clk_logic` and reads the flags. In this cut it has the start-up sequence, band preset, `vctrl` preset, a settle interval in which the duty-cycle corrector runs while the detector is still held, detector release, lock detection (both phase flags clear and `vctrl` inside its window for three logic cycles) and the restart on `stall` or loss of lock. The APB register block, the full band search and the monitor control are not built yet.
 
 ## Blocks
 
@@ -39,29 +39,33 @@ The analog top level is `circuits/quad_dll.sp`. The control logic `rtl/dll_ctrl.
 |---|---|---|
 | bias | beta multiplier with start-up | 10 uA into a unit NMOS (w=2 l=1) and PMOS (w=4 l=1) |
 | clock_rx | self-biased complementary amplifier and inverter | |
-| dcc | threshold adjuster on a slowed edge, integrator on ph0 against its complement | integrator held at mid-scale with `dcc_hold` |
+| dcc | threshold adjuster on a slowed edge, integrator on ph0 against its complement | 0.1 pF integrator, held at mid-scale with `dcc_hold` |
 | delay_stage | two starved inverters a side, weak cross-coupled pair, 2/4/8/16 fF band bank on every starved node | starving devices at 0.3 um |
-| line_bias | `vctrl` to `vbn`, PMOS replica to `vbp` | |
+| line_bias | `vctrl` to `vbn`, PMOS replica to `vbp` | four equal units a branch, so `vbn` and `vbp` follow `vctrl` four times faster than one unit would |
 | delay_line | splitter, dummy stage, four stages, `stage_load` on the last taps | parent |
 | out_buffer, tap_load | four-inverter buffer, and its first inverter as a load | |
 | pfd | TSPC detector with a delay in its reset and a TSPC release flip-flop | |
-| charge_pump | current steering, dummy node held at `vctrl` by a two-stage amplifier, about 2 pF MIM | |
+| charge_pump | current steering, dummy node held at `vctrl` by a two-stage amplifier, about 1 pF MIM | 60 uA, so the loop removes about a tenth of the phase error a cycle at 800 MHz |
 | lock_window, vctrl_window | sticky phase and stall flags, window comparators at about 0.58 and 1.22 V | |
 | tspc_div4 | two TSPC stages | |
 | monitor | multiplexer, replica line, trim and centring load, StrongARM comparator, static 10-bit event counter, ring divider | idle in the loop runs |
 
 ## Results
 
-All figures are from the schematic at the typical corner (tt, 1.8 V, 27 C), 800 MHz, in four runs of the `loop` bench: input duty 40 and 60%, each with a preset phase error of -30 and +30 degrees (`signoff sim signoff/quad_dll.toml loop --corner tt`). The slow and fast corners and 600 MHz are run by `signoff run` and reported there.
+All figures are from the schematic, in the `loop` runs of `signoff run signoff/quad_dll.toml` for this version: the whole IP on transistors with the logic in Icarus, 800 MHz, input duty 40 and 60%, each with a preset phase error of -30 and +30 degrees, and 600 MHz at 50% duty. The slow corner is ss, 1.71 V, 125 C, and the fast corner ff, 1.89 V, -40 C.
 
-| Figure | Value | Limit |
-|---|---|---|
-| Largest phase error in lock, last 20 cycles | 5.6 to 6.8 ps | 10 ps |
-| Quadrature error, each of the four spacings | -1.17 to +0.59 degrees | 3 degrees |
-| Output duty cycle | 46.9 to 47.0% (40% in), 52.1 to 52.7% (60% in) | 48 to 52% |
-| Cycles from the detector's release to lock detect | 20 to 84 | 40 |
-| Supply power in lock, monitor idle | 4.32 to 4.33 mW | 5 mW |
-| Control voltage in lock | 1.00 V (band 0) | 0.58 to 1.22 V window |
+| Figure, 800 MHz unless noted | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Largest phase error in lock, last 20 cycles | 4.3 to 6.6 ps | 31.5 to 45.0 ps, not locked | 18.2 to 21.1 ps | 10 ps |
+| The same at 600 MHz | 10.2 to 10.6 ps | 8.6 to 8.9 ps | 24.6 to 28.3 ps | 10 ps |
+| Quadrature error, each of the four spacings | -0.90 to +0.65 degrees | -9.59 to +3.66 degrees | -4.29 to +1.94 degrees | 3 degrees |
+| Output duty cycle, 40% input | 46.6 to 47.0% | 40.7 to 41.6% | 46.7 to 47.9% | 48 to 52% |
+| Output duty cycle, 60% input | 51.6 to 52.9% | 47.3 to 48.0% | 54.9 to 56.3% | 48 to 52% |
+| Cycles from the detector's release to lock detect | 36 | not declared | 36 | 40 |
+| Supply power in lock, monitor idle | 4.79 to 4.84 mW | 4.70 to 4.73 mW | 5.20 to 5.24 mW | 5 mW at tt |
+| Control voltage at the end of the run | 1.00 to 1.02 V (band 0) | 1.36 to 1.38 V (band 0) | 0.90 to 0.91 V (band 1) | 0.58 to 1.22 V window |
+
+At ss the band set does not reach 800 MHz inside the control window, so the loop holds `vctrl` above it and never declares lock. At ff the pump's up and dn currents differ, which holds the loop 18 to 28 ps off. The duty-cycle corrector's integrator has finite gain, so the output duty follows the input by about a third.
 
 The event counter holds a count of 700 through a 2 us pause at the fast corner and 125 C (`event_counter` bench, project row `counter_hold_hot`).
 
