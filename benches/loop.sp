@@ -71,7 +71,9 @@ save v(xdut.ref_buf) v(ph0) v(ph90) v(ph180) v(ph270) v(release) v(locked) v(loc
 
 * run to lock detect, then after_lock cycles more, or to the end without lock
 * A resume after a finished run would start the transient again with the co-simulation
-* disconnected, so the run resumes only when it stopped at lock.
+* disconnected, so the run resumes only when it stopped at lock. With d_cosim in the deck
+* ngspice reports that stop as "Too many iterations without convergence", and the transient
+* goes on from the same point.
 stop when v(locked) > $&half
 run
 let stopped = time[length(time)-1]
