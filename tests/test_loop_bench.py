@@ -1,6 +1,8 @@
 import importlib.util
 import math
 import pathlib
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -95,3 +97,11 @@ def test_preset_refuses_line_too_fast():
 
     with pytest.raises(loop.spice.SimulationError):
         loop.preset(FastLine(), PERIOD, 30)
+
+
+def test_cpu_minutes_counts_a_finished_child():
+    burn = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.6:\n    pass\n"
+    before = loop.cpu_minutes()
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    used = loop.cpu_minutes() - before
+    assert 0.6 / 60 <= used < 0.9 / 60
