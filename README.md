@@ -42,7 +42,7 @@ The plot is the run at tt, 800 MHz, 40% input duty and a -30 degree preset (`mak
 
 ## Run cost
 
-One `loop` run costs 3.64 to 4.01 CPU-minutes at tt, 3.11 to 3.75 at ss and 4.23 to 5.41 at ff, where the 600 MHz runs take longest. The whole sign-off run took 77 CPU-minutes and 13 minutes. These are from a run of `.ci/run` on this version in a fresh clone on eight cores, where seven loop runs share the machine, and the 4 CPU-minutes a run that CI allows are exceeded at ff and just reached at tt. The bench stops 24 cycles after lock detect, steps at most 50 times a cycle with KLU and `trtol` restored, and `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`). The failure note `doc/failures/loop-run-cpu.md` has the profile behind these settings.
+One `loop` run costs 3.64 to 4.01 CPU-minutes at tt, 3.11 to 3.75 at ss and 4.23 to 5.41 at ff, where the 600 MHz runs take longest. The whole sign-off run took 77 CPU-minutes and 13 minutes. These are from a run of `.ci/run` on this version in a fresh clone on eight cores, where seven loop runs share the machine, and the 4 CPU-minutes a run that CI allows are exceeded at ff and, by 0.01, in one tt run. The bench stops 24 cycles after lock detect, steps at most 50 times a cycle with KLU and `trtol` restored, and `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`). The failure note `doc/failures/loop-run-cpu.md` has the profile behind these settings.
 
 ## Tools
 
