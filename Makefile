@@ -13,17 +13,26 @@ build/venv/.installed: requirements.txt
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-rtl: build/rtl/dll_ctrl.vvp
+RTL := $(sort $(wildcard rtl/*.sv))
 
-build/rtl/dll_ctrl.vvp: rtl/dll_ctrl.sv
+rtl: build/rtl/dll_ctrl.vvp build/rtl/dll_ctrl_model.sp
+
+build/rtl/dll_ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -s dll_ctrl -o $@ $(RTL)
 
+# d_cosim takes the image's path as a plain string, which ngspice neither expands nor resolves
+# against the deck, so the build writes the model line with this clone's absolute path.
+build/rtl/dll_ctrl_model.sp: build/rtl/dll_ctrl.vvp
+	printf '%s\n' '* d_cosim model of the control logic, written by make rtl' \
+	  '.model logic d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"] delay=20p' > $@
+
+# The clock gate's behavioural model is synthesised with the rest, as a latch and an AND.
 synth: build/rtl/dll_ctrl.synth.log
 
-build/rtl/dll_ctrl.synth.log: rtl/dll_ctrl.sv
+build/rtl/dll_ctrl.synth.log: $(RTL)
 	mkdir -p build/rtl
-	yosys -q -l $@ -p "read_slang $<; synth -top dll_ctrl; check -assert; stat"
+	yosys -q -l $@ -p "read_slang $(RTL); synth -top dll_ctrl; check -assert; stat"
 
 test: build
 	$(PYTHON) -m pytest -q tests

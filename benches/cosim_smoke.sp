@@ -1,24 +1,19 @@
 * dll_ctrl sequencer and lock detect in d_cosim
 
-* The deck runs from the project root after
-* iverilog -g2012 -o build/rtl/dll_ctrl.vvp rtl/dll_ctrl.sv
+* Run with ngspice -b benches/cosim_smoke.sp after make rtl
 
 .param vdd=1.8
 .param tlogic=5n
+.param band_start=5
 .option method=trap
 
 * logic clock and reset
 vclk clk_source 0 PULSE(0 {vdd} 2.5n 50p 50p {tlogic/2-50p} {tlogic})
 rclk clk_source clk_logic 50
 cclk clk_logic 0 10f
-vreset rst_n 0 PWL(0 0 10n 0 10.05n {vdd})
-
-* direct start at band 5
-vdirect start_direct 0 {vdd}
-vsb3 start_b3 0 0
-vsb2 start_b2 0 {vdd}
-vsb1 start_b1 0 0
-vsb0 start_b0 0 {vdd}
+* Reset starts high and is pulled low, because Icarus takes no reset that is already low at
+* its start, and the register block sees no pclk edge to reset it otherwise.
+vreset rst_n 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0 10n 0 10.05n {vdd})
 
 * phase flag events
 * Settling flags right after each release, a stall in lock, then early on every cycle
@@ -27,11 +22,11 @@ vearly_event early_event 0 PWL(0 0 29n 0 29.05n {vdd} 29.25n {vdd} 29.3n 0
 vlate_event late_event 0 PWL(0 0 36n 0 36.05n {vdd} 36.25n {vdd} 36.3n 0
 + 155n 0 155.05n {vdd} 155.25n {vdd} 155.3n 0)
 vstall_event stall_event 0 PWL(0 0 121n 0 121.05n {vdd} 121.25n {vdd} 121.3n 0)
-vearly_train early_train 0 PULSE(0 {vdd} 231n 50p 50p 150p {tlogic} 14)
+vearly_train early_train 0 PULSE(0 {vdd} 231n 50p 50p 150p {tlogic} 100)
 
 * vctrl window flags
 vlow low 0 0
-vhigh high 0 PWL(0 0 380n 0 380.05n {vdd} 420n {vdd} 420.05n 0)
+vhigh high 0 PWL(0 0 900n 0 900.05n {vdd} 1020n {vdd} 1020.05n 0)
 
 * sticky flags
 * Each flag is set by an event and cleared by window_clear, as the window block does.
@@ -45,23 +40,25 @@ aflags [early_q late_q stall_q] [early late stall] dac
 apullup one pullup
 apulldown zero pulldown
 
-* controller
-ainputs [clk_logic rst_n early late stall low high start_b3 start_b2 start_b1 start_b0 start_direct]
-+ [clk_d rst_d early_d late_d stall_d low_d high_d start_b3_d start_b2_d start_b1_d start_b0_d
-+ start_direct_d] adc
-actl [clk_d rst_d early_d late_d stall_d low_d high_d start_b3_d start_b2_d start_b1_d start_b0_d
-+ start_direct_d]
-+ [b3_d b2_d b1_d b0_d release_d dcc_hold_d pump_hold_d pump_preset_d window_clear_d locked_d
-+ lock_lost_d] ctl
-aoutputs [b3_d b2_d b1_d b0_d release_d dcc_hold_d pump_hold_d pump_preset_d window_clear_d
-+ locked_d lock_lost_d]
-+ [b3 b2 b1 b0 release dcc_hold pump_hold pump_preset window_clear locked lock_lost] dac
+* controller, direct start at band 5, idle monitor
+vq9 q9 0 0
+vq8 q8 0 0
+vq7 q7 0 0
+vq6 q6 0 0
+vq5 q5 0 0
+vq4 q4 0 0
+vq3 q3 0 0
+vq2 q2 0 0
+vq1 q1 0 0
+vq0 q0 0 0
+vring ring_div 0 0
+.include dll_ctrl_cosim.sp
 
 * output loads
-cb3 b3 0 10f
-cb2 b2 0 10f
-cb1 b1 0 10f
-cb0 b0 0 10f
+cb3 band3 0 10f
+cb2 band2 0 10f
+cb1 band1 0 10f
+cb0 band0 0 10f
 crelease release 0 10f
 cdcc dcc_hold 0 10f
 cpump_hold pump_hold 0 10f
@@ -70,7 +67,6 @@ cclear window_clear 0 10f
 clocked locked 0 10f
 clost lock_lost 0 10f
 
-.model ctl d_cosim simulation="ivlng" sim_args=["build/rtl/dll_ctrl.vvp"] delay=20e-12
 .model adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p
 .model dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p
 .model sticky d_dff clk_delay=20p set_delay=20p reset_delay=20p rise_delay=20p fall_delay=20p
@@ -80,7 +76,7 @@ clost lock_lost 0 10f
 
 .control
 set num_threads=1
-tran 25p 480n
+tran 25p 1100n
 
 * sequence
 meas tran release_first when v(release)=0.9 rise=1
@@ -95,11 +91,11 @@ meas tran window_drop when v(locked)=0.9 fall=3
 meas tran lost_rise when v(lock_lost)=0.9 rise=1
 
 * static outputs
-meas tran b3_lock find v(b3) at=100n
-meas tran b2_lock find v(b2) at=100n
-meas tran b1_lock find v(b1) at=100n
-meas tran b0_lock find v(b0) at=100n
-meas tran pump_hold_max max v(pump_hold) from=1n to=480n
+meas tran b3_lock find v(band3) at=100n
+meas tran b2_lock find v(band2) at=100n
+meas tran b1_lock find v(band1) at=100n
+meas tran b0_lock find v(band0) at=100n
+meas tran pump_hold_max max v(pump_hold) from=1n to=1100n
 meas tran dcc_hold_locked find v(dcc_hold) at=100n
 meas tran dcc_hold_preset find v(dcc_hold) at=140n
 

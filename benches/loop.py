@@ -17,6 +17,7 @@ VCTRL_MID = 0.9
 VCTRL_RANGE = (0.5, 1.3)
 BANDS = 16
 LAST_CYCLES = 20
+START_TOLERANCE_DEG = 2
 
 
 class Line:
@@ -66,7 +67,11 @@ def preset(line, period, phase_error_deg):
         vctrl = float(np.clip(v1 + (target - d1) * (v1 - v0) / (d1 - d0), *VCTRL_RANGE))
         points.append((vctrl, line.delay(band, vctrl)))
     vctrl, delay = min(points, key=lambda point: abs(point[1] - target))
-    return band, vctrl, (delay / period - 1) * 360
+    (v0, d0), (v1, d1) = sorted(points[-2:])
+    gain = (d0 - d1) / (v1 - v0)
+    if not gain > 0:
+        raise spice.SimulationError(f"the line's delay does not fall with vctrl near {vctrl:.3f} V")
+    return band, vctrl, (delay / period - 1) * 360, gain
 
 
 def figures(waves, period, vdd):
@@ -118,13 +123,14 @@ def main():
     period = 1e-6 / freq_mhz
 
     line = Line(folder, header, netlist, freq_mhz)
-    band, vctrl, preset_error = preset(line, period, phase_error)
+    band, vctrl, preset_error, gain = preset(line, period, phase_error)
     print(f"band_start = {band}")
     print(f"vctrl_start = {vctrl:.4f}")
     print(f"preset_error_deg = {preset_error:.2f}")
+    print(f"delay_gain_ns_per_v = {gain * 1e9:.3f}")
 
     params = {"freq_mhz": freq_mhz, "duty_in_pct": duty_in, "phase_error_deg": phase_error, "vdd": vdd,
-              "band_start": band, "vctrl_start": f"{vctrl:.5f}"}
+              "band_start": band, "vctrl_start": f"{vctrl:.5f}", "delay_gain": f"{gain:.4e}"}
     # run settings of the convergence comparison; the deck's defaults otherwise
     for name in ("steps", "cycles", "after_lock"):
         if os.environ.get(f"SIGNOFF_{name.upper()}"):
@@ -143,6 +149,16 @@ def main():
             print(f"{name} = {one:.4f}")
     if "lock_cycles" not in found:
         print("note: locked was never asserted after the detector's release")
+    check_start(found, phase_error)
+
+
+def check_start(found, asked_deg):
+    """A run counts only if it started within START_TOLERANCE_DEG of the asked phase error."""
+    if "start_error_deg" not in found:
+        raise measure.MeasureError("no feedback edge within half a period of the last reference edge before release")
+    achieved = found["start_error_deg"]
+    if abs(achieved - asked_deg) > START_TOLERANCE_DEG:
+        raise measure.MeasureError(f"the run started at {achieved:.2f} degrees against {asked_deg:.2f} asked")
 
 
 def cpu_minutes():

@@ -1,6 +1,6 @@
 Closed loop on transistors from a preset band code and control voltage
 .param freq_mhz=800 duty_in_pct=50 phase_error_deg=30 vdd=1.8
-.param band_start=8 vctrl_start=0.9 cycles=92 after_lock=24 steps=50
+.param band_start=8 vctrl_start=0.9 delay_gain=1.8e-9 cycles=110 after_lock=24 steps=50
 .param period={1e-6/freq_mhz} edge=50p vcm=0.9 vswing=0.2
 .param high_time={period*duty_in_pct/100}
 .option klu method=trap bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-10
@@ -23,7 +23,7 @@ cpadn clk_n 0 30f
 xdut clk_p clk_n ph0 ph90 ph180 ph270 clk_logic
 + band3 band2 band1 band0 release dcc_hold pump_hold pump_preset window_clear
 + early late stall low high
-+ 0 0 0 0 0 0 0 0 0
++ mon_meas mon_ring mon_trim c4 c3 c2 c1 c0 mon_clear
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ring_div vdd vdd 0 quad_dll
 
 * clock-distribution loads
@@ -32,32 +32,28 @@ cload90 ph90 0 50f
 cload180 ph180 0 50f
 cload270 ph270 0 50f
 
-* logic straps and reset
-vsb3 sb3 0 {vdd*floor(band_start/8)}
-vsb2 sb2 0 {vdd*(floor(band_start/4)-2*floor(band_start/8))}
-vsb1 sb1 0 {vdd*(floor(band_start/2)-2*floor(band_start/4))}
-vsb0 sb0 0 {vdd*(band_start-2*floor(band_start/2))}
-vdirect direct 0 {vdd}
+* logic reset
 * Reset is pulled low after time zero, because Icarus takes no reset that is
 * already low at its start.
 vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 3n 0 3.05n {vdd})
 
 * control logic in Icarus
-aadc [clk_logic rst_n early late stall low high sb3 sb2 sb1 sb0 direct]
-+ [d_clk d_rst d_early d_late d_stall d_low d_high d_sb3 d_sb2 d_sb1 d_sb0 d_direct] to_logic
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
-actl [d_clk d_rst d_early d_late d_stall d_low d_high d_sb3 d_sb2 d_sb1 d_sb0 d_direct]
-+ [d_b3 d_b2 d_b1 d_b0 d_release d_dcc_hold d_pump_hold d_pump_preset d_clear d_locked d_lost] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dll_ctrl.vvp"] delay=20p
-adac [d_b3 d_b2 d_b1 d_b0 d_release d_dcc_hold d_pump_hold d_pump_preset d_clear d_locked d_lost]
-+ [band3 band2 band1 band0 release dcc_hold pump_hold pump_preset window_clear locked lock_lost] from_logic
-.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
+.include $ROOT/benches/dll_ctrl_cosim.sp
 
+* preset of vctrl, held by the bench until the detector's release
+* The switch reaches the loop capacitor's node inside the IP by its flattened name.
+vpreset preset_level 0 {vctrl_start}
+spreset preset_level xdut.vctrl vdd release preset_switch
+.model preset_switch sw vt={vdd/2} vh=0.05 ron=200 roff=1e13
 .ic v(xdut.vctrl)={vctrl_start}
 .tran {period/steps} {cycles*period} 0 {period/steps}
 .csparam half={vdd/2}
 .csparam tail={after_lock*period}
 .csparam span={cycles*period}
+.csparam period={period}
+.csparam target={period*phase_error_deg/360}
+.csparam gain={delay_gain}
+.csparam vctrl_set={vctrl_start}
 
 .control
 set num_threads=1
@@ -67,18 +63,71 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(xdut.ref_buf) v(ph0) v(ph90) v(ph180) v(ph270) v(release) v(locked) v(lock_lost) v(xdut.vctrl) i(vdd)
 
 * run to lock detect, then after_lock cycles more, or to the end without lock
 * A resume after a finished run would start the transient again with the co-simulation
 * disconnected, so the run resumes only when it stopped at lock. With d_cosim in the deck
 * ngspice reports that stop as "Too many iterations without convergence", and the transient
 * goes on from the same point.
+* The preset is trimmed twice in the settle interval, 14 and 19 cycles after the corrector
+* starts, because the line alone at 50% input duty does not give exactly the delay that the
+* line has here. dcc_hold is low until the logic's reset reaches it, so its fall is watched
+* only from 5 ns. Every saved vector and every stop takes the next debug number, which
+* delete needs: 1 to 11 are the saves, 12 and 13 the first two stops, 14 the corrector's
+* start and 15 and 16 the trims.
+save v(xdut.ref_buf) v(ph0) v(ph90) v(ph180) v(ph270) v(release) v(locked) v(lock_lost) v(xdut.vctrl) i(vdd) v(dcc_hold)
+let level = $&vctrl_set
+stop when time > 5n
 stop when v(locked) > $&half
 run
+delete 12
+stop when v(dcc_hold) < $&half
+resume
+delete 14
+let trims = 0
+while trims < 2
+  let trims = trims + 1
+  let now = time[length(time)-1]
+  if trims eq 1
+    let next = now + 14*period
+  else
+    let next = now + 5*period
+  end
+  stop when time > $&next
+  resume
+  if trims eq 1
+    delete 15
+  else
+    delete 16
+  end
+
+  let now = time[length(time)-1]
+  let from = now - 3*period
+  let ref_one = 0
+  let fb_one = 0
+  let ref_two = 0
+  let fb_two = 0
+  meas tran ref_one when v(xdut.ref_buf)=$&half rise=1 td=$&from
+  let from = ref_one - period/2
+  meas tran fb_one when v(ph0)=$&half rise=1 td=$&from
+  let from = ref_one + period/2
+  meas tran ref_two when v(xdut.ref_buf)=$&half rise=1 td=$&from
+  let from = ref_two - period/2
+  meas tran fb_two when v(ph0)=$&half rise=1 td=$&from
+  let lag = (fb_one - ref_one + fb_two - ref_two)/2
+  let paired = (ref_one gt 0) & (fb_one gt ref_one - period/2) & (fb_two gt ref_two - period/2)
+  if paired & (abs(lag) lt period/2)
+    let level = level + (lag - target)/gain
+    echo "preset_trim at $&now: lag $&lag, vctrl $&level"
+    alter vpreset dc = $&level
+  else
+    echo "preset_trim at $&now: no feedback edge to pair"
+  end
+end
+resume
 let stopped = time[length(time)-1]
 if stopped < span
-  delete all
+  delete 13
   let finish = stopped + tail
   if finish < span
     stop when time > $&finish

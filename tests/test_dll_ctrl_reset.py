@@ -1,4 +1,4 @@
-"""Runs tests/cases/dll_ctrl_reset_tb.sv on rtl/dll_ctrl.sv in Icarus and checks that no output is unknown."""
+"""Runs tests/cases/dll_ctrl_reset_tb.sv on the RTL in Icarus and checks that no output is unknown."""
 
 import re
 import subprocess
@@ -13,8 +13,9 @@ CYCLES = 200
 def run_bench(tmp_path, direct, seed):
     image = tmp_path / "reset_tb.vvp"
     subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image),
-         str(ROOT / "rtl" / "dll_ctrl.sv"), str(ROOT / "tests" / "cases" / "dll_ctrl_reset_tb.sv")],
+        ["iverilog", "-g2012", "-s", "dll_ctrl_reset_tb", "-o", str(image),
+         *sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")),
+         str(ROOT / "tests" / "cases" / "dll_ctrl_reset_tb.sv")],
         check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(image), f"+direct={direct}", f"+seed={seed}"],
                             check=True, capture_output=True, text=True)

@@ -80,11 +80,12 @@ class FakeLine:
 
 def test_preset_finds_band_and_error():
     line = FakeLine()
-    band, vctrl, error = loop.preset(line, PERIOD, 30)
+    band, vctrl, error, gain = loop.preset(line, PERIOD, 30)
     assert band == 1
     assert error == pytest.approx(30, abs=0.6)
     assert line.delay(band, vctrl) == pytest.approx(PERIOD * (1 + 30 / 360), abs=2e-12)
-    band, vctrl_minus, error = loop.preset(FakeLine(), PERIOD, -30)
+    assert gain == pytest.approx(0.96e-9, rel=1e-3)
+    band, vctrl_minus, error, _ = loop.preset(FakeLine(), PERIOD, -30)
     assert band == 1
     assert error == pytest.approx(-30, abs=0.6)
     assert vctrl_minus > vctrl
@@ -97,6 +98,22 @@ def test_preset_refuses_line_too_fast():
 
     with pytest.raises(loop.spice.SimulationError):
         loop.preset(FastLine(), PERIOD, 30)
+
+
+def test_start_check_passes_within_two_degrees():
+    loop.check_start({"start_error_deg": 31.9}, 30)
+    loop.check_start({"start_error_deg": -28.1}, -30)
+
+
+@pytest.mark.parametrize("achieved, asked", [(32.5, 30), (27.5, 30), (-27.5, -30), (30, -30)])
+def test_start_check_fails_beyond_two_degrees(achieved, asked):
+    with pytest.raises(loop.measure.MeasureError):
+        loop.check_start({"start_error_deg": achieved}, asked)
+
+
+def test_start_check_fails_without_a_start():
+    with pytest.raises(loop.measure.MeasureError):
+        loop.check_start({"hold_error_ps": 3.0}, 30)
 
 
 def test_cpu_minutes_counts_a_finished_child():

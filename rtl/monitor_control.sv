@@ -1,0 +1,238 @@
+`timescale 1ps/1ps
+
+// Jitter monitor sequence, run on clk_logic while the loop is locked.
+// It holds the pump, searches the 5-bit centring code with short windows until the two trim
+// states straddle the middle, counts n1 and n2 over full windows, releases the pump and then
+// gates the ring counter for a fixed time in each trim state. Each window clears the event
+// counter first and reads its static count afterwards. Losing lock aborts the sequence.
+module monitor_control #(
+  parameter int CENTRE_WINDOW = 25,
+  parameter int WINDOW        = 250,
+  parameter int RING_LOG2     = 14,
+  parameter int CENTRE_LOW    = 85,
+  parameter int CENTRE_HIGH   = 115,
+  parameter int HOLD_WAIT     = 2,
+  parameter int READ_WAIT     = 3,
+  parameter int RING_SETTLE   = 8,
+  parameter int RING_DRAIN    = 16
+) (
+  input  logic        clk_logic,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        locked,
+  input  logic        measure_enable,
+  input  logic        ring_enable,
+  input  logic [9:0]  n1_max,
+  input  logic [9:0]  n2_min,
+  input  logic [9:0]  event_count,
+  input  logic [14:0] ring_count,
+  output logic        mon_meas,
+  output logic        mon_ring,
+  output logic        mon_trim,
+  output logic [4:0]  centre,
+  output logic        mon_clear,
+  output logic        pump_hold,
+  output logic        ring_gate,
+  output logic        busy,
+  output logic        done,
+  output logic        aborted,
+  output logic        centre_missed,
+  output logic        mon_pass,
+  output logic [9:0]  n1,
+  output logic [9:0]  n2,
+  output logic [14:0] ring1,
+  output logic [14:0] ring2
+);
+
+  localparam int COUNT_BITS = RING_LOG2 + 1;
+
+  typedef enum logic [3:0] {
+    IDLE, HOLD, CLEAR, OPEN, READ, RING_SETTLING, RING_COUNT, RING_READ, FINISH
+  } state_t;
+
+  typedef enum logic [1:0] {CENTRING, MEASURE, RING} phase_t;
+
+  state_t state;
+  phase_t phase;
+  logic [COUNT_BITS-1:0] count;
+  logic [3:0] step;
+  logic [9:0] first_count;
+  logic [10:0] centre_sum;
+
+  // Clock gate
+  logic gated_clk, active;
+
+  assign active = busy | start;
+
+  sky130_fd_sc_hd__dlclkp gate (.CLK(clk_logic), .GATE(active), .GCLK(gated_clk));
+
+  assign centre_sum = {1'b0, first_count} + {1'b0, event_count};
+
+  // Sequence
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= IDLE;
+      phase         <= CENTRING;
+      count         <= '0;
+      step          <= 4'd8;
+      first_count   <= '0;
+      mon_meas      <= 1'b0;
+      mon_ring      <= 1'b0;
+      mon_trim      <= 1'b0;
+      centre        <= 5'd16;
+      mon_clear     <= 1'b1;
+      pump_hold     <= 1'b0;
+      ring_gate     <= 1'b0;
+      busy          <= 1'b0;
+      done          <= 1'b0;
+      aborted       <= 1'b0;
+      centre_missed <= 1'b0;
+      mon_pass      <= 1'b0;
+      n1            <= '0;
+      n2            <= '0;
+      ring1         <= '0;
+      ring2         <= '0;
+    end else if (busy && !locked) begin
+      state     <= IDLE;
+      mon_meas  <= 1'b0;
+      mon_ring  <= 1'b0;
+      mon_trim  <= 1'b0;
+      mon_clear <= 1'b1;
+      pump_hold <= 1'b0;
+      ring_gate <= 1'b0;
+      busy      <= 1'b0;
+      done      <= 1'b1;
+      aborted   <= 1'b1;
+    end else begin
+      count <= count + 1'b1;
+
+      case (state)
+        IDLE:
+          if (start) begin
+            busy          <= 1'b1;
+            done          <= 1'b0;
+            aborted       <= 1'b0;
+            centre_missed <= 1'b0;
+            mon_pass      <= 1'b0;
+            count         <= '0;
+            if (!locked) begin
+              busy    <= 1'b0;
+              done    <= 1'b1;
+              aborted <= 1'b1;
+            end else if (measure_enable) begin
+              phase     <= CENTRING;
+              centre    <= 5'd16;
+              step      <= 4'd8;
+              mon_trim  <= 1'b0;
+              pump_hold <= 1'b1;
+              state     <= HOLD;
+            end else if (ring_enable) begin
+              phase    <= RING;
+              mon_trim <= 1'b0;
+              mon_ring <= 1'b1;
+              state    <= RING_SETTLING;
+            end else begin
+              state <= FINISH;
+            end
+          end
+
+        HOLD:
+          if (count == HOLD_WAIT - 1) state <= CLEAR;
+
+        // Counter cleared, trim and centring code settle
+        CLEAR: begin
+          mon_clear <= 1'b0;
+          count     <= '0;
+          mon_meas  <= 1'b1;
+          state     <= OPEN;
+        end
+
+        OPEN:
+          if (count == ((phase == CENTRING) ? CENTRE_WINDOW - 1 : WINDOW - 1)) begin
+            mon_meas <= 1'b0;
+            count    <= '0;
+            state    <= READ;
+          end
+
+        // The count is static once the window has closed and the last decision has rippled
+        // through, so it is read directly.
+        READ:
+          if (count == READ_WAIT - 1) begin
+            mon_clear <= 1'b1;
+            count     <= '0;
+            state     <= CLEAR;
+            if (!mon_trim) begin
+              first_count <= event_count;
+              mon_trim    <= 1'b1;
+            end else begin
+              mon_trim <= 1'b0;
+              if (phase == CENTRING) begin
+                if (centre_sum >= CENTRE_LOW && centre_sum <= CENTRE_HIGH) begin
+                  phase <= MEASURE;
+                end else if (step == 4'd0) begin
+                  centre_missed <= 1'b1;
+                  phase         <= MEASURE;
+                end else begin
+                  if (centre_sum > CENTRE_HIGH) centre <= centre - {1'b0, step};
+                  else centre <= centre + {1'b0, step};
+                  step <= step >> 1;
+                end
+              end else begin
+                n1        <= first_count;
+                n2        <= event_count;
+                pump_hold <= 1'b0;
+                if (ring_enable) begin
+                  phase    <= RING;
+                  mon_ring <= 1'b1;
+                  state    <= RING_SETTLING;
+                end else begin
+                  state <= FINISH;
+                end
+              end
+            end
+          end
+
+        RING_SETTLING:
+          if (count == RING_SETTLE - 1) begin
+            ring_gate <= 1'b1;
+            count     <= '0;
+            state     <= RING_COUNT;
+          end
+
+        RING_COUNT:
+          if (count == (1 << RING_LOG2) - 1) begin
+            ring_gate <= 1'b0;
+            count     <= '0;
+            state     <= RING_READ;
+          end
+
+        RING_READ:
+          if (count == RING_DRAIN - 1) begin
+            count <= '0;
+            if (!mon_trim) begin
+              ring1    <= ring_count;
+              mon_trim <= 1'b1;
+              state    <= RING_SETTLING;
+            end else begin
+              ring2    <= ring_count;
+              mon_trim <= 1'b0;
+              mon_ring <= 1'b0;
+              state    <= FINISH;
+            end
+          end
+
+        FINISH: begin
+          mon_clear <= 1'b1;
+          mon_pass  <= measure_enable && (n1 <= n1_max) && (n2 >= n2_min);
+          busy      <= 1'b0;
+          done      <= 1'b1;
+          state     <= IDLE;
+        end
+
+        default:
+          state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,9 @@
+# Loop runs started away from the asked phase error
+
+The `loop` bench sets the band and `vctrl` that give the asked start error on the line alone, with a 50% clock from an inverter driver, and holds that `vctrl` until the detector's release. In the sign-off run of the first loop, the start error measured at the last reference edge before release was 37.7 degrees against +30 asked at tt, 800 MHz, 40% input duty, and 33.5 against +30 at 600 MHz. The bench still reported those runs. At ss the preset had been clipped at 1.3 V and ran from 17 degrees.
+
+There were two causes. The line's delay depends on the duty of `ck_in`, which in the loop comes from the receiver and the held corrector rather than a 50% driver (at tt, 0.95 V, band 0, the line alone gave 1,369 ps at 40% duty against 1,354 ps at 50%). And the logic applied the start band only when it left the bias wait, so until the settle interval the line ran at band 0 (at 600 MHz the lag sat near -410 ps instead of -139 ps).
+
+The logic now loads the band from its first cycle after reset. The bench holds `vctrl` on an ideal source through a switch that opens at release, and trims it twice in the settle interval, 14 and 19 cycles after the corrector starts, by the measured lag over the line's delay gain. The settle interval is six logic cycles, so the corrector has moved before the trims. `benches/loop.py` now fails a run whose start error, measured from the waveforms, is more than 2 degrees from the one asked.
+
+Two things in ngspice cost runs on the way. A `stop when time > T` stays true once passed, so it stops again at every following step until it is deleted, and two trims then used the same lag and doubled the correction. `delete` takes debug numbers, and every vector in the `save` list takes one, so the deck sets its saves first and names the numbers of its stops in a comment. With both fixed, the tt run at 600 MHz and 50% duty started at -30.56 degrees against -30 asked (scratch copy of the bench with the committed circuits).
