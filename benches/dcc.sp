@@ -1,84 +1,131 @@
-Duty-cycle corrector in closed loop, line stood in for by inverters
-.param vdd=1.8 freq_mhz=800 duty_in_pct=40
+Duty-cycle corrector behind the receiver, in closed loop through a stand-in for the line and the output buffers
+.param vdd=1.8 freq_mhz=800 duty_in_pct=40 vcm=0.6 vdiff_pp=0.4
+.param steps=60 settled=60n
 .param period={1e-6/freq_mhz} edge=50p
-.param low_width={period*duty_in_pct/100-edge}
-.param release=10n
+.param width={period*duty_in_pct/100-edge}
+.param release=30n
+.option klu method=trap
 
 .subckt inverter in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 vsup vdd 0 {vdd}
+vdcc vdd_dcc 0 {vdd}
 xbias vdd nbias pbias vdd 0 bias
 
-* input clock, low for duty_in_pct so that the inverter gives it high
-vclk src 0 pulse({vdd} 0 {period/2} {edge} {edge} {low_width} {period})
-rsrc src src_r 50
-xdrive src_r in vdd 0 inverter
+* forwarded clock, 100 ohm differential source with pad capacitance
+vp src_p 0 pulse({vcm-vdiff_pp/4} {vcm+vdiff_pp/4} {period/2} {edge} {edge} {width} {period})
+vn src_n 0 pulse({vcm+vdiff_pp/4} {vcm-vdiff_pp/4} {period/2} {edge} {edge} {width} {period})
+rp src_p clk_p 50
+rn src_n clk_n 50
+cpadp clk_p 0 30f
+cpadn clk_n 0 30f
 
-* corrector, held at mid-scale until release
+* receiver
+xrx clk_p clk_n rx_out vdd 0 clock_rx
+cw_rx rx_out 0 3f
+
+* corrector, held at mid-scale while the receiver's coupling settles
 vhold hold 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
-xdut in ph0 ph0_n hold nbias ck_in vdd 0 dcc
-cck ck_in 0 7f
+xdut rx_out ph0 hold nbias ck_in vdd_dcc 0 dcc
+
+* loads on ck_in: line, logic divider, monitor gate and wire
+xdiv ck_in clk_logic vdd 0 tspc_div4
+cmon ck_in 0 3f
+cw_ck ck_in 0 10f
 
 * stand-in for the line
-xline1 ck_in line1 vdd 0 inverter
-xline2 line1 line2 vdd 0 inverter
-xline3 line2 line3 vdd 0 inverter
-xline4 line3 line4 vdd 0 inverter
+* A copy of the line's splitter loads ck_in as the line does, and two chains of four inverters give
+* p4 and n4. The whole line would cost four times the CPU time.
+xtp sp_p 0 ck_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn sp_p vdd ck_in 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xip sp_n ck_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin sp_n ck_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 sp_p p_1 vdd 0 inverter
+xp2 p_1 p_2 vdd 0 inverter
+xp3 p_2 p_3 vdd 0 inverter
+xp4 p_3 p4 vdd 0 inverter
+xn1 sp_n n_1 vdd 0 inverter
+xn2 n_1 n_2 vdd 0 inverter
+xn3 n_2 n_3 vdd 0 inverter
+xn4 n_3 n4 vdd 0 inverter
 
-* output buffers with their clock loads
-xbuf0 line4 ph0 vdd 0 out_buffer
-xbuf1 line3 ph0_n vdd 0 out_buffer
+* output buffer, and the complement loaded like a buffer input
+xbuf0 p4 ph0 vdd 0 out_buffer
+xloadn4 n4 vdd 0 tap_load
 cph0 ph0 0 50f
-cph0_n ph0_n 0 50f
 
-.option method=trap
-.tran {period/200} {release+240n}
+.tran {period/steps} {release+settled+21*period} 0 {period/steps}
 
 .control
 set num_threads=1
 run
-* per-cycle duty of ph0 from release to the end
-meas tran t_first when v(ph0)=0.9 rise=1 from=10.1n
+
+* duty of ph0 in every cycle after the release
+let half = v(vdd)[0]/2
 let t_end = time[length(time)-1]
-let k = 0
+meas tran t_release when v(hold)=$&half fall=1
+meas tran t_first when v(ph0)=$&half rise=1 from=$&t_release
+meas tran t_second when v(ph0)=$&half rise=2 from=$&t_release
+let cycle_time = t_second - t_first
+let count = 0
 let last_rise = t_first
-let dutylist = vector(400)*0
-let timelist = vector(400)*0
-while k < 399
-  if last_rise > t_end - 2.5n
-    break
-  end
-  meas tran t_fall when v(ph0)=0.9 fall=1 from=$&last_rise
-  meas tran t_next when v(ph0)=0.9 rise=1 from=$&t_fall
-  let dutylist[k] = 100*(t_fall-last_rise)/(t_next-last_rise)
-  let timelist[k] = t_next
+let duty_cycle = vector(200)*0
+let cycle_end = vector(200)*0
+while last_rise < t_end - 1.5*cycle_time
+  meas tran t_fall when v(ph0)=$&half fall=1 from=$&last_rise
+  meas tran t_next when v(ph0)=$&half rise=1 from=$&t_fall
+  let duty_cycle[count] = 100*(t_fall-last_rise)/(t_next-last_rise)
+  let cycle_end[count] = t_next
   let last_rise = t_next
-  let k = k + 1
+  let count = count + 1
 end
-let ncycles = k
+
+* final duty over the last 20 cycles
 let sum = 0
-let j = ncycles - 20
-while j < ncycles
-  let sum = sum + dutylist[j]
-  let j = j + 1
+let index = count - 20
+while index < count
+  let sum = sum + duty_cycle[index]
+  let index = index + 1
 end
 let duty_pct = sum/20
+let duty_error_pct = duty_pct - 50
 echo "duty_pct = $&duty_pct"
-let j = ncycles - 1
+echo "duty_error_pct = $&duty_error_pct"
+
+* time from release to the last cycle more than 0.5% away from the final duty
 let settle_ns = 0
-while j >= 0
-  if abs(dutylist[j]-duty_pct) > 1
-    let settle_ns = (timelist[j]-10n)*1e9
+let index = count - 1
+while index >= 0
+  if abs(duty_cycle[index]-duty_pct) > 0.5
+    let settle_ns = (cycle_end[index]-t_release)*1e9
     break
   end
-  let j = j - 1
+  let index = index - 1
 end
 echo "settle_ns = $&settle_ns"
-let t_last = timelist[ncycles-20]
-meas tran vctl_end avg v(xdut.vctl) from=$&t_last to=$&t_end
-echo "vctl_v = $&vctl_end"
+
+* share of time that ck_in is high while held, which must show that it toggles
+let ck_high = v(ck_in) gt half
+let t_hold = t_release - 10n
+meas tran hold_high avg ck_high from=$&t_hold to=$&t_release
+let hold_duty_pct = 100*hold_high
+echo "hold_duty_pct = $&hold_duty_pct"
+
+* receiver duty, control voltage and corrector power over the same cycles
+let t_from = cycle_end[count-21]
+let t_to = cycle_end[count-1]
+meas tran in_rise when v(rx_out)=$&half rise=1 from=$&t_from
+meas tran in_fall when v(rx_out)=$&half fall=1 from=$&in_rise
+meas tran in_next when v(rx_out)=$&half rise=1 from=$&in_fall
+let duty_rx_pct = 100*(in_fall-in_rise)/(in_next-in_rise)
+echo "duty_rx_pct = $&duty_rx_pct"
+meas tran vctl_v avg v(xdut.vctl) from=$&t_from to=$&t_to
+echo "vctl_end = $&vctl_v"
+meas tran dcc_supply_a avg i(vdcc) from=$&t_from to=$&t_to
+let power_uw = -dcc_supply_a*v(vdd)[0]*1e6
+echo "power_uw = $&power_uw"
 .endc
 .end

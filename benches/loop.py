@@ -13,8 +13,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from quad_dll import measure, spice  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
-VCTRL_MID = 0.9
-VCTRL_RANGE = (0.5, 1.3)
+VCTRL_MID = 0.75
+VCTRL_RANGE = (0.55, 1.25)
 BANDS = 16
 LAST_CYCLES = 20
 START_TOLERANCE_DEG = 2
@@ -46,8 +46,8 @@ class Line:
 def preset(line, period, phase_error_deg):
     """Shortest-delay band that reaches one period at mid-range, and the vctrl of the asked error.
 
-    Lock then sits in the upper half of the control range, where the line runs at every frequency, and
-    the preset error has room on both sides.
+    Lock then sits at or above VCTRL_MID, low in the window where the logic's search also locks, and the
+    preset error has room on both sides.
     """
     band = next((code for code in range(BANDS) if line.delay(code, VCTRL_MID) >= period), None)
     if band is None:

@@ -44,7 +44,7 @@ vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 3n 0 3.05n {vdd})
 * The switch reaches the loop capacitor's node inside the IP by its flattened name.
 vpreset preset_level 0 {vctrl_start}
 spreset preset_level xdut.vctrl vdd release preset_switch
-.model preset_switch sw vt={vdd/2} vh=0.05 ron=200 roff=1e13
+.model preset_switch sw vt={vdd/2} vh=0.05 ron=20 roff=1e13
 .ic v(xdut.vctrl)={vctrl_start}
 .tran {period/steps} {cycles*period} 0 {period/steps}
 .csparam half={vdd/2}

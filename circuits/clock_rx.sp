@@ -1,16 +1,33 @@
-* Forwarded clock receiver, self-biased complementary amplifier and inverter
+* Forwarded clock receiver, self-biased complementary amplifier and inverter behind coupling capacitors
 .subckt clock_rx clk_p clk_n out vdd vss
+
+* input coupling
+* Coupling makes the duty independent of the input common mode, which otherwise left one pair nearly off.
+* bottom plates on the pad side, where the source drives them
+xccp in_p clk_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn in_n clk_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* about 50 kohm, 10 ns with the coupling capacitor
+xrbp in_p mid_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.75
+xrbn in_n mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.75
+
+* mid-supply bias, about 4.5 uA
+* in_p rests about 25 mV below in_n, so that out sits low when the clock stops. With equal inputs
+* the amplifier rests at its trip point and out at a mid level that the corrector would take.
+xrmu vdd mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xroff mid mid_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=1
+xrmd mid_p vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * nmos input pair and tail
 * pairs at Lmin for speed, the tails twice the pair width
-xn1 bias clk_n tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2 amp clk_p tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn1 bias in_n tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 amp in_p tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnt tail_n bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos input pair and tail
 * twice the nmos widths for equal strength
-xp1 bias clk_n tail_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp2 amp clk_p tail_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp1 bias in_n tail_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2 amp in_p tail_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpt tail_p bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output inverter
@@ -22,4 +39,8 @@ cw1 bias vss 1f
 cw2 amp vss 1f
 cw3 tail_n vss 1f
 cw4 tail_p vss 1f
+cw5 in_p vss 2f
+cw6 in_n vss 2f
+cw7 mid vss 1f
+cw8 mid_p vss 0.5f
 .ends

@@ -5,24 +5,47 @@
 * the other. The delayed edge can only win if it led by more than W.
 
 * window delays W
-* Both inputs pass two inverters, and the delayed pair has twice the channel
-* length, so W is the difference of two matched paths.
-xpwd1 dn_1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnwd1 dn_1 dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpwd2 dn_late dn_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnwd2 dn_late dn_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpwu1 up_1 up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnwu1 up_1 up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpwu2 up_late up_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnwu2 up_late up_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpbd1 dn_b1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnbd1 dn_b1 dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpbd2 dn_early dn_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnbd2 dn_early dn_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpbu1 up_b1 up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnbu1 up_b1 up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpbu2 up_early up_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnbu2 up_early up_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Both paths of an input discharge an equal MIM node through equal NMOS devices, and the delayed
+* one has a poly resistor in series, so W follows RC and not the driver. The resistor's negative
+* temperature coefficient offsets the capacitor's spread, because the slow corner is also the hot one.
+* The delayed path resets at once and the undelayed one slowly. A delayed pulse then always ends
+* first, and the arbiter cannot grant it at the end of a pair.
+
+* dn, delayed path
+xndnl dn_r dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 7 kOhm
+xrdnl dn_x dn_r vss sky130_fd_pr__res_xhigh_po_0p35 l=1.03
+* resets the slow node at once
+xpdnl dn_x dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcdnl dn_x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xpdnl2 dn_late dn_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xndnl2 dn_late dn_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* dn, undelayed path
+xndne dn_e dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak: slow fall, so this pulse outlasts the delayed one
+xpdne dn_e dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdne dn_e vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xpdne2 dn_early dn_e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xndne2 dn_early dn_e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* up, delayed path
+xnupl up_r up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 7 kOhm
+xrupl up_x up_r vss sky130_fd_pr__res_xhigh_po_0p35 l=1.03
+* resets the slow node at once
+xpupl up_x up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcupl up_x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xpupl2 up_late up_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnupl2 up_late up_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* up, undelayed path
+xnupe up_e up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak: slow fall, so this pulse outlasts the delayed one
+xpupe up_e up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcupe up_e vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xpupe2 up_early up_e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnupe2 up_early up_e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * early arbiter, delayed dn against up
 xpea1 egrant_n dn_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -36,6 +59,10 @@ xneb2 ebmid egrant_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xpeg egrant egrant_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xneg egrant egrant_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* dummy load: the block node sees the grant inverter's load too, so the race has no bias
+xped eblock_d eblock_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xned eblock_d eblock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * late arbiter, delayed up against dn
 xpla1 lgrant_n up_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpla2 lgrant_n lblock_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -47,6 +74,10 @@ xnlb1 lblock_n dn_early lbmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.243
 xnlb2 lbmid lgrant_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplg lgrant lgrant_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnlg lgrant lgrant_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* dummy load
+xpld lblock_d lblock_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnld lblock_d lblock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stall timer
 * A kit resistor discharges a MIM capacitor while either pulse is high, so
@@ -103,38 +134,42 @@ xpso stall stall_qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xnso stall stall_qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads
-cw1 dn_1 vss 0.5f
-cw2 dn_late vss 0.5f
-cw3 up_1 vss 0.5f
-cw4 up_late vss 0.5f
-cw5 dn_b1 vss 0.5f
-cw6 dn_early vss 0.5f
-cw7 up_b1 vss 0.5f
-cw8 up_early vss 0.5f
-cw9 egrant_n vss 0.5f
-cw10 eblock_n vss 0.5f
-cw11 eamid vss 0.5f
-cw12 ebmid vss 0.5f
-cw13 egrant vss 0.5f
-cw14 lgrant_n vss 0.5f
-cw15 lblock_n vss 0.5f
-cw16 lamid vss 0.5f
-cw17 lbmid vss 0.5f
-cw18 lgrant vss 0.5f
-cw19 anytop vss 0.5f
-cw20 none vss 0.5f
-cw21 any vss 1f
-cw22 ramp vss 1f
-cw23 ramp_r vss 0.5f
-cw24 stall_grant vss 0.5f
-cw25 clear_n vss 1f
-cw26 early_q vss 0.5f
-cw27 early_qn vss 0.5f
-cw28 esmid vss 0.5f
-cw29 late_q vss 0.5f
-cw30 late_qn vss 0.5f
-cw31 lsmid vss 0.5f
-cw32 stall_q vss 0.5f
-cw33 stall_qn vss 0.5f
-cw34 ssmid vss 0.5f
+cw1 dn_r vss 0.5f
+cw2 dn_x vss 0.5f
+cw3 up_r vss 0.5f
+cw4 up_x vss 0.5f
+cw5 dn_late vss 0.5f
+cw6 up_late vss 0.5f
+cw7 dn_e vss 0.5f
+cw8 up_e vss 0.5f
+cw9 dn_early vss 0.5f
+cw10 up_early vss 0.5f
+cw11 egrant_n vss 0.5f
+cw12 eblock_n vss 0.5f
+cw13 eamid vss 0.5f
+cw14 ebmid vss 0.5f
+cw15 egrant vss 0.5f
+cw16 lgrant_n vss 0.5f
+cw17 lblock_n vss 0.5f
+cw18 lamid vss 0.5f
+cw19 lbmid vss 0.5f
+cw20 lgrant vss 0.5f
+cw21 anytop vss 0.5f
+cw22 none vss 0.5f
+cw23 any vss 1f
+cw24 ramp vss 1f
+cw25 ramp_r vss 0.5f
+cw26 stall_grant vss 0.5f
+cw27 clear_n vss 1f
+cw28 early_q vss 0.5f
+cw29 early_qn vss 0.5f
+cw30 esmid vss 0.5f
+cw31 late_q vss 0.5f
+cw32 late_qn vss 0.5f
+cw33 lsmid vss 0.5f
+cw34 stall_q vss 0.5f
+cw35 stall_qn vss 0.5f
+cw36 ssmid vss 0.5f
+cw37 eblock_d vss 0.5f
+cw38 lblock_d vss 0.5f
 .ends

@@ -10,7 +10,7 @@ xbias bias_en nbias pbias vdd vss bias
 
 * receiver and duty-cycle corrector
 xrx clk_p clk_n rx_out vdd vss clock_rx
-xdcc rx_out ph0 ph0_n dcc_hold nbias ck_in vdd vss dcc
+xdcc rx_out ph0 dcc_hold nbias ck_in vdd vss dcc
 
 * line and its bias
 xlbias vctrl vbn vbp vdd vss line_bias
@@ -22,14 +22,13 @@ xbuf90 p1 ph90 vdd vss out_buffer
 xbuf180 p2 ph180 vdd vss out_buffer
 xbuf270 p3 ph270 vdd vss out_buffer
 
-* detector reference and corrector complement, loaded as a phase output
+* detector reference, loaded as a phase output
 xbufref t0 ref_buf vdd vss out_buffer
-xbufn4 n4 ph0_n vdd vss out_buffer
 cref ref_buf vss 50f
-cph0n ph0_n vss 50f
 
 * complement taps, each loaded like a buffer input
 xloadt0n t0_n vdd vss tap_load
+xloadn4 n4 vdd vss tap_load
 xloadn1 n1 vdd vss tap_load
 xloadn2 n2 vdd vss tap_load
 xloadn3 n3 vdd vss tap_load

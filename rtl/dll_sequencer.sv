@@ -209,7 +209,9 @@ module dll_sequencer #(
       band         <= band_next;
       pfd_release  <= release_next;
       dcc_hold     <= !release_next && (state_next != SETTLE);
-      pump_preset  <= (state_next == PRESET);
+      // The preset is applied through the bias wait as well, so a direct start also begins
+      // from the preset and takes no extra cycles for it.
+      pump_preset  <= (state_next == PRESET) || (state_next == WAIT_BIAS);
       window_clear <= clear_next;
       locked       <= (state_next == TRACK);
       lock_lost    <= lost_next;

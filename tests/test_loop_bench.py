@@ -81,14 +81,24 @@ class FakeLine:
 def test_preset_finds_band_and_error():
     line = FakeLine()
     band, vctrl, error, gain = loop.preset(line, PERIOD, 30)
-    assert band == 1
+    assert band == 0
     assert error == pytest.approx(30, abs=0.6)
     assert line.delay(band, vctrl) == pytest.approx(PERIOD * (1 + 30 / 360), abs=2e-12)
-    assert gain == pytest.approx(0.96e-9, rel=1e-3)
+    assert gain == pytest.approx(0.8e-9, rel=1e-3)
     band, vctrl_minus, error, _ = loop.preset(FakeLine(), PERIOD, -30)
-    assert band == 1
+    assert band == 0
     assert error == pytest.approx(-30, abs=0.6)
     assert vctrl_minus > vctrl
+
+
+def test_preset_steps_past_a_band_too_short():
+    class QuickLine(FakeLine):
+        def delay(self, band, vctrl):
+            return 0.8 * super().delay(band, vctrl)
+
+    band, vctrl, error, _ = loop.preset(QuickLine(), PERIOD, 30)
+    assert band == 1
+    assert error == pytest.approx(30, abs=0.6)
 
 
 def test_preset_refuses_line_too_fast():

@@ -183,7 +183,7 @@ class Loop:
             if out["mon_clear"]:
                 self.events = 0
             elif out["mon_meas"]:
-                if self.monitor.cycle("meas", trim=out["mon_trim"], centre=out["centre"], band=band):
+                if self.monitor.cycle("meas", trim=out["mon_trim"], centre=out["centre"]):
                     self.events = (self.events + 1) & COUNTER_MASK
         self.flag_log.append(flagged)
         dut.early.value = int(flags.early)
@@ -205,7 +205,7 @@ class Loop:
             self.dut.ring_div.value = 0
         self.ring_setting = setting
         if setting is not None:
-            period = 2 * round(2 * self.monitor.ring_period_ps(trim=setting[0], centre=setting[1], band=band))
+            period = 2 * round(2 * self.monitor.ring_period_ps(trim=setting[0], centre=setting[1]))
             self.ring_periods.append(period)
             self.ring = Clock(self.dut.ring_div, period, unit="ps", impl="gpi")
             self.ring.start(start_high=False)

@@ -412,6 +412,9 @@ async def lock_within_40_cycles(dut):
     freq = 800.0
     band, _ = lock_point(params, freq)
     vctrl = Line(params.line_table).vctrl_for(band, 1e6 / freq * (1 + 30 / 360))
+    # A direct start also presets vctrl, so the preset is put at the 30 degree point, as the
+    # transistor bench holds it there until the release.
+    params = dataclasses.replace(params, preset_v=vctrl)
     loop = Loop(dut, params, freq, vctrl=vctrl)
     state = {"release": None, "settled": None}
     loop.inject = release_watch(state, params.window_ps)

@@ -1,0 +1,578 @@
+#!/usr/bin/env python3
+"""Model bench: block figures at the corner, then the phase-domain model; with `check`, a phase step on transistors."""
+
+import dataclasses
+import json
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from quad_dll import measure, model, spice  # noqa: E402
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+FREQUENCIES = (600.0, 700.0, 800.0)
+LOCK_STEP_V = 0.03
+PUMP_SPAN_V = 0.05
+INPUT_JITTER_PS = 15.0
+LOGIC_MHZ = 210.0
+STEP_DEG = 30
+STEP_CYCLES = 24
+SENSE_OHM = 1000.0
+NUMBER = re.compile(rf"^{spice.NUMBER}$")
+
+
+def points(log, required):
+    """Rows that a deck printed as 'point = N name = value ...', joined by point number.
+
+    Every field must be a number, every row must hold `required`, and a log with no row fails.
+    """
+    joined = {}
+    for line in log.split("\n"):
+        if not line.startswith("point = "):
+            continue
+        row = {}
+        for name, text in re.findall(r"(\w+) = (\S*)", line):
+            if not NUMBER.match(text):
+                raise spice.SimulationError(f"field {name} is not a number in: {line.strip()}")
+            row[name] = int(float(text)) if name in ("point", "band") else float(text)
+        joined.setdefault(row["point"], {}).update(row)
+    if not joined:
+        raise spice.SimulationError(f"the run printed no point with {required}")
+    rows = [joined[key] for key in sorted(joined)]
+    for row in rows:
+        if required not in row:
+            raise spice.SimulationError(f"point {row['point']} has no {required}")
+    return rows
+
+
+class Blocks:
+    """The block decks at one corner."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
+
+    def run(self, deck, name, params=None, lines=None):
+        text = spice.compose(BENCHES / deck, params or {}, self.header, self.netlist)
+        for pattern, replacement in (lines or {}).items():
+            text, count = re.subn(rf"(?m)^\s*{re.escape(pattern)}.*$", replacement, text, count=1)
+            if count != 1:
+                raise spice.SimulationError(f"{deck} has no line '{pattern}'")
+        return spice.run(text, self.folder, name)
+
+    def window_and_preset(self):
+        log = self.run("model_vctrl.sp", "vctrl")
+        return {name: spice.value(log, name) for name in ("v_low", "v_high", "preset_v", "preset_tau_ns")}
+
+    def lock_window(self):
+        log = self.run("model_flags.sp", "flags")
+        return spice.value(log, "w_early_ps"), spice.value(log, "w_late_ps")
+
+    def line(self, name, freqs, bands, volts, stop_ps=1e6, stop_below=0.0):
+        """Delay of the four stages at each point, -1 where the taps show no edge.
+
+        The list ends early at a point below stop_below that shows no edge or is longer than stop_ps.
+        """
+        def listed(values, digits):
+            return " ".join(f"{value:.{digits}f}" for value in values)
+        # ngspice makes a one-value list a scalar, which cannot be indexed
+        if len(bands) == 1:
+            freqs, bands, volts = freqs * 2, bands * 2, volts * 2
+        log = self.run("model_line.sp", name, {"stop_ps": f"{stop_ps:.1f}", "stop_below": f"{stop_below:.4f}"}, {
+            "compose freqs values": f"compose freqs values {listed(freqs, 3)}",
+            "compose bands values": f"compose bands values {' '.join(str(int(band)) for band in bands)}",
+            "compose volts values": f"compose volts values {listed(volts, 5)}",
+        })
+        return points(log, "delay_ps")
+
+    def pump(self, volts, freq_mhz):
+        levels = " ".join(f"{value:.4f}" for value in volts)
+        log = self.run("model_pump.sp", "pump", {"freq_mhz": freq_mhz}, {"foreach level": f"foreach level {levels}"})
+        rows = points(log, "vctrl")
+        found = []
+        for row in rows:
+            for name in ("loop_cap_pf", "release_ps", "step_up_mv", "up_up_ps", "up_dn_ps", "step_dn_mv", "dn_up_ps",
+                         "dn_dn_ps"):
+                if name not in row:
+                    raise spice.SimulationError(f"pump point {row['point']} lacks {name}")
+            found.append(pump_currents(row))
+        return found
+
+
+def pump_currents(row):
+    """Up and dn currents from the charge of the up-leading and dn-leading sets, solved together."""
+    cap = row["loop_cap_pf"] * 1e-12
+    widths = np.array([[row["up_up_ps"], -row["up_dn_ps"]], [row["dn_up_ps"], -row["dn_dn_ps"]]]) * 1e-12
+    charge = np.array([row["step_up_mv"], row["step_dn_mv"]]) * 1e-3 * cap
+    if not (0 < cap < 1e-10 and np.all(np.isfinite(widths)) and np.all(widths[:, 0] > 0)):
+        raise spice.SimulationError(f"pump point {row['point']} has a bad capacitance or pulse width")
+    up, dn = np.linalg.solve(widths, charge) * 1e6
+    if not (up > 0 and dn > 0):
+        raise spice.SimulationError(f"pump point {row['point']} gives up {up:.1f} uA and dn {dn:.1f} uA")
+    return {"vctrl": row["vctrl"], "icp_up_ua": float(up), "icp_dn_ua": float(dn), "loop_cap_pf": row["loop_cap_pf"],
+            "pulse_min_ps": (row["up_dn_ps"] + row["dn_up_ps"]) / 2, "release_ps": row["release_ps"]}
+
+
+def spectra(log):
+    """Noise densities that the noise deck printed, by point and kind, in V/sqrt(Hz)."""
+    found = {}
+    pattern = rf"^spectrum = (\d+) kind = (\w+) freq = ({spice.NUMBER}) density = ({spice.NUMBER})\s*$"
+    for line in log.split("\n"):
+        if line.startswith("spectrum = "):
+            match = re.match(pattern, line.strip())
+            if not match:
+                raise spice.SimulationError(f"unreadable noise line: {line.strip()}")
+            found.setdefault((int(match[1]), match[2]), []).append((float(match[3]), float(match[4])))
+    if not found:
+        raise spice.SimulationError("the noise run printed no spectrum")
+    result = {}
+    for key, pairs in found.items():
+        freqs, densities = np.array(pairs).T
+        if len(freqs) < 10 or np.any(np.diff(freqs) <= 0) or not np.all(np.isfinite(densities)):
+            raise spice.SimulationError(f"spectrum {key} is short, unordered or not finite")
+        result[key] = (freqs, densities)
+    return result
+
+
+def white_level(freqs, density):
+    """Flat floor of a current spectrum, its least value between 100 MHz and 1 GHz."""
+    inside = (freqs >= 1e8) & (freqs <= 1e9)
+    if not np.any(inside):
+        raise spice.SimulationError("a noise spectrum does not reach 100 MHz to 1 GHz")
+    return float(np.min(density[inside]))
+
+
+def noise_sources(found, currents, point, freq_mhz, pulse_min_ps, icp_ua, buffer_ps):
+    """Timing-error densities of the line, its bias, the dummy stage, the buffers and the pump.
+
+    A starved node of a stage slews for about an eighth of the period, so its white current noise
+    adds (S/2) t / I^2 of variance to each edge, and its slow noise moves the delay by t dI / I. The
+    bias share is common to every node, so it is added in amplitude.
+    """
+    period = 1e-6 / freq_mhz
+    clock = freq_mhz * 1e6
+    node = period / 8
+
+    def current(kind):
+        freqs, density = found[(point, kind)]
+        return freqs, (density / SENSE_OHM) ** 2
+
+    def excess(spectrum, white):
+        return np.maximum(spectrum - white, 0.0)
+
+    freqs, total_dn = current("dn_total")
+    _, total_up = current("up_total")
+    device_dn, device_up = current("dn_diff")[1] / 2, current("up_diff")[1] / 2
+    bias_dn, bias_up = np.maximum(total_dn - device_dn, 0), np.maximum(total_up - device_up, 0)
+    i_dn, i_up = currents["i_dn"], currents["i_up"]
+    white_dn, white_up = white_level(freqs, device_dn), white_level(freqs, device_up)
+
+    # one stage: a falling and a rising starved node
+    stage_variance = white_dn / 2 * node / i_dn ** 2 + white_up / 2 * node / i_up ** 2
+    stage_slow = node ** 2 * (excess(device_dn, white_dn) / i_dn ** 2 + excess(device_up, white_up) / i_up ** 2)
+    stage_bias = node * (np.sqrt(bias_dn) / i_dn + np.sqrt(bias_up) / i_up)
+    flat = np.ones_like(freqs)
+    sources = [
+        ("line", freqs, 4 * (2 * stage_variance / clock * flat + stage_slow), "line"),
+        ("line_bias", freqs, (4 * stage_bias) ** 2, "line"),
+        ("dummy", freqs, 2 * stage_variance / clock * flat + stage_slow + stage_bias ** 2, "input"),
+    ]
+
+    # buffer inverters, each taken to slew for a quarter of the buffer's delay
+    step = buffer_ps * 1e-12 / 4
+    buffer_white = np.zeros_like(freqs)
+    buffer_slow = np.zeros_like(freqs)
+    for index in range(1, 5):
+        _, spectrum = current(f"buf{index}")
+        level = abs(currents[f"i_buf{index}"])
+        white = white_level(freqs, spectrum)
+        buffer_white += 2 * (white / 2 * step / level ** 2) / clock
+        buffer_slow += step ** 2 * excess(spectrum, white) / level ** 2
+    sources.append(("output_buffer", freqs, buffer_white + buffer_slow, "direct"))
+    sources.append(("reference_buffer", freqs, buffer_white + buffer_slow, "tracked"))
+
+    # pump charge in each minimum pulse, against the charge that corrects one second of error
+    _, pump = current("pump")
+    width = pulse_min_ps * 1e-12
+    pump_white = white_level(freqs, pump)
+    charge = width ** 2 * pump + pump_white * width * max(1 / clock - width, 0.0)
+    sources.append(("pump", freqs, charge / (icp_ua * 1e-6) ** 2, "tracked"))
+    return sources
+
+
+def table_of(rows):
+    return tuple((row["band"], row["vctrl"], row["delay_ps"]) for row in rows if row["delay_ps"] > 0)
+
+
+def logic_counts():
+    """The sequencer's waits and counts as the RTL sets them."""
+    text = (ROOT / "rtl" / "dll_sequencer.sv").read_text()
+    found = {}
+    for name, key in (("BIAS_WAIT", "bias_wait"), ("PRESET_WAIT", "preset_wait"), ("SETTLE_WAIT", "settle_wait"),
+                      ("RELEASE_BLANK", "release_blank"), ("LOCK_CYCLES", "lock_count"), ("K", "slew_timeout"),
+                      ("L", "loss_count")):
+        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not match:
+            raise spice.SimulationError(f"rtl/dll_sequencer.sv sets no parameter {name}")
+        found[key] = int(match[1])
+    return found
+
+
+def measure_params(blocks, frequencies=FREQUENCIES, flags=True):
+    """Every model parameter from the block decks at this corner, printed as it is found.
+
+    Without `flags` the lock window is not simulated and W keeps its typical value, which the
+    step response does not use.
+    """
+    control = blocks.window_and_preset()
+    if flags:
+        w_early, w_late = blocks.lock_window()
+    else:
+        w_early = w_late = model.Params.typical().window_ps
+    v_low, v_high = control["v_low"], control["v_high"]
+    if not 0 < v_low < v_high < blocks.vdd:
+        raise spice.SimulationError(f"window thresholds {v_low:.3f} and {v_high:.3f} V out of order")
+
+    # band 0 across the window, then every band at the low threshold up to the first that holds the
+    # longest period, which is as far as the band search goes
+    longest = 1e6 / min(frequencies)
+    span = v_high - v_low
+    freqs = [min(frequencies)] * (3 + model.BANDS)
+    bands = [0, 0, 0] + list(range(model.BANDS))
+    volts = [v_high, v_low + span / 2, v_low + span / 4] + [v_low] * model.BANDS
+    rows = blocks.line("line_window", freqs, bands, volts, stop_ps=longest, stop_below=v_low + span / 8)
+    table = table_of(rows)
+
+    # the line near each lock point, for its delay gain
+    base = model.Params(vdd=blocks.vdd, line_table=table, icp_up_ua=1.0, icp_dn_ua=1.0, loop_cap_pf=1.0,
+                        pulse_min_ps=100.0, release_ps=400.0, preset_v=control["preset_v"],
+                        preset_tau_ns=control["preset_tau_ns"], window_ps=min(w_early, w_late), stall_ns=3.0,
+                        v_low=v_low, v_high=v_high)
+    near = []
+    for freq in frequencies:
+        found = model.lock_point(base, freq)
+        if found is None:
+            print(f"note: no band holds {freq:.0f} MHz inside the window")
+        else:
+            near.append((freq, found[0], found[1]))
+    if not near:
+        raise spice.SimulationError("no band holds any of the frequencies inside the window")
+    freqs, bands, volts = [], [], []
+    for band in sorted({band for _, band, _ in near} - {0}):
+        freqs.append(min(frequencies))
+        bands.append(band)
+        volts.append(v_high)
+    for freq, band, vctrl in near:
+        freqs += [freq, freq]
+        bands += [band, band]
+        volts += [vctrl - LOCK_STEP_V, vctrl + LOCK_STEP_V]
+    rows += blocks.line("line_lock", freqs, bands, volts)
+    table = table_of(rows)
+    for row in rows:
+        print(f"line_delay_ps = {row['delay_ps']:.2f}  (band {row['band']}, {row['vctrl']:.4f} V, {row['freq_mhz']:.0f} MHz)")
+
+    # pump at the lock points of the lowest and highest frequency
+    base = dataclasses.replace(base, line_table=table)
+    held = [freq for freq, _, _ in near]
+    ends = [model.lock_point(base, freq) for freq in sorted({min(held), max(held)})]
+    if None in ends:
+        raise spice.SimulationError("a lock point moved out of the window once the line was measured near it")
+    levels = sorted({vctrl for _, vctrl in ends})
+    # one pump point serves lock points closer than the pump's currents change over
+    if levels[-1] - levels[0] < PUMP_SPAN_V:
+        levels = [float(np.mean(levels))]
+    pumps = blocks.pump(levels, max(held))
+    for pump in pumps:
+        print(f"icp_up_ua = {pump['icp_up_ua']:.2f}  (vctrl {pump['vctrl']:.4f} V)")
+        print(f"icp_dn_ua = {pump['icp_dn_ua']:.2f}  (vctrl {pump['vctrl']:.4f} V)")
+
+    counts = logic_counts()
+    params = dataclasses.replace(
+        base, loop_cap_pf=pumps[0]["loop_cap_pf"], pulse_min_ps=float(np.mean([pump["pulse_min_ps"] for pump in pumps])),
+        release_ps=pumps[0]["release_ps"], **counts)
+    for name in ("v_low", "v_high", "preset_v", "preset_tau_ns"):
+        print(f"{name} = {getattr(params, name):.4f}")
+    if flags:
+        print(f"w_early_ps = {w_early:.1f}")
+        print(f"w_late_ps = {w_late:.1f}")
+    print(f"loop_cap_pf = {params.loop_cap_pf:.4f}")
+    print(f"pulse_min_ps = {params.pulse_min_ps:.2f}")
+    print(f"release_ps = {params.release_ps:.2f}")
+    for name, value in counts.items():
+        print(f"logic_{name} = {value}")
+    if not v_low < params.preset_v < v_high:
+        print(f"note: the preset, {params.preset_v:.3f} V, lies outside the window")
+    buffers = [row["buffer_ps"] for row in rows if "buffer_ps" in row]
+    if not buffers:
+        raise spice.SimulationError("no line point gave the output buffer's delay")
+    print(f"buffer_ps = {np.mean(buffers):.2f}")
+    return params, pumps, float(np.mean(buffers)), held
+
+
+def at_frequency(params, pumps, freq_mhz):
+    """Parameters with the pump's currents interpolated to the lock point of one frequency; None if no band holds it."""
+    found = model.lock_point(params, freq_mhz)
+    if found is None:
+        return None
+    volts = np.array([pump["vctrl"] for pump in pumps])
+    order = np.argsort(volts)
+    pick = {name: float(np.interp(found[1], volts[order], np.array([pump[name] for pump in pumps])[order]))
+            for name in ("icp_up_ua", "icp_dn_ua")}
+    local = dataclasses.replace(params, **pick)
+    # the pump's static error moves the lock point, so it is found again with these currents
+    again = model.lock_point(local, freq_mhz)
+    if again is None:
+        return None
+    return local, again[0], again[1]
+
+
+def held_frequencies(params, pumps, frequencies=FREQUENCIES):
+    held = [freq for freq in frequencies if at_frequency(params, pumps, freq) is not None]
+    for freq in frequencies:
+        if freq not in held:
+            print(f"note: no band holds {freq:.0f} MHz inside the window once the pump's static error is counted")
+    return held
+
+
+def run_noise(blocks, params, pumps, buffer_ps, record, held):
+    """Added jitter at each frequency from the noise analyses at its lock point."""
+    locks = [at_frequency(params, pumps, freq) for freq in held]
+    levels = " ".join(f"{vctrl:.4f}" for _, _, vctrl in locks)
+    log = blocks.run("model_noise.sp", "noise", {"sense": f"{SENSE_OHM:g}"}, {"foreach level": f"foreach level {levels}"})
+    currents = {row["point"]: row for row in points(log, "i_dn")}
+    found = spectra(log)
+    for point, (freq, (local, band, vctrl)) in enumerate(zip(held, locks)):
+        row = currents.get(point)
+        if row is None or not all(row.get(name, 0) > 0 for name in ("i_dn", "i_up", "i_buf1", "i_buf2", "i_buf3", "i_buf4")):
+            raise spice.SimulationError(f"noise point {point} lacks a positive sense current")
+        a = model.loop_gain(local, freq)
+        sources = noise_sources(found, row, point, freq, local.pulse_min_ps, local.icp_ua, buffer_ps)
+        total, shares = model.added_jitter_ps(sources, a, freq)
+        record["noise"][f"{freq:.0f}"] = [[name, list(offsets), list(density), path]
+                                          for name, offsets, density, path in sources]
+        for name, share in shares.items():
+            print(f"jitter_{name}_ps = {share:.3f}  ({freq:.0f} MHz)")
+        print(f"added_jitter_ps = {total:.3f}  ({freq:.0f} MHz)")
+
+
+def run_model(params, pumps, corner, record, held):
+    """The model's figures at this corner, for the frequencies that a band holds inside the window."""
+    for freq in held:
+        local, band, vctrl = at_frequency(params, pumps, freq)
+        line = model.Line(local.line_table)
+        a = model.loop_gain(local, freq, line)
+        record["loop_gain"][f"{freq:.0f}"] = a
+        print(f"lock_band = {band}  ({freq:.0f} MHz)")
+        print(f"lock_vctrl = {vctrl:.4f}  ({freq:.0f} MHz)")
+        print(f"delay_gain_ps_per_v = {line.gain_ps_per_v(band, vctrl):.1f}  ({freq:.0f} MHz)")
+        print(f"loop_gain = {a:.4f}  ({freq:.0f} MHz)")
+        print(f"static_error_ps = {model.static_phase_error_ps(local):.2f}  ({freq:.0f} MHz)")
+        print(f"bandwidth_mhz = {model.bandwidth_mhz(a, freq):.3f}  ({freq:.0f} MHz)")
+
+    # window and counts under input jitter
+    local, band, vctrl = at_frequency(params, pumps, max(held))
+    a = model.loop_gain(local, max(held))
+    flagged = model.flag_probability(local, a, INPUT_JITTER_PS)
+    sigma_v = model.vctrl_sigma_v(local, a, INPUT_JITTER_PS)
+    slew, lock, loss = model.choose_counts(flagged, LOGIC_MHZ, sigma_v, 3 * sigma_v)
+    print(f"flag_probability = {flagged:.3e}  (W {local.window_ps:.1f} ps, {INPUT_JITTER_PS:.0f} ps rms, {corner})")
+    print(f"chosen_k = {slew}")
+    print(f"chosen_m = {lock}")
+    print(f"chosen_l = {loss}")
+    if loss > params.loss_count:
+        print(f"note: the logic's L of {params.loss_count} is below the {loss} that this corner's W needs")
+
+    for freq in held:
+        local, _, _ = at_frequency(params, pumps, freq)
+        time_us, band, vctrl = model.cold_start_us(local, freq, INPUT_JITTER_PS, seed=1)
+        print(f"cold_lock_band = {band}  ({freq:.0f} MHz)")
+        print(f"cold_lock_us = {time_us:.3f}  ({freq:.0f} MHz)")
+
+
+def step_figures(waves, log, period, step_ps, vdd):
+    """Phase error of each cycle from the step on, less its mean over the cycles before, and the preset seen."""
+    names = waves.dtype.names
+    time = waves["time"]
+    level = vdd / 2
+    found = re.findall(rf"^step_at = ({spice.NUMBER})", log, re.M)
+    if not found:
+        raise spice.SimulationError("the run never locked, so no step was switched in")
+    step_at = float(found[-1])
+
+    ref = measure.crossings(time, waves[names[1]], level)
+    feedback = measure.crossings(time, waves[names[2]], level)
+    ref = ref[(ref > ref[0] + period) & (ref < feedback[-1] - period / 2)]
+    errors = measure.nearest_offsets(feedback, ref) * -1
+    after = np.flatnonzero((ref > step_at) & (errors < errors[ref < step_at][-1] - step_ps / 2))
+    if not len(after):
+        raise spice.SimulationError("no cycle after the switch shows the step")
+    first = after[0]
+    if first < 20:
+        raise spice.SimulationError("fewer than twenty cycles before the step")
+    static = float(np.mean(errors[first - 5:first]))
+    periods = np.diff(ref)
+    deviations = periods[first - 1:] - np.mean(periods[first - 20:first - 1])
+
+    release = measure.crossings(time, waves[names[3]], level)
+    if not len(release):
+        raise spice.SimulationError("the detector was never released")
+    at_release = int(np.searchsorted(time, release[0]))
+    preset = measure.crossings(time, waves[names[6]], level)
+    band = sum(int(waves[name][at_release] > level) << bit for bit, name in zip((3, 2, 1, 0), names[8:12]))
+    return {"trajectory": errors[first:] - static, "deviations": deviations, "static": static,
+            "preset_vctrl": float(waves[names[7]][at_release]),
+            "preset_pulses": len(preset), "release_band": band}
+
+
+def step_error_pct(measured, expected, step):
+    """Largest difference over the cycles after the step's own, as a share of the step."""
+    measured, expected = np.asarray(measured, dtype=float), np.asarray(expected, dtype=float)
+    if measured.shape != expected.shape or len(measured) < 2 or not np.all(np.isfinite(measured)):
+        raise measure.MeasureError("the trajectories differ in length or hold a non-finite value")
+    return 100 * float(np.max(np.abs(measured[1:] - expected[1:]))) / step
+
+
+def check(blocks, params, pumps, vdd):
+    """The phase step on the whole transistor deck against the model's response."""
+    freq = max(FREQUENCIES)
+    period = 1e-6 / freq
+    local, band, vctrl = at_frequency(params, pumps, freq)
+    a = model.loop_gain(local, freq)
+    print(f"loop_gain = {a:.4f}  ({freq:.0f} MHz)")
+    print(f"band_start = {band}")
+    text = spice.compose(BENCHES / "phase_step.sp", {"freq_mhz": freq, "vdd": vdd, "band_start": band},
+                         blocks.header, blocks.netlist)
+    log = spice.run(text, blocks.folder, "phase_step")
+    if "mismatched XSPICE/co-simulator" in log:
+        raise spice.SimulationError("the logic's co-simulation lost its ports")
+    waves = np.genfromtxt(blocks.folder / "waves.txt", names=True, deletechars="")
+    if waves.size < 100 or len(waves.dtype.names) != 12:
+        raise spice.SimulationError("waves.txt is short or lacks a column")
+
+    step = period * STEP_DEG / 360
+    found = step_figures(waves, log, period, step, vdd)
+    print(f"preset_vctrl = {found['preset_vctrl']:.4f}")
+    print(f"release_band = {found['release_band']}")
+    if not found["preset_pulses"]:
+        print("note: the logic applied no preset before the release")
+    if not local.v_low < found["preset_vctrl"] < local.v_high:
+        print("note: vctrl at the release lies outside the window")
+    print(f"static_error_ps = {found['static'] * 1e12:.2f}")
+
+    measured = found["trajectory"]
+    if len(measured) < STEP_CYCLES:
+        raise spice.SimulationError(f"only {len(measured)} cycles after the step, {STEP_CYCLES} needed")
+    measured = measured[:STEP_CYCLES]
+    expected = model.step_response(a, step * 1e12, STEP_CYCLES) * 1e-12
+    # The reference edges reach the detector through the receiver and the corrector, which spread
+    # the source's step over several cycles. The model driven by those edges tells the loop's own
+    # error apart from theirs, and is printed beside the row's figure.
+    tracked = model.tracked_response(a, found["deviations"][:STEP_CYCLES] * 1e12) * 1e-12
+    for index, (seen, wanted, fed) in enumerate(zip(measured, expected, tracked)):
+        print(f"step_cycle = {index}  transistors {seen * 1e12:.2f} ps, model {wanted * 1e12:.2f} ps, "
+              f"model on the reference edges {fed * 1e12:.2f} ps")
+    print(f"step_error_tracked_pct = {step_error_pct(measured, tracked, step):.2f}")
+    print(f"step_error_pct = {step_error_pct(measured, expected, step):.2f}")
+
+
+def plot(folder, output):
+    """Jitter transfer and the added-jitter densities from the model record of one run."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    record = json.loads((pathlib.Path(folder) / "model.json").read_text())
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    for freq, a in sorted(record["loop_gain"].items()):
+        offsets = np.logspace(4, np.log10(min(4e8, float(freq) * 1e6 / 2)), 300)
+        gain = 20 * np.log10(np.abs(model.jitter_transfer(a, float(freq), offsets)))
+        track = 20 * np.log10(np.abs(model.closed_loop(a, float(freq), offsets)))
+        axes.semilogx(offsets, gain, label=f"{freq} MHz, input to output")
+        axes.semilogx(offsets, track, linestyle="--", label=f"{freq} MHz, H (a = {a:.3f})")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("dB")
+    axes.set_ylim(-30, 6)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=6)
+    axes.set_title(f"Jitter transfer, model at {record['corner']}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(pathlib.Path(output) / "jitter_transfer.png")
+
+    if record["noise"]:
+        freq = max(record["noise"], key=float)
+        a = record["loop_gain"][freq]
+        figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+        for name, grid, density, path in record["noise"][freq]:
+            grid, density = np.array(grid), np.array(density)
+            if path == "line":
+                density = density * np.abs(1 - model.closed_loop(a, float(freq), grid)) ** 2
+            elif path == "tracked":
+                density = density * np.abs(model.closed_loop(a, float(freq), grid)) ** 2
+            elif path == "input":
+                density = density * np.abs(model.jitter_transfer(a, float(freq), grid)) ** 2
+            inside = (grid >= 1e4) & (grid <= float(freq) * 1e6 / 2)
+            axes.loglog(grid[inside], density[inside] * 1e24, label=name)
+        axes.set_xlabel("offset (Hz)")
+        axes.set_ylabel("timing error density (ps$^2$/Hz)")
+        axes.grid(True, which="both", linewidth=0.3)
+        axes.legend(fontsize=6)
+        axes.set_title(f"Added jitter at the output, {freq} MHz, model at {record['corner']}", fontsize=9)
+        figure.tight_layout()
+        figure.savefig(pathlib.Path(output) / "phase_noise.png")
+
+
+def main():
+    if sys.argv[1:2] == ["plot"] and len(sys.argv) == 4:
+        plot(sys.argv[2], sys.argv[3])
+        return
+    checking = sys.argv[1:] == ["check"]
+    if sys.argv[1:] not in ([], ["check"]):
+        raise spice.SimulationError(f"unknown arguments {sys.argv[1:]}")
+    folder = pathlib.Path(spice.setting("SIGNOFF_DIR"))
+    header, netlist = spice.setting("SIGNOFF_HEADER"), spice.setting("SIGNOFF_NETLIST")
+    vdd = float(spice.setting("SIGNOFF_VDD"))
+    corner = spice.setting("SIGNOFF_CORNER")
+
+    blocks = Blocks(folder, header, netlist, vdd)
+    if checking:
+        params, pumps, _, held = measure_params(blocks, (max(FREQUENCIES),), flags=False)
+        held = held_frequencies(params, pumps, held)
+        if not held:
+            raise spice.SimulationError(f"no band holds {max(FREQUENCIES):.0f} MHz inside the window")
+        check(blocks, params, pumps, vdd)
+    else:
+        params, pumps, buffer_ps, held = measure_params(blocks)
+        held = held_frequencies(params, pumps, held)
+        if not held:
+            raise spice.SimulationError("no band holds any of the frequencies inside the window")
+        record = {"corner": corner, "loop_gain": {}, "noise": {}}
+        run_model(params, pumps, corner, record, held)
+        # the specification estimates random jitter at the slow corner only
+        if corner == "ss":
+            run_noise(blocks, params, pumps, buffer_ps, record, held)
+        (folder / "model.json").write_text(json.dumps(record))
+        # A frequency that no band holds has no figure, and a missing figure must fail the rows.
+        missing = [f"{freq:.0f}" for freq in FREQUENCIES if freq not in held]
+        if missing:
+            raise spice.SimulationError(f"no band holds {', '.join(missing)} MHz inside the window, so those have no figures")
+
+
+def cpu_minutes():
+    """CPU time of this script and the simulations it ran."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, model.ModelError, measure.MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
+    finally:
+        print(f"cpu_minutes = {cpu_minutes():.2f}")

@@ -1,0 +1,335 @@
+import dataclasses
+import importlib.util
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from quad_dll import model, spice
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def exponential_line(gain_per_v=1.6, centre_ps=1250.0):
+    """Line whose ln(delay) falls in a straight line, so that K_DL at 1.0 V is exactly 1.6 x 1250 ps/V."""
+    return tuple((band, volts, centre_ps * (1 + 0.1 * band) * math.exp(-gain_per_v * (volts - 1.0)))
+                 for band in (0, 15) for volts in (0.5, 0.7, 0.9, 1.1, 1.3))
+
+
+def known_params(**changes):
+    params = model.Params(
+        vdd=1.8, line_table=exponential_line(), icp_up_ua=50.0, icp_dn_ua=50.0, loop_cap_pf=1.0,
+        pulse_min_ps=120.0, release_ps=400.0, preset_v=1.1, preset_tau_ns=10.0, window_ps=35.0,
+        stall_ns=2.5, v_low=0.6, v_high=1.2)
+    return dataclasses.replace(params, **changes)
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+# loop
+
+def test_step_response_closed_form():
+    errors = model.step_response(0.2, 100.0, 6)
+    expected = [-100.0] + [0.2 * 100.0 * 0.8 ** k for k in range(5)]
+    assert errors == pytest.approx(expected)
+
+
+def test_plant_step_follows_first_order_loop():
+    params = known_params()
+    assert model.loop_gain(params, 800.0) == pytest.approx(0.1, rel=0.01)
+    plant = model.Plant(params, freq_mhz=800.0, vctrl=1.0)
+    for _ in range(40):
+        plant.cycle(band=0)
+    before = plant.phase_error_ps
+    plant.step_phase(104.0)
+    seen = []
+    for _ in range(12):
+        plant.cycle(band=0)
+        seen.append(plant.phase_error_ps - before)
+    expected = model.step_response(0.1, 104.0, 12)
+    assert seen[0] == pytest.approx(-104.0, abs=0.5)
+    assert np.max(np.abs(np.array(seen) - expected)) < 0.05 * 104.0
+    # a pump of twice the current doubles the first correction
+    doubled = model.Plant(known_params(icp_up_ua=100.0, icp_dn_ua=100.0), freq_mhz=800.0, vctrl=1.0)
+    for _ in range(40):
+        doubled.cycle(band=0)
+    doubled.step_phase(104.0)
+    doubled.cycle(band=0)
+    doubled.cycle(band=0)
+    assert doubled.phase_error_ps == pytest.approx(2 * seen[1], rel=0.1)
+
+
+def test_bandwidth_closed_form():
+    a, freq = 0.1, 800.0
+    corner = model.bandwidth_mhz(a, freq)
+    assert abs(model.closed_loop(a, freq, [corner * 1e6])[0]) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert corner == pytest.approx(a * freq / (2 * math.pi), rel=0.06)
+    assert model.bandwidth_mhz(0.2, freq) > 1.9 * corner
+    with pytest.raises(model.ModelError):
+        model.bandwidth_mhz(1.2, freq)
+
+
+def test_jitter_transfer_ends():
+    low, high = model.jitter_transfer(0.2, 800.0, [1e3, 400e6])
+    assert abs(low) == pytest.approx(1.0, abs=1e-4)
+    assert abs(high) == pytest.approx(1 + 2 * 0.2 / (2 - 0.2), rel=1e-6)
+
+
+def test_static_phase_error_sign():
+    assert model.static_phase_error_ps(known_params(icp_dn_ua=55.0)) == pytest.approx(12.0)
+    assert model.static_phase_error_ps(known_params(icp_up_ua=55.0)) < 0
+
+
+# counts
+
+def test_ring_count_quantisation():
+    assert model.ring_count(4000.0, 1250.0) == 5120
+    assert model.ring_count(4001.0, 1250.0) == 5118
+    assert model.ring_count(4001.0, 1250.0, phase=0.9) == 5119
+
+
+def test_sigma_from_counts_known_answer_and_order():
+    period, ring_period, sigma, delta = 1250.0, 4000.0, 10.0, 20.0
+    p1 = 0.5 * math.erfc(delta / 2 / sigma / math.sqrt(2))
+    ring2 = 2 ** 16 * period / (4 * ring_period)
+    ring1 = 1 / (1 / ring2 - 8 * delta / (2 ** 16 * period))
+    n1, n2 = 1000 * p1, 1000 * (1 - p1)
+    assert model.sigma_from_counts(n1, n2, ring1, ring2, period) == pytest.approx(sigma, rel=1e-9)
+    assert model.sigma_from_counts(n2, n1, ring2, ring1, period) == pytest.approx(sigma, rel=1e-9)
+    assert model.sigma_from_counts(n2, n1, ring1, ring2, period) == pytest.approx(-sigma, rel=1e-9)
+    for bad in (0, 1000):
+        with pytest.raises(model.ModelError):
+            model.sigma_from_counts(bad, n2, ring1, ring2, period)
+
+
+def test_count_steps():
+    by_n, by_ring = model.count_steps_pct(10.0, 20.0, 1250.0, 4000.0)
+    assert 0.1 < by_n < 1.0
+    assert 1.0 < by_ring < 5.0
+
+
+def test_choose_counts():
+    flagged, logic_mhz = 0.01, 200.0
+    slew, lock, loss = model.choose_counts(flagged, logic_mhz, 1e-3, 3e-3)
+    samples = 10 * 365.25 * 86400 * logic_mhz * 1e6
+    assert samples * (1 - flagged) * flagged ** loss < 1 <= samples * (1 - flagged) * flagged ** (loss - 1)
+    assert lock == 3
+    assert slew == 3
+    assert model.choose_counts(0.1, logic_mhz, 1e-3, 3e-3)[2] > loss
+
+
+def test_monitor_decision_and_ring():
+    params = known_params(replica_offset_ps=0.0, trim_step_ps=20.0, ring_extra_ps=100.0)
+    plant = model.Plant(params, freq_mhz=800.0, vctrl=1.0)
+    plant.cycle(band=0, release=False)
+    monitor = model.Monitor(params, plant)
+    assert monitor.cycle("meas", trim=1) is True
+    assert monitor.cycle("meas", trim=0) is False
+    assert monitor.ring_period_ps(trim=1) - monitor.ring_period_ps(trim=0) == pytest.approx(40.0)
+
+
+# noise
+
+def test_noise_sums_two_sources():
+    offsets = np.array([1e3, 1e9])
+    first, second = 1e-30, 3e-30
+    total, shares = model.added_jitter_ps(
+        [("one", offsets, np.full(2, first), "direct"), ("two", offsets, np.full(2, second), "direct")], 0.2, 800.0)
+    band = 4e8 - 1e4
+    assert shares["one"] == pytest.approx(math.sqrt(first * band) * 1e12, rel=0.01)
+    assert total == pytest.approx(math.sqrt((first + second) * band) * 1e12, rel=0.01)
+    # a source below 1 MHz is removed by the loop on the line's path and passed on the direct one
+    slow = np.array([1e3, 1e6, 1.001e6, 1e9])
+    density = np.array([first, first, 1e-50, 1e-50])
+    direct, _ = model.added_jitter_ps([("slow", slow, density, "direct")], 0.2, 800.0)
+    filtered, _ = model.added_jitter_ps([("slow", slow, density, "line")], 0.2, 800.0)
+    assert direct == pytest.approx(math.sqrt(first * (1e6 - 1e4)) * 1e12, rel=0.05)
+    assert filtered < 0.1 * direct
+
+
+# bad input
+
+def test_bad_params_fail():
+    with pytest.raises(model.ModelError):
+        known_params(icp_up_ua=float("nan")).check()
+    with pytest.raises(model.ModelError):
+        known_params(v_low=1.3).check()
+    with pytest.raises(model.ModelError):
+        model.Plant(known_params(line_table=()))
+    with pytest.raises(model.ModelError):
+        model.Line(((0, 1.0, 1250.0), (1, 1.1, 1100.0)))
+    with pytest.raises(model.ModelError):
+        model.added_jitter_ps([("one", [1e3, 1e9], [1e-30], "direct")], 0.2, 800.0)
+
+
+def test_bench_parser_refuses_garbled_and_missing_points():
+    bench = load_bench()
+    log = "point = 0 freq_mhz = 600 band = 0 vctrl = 1.2 delay_ps = 1048.6\n"
+    assert bench.points(log, "delay_ps") == [{"point": 0, "freq_mhz": 600, "band": 0, "vctrl": 1.2, "delay_ps": 1048.6}]
+    with pytest.raises(spice.SimulationError):
+        bench.points("point = 0 freq_mhz = 600 band = zero delay_ps = 1048.6\n", "delay_ps")
+    with pytest.raises(spice.SimulationError):
+        bench.points("no points here\n", "delay_ps")
+
+
+def test_close_points_are_merged():
+    line = model.Line(((0, 0.90, 1500.0), (0, 0.9007, 1490.0), (0, 1.0, 1300.0), (0, 1.1, 1150.0)))
+    assert line.gain_ps_per_v(0, 0.95) == pytest.approx(1800.0, rel=0.2)
+    assert line.delay_ps(0, 0.9004) == pytest.approx(math.sqrt(1500.0 * 1490.0), rel=1e-3)
+
+
+# bench figures
+
+PERIOD = 1.25e-9
+VDD = 1.8
+WAVE_NAMES = ["time", "ref", "ph0", "release", "locked", "lost", "preset", "vctrl", "b3", "b2", "b1", "b0"]
+
+
+def clock(time, edges):
+    points_t, points_v = [0.0], [0.0]
+    for edge in edges:
+        points_t += [edge - 10e-12, edge + 10e-12, edge + PERIOD / 2 - 10e-12, edge + PERIOD / 2 + 10e-12]
+        points_v += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, points_t, points_v)
+
+
+def step_waves(static=5e-12, step=104e-12, a=0.2, first=30, cycles=60):
+    """Reference and feedback clocks of a first-order loop whose input is delayed by `step` at cycle `first`."""
+    ref = 2e-9 + PERIOD * np.arange(cycles)
+    ref[first:] += step
+    errors = np.full(cycles, static)
+    errors[first] = static - step
+    errors[first + 1:] = static + a * step * (1 - a) ** np.arange(cycles - first - 1)
+    time = np.arange(0, ref[-1] + PERIOD, 2e-12)
+    columns = [time, clock(time, ref), clock(time, ref + errors),
+               np.where(time > 5e-9, VDD, 0.0), np.zeros_like(time), np.zeros_like(time),
+               np.where((time > 1e-9) & (time < 1.5e-9), VDD, 0.0), np.full_like(time, 1.0)] + [np.zeros_like(time)] * 4
+    waves = np.zeros(len(time), dtype=[(name, float) for name in WAVE_NAMES])
+    for name, column in zip(WAVE_NAMES, columns):
+        waves[name] = column
+    log = f"step_at = {ref[first] - PERIOD / 2:.6e}\n"
+    return waves, log, errors - static
+
+
+def test_step_trajectory_known_answer():
+    bench = load_bench()
+    waves, log, expected = step_waves()
+    found = bench.step_figures(waves, log, PERIOD, 104e-12, VDD)
+    assert found["static"] == pytest.approx(5e-12, abs=0.2e-12)
+    assert found["trajectory"][:20] == pytest.approx(expected[30:50], abs=0.3e-12)
+    assert found["deviations"][:3] == pytest.approx([104e-12, 0.0, 0.0], abs=0.3e-12)
+    assert found["preset_vctrl"] == pytest.approx(1.0)
+    assert found["release_band"] == 0
+    assert found["preset_pulses"] == 1
+
+
+def test_step_trajectory_needs_a_step():
+    bench = load_bench()
+    waves, log, _ = step_waves(step=0.0)
+    with pytest.raises(spice.SimulationError):
+        bench.step_figures(waves, log, PERIOD, 104e-12, VDD)
+    with pytest.raises(spice.SimulationError):
+        bench.step_figures(step_waves()[0], "no step\n", PERIOD, 104e-12, VDD)
+
+
+def test_step_error_worst_either_sign():
+    bench = load_bench()
+    expected = np.array([-100.0, 20.0, 16.0, 12.8])
+    assert bench.step_error_pct(expected + [0, 3, -7, 1], expected, 100.0) == pytest.approx(7.0)
+    assert bench.step_error_pct(expected + [0, -7, 3, 1], expected, 100.0) == pytest.approx(7.0)
+    # the step's own cycle is not judged
+    assert bench.step_error_pct(expected + [50, 0, 0, 0], expected, 100.0) == pytest.approx(0.0)
+    with pytest.raises(Exception):
+        bench.step_error_pct(expected[:3], expected, 100.0)
+
+
+def test_pump_currents_known_answer_both_orders():
+    bench = load_bench()
+    row = {"point": 0, "vctrl": 0.9, "loop_cap_pf": 1.0, "release_ps": 400.0,
+           "up_up_ps": 235.0, "up_dn_ps": 125.0, "dn_up_ps": 140.0, "dn_dn_ps": 250.0}
+    row["step_up_mv"] = (60 * 235.0 - 50 * 125.0) * 1e-3
+    row["step_dn_mv"] = (60 * 140.0 - 50 * 250.0) * 1e-3
+    found = bench.pump_currents(row)
+    assert found["icp_up_ua"] == pytest.approx(60.0)
+    assert found["icp_dn_ua"] == pytest.approx(50.0)
+    assert found["pulse_min_ps"] == pytest.approx(132.5)
+    row["step_up_mv"] = (50 * 235.0 - 60 * 125.0) * 1e-3
+    row["step_dn_mv"] = (50 * 140.0 - 60 * 250.0) * 1e-3
+    swapped = bench.pump_currents(row)
+    assert (swapped["icp_up_ua"], swapped["icp_dn_ua"]) == pytest.approx((50.0, 60.0))
+    with pytest.raises(spice.SimulationError):
+        bench.pump_currents(dict(row, loop_cap_pf=-1.0))
+
+
+def noise_log(density=1e-8, points=31):
+    lines = ["point = 0 vctrl = 1.0 i_dn = 1e-4 i_up = 1e-4 i_pump = 0",
+             "point = 0 i_buf1 = 1e-4 i_buf2 = 2e-4 i_buf3 = 4e-4 i_buf4 = 8e-4"]
+    kinds = {"dn_total": density, "dn_diff": density * math.sqrt(2), "up_total": density,
+             "up_diff": density * math.sqrt(2), "buf1": density, "buf2": density, "buf3": density, "buf4": density,
+             "pump": density}
+    for kind, level in kinds.items():
+        for freq in np.logspace(4, 10, points):
+            lines.append(f"spectrum = 0 kind = {kind} freq = {freq:g} density = {level:g}")
+    return "\n".join(lines)
+
+
+def test_noise_sources_white_line_known_answer():
+    bench = load_bench()
+    found = bench.spectra(noise_log())
+    currents = bench.points(noise_log(), "i_dn")[0]
+    sources = bench.noise_sources(found, currents, 0, 800.0, 120.0, 60.0, 200.0)
+    named = {name: (offsets, density, path) for name, offsets, density, path in sources}
+    offsets, density, path = named["line"]
+    assert path == "line"
+    current_density = (1e-8 / 1000.0) ** 2
+    node = PERIOD / 8
+    variance = 8 * current_density / 2 * node / 1e-4 ** 2
+    assert density[0] * 400e6 == pytest.approx(variance, rel=1e-6)
+    assert np.max(named["line_bias"][1]) < 1e-4 * density[0]
+
+
+def test_noise_parser_refuses_garbled_lines():
+    bench = load_bench()
+    with pytest.raises(spice.SimulationError):
+        bench.spectra("spectrum = 0 kind = dn_total freq = 1e4 density = nan-ish\n")
+    with pytest.raises(spice.SimulationError):
+        bench.spectra("nothing\n")
+
+
+def test_comparison_count_follows_the_jitter():
+    params = known_params(replica_offset_ps=0.0, trim_step_ps=20.0)
+    plant = model.Plant(params, freq_mhz=800.0, jitter_ps_rms=10.0, seed=3, vctrl=1.0)
+    monitor = model.Monitor(params, plant)
+    low = model.comparison_count(monitor, 0, model.CENTRE_MID)
+    high = model.comparison_count(monitor, 1, model.CENTRE_MID)
+    # a delay 10 ps short of the period at 10 ps rms leads on 15.9% of cycles, 84.1% when 10 ps long
+    assert 125 <= low <= 193
+    assert 807 <= high <= 875
+    assert plant.vctrl == pytest.approx(1.0)
+
+
+def test_cold_start_steps_past_a_short_band():
+    params = known_params()
+    # band 0 reaches only 2370 ps at the low threshold, band 1 holds the 2500 ps period
+    time_us, band, vctrl = model.cold_start_us(params, 400.0)
+    assert band == 1
+    assert params.v_low < vctrl < params.v_high
+    quick_us, quick_band, _ = model.cold_start_us(params, 800.0)
+    assert quick_band == 0
+    # a band step costs at least the slew time-out of K logic cycles
+    assert time_us - quick_us > params.slew_timeout * 4 * 2.5e-3
+    with pytest.raises(model.ModelError):
+        model.cold_start_us(params, 100.0, limit_us=50.0)
+
+
+def test_tracked_response_matches_the_step_response():
+    assert model.tracked_response(0.2, [100.0] + [0.0] * 5) == pytest.approx(model.step_response(0.2, 100.0, 6))
+    spread = model.tracked_response(0.2, [60.0, 40.0, 0.0])
+    assert spread[0] == pytest.approx(-60.0)
+    assert spread[1] == pytest.approx(0.2 * 60.0 - 40.0)

@@ -9,3 +9,5 @@ The rest came from the dummy follower. A single-stage follower has an output res
 This is still open at the bottom of the range. At 0.6 V (tt) up gives 44 uA against 54 uA for dn, and with both pulsing vctrl falls by 1.06 mV a cycle. There the up switches conduct through their NMOS halves with little overdrive, the source node is kicked by about 0.15 V at each edge of up_on, and it settles with a time constant of about 150 ps, which is longer than the pulse. Doubling the switch widths and the drive made the dummy amplifier unstable in this bench, so the next step is make-before-break drive, with separate gate signals for the NMOS and PMOS halves.
 
 The dummy amplifier itself is also not finished. At ff with vctrl at 0.9 V the dummy node rings around vctrl by about 30 mV with a period near 9 ns and settles only slowly, which puts -7% and -0.72 mV a cycle into the bench. Its compensation needs to be worked out against the reservoir capacitor before the figures at ss and ff mean much.
+
+Both open points have since been reworked in the pump itself. A replica branch with a servo amplifier now sets the up current equal to the dn current at the voltage of vctrl, which holds the DC mismatch within 0.05% at every corner over 0.5 to 1.3 V. The dummy amplifier is a single stage, compensated by its reservoir, and no longer rings. The pump's notes on its dummy buffer and on its switch drive give the runs and what is still open.
