@@ -1,9 +1,12 @@
-Charge pump bench, driven by the phase-frequency detector
+Charge pump bench, pulsed from the phase-frequency detector as in lock, with the preset
 
-.param vctrl0=0.9 offset=50p period=1.25n
+.param period=1.25n offset=200p offset_long=400p preset_time=20n
 .param tfirst=1n
-.param ta={tfirst+8*period-300p}
+.param ta={tfirst+2*period-300p}
 .param tb={ta+8*period}
+.param tc={tb+4*period}
+.param td={tc+2*period}
+.param tpreset=500p
 
 .option method=trap
 
@@ -16,122 +19,142 @@ iref vdd nbias 10u
 xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clocks through the output buffers
-* The up set sees fb late by offset, the dn set sees ref late by offset, and
-* the both set sees them together as in lock.
-vearly early_src 0 pulse(0 {vdd} {tfirst} 50p 50p {period/2-50p} {period})
-vlate late_src 0 pulse(0 {vdd} {tfirst+offset} 50p 50p {period/2-50p} {period})
-rref_u early_src ref_u_in 50
-rfb_u late_src fb_u_in 50
-rref_d late_src ref_d_in 50
-rfb_d early_src fb_d_in 50
-rref_b early_src ref_b_in 50
-rfb_b early_src fb_b_in 50
-xbref_u ref_u_in ref_u vdd 0 out_buffer
-xbfb_u fb_u_in fb_u vdd 0 out_buffer
-xbref_d ref_d_in ref_d vdd 0 out_buffer
-xbfb_d fb_d_in fb_d vdd 0 out_buffer
-xbref_b ref_b_in ref_b vdd 0 out_buffer
-xbfb_b fb_b_in fb_b vdd 0 out_buffer
+* For ten cycles the feedback edge coincides with the reference, so both
+* detector outputs give their minimum pulse as in lock. After that it lags by
+* offset for four cycles and by offset_long for two, and the difference
+* between these long up pulses gives the up current.
+vref ref_src 0 pulse(0 {vdd} {tfirst} 50p 50p {period/2-50p} {period})
+vfb_even fb_even 0 pulse(0 {vdd} {tfirst} 50p 50p {period/2-50p} {period} 10)
+vfb_late fb_late fb_even pulse(0 {vdd} {tfirst+10*period+offset} 50p 50p {period/2-50p} {period} 4)
+vfb_later fb_src fb_late pulse(0 {vdd} {tfirst+14*period+offset_long} 50p 50p {period/2-50p} {period})
+rref ref_src ref_in 50
+rfb fb_src fb_in 50
 
-* detectors, released before the first reference edge
+* one buffer pair and detector for each pump, loaded as in the IP
+xbref_lo ref_in ref_lo vdd 0 out_buffer
+xbfb_lo fb_in fb_lo vdd 0 out_buffer
+xbref_mid ref_in ref_mid vdd 0 out_buffer
+xbfb_mid fb_in fb_mid vdd 0 out_buffer
+xbref_hi ref_in ref_hi vdd 0 out_buffer
+xbfb_hi fb_in fb_hi vdd 0 out_buffer
+cref_lo ref_lo 0 50f
+cfb_lo fb_lo 0 50f
+cref_mid ref_mid 0 50f
+cfb_mid fb_mid 0 50f
+cref_hi ref_hi 0 50f
+cfb_hi fb_hi 0 50f
 vrelease release_src 0 pwl(0 0 300p 0 350p {vdd})
 rrelease release_src release 50
-xpfd_u ref_u fb_u release up_u up_n_u dn_u dn_n_u vdd 0 pfd
-xpfd_d ref_d fb_d release up_d up_n_d dn_d dn_n_d vdd 0 pfd
-xpfd_b ref_b fb_b release up_b up_n_b dn_b dn_n_b vdd 0 pfd
+xpfd_lo ref_lo fb_lo release up_lo up_n_lo dn_lo dn_n_lo vdd 0 pfd
+xpfd_mid ref_mid fb_mid release up_mid up_n_mid dn_mid dn_n_mid vdd 0 pfd
+xpfd_hi ref_hi fb_hi release up_hi up_n_hi dn_hi dn_n_hi vdd 0 pfd
 
-* idle levels for pump inputs that no detector drives
+* preset for its logic state
+vpreset preset_src 0 pwl(0 0 {tpreset} 0 {tpreset+50p} {vdd} {tpreset+preset_time} {vdd} {tpreset+preset_time+50p} 0)
+rpreset preset_src preset 50
+vzero zero 0 0
 vlow low_src 0 0
 vhigh high_src 0 {vdd}
-rlow1 low_src off_1 50
-rhigh1 high_src off_n_1 50
-rlow2 low_src off_2 50
-rhigh2 high_src off_n_2 50
-rhold high_src held 50
-vzero zero 0 0
+rlow low_src idle 50
+rhigh high_src idle_n 50
 
-* pumps
-* Each detector output drives exactly one pump input. The unused half of a
-* one-sided detector goes to a held pump, which keeps its load real and
-* shows whether hold freezes vctrl.
-xup up_u up_n_u off_1 off_n_1 zero zero nbias vctrl_up vdd 0 charge_pump
-xup_held off_2 off_n_2 dn_u dn_n_u held zero nbias vctrl_up_held vdd 0 charge_pump
-xdn off_1 off_n_1 dn_d dn_n_d zero zero nbias vctrl_dn vdd 0 charge_pump
-xdn_held up_d up_n_d off_2 off_n_2 held zero nbias vctrl_dn_held vdd 0 charge_pump
-xboth up_b up_n_b dn_b dn_n_b zero zero nbias vctrl_both vdd_pump 0 charge_pump
-
-* loop capacitance, held pump with 10 uA for 5 ns
-xcap off_1 off_n_1 off_1 off_n_1 held zero nbias vctrl_cap vdd 0 charge_pump
-iprobe 0 vctrl_cap pulse(0 10u 2n 10p 10p 5n 1)
+* pumps at 0.6, 0.9 and 1.2 V, and two preset from the ends of the range
+xpump_lo up_lo up_n_lo dn_lo dn_n_lo zero zero nbias vctrl_lo vdd 0 charge_pump
+xpump_mid up_mid up_n_mid dn_mid dn_n_mid zero zero nbias vctrl_mid vdd_pump 0 charge_pump
+xpump_hi up_hi up_n_hi dn_hi dn_n_hi zero zero nbias vctrl_hi vdd 0 charge_pump
+xpreset_lo idle idle_n idle idle_n zero preset nbias vctrl_plo vdd 0 charge_pump
+xpreset_hi idle idle_n idle idle_n zero preset nbias vctrl_phi vdd 0 charge_pump
 
 * next stages
-xlock_u up_u dn_u zero early_u late_u stall_u vdd 0 lock_window
-xlock_d up_d dn_d zero early_d late_d stall_d vdd 0 lock_window
-xlock_b up_b dn_b zero early_b late_b stall_b vdd 0 lock_window
-xwindow_up vctrl_up nbias low_up high_up vdd 0 vctrl_window
-xwindow_dn vctrl_dn nbias low_dn high_dn vdd 0 vctrl_window
-xwindow_both vctrl_both nbias low_both high_both vdd 0 vctrl_window
-xwindow_cap vctrl_cap nbias low_cap high_cap vdd 0 vctrl_window
+xlock_lo up_lo dn_lo zero early_lo late_lo stall_lo vdd 0 lock_window
+xlock_mid up_mid dn_mid zero early_mid late_mid stall_mid vdd 0 lock_window
+xlock_hi up_hi dn_hi zero early_hi late_hi stall_hi vdd 0 lock_window
+xline_lo vctrl_lo vbn_lo vbp_lo vdd 0 line_bias
+xline_mid vctrl_mid vbn_mid vbp_mid vdd 0 line_bias
+xline_hi vctrl_hi vbn_hi vbp_hi vdd 0 line_bias
+xline_plo vctrl_plo vbn_plo vbp_plo vdd 0 line_bias
+xline_phi vctrl_phi vbn_phi vbp_phi vdd 0 line_bias
+xwindow_lo vctrl_lo nbias low_lo high_lo vdd 0 vctrl_window
+xwindow_mid vctrl_mid nbias low_mid high_mid vdd 0 vctrl_window
+xwindow_hi vctrl_hi nbias low_hi high_hi vdd 0 vctrl_window
+xwindow_plo vctrl_plo nbias low_plo high_plo vdd 0 vctrl_window
+xwindow_phi vctrl_phi nbias low_phi high_phi vdd 0 vctrl_window
 
-.ic v(vctrl_up)={vctrl0} v(vctrl_up_held)={vctrl0} v(vctrl_dn)={vctrl0} v(vctrl_dn_held)={vctrl0}
-+ v(vctrl_both)={vctrl0} v(vctrl_cap)={vctrl0}
-+ v(xup.dummy)={vctrl0} v(xup_held.dummy)={vctrl0} v(xdn.dummy)={vctrl0} v(xdn_held.dummy)={vctrl0}
-+ v(xboth.dummy)={vctrl0} v(xcap.dummy)={vctrl0}
-.tran 6.25p {tb+200p}
+.ic v(vctrl_lo)=0.6 v(vctrl_mid)=0.9 v(vctrl_hi)=1.2 v(vctrl_plo)=0.5 v(vctrl_phi)=1.3
+
+* 12.5 ps is the longest step that kept the net charge within 0.2% of a
+* 6.25 ps run at tt.
+.tran 12.5p {td+200p}
 .csparam ta={ta}
 .csparam tb={tb}
+.csparam tc={tc}
+.csparam td={td}
+.csparam tend={tpreset+preset_time}
 .csparam half={vdd/2}
 
 .control
 set num_threads=1
 run
 
-* loop capacitance
-meas tran cap_before find v(vctrl_cap) at=1.9n
-meas tran cap_after find v(vctrl_cap) at=7.5n
-let cap = 10e-6*5e-9/(cap_after-cap_before)
+* pulse widths at the pump inputs, both pulsing and up late
+meas tran width_up_lo trig v(up_lo) val=$&half rise=1 td=$&ta targ v(up_lo) val=$&half fall=1 td=$&ta
+meas tran width_dn_lo trig v(dn_lo) val=$&half rise=1 td=$&ta targ v(dn_lo) val=$&half fall=1 td=$&ta
+meas tran width_late_lo trig v(up_lo) val=$&half rise=1 td=$&tb targ v(up_lo) val=$&half fall=1 td=$&tb
+meas tran width_later_lo trig v(up_lo) val=$&half rise=1 td=$&tc targ v(up_lo) val=$&half fall=1 td=$&tc
+meas tran width_up_mid trig v(up_mid) val=$&half rise=1 td=$&ta targ v(up_mid) val=$&half fall=1 td=$&ta
+meas tran width_dn_mid trig v(dn_mid) val=$&half rise=1 td=$&ta targ v(dn_mid) val=$&half fall=1 td=$&ta
+meas tran width_late_mid trig v(up_mid) val=$&half rise=1 td=$&tb targ v(up_mid) val=$&half fall=1 td=$&tb
+meas tran width_later_mid trig v(up_mid) val=$&half rise=1 td=$&tc targ v(up_mid) val=$&half fall=1 td=$&tc
+meas tran width_up_hi trig v(up_hi) val=$&half rise=1 td=$&ta targ v(up_hi) val=$&half fall=1 td=$&ta
+meas tran width_dn_hi trig v(dn_hi) val=$&half rise=1 td=$&ta targ v(dn_hi) val=$&half fall=1 td=$&ta
+meas tran width_late_hi trig v(up_hi) val=$&half rise=1 td=$&tb targ v(up_hi) val=$&half fall=1 td=$&tb
+meas tran width_later_hi trig v(up_hi) val=$&half rise=1 td=$&tc targ v(up_hi) val=$&half fall=1 td=$&tc
 
-* pulse widths at the pump inputs
-meas tran width_up trig v(up_u) val=$&half rise=1 td=$&ta targ v(up_u) val=$&half fall=1 td=$&ta
-meas tran width_dn trig v(dn_d) val=$&half rise=1 td=$&ta targ v(dn_d) val=$&half fall=1 td=$&ta
-meas tran width_up_both trig v(up_b) val=$&half rise=1 td=$&ta targ v(up_b) val=$&half fall=1 td=$&ta
-meas tran width_dn_both trig v(dn_b) val=$&half rise=1 td=$&ta targ v(dn_b) val=$&half fall=1 td=$&ta
-
-* vctrl over eight cycles, sampled 300 ps ahead of a reference edge
-meas tran up_start find v(vctrl_up) at=$&ta
-meas tran up_end find v(vctrl_up) at=$&tb
-meas tran dn_start find v(vctrl_dn) at=$&ta
-meas tran dn_end find v(vctrl_dn) at=$&tb
-meas tran both_start find v(vctrl_both) at=$&ta
-meas tran both_end find v(vctrl_both) at=$&tb
-meas tran up_held_start find v(vctrl_up_held) at=$&ta
-meas tran up_held_end find v(vctrl_up_held) at=$&tb
-meas tran dn_held_start find v(vctrl_dn_held) at=$&ta
-meas tran dn_held_end find v(vctrl_dn_held) at=$&tb
+* vctrl sampled 300 ps ahead of a reference edge
+meas tran lo_a find v(vctrl_lo) at=$&ta
+meas tran lo_b find v(vctrl_lo) at=$&tb
+meas tran lo_c find v(vctrl_lo) at=$&tc
+meas tran lo_d find v(vctrl_lo) at=$&td
+meas tran mid_a find v(vctrl_mid) at=$&ta
+meas tran mid_b find v(vctrl_mid) at=$&tb
+meas tran mid_c find v(vctrl_mid) at=$&tc
+meas tran mid_d find v(vctrl_mid) at=$&td
+meas tran hi_a find v(vctrl_hi) at=$&ta
+meas tran hi_b find v(vctrl_hi) at=$&tb
+meas tran hi_c find v(vctrl_hi) at=$&tc
+meas tran hi_d find v(vctrl_hi) at=$&td
+meas tran preset_from_low find v(vctrl_plo) at=$&tend
+meas tran preset_from_high find v(vctrl_phi) at=$&tend
 meas tran pump_current avg i(vdd_pump) from=$&ta to=$&tb
 
-let loop_cap_pf = cap*1e12
-let up_width_ps = width_up*1e12
-let dn_width_ps = width_dn*1e12
-let both_up_width_ps = width_up_both*1e12
-let both_dn_width_ps = width_dn_both*1e12
-let icp_up_ua = cap*(up_end-up_start)/8/width_up*1e6
-let icp_dn_ua = cap*(dn_start-dn_end)/8/width_dn*1e6
-let mismatch_pct = 200*(icp_up_ua-icp_dn_ua)/(icp_up_ua+icp_dn_ua)
-let both_mv_per_cycle = (both_end-both_start)/8*1e3
-let hold_mv_per_cycle = max(abs(up_held_end-up_held_start), abs(dn_held_end-dn_held_start))/8*1e3
+* The up current over the loop capacitance comes from the two long pulse
+* widths, both far above the minimum, so the capacitance cancels from the
+* share. The share times the minimum pulse is the static phase error that the
+* loop would need to cancel the net charge.
+let lo_both = (lo_b-lo_a)/8
+let lo_charge = ((lo_d-lo_c)/2-(lo_c-lo_b)/4)*(width_up_lo+width_dn_lo)/2/(width_later_lo-width_late_lo)
+let net_charge_lo_pct = 100*lo_both/lo_charge
+let mid_both = (mid_b-mid_a)/8
+let mid_charge = ((mid_d-mid_c)/2-(mid_c-mid_b)/4)*(width_up_mid+width_dn_mid)/2/(width_later_mid-width_late_mid)
+let net_charge_mid_pct = 100*mid_both/mid_charge
+let hi_both = (hi_b-hi_a)/8
+let hi_charge = ((hi_d-hi_c)/2-(hi_c-hi_b)/4)*(width_up_hi+width_dn_hi)/2/(width_later_hi-width_late_hi)
+let net_charge_hi_pct = 100*hi_both/hi_charge
+let one_charge_mv = mid_charge*1e3
+let both_up_width_ps = width_up_mid*1e12
+let both_dn_width_ps = width_dn_mid*1e12
 let pump_power_mw = -pump_current*2*half*1e3
-echo "loop_cap_pf = $&loop_cap_pf"
-echo "up_width_ps = $&up_width_ps"
-echo "dn_width_ps = $&dn_width_ps"
+let preset_v = preset_from_low
+let preset_spread_mv = abs(preset_from_high-preset_from_low)*1e3
+echo "net_charge_lo_pct = $&net_charge_lo_pct"
+echo "net_charge_mid_pct = $&net_charge_mid_pct"
+echo "net_charge_hi_pct = $&net_charge_hi_pct"
+echo "one_charge_mv = $&one_charge_mv"
 echo "both_up_width_ps = $&both_up_width_ps"
 echo "both_dn_width_ps = $&both_dn_width_ps"
-echo "icp_up_ua = $&icp_up_ua"
-echo "icp_dn_ua = $&icp_dn_ua"
-echo "mismatch_pct = $&mismatch_pct"
-echo "both_mv_per_cycle = $&both_mv_per_cycle"
-echo "hold_mv_per_cycle = $&hold_mv_per_cycle"
 echo "pump_power_mw = $&pump_power_mw"
+echo "preset_v = $&preset_v"
+echo "preset_spread_mv = $&preset_spread_mv"
 .endc
 
 .end

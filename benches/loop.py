@@ -18,6 +18,8 @@ VCTRL_RANGE = (0.55, 1.25)
 BANDS = 16
 LAST_CYCLES = 20
 START_TOLERANCE_DEG = 2
+# A trim of the preset finds no edge while the line still swallows short pulses, and then skips.
+TRIM_MEASURES = [r"measure\s+(ref_one|fb_one|ref_two|fb_two)\s"]
 
 
 class Line:
@@ -136,7 +138,7 @@ def main():
         if os.environ.get(f"SIGNOFF_{name.upper()}"):
             params[name] = int(float(os.environ[f"SIGNOFF_{name.upper()}"]))
     text = spice.compose(BENCHES / "loop.sp", params, header, netlist)
-    log = spice.run(text, folder, "loop")
+    log = spice.run(text, folder, "loop", expected=TRIM_MEASURES)
     if "mismatched XSPICE/co-simulator" in log:
         raise spice.SimulationError("the logic's co-simulation lost its ports")
     waves = np.genfromtxt(folder / "waves.txt", names=True, deletechars="")

@@ -69,12 +69,12 @@ option numdgt=9
 * disconnected, so the run resumes only when it stopped at lock. With d_cosim in the deck
 * ngspice reports that stop as "Too many iterations without convergence", and the transient
 * goes on from the same point.
-* The preset is trimmed twice in the settle interval, 14 and 19 cycles after the corrector
-* starts, because the line alone at 50% input duty does not give exactly the delay that the
-* line has here. dcc_hold is low until the logic's reset reaches it, so its fall is watched
-* only from 5 ns. Every saved vector and every stop takes the next debug number, which
-* delete needs: 1 to 11 are the saves, 12 and 13 the first two stops, 14 the corrector's
-* start and 15 and 16 the trims.
+* The preset is trimmed twice before the release, 29 and 33 cycles after the corrector starts
+* with the bias wait, because the line alone at 50% input duty does not give exactly the delay
+* that the line has here. The release follows about 36 cycles after that start. dcc_hold is
+* low until the logic's reset reaches it, so its fall is watched only from 5 ns. Every saved
+* vector and every stop takes the next debug number, which delete needs: 1 to 11 are the
+* saves, 12 and 13 the first two stops, 14 the corrector's start and 15 and 16 the trims.
 save v(xdut.ref_buf) v(ph0) v(ph90) v(ph180) v(ph270) v(release) v(locked) v(lock_lost) v(xdut.vctrl) i(vdd) v(dcc_hold)
 let level = $&vctrl_set
 stop when time > 5n
@@ -89,9 +89,9 @@ while trims < 2
   let trims = trims + 1
   let now = time[length(time)-1]
   if trims eq 1
-    let next = now + 14*period
+    let next = now + 29*period
   else
-    let next = now + 5*period
+    let next = now + 4*period
   end
   stop when time > $&next
   resume

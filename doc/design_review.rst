@@ -26,7 +26,8 @@ First review
      - The reference is ``t0``, the dummy stage's output, through a buffer and
        load equal to those of ``p4``. The replica has its own dummy, and the
        comparator's reference is its output ``r0``.
-     - ``loop`` rows ``quad_error`` and ``lock_*`` (built); ``bands`` (pending)
+     - ``loop`` rows ``quad_error`` and ``lock_*``; ``bands`` measures the four
+       stages between ``t0`` and ``p4``
    * - DR-2
      - A band whose longest delay falls short of the period by less than the
        phase window never sets ``early``, so lock was declared with ``vctrl``
@@ -35,8 +36,8 @@ First review
      - ``vctrl_window`` with thresholds inside the band overlap. Lock needs
        ``vctrl`` inside the window, the search steps on ``low``, and the
        thresholds decide ``cal_fail`` at bands 0 and 15.
-     - ``vctrl_window`` built and in the lock condition of the first-cut
-       logic; logic bench case at a band edge and model cold start (pending)
+     - logic bench cases ``beyond_band_reach`` and ``beyond_band_zero_top``;
+       ``cold_start`` row of the ``model`` bench
    * - DR-3
      - The multiplexer sat only in the replica's path, adding 40 ps that no
        loop removes, so no reading came out at 10 ps.
@@ -48,7 +49,8 @@ First review
        with it, and the reading comes out high by up to 12.5%.
      - serious
      - The pump's ``hold`` freezes ``vctrl`` during the measurement.
-     - pump ``hold`` built; model run and logic bench check (pending)
+     - logic bench case ``monitor_sequence`` checks ``hold`` in every window;
+       the model run with and without hold is pending
    * - DR-5
      - At 600 MHz a 30 degree preset is 139 ps, and a release 150 ps after
        the reference at ff catches the stale feedback edge, so the loop heads
@@ -64,15 +66,15 @@ First review
      - serious
      - Stage sigma budget of 1.3%, from starving devices of about 2.4 times
        the area.
-     - ``quad_mismatch`` row (pending)
+     - ``quad_mismatch`` row, 4.4 to 4.8 degrees over the corners
    * - DR-7
      - Replica and main line differ by eight stage mismatches, so at 7.5 ps
        an offset of 15 ps pushes one count to 1000.
      - serious
      - A 5-bit centring code of about 3 ps a step on the trim load, searched
        until n1 + n2 is within 1000 plus or minus 150.
-     - centring code built in ``mon_front``; mismatch sweep and logic
-       centring case (pending)
+     - logic bench case ``monitor_sequence`` (centring search); mismatch
+       sweep of the monitor (pending)
    * - DR-8
      - The monitor budget added a one-sigma sampling term to worst-case
        terms.
@@ -108,15 +110,15 @@ First review
      - ``stall`` flag for any pump pulse over 2.5 ns, which clears lock and
        restarts from the preset. The corrector's integrator is held at
        mid-scale while the detector is in reset.
-     - ``lock_window`` bench (``stall_ns``), first-cut logic restarts on
-       ``stall``; logic bench case of a stopped clock (pending)
+     - ``window_stall`` row of the ``lock_window`` bench; logic bench case
+       ``stall_stop_100ns``
    * - DR-14
      - With 12.5 ps of input jitter and a 35 ps window, a phase flag sets on
        2% of logic cycles, so three cycles of flags drop lock often.
      - serious
      - K, M and L are set in the model with 15 ps rms input jitter and the
        window at ff.
-     - logic bench case with input jitter (pending)
+     - logic bench case ``input_jitter_15ps`` (10^5 cycles, no loss of lock)
 
 Second review
 -------------
@@ -142,8 +144,9 @@ built yet, and each has its own line in ``signoff/pending``.
      - serious
      - Assert ``hold`` once before the centring search and keep it until both
        windows end, and bound the droop of ``vctrl`` between them.
-     - pending: monitor control in the logic and a model run with a live,
-       jittered loop
+     - logic bench case ``monitor_sequence`` (hold from the first centring
+       window through both windows); droop bound and model run with a live,
+       jittered loop pending
    * - R2-2
      - With the clock stopped, ``clk_logic`` stops too, so nothing reads
        ``stall``, ``locked`` stays high and the corrector winds up. When the
@@ -151,7 +154,7 @@ built yet, and each has its own line in ``signoff/pending``.
      - serious
      - ``clock_dead`` from the ``pclk`` domain clears ``locked`` and holds the
        detector and corrector in reset until the heartbeat returns.
-     - pending: ``clock_dead`` and a stop-and-restart case in the logic bench
+     - logic bench case ``clock_dead_stop``
    * - R2-3
      - With window thresholds a tenth of a span inside each end, adjacent bands
        that just meet the overlap row can leave a few megahertz that no band
@@ -159,8 +162,8 @@ built yet, and each has its own line in ``signoff/pending``.
      - serious
      - Measure band coverage and overlap between the window thresholds with
        their worst offsets, and space the bands on that basis.
-     - pending: ``bands`` bench. The first-cut line has bands of about three
-       to one in frequency, far wider than the case needs.
+     - ``bands`` bench, which moves each threshold inward by three sigma of
+       its offset
    * - R2-4
      - A TSPC event counter keeps its count on floating nodes, so at fast
        process and 125 C an upper bit can flip during a 1.7 us window or the
@@ -176,8 +179,8 @@ built yet, and each has its own line in ``signoff/pending``.
      - moderate
      - Grant lock inside the present thresholds, but once locked report
        ``low`` and ``high`` only near the ends of the control range.
-     - pending: hysteresis in the logic or the window comparator and a slow
-       drift case in the logic bench
+     - logic bench case ``drift_through_band_edge``; the window itself still
+       has one pair of thresholds (pending)
 
 Review of the first loop
 ------------------------
@@ -203,76 +206,85 @@ has its fix and the run that covers it, or is marked pending with its item in
      - serious
      - KLU for transients, ``trtol`` restored with ``set xtrtol=7``, a limit
        of 50 steps a cycle, a 3 ns reset, and a run that stops 24 cycles after
-       lock detect (at most 92 cycles). The idle monitor stays on
+       lock detect (at most 110 cycles). The idle monitor stays on
        transistors.
      - CPU time of each sign-off run and of each ``loop`` run, printed by
-       ``.ci/run`` (ff runs still above 4 CPU-minutes); ``make convergence``,
-       recorded in ``doc/loop_convergence.md``, where spacings and duty still
-       move by more than the bar (pending)
+       ``.ci/run`` (runs above 4 CPU-minutes are listed as ``cpu-loop-run``);
+       ``make convergence``, recorded in ``doc/loop_convergence.md``, where
+       the spacings and duty still move by more than the bar (pending)
    * - RV-2
-     - The loop removes only about 5% of the phase error each cycle, so its
-       bandwidth is about 6 MHz against 15 to 50 MHz.
+     - The loop removed about 5% of the phase error a cycle, a bandwidth of
+       about 6 MHz against 15 to 50 MHz.
      - serious
-     - A gain per cycle of 0.2 to 0.3 at every corner and band. A smaller loop
-       capacitor alone rang against the pole of ``vbp`` in ``line_bias``, so
-       the bias is now four units a branch. At a gain of 0.2 the loop still
-       held a limit cycle at 600 MHz, so the capacitor is 1 pF for now, a gain
-       of about 0.1 at 800 MHz.
-     - pending: ``bandwidth`` row and the model
+     - Icp/C raised to about 0.18 V/ns (56 uA on one 0.25 pF MIM unit). The
+       line's delay gain at lock spans 0.8 to 2.1 ns/V over the corners and
+       600 to 800 MHz, so the gain a cycle spans about 0.13 to 0.35 rather
+       than 0.2 to 0.3.
+     - ``bandwidth`` row of the ``model`` bench, met at every corner (17.7 to
+       42.4 MHz); ``lock_time`` at every corner
    * - RV-3
-     - Band 0 needs about 1.22 V for 857 MHz at ss, above the window's upper
-       threshold, so the loop locks outside the window and never declares
+     - Band 0 needed about 1.22 V for 857 MHz at ss, above the window's upper
+       threshold, so the loop locked outside the window and never declared
        lock.
      - serious
-     - Bands planned so that 840 MHz sits inside the window at ss and 570 MHz
-       at ff, with thresholds set from the control range that the pump and
-       line hold.
-     - pending: ``bands`` bench and ``lock_corners`` at ss
+     - Wider starving devices and narrower band switches, so that band 0
+       reaches 1,067 MHz at ss and band 15 falls to 364 MHz at ff. The window
+       thresholds are a PMOS drop below vdd and an NMOS drop above ground,
+       0.57 to 0.60 V and 1.18 to 1.27 V over the corners.
+     - ``bands`` rows (``band_low``, ``band_high``, ``band_overlap``) met at
+       every corner, measured between the thresholds moved inward by three
+       sigma of their offset; ``window_*`` rows of the ``vctrl_window`` bench
    * - RV-4
-     - The pump's up and dn currents differ over the control range, which
-       gives 15 to 18 ps of static phase error at ff.
+     - The pump's up and dn currents differed over the control range, which
+       gave 15 to 18 ps of static phase error at ff.
      - serious
-     - Up and dn matched across the window at every corner, for example by a
-       servo of one current on the other.
-     - pending: a pump row of the project's own, ``lock_corners`` and
-       ``lock_600``
+     - A replica branch and a servo amplifier set the up current equal to dn
+       at vctrl, with cascoded arrays.
+     - ``pump_net_charge_*`` rows of the ``charge_pump`` bench (pending at
+       the ends of the window at tt and ss); ``lock_corners`` and ``lock_600``
    * - RV-5
-     - The corrector's integrator has finite gain, so 40% and 60% input give
+     - The corrector's integrator had finite gain, so 40% and 60% input gave
        about 47% and 53% output duty.
      - serious
-     - Cascoded or regulated sources, or an integrating amplifier of high
-       gain.
-     - pending: ``duty`` row and a corrector row of the project's own
+     - An integrating amplifier holds the average of ph0 at half of vdd.
+     - ``dcc_residual`` rows of the ``dcc`` bench, met at every corner within
+       0.6%; ``duty`` row of the ``loop`` bench
    * - RV-6
-     - The receiver gives 37.9% and 57.0% duty at 0.6 and 1.2 V common mode.
+     - The receiver gave 37.9% and 57.0% duty at 0.6 and 1.2 V common mode.
      - serious
-     - Receiver duty error held inside the corrector's range at the ends of
-       its common-mode range, or a receiver independent of common mode.
-     - pending: receiver rows of the project's own
+     - The amplifier sits behind coupling capacitors on a mid-supply bias, so
+       its duty does not depend on the common mode.
+     - ``rx_duty`` rows of the ``clock_rx`` bench, 48.9 to 53.7% at every
+       corner and at both ends of the common-mode and amplitude ranges
    * - RV-7
      - The loop bench clipped its preset and still reported the row, and no
        run went through the logic's own preset.
      - serious
-     - The bench fails when its start error is more than 2 degrees from the
-       one asked, and one case per corner starts through the logic's preset.
-     - pending: ``loop`` bench check and preset case
+     - The logic applies the preset through the bias wait of every start,
+       and the pump's preset is 0.6 of vdd through a switched divider. The
+       loop bench trims its preset in the settle interval and fails when the
+       start error is more than 2 degrees from the one asked.
+     - ``pump_preset`` rows (1.08 to 1.14 V, inside the window at every
+       corner); ``model_check`` starts through the logic's preset at each
+       corner; ``tests/test_loop_bench.py``
    * - RV-8
-     - Lock qualification takes eight logic cycles after the last flag and
-       the phase window is 60 to 100 ps wide.
+     - Lock qualification took eight logic cycles after the last flag, and
+       the phase window was 60 to 100 ps wide.
      - serious
-     - A window of about 35 ps and a qualification that fits 40 cycles with
-       the settling.
-     - pending: ``lock_time`` at every corner and the logic bench lock case
+     - The window is timed by a resistor and a MIM capacitor (26 to 43 ps over
+       the corners). After the release the logic holds the flags clear for
+       three logic cycles, so the three clean samples begin at once.
+     - ``window_early`` and ``window_late`` rows; logic bench case
+       ``lock_within_40_cycles`` (32 cycles); ``lock_time`` at every corner
    * - RV-9
-     - With 40% input duty and a +30 degree preset the line swallows the
-       short pulses until the corrector is released, and lock takes 84
+     - With 40% input duty and a +30 degree preset the line swallowed the
+       short pulses until the corrector was released, and lock took 84
        cycles at tt.
      - serious
-     - The corrector settles, or the line passes a 40% pulse, before the
-       detector is released. The logic runs the corrector for two logic
-       cycles with the detector still held.
-     - ``lock_time``: 36 cycles at tt and ff at both input duties; ss
-       pending with the band set
+     - The corrector runs through the bias wait and a six-cycle settle state,
+       about 36 clock cycles, with the detector still held. It settles in 14
+       to 43 ns (85 ns at ss with 40% input, pending as ``dcc_settling``).
+     - ``lock_time`` at 40% input duty at every corner; ``dcc_settling`` rows
    * - RV-10
      - The replica is slower than the main line at every centring code, so
        the comparator always sees ``r0`` lead.

@@ -35,8 +35,14 @@ def compose(deck, params, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body])
 
 
-def run(text, folder, name):
-    """Runs one deck in a folder and returns its log; raises on an ngspice error."""
+def failures(log, expected=()):
+    """Error lines of an ngspice log, less those that match one of the expected patterns."""
+    bad = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "simulation(s) aborted" in line]
+    return [line for line in bad if not any(re.search(pattern, line) for pattern in expected)]
+
+
+def run(text, folder, name, expected=()):
+    """Runs one deck in a folder and returns its log; raises on an ngspice error not expected."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -44,7 +50,7 @@ def run(text, folder, name):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "simulation(s) aborted" in line]
+    bad = failures(log, expected)
     if done.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {deck}: " + "; ".join(bad[:3] or [f"exit {done.returncode}"]))
     return log

@@ -208,7 +208,9 @@ module dll_sequencer #(
       state        <= state_next;
       band         <= band_next;
       pfd_release  <= release_next;
-      dcc_hold     <= !release_next && (state_next != SETTLE);
+      // The corrector runs through the bias wait and the settle state, so it has settled
+      // before the release even with a 40% input.
+      dcc_hold     <= !release_next && (state_next != SETTLE) && (state_next != WAIT_BIAS);
       // The preset is applied through the bias wait as well, so a direct start also begins
       // from the preset and takes no extra cycles for it.
       pump_preset  <= (state_next == PRESET) || (state_next == WAIT_BIAS);

@@ -41,3 +41,13 @@ def test_compose_resolves_relative_includes(tmp_path):
     text = spice.compose(deck, {}, "head.spice", "cells.spice")
     assert f".include {tmp_path / 'benches' / '../circuits/line.sp'}" in text
     assert ".include /abs/cells.sp" in text
+
+
+def test_failures_drops_only_expected_errors():
+    log = ("Error: measure  ref_two  when(WHEN) : out of interval\n"
+           "Error: unknown subckt: xdut\n"
+           "meas ok = 1\n")
+    assert spice.failures(log) == ["Error: measure  ref_two  when(WHEN) : out of interval",
+                                   "Error: unknown subckt: xdut"]
+    assert spice.failures(log, [r"measure\s+ref_two\s"]) == ["Error: unknown subckt: xdut"]
+    assert spice.failures("run simulation(s) aborted\n", [r"measure"]) == ["run simulation(s) aborted"]

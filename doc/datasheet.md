@@ -2,7 +2,7 @@
 
 emmer-quad turns a forwarded 600 to 800 MHz clock into four phases 90 degrees apart for quarter-rate sampling at up to 3.2 Gb/s. A delay-locked loop holds four equal current-starved stages at one period. The detector compares the dummy stage's output `t0` with the last tap `p4`, each through an identical output buffer, so only the four stages between them are held at one period and every phase comes from an identical stage output. A replica of the line, on the same control voltage and band code, serves the period-jitter monitor.
 
-This sheet describes the first transistor-level cut. Every figure comes from the schematic, and the run that made it is named. What is not built or not yet met is listed in `signoff/pending`.
+This sheet describes the second transistor-level cut. Every figure comes from the schematic or from the phase-domain model, as each says, and the run that made it is named. What is not built or not yet met is listed in `signoff/pending`.
 
 ## Operating conditions
 
@@ -23,7 +23,7 @@ This sheet describes the first transistor-level cut. Every figure comes from the
 | band3 to band0 | input | band code, 0 is the shortest delay |
 | release | input | lets the detector run from the next reference edge after its release delay |
 | dcc_hold | input | holds the duty-cycle corrector's integrator at mid-scale |
-| pump_hold, pump_preset | input | freeze `vctrl`, or pull it to the top of the control range |
+| pump_hold, pump_preset | input | freeze `vctrl`, or pull it to the preset near the top of the window |
 | window_clear | input | clears the sticky `early`, `late` and `stall` flags |
 | early, late, stall, low, high | output | phase and control-voltage flags for the logic |
 | mon_meas, mon_ring, mon_trim, c4 to c0, mon_clear | input | monitor mode, trim state, centring code and counter clear |
@@ -31,24 +31,27 @@ This sheet describes the first transistor-level cut. Every figure comes from the
 | bias_en | input | enables the bias generator |
 | vdd, vss | supply | 1.8 V |
 
-The analog top level is `circuits/quad_dll.sp`. The control logic `rtl/dll_ctrl.sv` drives the inputs above from `clk_logic` and reads the flags. In this cut it has the start-up sequence, band preset, `vctrl` preset, a settle interval in which the duty-cycle corrector runs while the detector is still held, detector release, lock detection (both phase flags clear and `vctrl` inside its window for three logic cycles) and the restart on `stall` or loss of lock. The APB register block, the full band search and the monitor control are not built yet.
+The analog top level is `circuits/quad_dll.sp`. The control logic `rtl/dll_ctrl.sv` drives the inputs above from `clk_logic` and reads the flags. After reset it presets `vctrl` through a bias wait of four logic cycles, runs the duty-cycle corrector through that wait and a settle state of six more with the detector held, releases the detector and searches the bands from band 0. Lock needs both phase flags clear and `vctrl` inside its window for three logic cycles after the flags have been held clear for three. A `stall`, a phase flag on 20 consecutive samples or `vctrl` outside its window for 20 cycles drops lock and, with `auto_relock`, restarts from band 0.
 
 ## Blocks
 
 | Block | Circuit | Notes |
 |---|---|---|
 | bias | beta multiplier with start-up | 10 uA into a unit NMOS (w=2 l=1) and PMOS (w=4 l=1) |
-| clock_rx | self-biased complementary amplifier and inverter | |
-| dcc | threshold adjuster on a slowed edge, integrator on ph0 against its complement | 0.1 pF integrator, held at mid-scale with `dcc_hold` |
-| delay_stage | two starved inverters a side, weak cross-coupled pair, 2/4/8/16 fF band bank on every starved node | starving devices at 0.3 um |
-| line_bias | `vctrl` to `vbn`, PMOS replica to `vbp` | four equal units a branch, so `vbn` and `vbp` follow `vctrl` four times faster than one unit would |
+| clock_rx | self-biased complementary amplifier behind 0.2 pF coupling capacitors, and inverters | duty independent of the input common mode, 48.9 to 53.7% over the corners (`clock_rx` bench) |
+| dcc | threshold adjuster on a slowed edge, integrating amplifier that holds the average of ph0 at half of vdd | held at mid-scale with `dcc_hold`, residual within 0.6% for 40 to 60% input (`dcc` bench) |
+| delay_stage | two starved inverters a side, weak cross-coupled pair, 4-bit MIM band bank on every starved node | starving devices 16 um PMOS and 4 um NMOS at 0.3 um |
+| line_bias | `vctrl` to `vbn`, PMOS replica to `vbp` | four equal units a branch, so `vbn` and `vbp` follow `vctrl` within about a cycle |
 | delay_line | splitter, dummy stage, four stages, `stage_load` on the last taps | parent |
 | out_buffer, tap_load | four-inverter buffer, and its first inverter as a load | |
-| pfd | TSPC detector with a delay in its reset and a TSPC release flip-flop | |
-| charge_pump | current steering, dummy node held at `vctrl` by a two-stage amplifier, about 1 pF MIM | 60 uA, so the loop removes about a tenth of the phase error a cycle at 800 MHz |
-| lock_window, vctrl_window | sticky phase and stall flags, window comparators at about 0.58 and 1.22 V | |
+| pfd | TSPC detector with a delay in its reset and a TSPC release flip-flop | release 252 to 474 ps after the reference, minimum pulse 108 to 173 ps (`pfd` bench) |
+| charge_pump | current steering with a replica servo on the up current, cascoded arrays, dummy node held at `vctrl`, one 0.25 pF MIM loop capacitor | 56 uA, Icp/C about 0.18 V/ns; preset 0.6 of vdd through a switched divider |
+| lock_window | sticky phase and stall flags, phase window timed by a resistor and a MIM capacitor | W 26 to 43 ps, stall 2.4 to 3.7 ns (`lock_window` bench) |
+| vctrl_window | window comparators on thresholds a PMOS drop below vdd and an NMOS drop above ground | 0.57 to 0.60 V and 1.18 to 1.27 V (`vctrl_window` bench) |
 | tspc_div4 | two TSPC stages | |
 | monitor | multiplexer, replica line, trim and centring load, StrongARM comparator, static 10-bit event counter, ring divider | idle in the loop runs |
+
+The control logic (`rtl/`) holds the sequencer with its band search, time-outs and `cal_fail`, lock and loss of lock, `stall` and `clock_dead` handling, the monitor's control and ring counter, an APB register block on `pclk` (`doc/registers.md`) and clock gates on the sections idle in lock. Its self-checking bench runs it in Icarus under cocotb with the loops closed around the phase-domain model (`quad_dll/model.py`, described in `doc/model.md`).
 
 ## Results
 
