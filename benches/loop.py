@@ -95,6 +95,7 @@ def figures(waves, period, vdd):
     result = {}
     release = edges(names[6])
     if len(release):
+        result["vctrl_release"] = float(np.interp(release[0], time, waves[names[9]]))
         before = ref[ref < release[0]]
         if len(before):
             offset = -measure.hold_error(phases[0], before[-1:])
@@ -137,6 +138,25 @@ def main():
     for name in ("steps", "cycles", "after_lock"):
         if os.environ.get(f"SIGNOFF_{name.upper()}"):
             params[name] = int(float(os.environ[f"SIGNOFF_{name.upper()}"]))
+    found = run_loop(params, folder, header, netlist, period, vdd)
+    start = found.get("start_error_deg")
+    if start is not None and abs(start - phase_error) > START_TOLERANCE_DEG:
+        # The trims chase a corrector that is still settling, so the run is repeated once from
+        # the trimmed level moved by the start error that it gave, with no trims.
+        print(f"first_start_error_deg = {start:.4f}")
+        level = found["vctrl_release"] - (start - phase_error) / 360 * period / gain
+        params.update({"vctrl_start": f"{level:.5f}", "trim_count": 0})
+        found = run_loop(params, folder, header, netlist, period, vdd)
+    for name, value in found.items():
+        for one in np.atleast_1d(value):
+            print(f"{name} = {one:.4f}")
+    if "lock_cycles" not in found:
+        print("note: locked was never asserted after the detector's release")
+    check_start(found, phase_error)
+
+
+def run_loop(params, folder, header, netlist, period, vdd):
+    """One run of the whole IP and its figures."""
     text = spice.compose(BENCHES / "loop.sp", params, header, netlist)
     log = spice.run(text, folder, "loop", expected=TRIM_MEASURES)
     if "mismatched XSPICE/co-simulator" in log:
@@ -144,14 +164,7 @@ def main():
     waves = np.genfromtxt(folder / "waves.txt", names=True, deletechars="")
     if waves.size < 100 or len(waves.dtype.names) != 11:
         raise spice.SimulationError("waves.txt is short or lacks a column")
-
-    found = figures(waves, period, vdd)
-    for name, value in found.items():
-        for one in np.atleast_1d(value):
-            print(f"{name} = {one:.4f}")
-    if "lock_cycles" not in found:
-        print("note: locked was never asserted after the detector's release")
-    check_start(found, phase_error)
+    return figures(waves, period, vdd)
 
 
 def check_start(found, asked_deg):

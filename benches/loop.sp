@@ -1,6 +1,6 @@
 Closed loop on transistors from a preset band code and control voltage
 .param freq_mhz=800 duty_in_pct=50 phase_error_deg=30 vdd=1.8
-.param band_start=8 vctrl_start=0.9 delay_gain=1.8e-9 cycles=110 after_lock=24 steps=50
+.param band_start=8 vctrl_start=0.9 delay_gain=1.8e-9 trim_count=3 cycles=110 after_lock=24 steps=50
 .param period={1e-6/freq_mhz} edge=50p vcm=0.9 vswing=0.2
 .param high_time={period*duty_in_pct/100}
 .option klu method=trap bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-10
@@ -54,6 +54,7 @@ spreset preset_level xdut.vctrl vdd release preset_switch
 .csparam target={period*phase_error_deg/360}
 .csparam gain={delay_gain}
 .csparam vctrl_set={vctrl_start}
+.csparam trim_count={trim_count}
 
 .control
 set num_threads=1
@@ -69,12 +70,14 @@ option numdgt=9
 * disconnected, so the run resumes only when it stopped at lock. With d_cosim in the deck
 * ngspice reports that stop as "Too many iterations without convergence", and the transient
 * goes on from the same point.
-* The preset is trimmed twice before the release, 29 and 33 cycles after the corrector starts
-* with the bias wait, because the line alone at 50% input duty does not give exactly the delay
-* that the line has here. The release follows about 36 cycles after that start. dcc_hold is
-* low until the logic's reset reaches it, so its fall is watched only from 5 ns. Every saved
+* The preset is trimmed three times before the release, 18, 25 and 31 cycles after the
+* corrector starts with the bias wait, because the line alone at 50% input duty does not give
+* exactly the delay that the line has here. The release follows about 36 cycles after that
+* start. The line answers a step of vctrl over about five cycles in the loop, where the
+* replica shares vbn and vbp, so the trims are six or seven cycles apart. dcc_hold is low
+* until the logic's reset reaches it, so its fall is watched only from 5 ns. Every saved
 * vector and every stop takes the next debug number, which delete needs: 1 to 11 are the
-* saves, 12 and 13 the first two stops, 14 the corrector's start and 15 and 16 the trims.
+* saves, 12 and 13 the first two stops, 14 the corrector's start and 15 to 17 the trims.
 save v(xdut.ref_buf) v(ph0) v(ph90) v(ph180) v(ph270) v(release) v(locked) v(lock_lost) v(xdut.vctrl) i(vdd) v(dcc_hold)
 let level = $&vctrl_set
 stop when time > 5n
@@ -85,24 +88,32 @@ stop when v(dcc_hold) < $&half
 resume
 delete 14
 let trims = 0
-while trims < 2
+while trims < trim_count
   let trims = trims + 1
   let now = time[length(time)-1]
   if trims eq 1
-    let next = now + 29*period
-  else
-    let next = now + 4*period
+    let next = now + 18*period
+  end
+  if trims eq 2
+    let next = now + 7*period
+  end
+  if trims eq 3
+    let next = now + 6*period
   end
   stop when time > $&next
   resume
   if trims eq 1
     delete 15
-  else
+  end
+  if trims eq 2
     delete 16
+  end
+  if trims eq 3
+    delete 17
   end
 
   let now = time[length(time)-1]
-  let from = now - 3*period
+  let from = now - 2.5*period
   let ref_one = 0
   let fb_one = 0
   let ref_two = 0

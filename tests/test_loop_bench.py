@@ -46,6 +46,13 @@ def test_figures_known_answers():
     assert found["power_mw"] == pytest.approx(4.5, rel=1e-3)
 
 
+def test_figures_read_vctrl_at_the_release():
+    data = waves()
+    data["vctrl"] = 0.5 + data["time"] * 1e7
+    found = loop.figures(data, PERIOD, VDD)
+    assert found["vctrl_release"] == pytest.approx(0.6, abs=0.002)
+
+
 def test_figures_sign_of_hold_error_and_spacing():
     found = loop.figures(waves(feedback_offset=-8e-12, spacing_deg=(95, 85, 90)), PERIOD, VDD)
     assert found["hold_error_signed_ps"] == pytest.approx(-8.0, abs=0.2)

@@ -63,4 +63,4 @@ make test    # builds the logic and the Python environment, then runs the tests
 
 The `loop` bench starts every run from a preset band code and control voltage. Its script first measures the line alone (`benches/line_delay.sp`) and takes the first band, counting from band 0 as the logic's search does, whose delay at 0.75 V reaches one period, then the `vctrl` that puts the feedback edge the asked number of degrees from the reference. It then runs the whole IP on transistors (`benches/loop.sp`) with the logic in Icarus, and measures the written waveforms with `quad_dll/measure.py`.
 
-The logic starts in direct mode at that band. After a 3 ns reset it waits four logic cycles for the bias with the preset applied, then six more in the settle state, and then releases the detector. The duty-cycle corrector runs through both waits. The bench holds `vctrl` on an ideal source through a switch that opens at the release, and trims that source twice in the settle interval by the measured lag, because the line in the loop does not give exactly the delay of the line alone. A run whose start error at the release is more than 2 degrees from the one asked fails. The run stops 24 cycles after lock detect, or after 110 cycles without lock. Lock time is counted from the release.
+The logic starts in direct mode at that band. After a 3 ns reset it waits four logic cycles for the bias with the preset applied, then six more in the settle state, and then releases the detector. The duty-cycle corrector runs through both waits. The bench holds `vctrl` on an ideal source through a switch that opens at the release, and trims that source three times before the release by the measured lag, because the line in the loop does not give exactly the delay of the line alone. A run whose start error at the release is more than 2 degrees from the one asked fails. The run stops 24 cycles after lock detect, or after 110 cycles without lock. Lock time is counted from the release.

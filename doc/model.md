@@ -72,7 +72,7 @@ The receiver and the duty-cycle corrector are not in the estimate yet.
 
 ## Check against the transistors
 
-The `model_check` bench measures the same parameters at 800 MHz, then runs `benches/phase_step.sp`: the whole IP on transistors with the idle monitor, the logic in Icarus started directly at the band that the line alone gives, and no initial condition on vctrl. Once the logic has declared lock and 24 more cycles have passed, a copy of the source delayed by 30 degrees is switched in while both copies sit at the same level. The bench takes the phase error of each of the next 30 cycles less its mean over the five before the step, and prints the largest difference from the model's step response as a share of the step (`step_error_pct`), leaving out the step's own cycle.
+The `model_check` bench measures the same parameters at 800 MHz, then runs `benches/phase_step.sp`: the whole IP on transistors with the idle monitor, the logic in Icarus started directly at the band that the line alone gives, and no initial condition on vctrl, so vctrl starts from the preset that the logic applies through its bias wait. Once the logic has declared lock and 8 more cycles have passed, a copy of the source delayed by 30 degrees is switched in while both copies sit at the same level. The bench takes the phase error of each of the next 24 cycles less its mean over the five before the step, and prints the largest difference from the model's step response as a share of the step (`step_error_pct`), leaving out the step's own cycle.
 
 The reference edges reach the detector through the receiver and the duty-cycle corrector, which the model does not hold, and the corrector spreads the source's step over several cycles. The bench therefore also drives the model with the reference periods that the detector actually saw and prints that comparison as `step_error_tracked_pct`. Only `step_error_pct` is judged.
 

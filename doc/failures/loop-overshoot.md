@@ -10,4 +10,6 @@ Attempts so far:
 2. The pump's own memory removed (doc/failures/pump-loop-memory.md): its servo no longer drags the up current with vctrl, and its dummy node follows vctrl within about a nanosecond. At ss the overshoot fell from -47 to -26 ps with no drift tail. At tt the ringing stayed.
 3. A scratch copy with the dummy node driven from vctrl by an ideal source and the servo's gate frozen: the loop still overshot by about 40 ps at tt and 46 ps at ss and rang with a period of 10 to 18 cycles. So the remaining cause is in the path from vctrl through the line to the detector, not in the pump.
 
+The loop runs also show where the lag is. When the loop bench trims its preset before the release, a 28 mV step of the held `vctrl` moved the phase error by about 50 ps over five to six cycles (tt, 800 MHz, 60% input, sign-off trial run), against two to three cycles for the line alone. In the whole IP the replica line's starving devices hang on `vbn` and `vbp` as well, which roughly doubles the capacitance that `line_bias` must drive, while the line-alone bench leaves the replica out. A bias pole of two to three cycles inside a loop that removes a quarter of its error a cycle gives this kind of overshoot. The next step is a run without the replica on those nodes to confirm it, then a faster bias or a separate bias copy for the replica, within the power limit.
+
 The rows that this holds open (`lock_time`, and `lock_typical` and `lock_corners` where the hold error comes near 10 ps) stay in `signoff/pending` with their figures until the path is found.

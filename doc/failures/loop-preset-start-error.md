@@ -4,6 +4,8 @@ The `loop` bench sets the band and `vctrl` that give the asked start error on th
 
 There were two causes. The line's delay depends on the duty of `ck_in`, which in the loop comes from the receiver and the held corrector rather than a 50% driver (at tt, 0.95 V, band 0, the line alone gave 1,369 ps at 40% duty against 1,354 ps at 50%). And the logic applied the start band only when it left the bias wait, so until the settle interval the line ran at band 0 (at 600 MHz the lag sat near -410 ps instead of -139 ps).
 
-The logic now loads the band from its first cycle after reset, and the corrector runs through the bias wait and the six-cycle settle interval, about 36 clock cycles before the release, so it has settled when the detector starts. The bench holds `vctrl` on an ideal source through a switch that opens at release, and trims it twice, 29 and 33 cycles after the corrector starts, by the measured lag over the line's delay gain. `benches/loop.py` now fails a run whose start error, measured from the waveforms, is more than 2 degrees from the one asked. Trims made while the corrector was still settling (14 and 19 cycles into a settle interval during which the corrector had only just started) left runs at tt and ss 3 to 17 degrees from the asked start in a trial sign-off run, which is why the corrector now starts with the bias wait.
+The logic now loads the band from its first cycle after reset, and the corrector runs through the bias wait and the six-cycle settle interval, about 36 clock cycles before the release. The bench holds `vctrl` on an ideal source through a switch that opens at release, and trims it three times, 18, 25 and 31 cycles after the corrector starts, by the measured lag over the line's delay gain. `benches/loop.py` now fails a run whose start error, measured from the waveforms, is more than 2 degrees from the one asked.
+
+Two trial sign-off runs showed why the trims are spaced as they are. With two trims 5 cycles apart, runs at tt and ss ended 3 to 17 degrees from the asked start. In the loop the line answers a step of `vctrl` over about five cycles, where it took about two alone, because the replica's stages share `vbn` and `vbp`, and the corrector still moves the delay by about 2 ps a cycle at 60% input. A second trim made before the first had taken full effect therefore corrected the wrong error.
 
 Two things in ngspice cost runs on the way. A `stop when time > T` stays true once passed, so it stops again at every following step until it is deleted, and two trims then used the same lag and doubled the correction. `delete` takes debug numbers, and every vector in the `save` list takes one, so the deck sets its saves first and names the numbers of its stops in a comment. With both fixed, the tt run at 600 MHz and 50% duty started at -30.56 degrees against -30 asked (scratch copy of the bench with the committed circuits).
