@@ -144,7 +144,7 @@ def main():
         # The trims chase a corrector that is still settling, so the run is repeated once from
         # the trimmed level moved by the start error that it gave, with no trims.
         print(f"first_start_error_deg = {start:.4f}")
-        level = found["vctrl_release"] - (start - phase_error) / 360 * period / gain
+        level = retry_level(found["vctrl_release"], start, phase_error, period, gain)
         params.update({"vctrl_start": f"{level:.5f}", "trim_count": 0})
         found = run_loop(params, folder, header, netlist, period, vdd)
     for name, value in found.items():
@@ -153,6 +153,11 @@ def main():
     if "lock_cycles" not in found:
         print("note: locked was never asserted after the detector's release")
     check_start(found, phase_error)
+
+
+def retry_level(vctrl, start_deg, asked_deg, period, gain):
+    """vctrl that moves a start error to the asked one; a late feedback edge needs a shorter line."""
+    return vctrl + (start_deg - asked_deg) / 360 * period / gain
 
 
 def run_loop(params, folder, header, netlist, period, vdd):
