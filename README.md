@@ -10,43 +10,48 @@ clk_p/n -> clock_rx -> dcc -> ck_in -> delay_line: splitter, dummy stage (t0), 4
                         |       |                  pfd up/dn -> charge_pump -> vctrl (MIM) -> line_bias -> vbn, vbp
                         |       |                  pfd up/dn -> lock_window -> early, late, stall -> dll_ctrl
                         |       |                                vctrl_window -> low, high -> dll_ctrl
-                        +-------|-- duty of ph0 against its complement (n4 through a matched buffer)
+                        +-------|-- average of ph0 against half of vdd
                                 +-> tspc_div4 -> clk_logic -> dll_ctrl (SystemVerilog)
                                 +-> monitor: mux, replica delay_line, trim load, strongarm, event_counter, ring divider
 bias (beta multiplier with start-up) -> every current reference
 ```
 
-The circuits are hand-written SPICE subcircuits in `circuits/`, one block a file, on the PDK's devices under `$PDK_ROOT`. The control logic is synthesisable SystemVerilog in `rtl/`, which runs inside the transistor simulation through ngspice's `d_cosim` and Icarus. `benches/` holds the ngspice decks and the scripts that drive them, `quad_dll/` the Python measurement code, `signoff/` the sign-off configuration and the list of open items, and `doc/` the design review table, the failure notes and the plots.
+The circuits are hand-written SPICE subcircuits in `circuits/`, one block a file, on the PDK's devices under `$PDK_ROOT`. The control logic is synthesisable SystemVerilog in `rtl/` (registers in `doc/registers.md`), which runs inside the transistor simulation through ngspice's `d_cosim` and Icarus, and in its own cocotb bench around the phase-domain model `quad_dll/model.py` (`doc/model.md`). `benches/` holds the ngspice decks and the scripts that drive them, `quad_dll/` the Python measurement code, `signoff/` the sign-off configuration and the list of open items, and `doc/` the design review table, the failure notes and the plots.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from the `signoff run signoff/quad_dll.toml` of this version, whose `loop` bench runs the whole IP on transistors with the logic in Icarus. The limits are the specification's.
+Every transistor figure below is from the schematic (no block is drawn yet), and every figure comes from the `signoff run signoff/quad_dll.toml` that `.ci/run` made on this version in a fresh clone. The `loop` bench runs the whole IP on transistors with the logic in Icarus; the `model` rows come from the phase-domain model with its parameters measured by block decks at the same corner. The limits are the specification's.
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest phase error over the last 20 cycles | 4.3 to 6.6 ps (met) | 31.5 to 45.0 ps, lock not declared | 18.2 to 21.1 ps | 10 ps |
-| The same at 600 MHz | 10.2 to 10.6 ps | 8.6 to 8.9 ps | 24.6 to 28.3 ps | 10 ps |
-| Quadrature error, each spacing | -0.90 to +0.65 degrees | -9.59 to +3.66 degrees | -4.29 to +1.94 degrees | 3 degrees |
-| Output duty, 40% input | 46.6 to 47.0% | 40.7 to 41.6% | 46.7 to 47.9% | 48 to 52% |
-| Output duty, 60% input | 51.6 to 52.9% | 47.3 to 48.0% | 54.9 to 56.3% | 48 to 52% |
-| Clock cycles from the detector's release to lock detect | 36 (met) | not declared | 36 | 40 cycles |
-| Supply power in lock, monitor idle | 4.79 to 4.84 mW (met) | 4.70 to 4.73 mW | 5.20 to 5.24 mW | 5 mW at tt |
+| Largest phase error over the last 20 cycles (schematic) | 6.3 to 7.7 ps (met) | 8.5 to 46.5 ps, one run rejected for its start and one with no start | 10.2 to 13.5 ps | 10 ps |
+| The same at 600 MHz (schematic) | 8.2 to 13.7 ps | 8.3 to 11.3 ps | 31.9 to 34.6 ps, lock not declared at -30 degrees | 10 ps |
+| Quadrature error, each spacing (schematic) | -0.89 to +0.79 degrees | -1.17 to +1.93 degrees | -0.82 to +0.80 degrees | 3 degrees |
+| Output duty, 40 and 60% input (schematic) | 49.9 to 50.3% | 49.8 to 50.8% | 49.6 to 50.2% | 48 to 52% |
+| Clock cycles from the detector's release to lock detect (schematic) | 32 to 48 | 32 to 48 | 32 to 48 | 40 cycles |
+| Supply power in lock, monitor idle (schematic) | 4.91 to 4.94 mW (met) | 4.38 to 4.39 mW | 5.42 to 5.47 mW | 5 mW at tt |
+| Band set between the window thresholds (schematic, `bands`) | 271 to 1416 MHz, overlap 69% | 208 to 1067 MHz, overlap 45% | 364 to 1925 MHz, overlap 83% | 570 to 840 MHz, 20% |
+| Quadrature error under mismatch, mean plus 3 sigma of 30 samples (schematic, `phases`) | 4.57 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
+| Loop bandwidth at 600, 700, 800 MHz (model) | 31.7, 29.4, 28.8 MHz | 23.0, 21.5, 18.9 MHz | 40.1, 40.9, 34.9 MHz | 15 to 50 MHz |
+| Cold start to lock at 600, 700, 800 MHz (model) | 0.93, 0.49, 0.28 us | 0.54, 0.30, 0.13 us | 1.31, 0.82, 0.58 us | 20 us |
+| Added random jitter, estimate from slow-corner `.noise` (model) | | 1.57, 1.37, 1.36 ps | | 2 ps at ss |
+| Model against transistors after a 30 degree step (`model_check`) | 39.7% | 104.2% | 24.5% | 20% |
 
-Every loop row but `lock_typical` and `analog_power`, which are judged at tt alone, must hold at all three corners, so only those two are met. At ss band 0 cannot reach 800 MHz inside the control range, so the loop runs with `vctrl` above its window and never declares lock, and the run with 40% input duty and a +30 degree preset passes too few edges to be measured. At ff the pump's up and dn currents differ enough to hold the loop 18 to 28 ps off. Those and the other open rows are listed with their reasons in `signoff/pending`.
+The loop now locks inside its window at every corner, the duty-cycle corrector holds every output within 0.8% of 50%, and the quadrature error is under 2 degrees everywhere. Two things keep the loop rows open. After the release the loop overshoots and rings for about ten cycles, so lock is declared late in some runs and the phase error comes near or over 10 ps (`doc/failures/loop-overshoot.md`). At ss the runs with a +30 degree start either lose the 40% input pulse in the line or start more than 2 degrees from the asked error, and the bench rejects them. At ff the pump's pulsed up and dn charges still differ, and the loop does not settle at 600 MHz. The gain per cycle spans 0.14 to 0.34 over the corners, because the line's delay gain at lock spans about 2.4 to 1, so the bandwidth row is met without the whole set lying in 0.2 to 0.3. The added jitter leaves out the receiver and the corrector. These and the other open rows are listed with their reasons in `signoff/pending`.
 
 Only `SIGNOFF PASS` is signed off. The last `signoff run` of CI ends `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are still open. CI prints that list.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The plot is the run at tt, 800 MHz, 40% input duty and a -30 degree preset (`make loop`, schematic).
+The plot is the run at tt, 800 MHz, 40% input duty and a -30 degree start from the sign-off run (schematic).
 
 ## Run cost
 
-One `loop` run costs 3.64 to 4.01 CPU-minutes at tt, 3.11 to 3.75 at ss and 4.23 to 5.41 at ff, where the 600 MHz runs take longest. The whole sign-off run took 77 CPU-minutes and 13 minutes. These are from a run of `.ci/run` on this version in a fresh clone on eight cores, where seven loop runs share the machine, and the 4 CPU-minutes a run that CI allows are exceeded at ff and, by 0.01, in one tt run. The bench stops 24 cycles after lock detect, steps at most 50 times a cycle with KLU and `trtol` restored, and `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`). The failure note `doc/failures/loop-run-cpu.md` has the profile behind these settings.
+One `loop` run costs 4.2 to 4.6 CPU-minutes at tt, 3.7 to 4.0 at ss and 4.9 to 6.8 at ff, and a run that is repeated for its start up to 7.8. The whole sign-off run took 171 CPU-minutes and 24 minutes. These are from the `.ci/run` of this version in a fresh clone on eight cores, where several runs share the machine. The 4 CPU-minutes a loop run that CI allows are exceeded in most runs, which is listed as `cpu-loop-run`. The bench stops 24 cycles after lock detect and steps at most 50 times a cycle with KLU and `trtol` restored, and `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`).
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which runs the benches at every corner of the specification and judges each figure. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. It also needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, GNU make and Python 3 with `venv`. The PDK is SKY130 (`sky130A`) under `$PDK_ROOT`. The Python packages are pinned in `requirements.txt` and installed into `build/venv`.
+The project needs the sign-off command `signoff`, which runs the benches at every corner of the specification and judges each figure. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. It also needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, GNU make and Python 3 with `venv`; cocotb is among the pinned Python packages. The PDK is SKY130 (`sky130A`) under `$PDK_ROOT`. The Python packages are pinned in `requirements.txt` and installed into `build/venv`.
 
 ## Getting started
 

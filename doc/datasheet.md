@@ -55,21 +55,25 @@ The control logic (`rtl/`) holds the sequencer with its band search, time-outs a
 
 ## Results
 
-All figures are from the schematic, in the `loop` runs of `signoff run signoff/quad_dll.toml` for this version: the whole IP on transistors with the logic in Icarus, 800 MHz, input duty 40 and 60%, each with a preset phase error of -30 and +30 degrees, and 600 MHz at 50% duty. The slow corner is ss, 1.71 V, 125 C, and the fast corner ff, 1.89 V, -40 C.
+Every transistor figure is from the schematic and every model figure from the phase-domain model, all from the `signoff run signoff/quad_dll.toml` that `.ci/run` made on this version: the `loop` bench runs the whole IP on transistors with the logic in Icarus at 800 MHz (input duty 40 and 60%, each started -30 and +30 degrees off) and at 600 MHz (50% duty). The slow corner is ss, 1.71 V, 125 C, and the fast corner ff, 1.89 V, -40 C.
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest phase error in lock, last 20 cycles | 4.3 to 6.6 ps | 31.5 to 45.0 ps, not locked | 18.2 to 21.1 ps | 10 ps |
-| The same at 600 MHz | 10.2 to 10.6 ps | 8.6 to 8.9 ps | 24.6 to 28.3 ps | 10 ps |
-| Quadrature error, each of the four spacings | -0.90 to +0.65 degrees | -9.59 to +3.66 degrees | -4.29 to +1.94 degrees | 3 degrees |
-| Output duty cycle, 40% input | 46.6 to 47.0% | 40.7 to 41.6% | 46.7 to 47.9% | 48 to 52% |
-| Output duty cycle, 60% input | 51.6 to 52.9% | 47.3 to 48.0% | 54.9 to 56.3% | 48 to 52% |
-| Cycles from the detector's release to lock detect | 36 | not declared | 36 | 40 |
-| Supply power in lock, monitor idle | 4.79 to 4.84 mW | 4.70 to 4.73 mW | 5.20 to 5.24 mW | 5 mW at tt |
-| Control voltage at the end of the run | 1.00 to 1.02 V (band 0) | 1.36 to 1.38 V (band 0) | 0.90 to 0.91 V (band 1) | 0.58 to 1.22 V window |
+| Largest phase error over the last 20 cycles (schematic) | 6.3 to 7.7 ps (met) | 8.5 to 46.5 ps, one run rejected for its start and one with no start | 10.2 to 13.5 ps | 10 ps |
+| The same at 600 MHz (schematic) | 8.2 to 13.7 ps | 8.3 to 11.3 ps | 31.9 to 34.6 ps, lock not declared at -30 degrees | 10 ps |
+| Quadrature error, each spacing (schematic) | -0.89 to +0.79 degrees | -1.17 to +1.93 degrees | -0.82 to +0.80 degrees | 3 degrees |
+| Output duty, 40 and 60% input (schematic) | 49.9 to 50.3% | 49.8 to 50.8% | 49.6 to 50.2% | 48 to 52% |
+| Clock cycles from the detector's release to lock detect (schematic) | 32 to 48 | 32 to 48 | 32 to 48 | 40 cycles |
+| Supply power in lock, monitor idle (schematic) | 4.91 to 4.94 mW (met) | 4.38 to 4.39 mW | 5.42 to 5.47 mW | 5 mW at tt |
+| Band set between the window thresholds (schematic, `bands`) | 271 to 1416 MHz, overlap 69% | 208 to 1067 MHz, overlap 45% | 364 to 1925 MHz, overlap 83% | 570 to 840 MHz, 20% |
+| Quadrature error under mismatch, mean plus 3 sigma of 30 samples (schematic, `phases`) | 4.57 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
+| Loop bandwidth at 600, 700, 800 MHz (model) | 31.7, 29.4, 28.8 MHz | 23.0, 21.5, 18.9 MHz | 40.1, 40.9, 34.9 MHz | 15 to 50 MHz |
+| Cold start to lock at 600, 700, 800 MHz (model) | 0.93, 0.49, 0.28 us | 0.54, 0.30, 0.13 us | 1.31, 0.82, 0.58 us | 20 us |
+| Added random jitter, estimate from slow-corner `.noise` (model) | | 1.57, 1.37, 1.36 ps | | 2 ps at ss |
+| Model against transistors after a 30 degree step (`model_check`) | 39.7% | 104.2% | 24.5% | 20% |
 
-At ss the band set does not reach 800 MHz inside the control window, so the loop holds `vctrl` above it and never declares lock. At ff the pump's up and dn currents differ, which holds the loop 18 to 28 ps off. The duty-cycle corrector's integrator has finite gain, so the output duty follows the input by about a third.
+After the release the loop overshoots and rings for about ten cycles (`doc/failures/loop-overshoot.md`), which delays lock detect in some runs and brings the phase error near 10 ps. At ff the pump's pulsed charges still differ and the loop does not settle at 600 MHz. The open rows are listed with their reasons in `signoff/pending`.
 
 The event counter holds a count of 700 through a 2 us pause at the fast corner and 125 C (`event_counter` bench, project row `counter_hold_hot`).
 
-No random jitter or phase noise is given yet. Those will be estimates from `.noise` analyses combined in the phase-domain model, which is not written yet.
+No random jitter figure from a transient is given. The added jitter above is an estimate from slow-corner `.noise` analyses of the line, bias, pump and buffers, combined in the phase-domain model, and it leaves out the receiver and the corrector.

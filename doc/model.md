@@ -78,20 +78,20 @@ The reference edges reach the detector through the receiver and the duty-cycle c
 
 ## Results
 
-These figures are from the model, with every parameter taken from the schematic's block decks at the same corner (`signoff sim signoff/quad_dll.toml model --corner tt`, and the same at ss and ff). The step comparison is from `signoff sim signoff/quad_dll.toml model_check` at each corner, the whole IP on transistors. At tt the bench printed only `step_error_pct`, and the figure on the reference edges was taken from the same run's waveforms with the bench's present code. Where three values are given, they are for 600, 700 and 800 MHz.
+These figures are from the model, with every parameter taken from the schematic's block decks at the same corner, in the `model` and `model_check` runs of the sign-off run that `.ci/run` made on this version. The step comparison is from `signoff sim signoff/quad_dll.toml model_check` at each corner, the whole IP on transistors. At tt the bench printed only `step_error_pct`, and the figure on the reference edges was taken from the same run's waveforms with the bench's present code. Where three values are given, they are for 600, 700 and 800 MHz.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lock band | 4, 2, 1 | 2, 1, 0 | 6, 4, 3 | |
-| Loop gain a | 0.089, 0.075, 0.066 | 0.069, 0.057, 0.046 | 0.110, 0.099, 0.077 | |
-| Bandwidth | 8.9, 8.7, 8.7 MHz | 6.8, 6.5, 6.0 MHz | 11.1, 11.6, 10.2 MHz | 15 to 50 MHz |
-| Static phase error | -3.2, -5.2, -5.2 ps | -9.6 ps | -4.9 ps | |
-| Cold start to lock | 1.09, 0.58, 0.35 us | 0.65, 0.40, 0.17 us | 1.49, 0.94, 0.69 us | 20 us |
-| Added random jitter (estimate) | not run | 1.48, 1.29, 1.29 ps | not run | 2 ps at ss |
+| Loop gain a | 0.281, 0.231, 0.202 | 0.213, 0.175, 0.138 | 0.339, 0.305, 0.239 | |
+| Bandwidth | 31.7, 29.4, 28.8 MHz | 23.0, 21.5, 18.9 MHz | 40.1, 40.9, 34.9 MHz | 15 to 50 MHz |
+| Static phase error | -5.0, -6.7, -6.7 ps | -12.2 ps | -5.4 ps | |
+| Cold start to lock | 0.93, 0.49, 0.28 us | 0.54, 0.30, 0.13 us | 1.31, 0.82, 0.58 us | 20 us |
+| Added random jitter (estimate) | not run | 1.57, 1.37, 1.36 ps | not run | 2 ps at ss |
 | W, early and late | 46, 46 ps | 88, 94 ps | 46, 46 ps | |
-| Chosen K, M, L | 3, 3, 10 | 3, 3, 3 | 3, 3, 10 | |
+| Chosen K, M, L | 3, 3, 11 | 3, 3, 3 | 3, 3, 11 | |
 | Step against the model, 800 MHz | 21.5% (16.8% on the reference edges) | 38.9% (25.0% on the reference edges) | 18.2% (7.7% on the reference edges) | 20% |
 
-At ss the line stages give about 1.0 ps of the added jitter and their bias about 0.7 ps, the dummy stage 0.5 to 0.6 ps, and the buffers and the pump less than 0.2 ps each (`doc/plots/phase_noise.png`, 800 MHz). The jitter transfer of the ss run is in `doc/plots/jitter_transfer.png`. Both plots come from the model record of the ss run (`build/venv/bin/python benches/model.py plot build/signoff/quad_dll.sim.model/spec/model/ss doc/plots` after the ss run).
+In an earlier ss run of the `model` bench, on the same line and bias, the line stages gave about 1.0 ps of the added jitter and their bias about 0.7 ps, the dummy stage 0.5 to 0.6 ps, and the buffers and the pump less than 0.2 ps each. The plots `doc/plots/phase_noise.png` (800 MHz) and `doc/plots/jitter_transfer.png` come from the model record of the ss `model` run of the sign-off run (`build/venv/bin/python benches/model.py plot FOLDER doc/plots`, with FOLDER that run's folder).
 
-With 15 ps rms of input jitter and W = 46 ps, a logic sample carries a phase flag 1.6% of the time, so L = 10 is the shortest run that jitter alone gives less than once in ten years. The logic's L of 20 meets that.
+With 15 ps rms of input jitter and W = 46 ps (the W that the model's own flag deck measures at ff; the lock_window bench gives 26 ps there), a logic sample carries a phase flag 2.4% of the time, so L = 11 is the shortest run that jitter alone gives less than once in ten years. The logic's L of 20 meets that, but with the smaller W of the lock_window bench the choice should be made again.
