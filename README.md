@@ -37,7 +37,7 @@ Every transistor figure below is from the schematic (no block is drawn yet), and
 | Added random jitter, estimate from slow-corner `.noise` (model) | | 1.57, 1.37, 1.36 ps | | 2 ps at ss |
 | Model against transistors after a 30 degree step (`model_check`) | 39.7% | 104.2% | 24.5% | 20% |
 
-The loop now locks inside its window at every corner, the duty-cycle corrector holds every output within 0.8% of 50%, and the quadrature error is under 2 degrees everywhere. Two things keep the loop rows open. After the release the loop overshoots and rings for about ten cycles, so lock is declared late in some runs and the phase error comes near or over 10 ps (`doc/failures/loop-overshoot.md`). At ss the runs with a +30 degree start either lose the 40% input pulse in the line or start more than 2 degrees from the asked error, and the bench rejects them. At ff the pump's pulsed up and dn charges still differ, and the loop does not settle at 600 MHz. The gain per cycle spans 0.14 to 0.34 over the corners, because the line's delay gain at lock spans about 2.4 to 1, so the bandwidth row is met without the whole set lying in 0.2 to 0.3. The added jitter leaves out the receiver and the corrector. These and the other open rows are listed with their reasons in `signoff/pending`.
+The loop now locks inside its window at every corner, the duty-cycle corrector holds every output within 0.8% of 50%, and the quadrature error is under 2 degrees everywhere. Two things keep the loop rows open. After the release the loop overshoots and rings for about ten cycles, so lock is declared late in some runs and the phase error comes near or over 10 ps (`doc/failures/loop-overshoot.md`). At ss the runs with a +30 degree start either lose the 40% input pulse in the line or start more than 2 degrees from the asked error, and the bench rejects them. At ff the pump's pulsed up and dn charges still differ, and the loop does not settle at 600 MHz. The gain per cycle spans 0.14 to 0.34 over the corners, because the line's delay gain at lock spans about 2.4 to 1, so the bandwidth row is met without the whole set lying in 0.2 to 0.3. The added jitter (met) sums the line, bias, pump and buffers, as the row asks, and leaves out the receiver and the corrector. These and the other open rows are listed with their reasons in `signoff/pending`.
 
 Only `SIGNOFF PASS` is signed off. The last `signoff run` of CI ends `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are still open. CI prints that list.
 

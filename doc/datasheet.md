@@ -76,4 +76,4 @@ After the release the loop overshoots and rings for about ten cycles (`doc/failu
 
 The event counter holds a count of 700 through a 2 us pause at the fast corner and 125 C (`event_counter` bench, project row `counter_hold_hot`).
 
-No random jitter figure from a transient is given. The added jitter above is an estimate from slow-corner `.noise` analyses of the line, bias, pump and buffers, combined in the phase-domain model, and it leaves out the receiver and the corrector.
+No random jitter figure from a transient is given. The added jitter above is an estimate from slow-corner `.noise` analyses of the line, bias, pump and buffers, combined in the phase-domain model. It meets its row and leaves out the receiver and the corrector.
