@@ -4,7 +4,6 @@
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -216,13 +215,6 @@ def main():
     print(f"overlap_pct = {overlap_pct(edges):.2f}")
 
 
-def cpu_minutes():
-    """CPU time of this script and the simulations it ran."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
-
-
 if __name__ == "__main__":
     try:
         main()
@@ -230,4 +222,4 @@ if __name__ == "__main__":
         print(f"bands: {error}", file=sys.stderr)
         sys.exit(1)
     finally:
-        print(f"cpu_minutes = {cpu_minutes():.2f}")
+        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")

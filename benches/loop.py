@@ -4,7 +4,6 @@
 import math
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -181,13 +180,6 @@ def check_start(found, asked_deg):
         raise measure.MeasureError(f"the run started at {achieved:.2f} degrees against {asked_deg:.2f} asked")
 
 
-def cpu_minutes():
-    """CPU time of this script and the simulations it ran."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
-
-
 if __name__ == "__main__":
     try:
         main()
@@ -195,4 +187,4 @@ if __name__ == "__main__":
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
     finally:
-        print(f"cpu_minutes = {cpu_minutes():.2f}")
+        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")

@@ -5,7 +5,6 @@ import dataclasses
 import json
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -561,13 +560,6 @@ def main():
             raise spice.SimulationError(f"no band holds {', '.join(missing)} MHz inside the window, so those have no figures")
 
 
-def cpu_minutes():
-    """CPU time of this script and the simulations it ran."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
-
-
 if __name__ == "__main__":
     try:
         main()
@@ -575,4 +567,4 @@ if __name__ == "__main__":
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
     finally:
-        print(f"cpu_minutes = {cpu_minutes():.2f}")
+        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")

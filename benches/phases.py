@@ -3,7 +3,6 @@
 
 import pathlib
 import re
-import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -80,13 +79,6 @@ def main():
     print(f"quad_error_deg = {found['quad_error_deg']:.3f}")
 
 
-def cpu_minutes():
-    """CPU time of this script and the simulations it ran."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
-
-
 if __name__ == "__main__":
     try:
         main()
@@ -94,4 +86,4 @@ if __name__ == "__main__":
         print(f"phases: {error}", file=sys.stderr)
         sys.exit(1)
     finally:
-        print(f"cpu_minutes = {cpu_minutes():.3f}")
+        print(f"cpu_minutes = {spice.cpu_minutes():.3f}")

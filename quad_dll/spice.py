@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -62,3 +63,10 @@ def value(log, name):
     if not found:
         raise SimulationError(f"the run printed no value for {name}")
     return float(found[-1])
+
+
+def cpu_minutes():
+    """CPU time of the calling script and the simulations it ran."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60

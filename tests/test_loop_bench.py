@@ -1,8 +1,6 @@
 import importlib.util
 import math
 import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -137,11 +135,3 @@ def test_retry_level_raises_vctrl_for_a_late_start():
     # 36 degrees against 30 at 800 MHz is 20.8 ps late, so 1 ns/V asks for 20.8 mV more
     assert loop.retry_level(0.75, 36, 30, PERIOD, 1e-9) == pytest.approx(0.7708, abs=1e-4)
     assert loop.retry_level(0.75, 24, 30, PERIOD, 1e-9) == pytest.approx(0.7292, abs=1e-4)
-
-
-def test_cpu_minutes_counts_a_finished_child():
-    burn = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.6:\n    pass\n"
-    before = loop.cpu_minutes()
-    subprocess.run([sys.executable, "-c", burn], check=True)
-    used = loop.cpu_minutes() - before
-    assert 0.6 / 60 <= used < 0.9 / 60

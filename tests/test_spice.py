@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 from quad_dll import spice
@@ -51,3 +54,11 @@ def test_failures_drops_only_expected_errors():
                                    "Error: unknown subckt: xdut"]
     assert spice.failures(log, [r"measure\s+ref_two\s"]) == ["Error: unknown subckt: xdut"]
     assert spice.failures("run simulation(s) aborted\n", [r"measure"]) == ["run simulation(s) aborted"]
+
+
+def test_cpu_minutes_counts_a_finished_child():
+    burn = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.6:\n    pass\n"
+    before = spice.cpu_minutes()
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    used = spice.cpu_minutes() - before
+    assert 0.6 / 60 <= used < 0.9 / 60
