@@ -1,14 +1,11 @@
 Charge pump bench, pulsed from the phase-frequency detector as in lock, with the preset
 
-.param period=1.25n offset=200p offset_long=400p preset_time=20n
-.param tfirst=1n
+.param period=1.25n tfirst=1n lead=25p preset_time=20n tpreset=500p
 .param ta={tfirst+2*period-300p}
-.param tb={ta+8*period}
-.param tc={tb+4*period}
-.param td={tc+2*period}
-.param tpreset=500p
+.param tb={ta+2*period}
+.param topen=300p
 
-.option method=trap
+.option klu method=trap
 
 * supplies
 vdd vdd 0 {vdd}
@@ -18,52 +15,84 @@ vdd_pump vdd_pump 0 {vdd}
 iref vdd nbias 10u
 xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* clocks through the output buffers
-* For ten cycles the feedback edge coincides with the reference, so both
-* detector outputs give their minimum pulse as in lock. After that it lags by
-* offset for four cycles and by offset_long for two, and the difference
-* between these long up pulses gives the up current.
-vref ref_src 0 pulse(0 {vdd} {tfirst} 50p 50p {period/2-50p} {period})
-vfb_even fb_even 0 pulse(0 {vdd} {tfirst} 50p 50p {period/2-50p} {period} 10)
-vfb_late fb_late fb_even pulse(0 {vdd} {tfirst+10*period+offset} 50p 50p {period/2-50p} {period} 4)
-vfb_later fb_src fb_late pulse(0 {vdd} {tfirst+14*period+offset_long} 50p 50p {period/2-50p} {period})
-rref ref_src ref_in 50
-rfb fb_src fb_in 50
+* Two transients run on the same pumps, and DC sources in series with the
+* release, the preset and the vctrl holds select what each one drives. In the
+* held run every detector sees fb on ref, as in lock, while a source holds
+* each vctrl. In the second run the outer detectors are held in reset while
+* their pumps preset vctrl from the ends of the range, and the middle pump
+* steps: its vctrl is freed and its fb comes early by lead for three cycles
+* and late by lead for three, so vctrl falls and climbs by a few mV a cycle as
+* in the closed loop near lock.
 
-* one buffer pair and detector for each pump, loaded as in the IP
+* clocks through the output buffers
+vref ref_src 0 pulse(0 {vdd} {tfirst} 50p 50p {period/2-50p} {period})
+vfb_step fb_step_src fb_step_on pwl(0 0
++ {tfirst+0*period+lead} 0 {tfirst+0*period+lead+50p} {vdd} {tfirst+0*period+lead+period/2} {vdd} {tfirst+0*period+lead+period/2+50p} 0
++ {tfirst+1*period-lead} 0 {tfirst+1*period-lead+50p} {vdd} {tfirst+1*period-lead+period/2} {vdd} {tfirst+1*period-lead+period/2+50p} 0
++ {tfirst+2*period-lead} 0 {tfirst+2*period-lead+50p} {vdd} {tfirst+2*period-lead+period/2} {vdd} {tfirst+2*period-lead+period/2+50p} 0
++ {tfirst+3*period-lead} 0 {tfirst+3*period-lead+50p} {vdd} {tfirst+3*period-lead+period/2} {vdd} {tfirst+3*period-lead+period/2+50p} 0
++ {tfirst+4*period+lead} 0 {tfirst+4*period+lead+50p} {vdd} {tfirst+4*period+lead+period/2} {vdd} {tfirst+4*period+lead+period/2+50p} 0
++ {tfirst+5*period+lead} 0 {tfirst+5*period+lead+50p} {vdd} {tfirst+5*period+lead+period/2} {vdd} {tfirst+5*period+lead+period/2+50p} 0
++ {tfirst+6*period+lead} 0 {tfirst+6*period+lead+50p} {vdd} {tfirst+6*period+lead+period/2} {vdd} {tfirst+6*period+lead+period/2+50p} 0
++ {tfirst+7*period-lead} 0 {tfirst+7*period-lead+50p} {vdd} {tfirst+7*period-lead+period/2} {vdd} {tfirst+7*period-lead+period/2+50p} 0)
+vfb_step_on fb_step_on 0 pulse(0 {vdd} {tfirst+8*period} 50p 50p {period/2-50p} {period})
+rref ref_src ref_in 50
+rfb ref_src fb_in 50
+rstep fb_step_src fb_step_in 50
 xbref_lo ref_in ref_lo vdd 0 out_buffer
 xbfb_lo fb_in fb_lo vdd 0 out_buffer
 xbref_mid ref_in ref_mid vdd 0 out_buffer
-xbfb_mid fb_in fb_mid vdd 0 out_buffer
+xbfb_mid fb_mid_in fb_mid vdd 0 out_buffer
 xbref_hi ref_in ref_hi vdd 0 out_buffer
 xbfb_hi fb_in fb_hi vdd 0 out_buffer
+rfb_mid_held fb_in fb_mid_in 1m
+rfb_mid_step fb_step_in fb_mid_in 1g
 cref_lo ref_lo 0 50f
 cfb_lo fb_lo 0 50f
 cref_mid ref_mid 0 50f
 cfb_mid fb_mid 0 50f
 cref_hi ref_hi 0 50f
 cfb_hi fb_hi 0 50f
-vrelease release_src 0 pwl(0 0 300p 0 350p {vdd})
-rrelease release_src release 50
-xpfd_lo ref_lo fb_lo release up_lo up_n_lo dn_lo dn_n_lo vdd 0 pfd
-xpfd_mid ref_mid fb_mid release up_mid up_n_mid dn_mid dn_n_mid vdd 0 pfd
-xpfd_hi ref_hi fb_hi release up_hi up_n_hi dn_hi dn_n_hi vdd 0 pfd
 
-* preset for its logic state
+* detectors
+vrelease release_src 0 pwl(0 0 300p 0 350p {vdd})
+vrelease_outer_off release_outer_gated release_src 0
+rrelease release_src release 50
+rrelease_outer release_outer_gated release_outer 50
+xpfd_lo ref_lo fb_lo release_outer up_lo up_n_lo dn_lo dn_n_lo vdd 0 pfd
+xpfd_mid ref_mid fb_mid release up_mid up_n_mid dn_mid dn_n_mid vdd 0 pfd
+xpfd_hi ref_hi fb_hi release_outer up_hi up_n_hi dn_hi dn_n_hi vdd 0 pfd
+
+* logic levels
 vpreset preset_src 0 pwl(0 0 {tpreset} 0 {tpreset+50p} {vdd} {tpreset+preset_time} {vdd} {tpreset+preset_time+50p} 0)
-rpreset preset_src preset 50
+vpreset_off preset_gated preset_src -2
+rpreset preset_gated preset 50
 vzero zero 0 0
 vlow low_src 0 0
 vhigh high_src 0 {vdd}
 rlow low_src idle 50
 rhigh high_src idle_n 50
 
-* pumps at 0.6, 0.9 and 1.2 V, and two preset from the ends of the range
-xpump_lo up_lo up_n_lo dn_lo dn_n_lo zero zero nbias vctrl_lo vdd 0 charge_pump
+* pumps at 0.6, 0.9 and 1.2 V, the outer two also preset
+xpump_lo up_lo up_n_lo dn_lo dn_n_lo zero preset nbias vctrl_lo vdd 0 charge_pump
 xpump_mid up_mid up_n_mid dn_mid dn_n_mid zero zero nbias vctrl_mid vdd_pump 0 charge_pump
-xpump_hi up_hi up_n_hi dn_hi dn_n_hi zero zero nbias vctrl_hi vdd 0 charge_pump
-xpreset_lo idle idle_n idle idle_n zero preset nbias vctrl_plo vdd 0 charge_pump
-xpreset_hi idle idle_n idle idle_n zero preset nbias vctrl_phi vdd 0 charge_pump
+xpump_hi up_hi up_n_hi dn_hi dn_n_hi zero preset nbias vctrl_hi vdd 0 charge_pump
+
+* vctrl holds, opened after the operating point where a run frees vctrl
+.model hold_switch sw vt={vdd/2} vh=0 ron=10 roff=1e12
+vopen open_src 0 pwl(0 {vdd} {topen} {vdd} {topen+50p} 0)
+vopen_outer open_outer open_src {vdd}
+vopen_mid open_mid open_src {vdd}
+vheld_lo held_lo 0 0.6
+vheld_mid held_mid 0 0.9
+vheld_hi held_hi 0 1.2
+shold_lo vctrl_lo held_lo open_outer 0 hold_switch
+shold_mid vctrl_mid held_mid open_mid 0 hold_switch
+shold_hi vctrl_hi held_hi open_outer 0 hold_switch
+
+* dn current alone onto vctrl held at 0.9 V, for one current's charge
+xpump_dn idle idle_n idle_n idle zero zero nbias vctrl_dn vdd 0 charge_pump
+vlevel vctrl_dn 0 0.9
 
 * next stages
 xlock_lo up_lo dn_lo zero early_lo late_lo stall_lo vdd 0 lock_window
@@ -72,89 +101,104 @@ xlock_hi up_hi dn_hi zero early_hi late_hi stall_hi vdd 0 lock_window
 xline_lo vctrl_lo vbn_lo vbp_lo vdd 0 line_bias
 xline_mid vctrl_mid vbn_mid vbp_mid vdd 0 line_bias
 xline_hi vctrl_hi vbn_hi vbp_hi vdd 0 line_bias
-xline_plo vctrl_plo vbn_plo vbp_plo vdd 0 line_bias
-xline_phi vctrl_phi vbn_phi vbp_phi vdd 0 line_bias
 xwindow_lo vctrl_lo nbias low_lo high_lo vdd 0 vctrl_window
 xwindow_mid vctrl_mid nbias low_mid high_mid vdd 0 vctrl_window
 xwindow_hi vctrl_hi nbias low_hi high_hi vdd 0 vctrl_window
-xwindow_plo vctrl_plo nbias low_plo high_plo vdd 0 vctrl_window
-xwindow_phi vctrl_phi nbias low_phi high_phi vdd 0 vctrl_window
 
-.ic v(vctrl_lo)=0.6 v(vctrl_mid)=0.9 v(vctrl_hi)=1.2 v(vctrl_plo)=0.5 v(vctrl_phi)=1.3
-
-* 12.5 ps is the longest step that kept the net charge within 0.2% of a
-* 6.25 ps run at tt.
-.tran 12.5p {td+200p}
 .csparam ta={ta}
 .csparam tb={tb}
-.csparam tc={tc}
-.csparam td={td}
+.csparam tfirst={tfirst}
+.csparam period={period}
 .csparam tend={tpreset+preset_time}
+.csparam tstop={tpreset+preset_time+200p}
 .csparam half={vdd/2}
 
 .control
 set num_threads=1
-run
 
-* pulse widths at the pump inputs, both pulsing and up late
+* held run
+* At 5 ps a step the net charge came within 0.1% of one pulse of its value at
+* 1 and 2 ps (tt, 0.6 V), and at 10 ps it moved by 2%.
+tran 5p $&tb 0 5p
 meas tran width_up_lo trig v(up_lo) val=$&half rise=1 td=$&ta targ v(up_lo) val=$&half fall=1 td=$&ta
 meas tran width_dn_lo trig v(dn_lo) val=$&half rise=1 td=$&ta targ v(dn_lo) val=$&half fall=1 td=$&ta
-meas tran width_late_lo trig v(up_lo) val=$&half rise=1 td=$&tb targ v(up_lo) val=$&half fall=1 td=$&tb
-meas tran width_later_lo trig v(up_lo) val=$&half rise=1 td=$&tc targ v(up_lo) val=$&half fall=1 td=$&tc
 meas tran width_up_mid trig v(up_mid) val=$&half rise=1 td=$&ta targ v(up_mid) val=$&half fall=1 td=$&ta
 meas tran width_dn_mid trig v(dn_mid) val=$&half rise=1 td=$&ta targ v(dn_mid) val=$&half fall=1 td=$&ta
-meas tran width_late_mid trig v(up_mid) val=$&half rise=1 td=$&tb targ v(up_mid) val=$&half fall=1 td=$&tb
-meas tran width_later_mid trig v(up_mid) val=$&half rise=1 td=$&tc targ v(up_mid) val=$&half fall=1 td=$&tc
 meas tran width_up_hi trig v(up_hi) val=$&half rise=1 td=$&ta targ v(up_hi) val=$&half fall=1 td=$&ta
 meas tran width_dn_hi trig v(dn_hi) val=$&half rise=1 td=$&ta targ v(dn_hi) val=$&half fall=1 td=$&ta
-meas tran width_late_hi trig v(up_hi) val=$&half rise=1 td=$&tb targ v(up_hi) val=$&half fall=1 td=$&tb
-meas tran width_later_hi trig v(up_hi) val=$&half rise=1 td=$&tc targ v(up_hi) val=$&half fall=1 td=$&tc
-
-* vctrl sampled 300 ps ahead of a reference edge
-meas tran lo_a find v(vctrl_lo) at=$&ta
-meas tran lo_b find v(vctrl_lo) at=$&tb
-meas tran lo_c find v(vctrl_lo) at=$&tc
-meas tran lo_d find v(vctrl_lo) at=$&td
-meas tran mid_a find v(vctrl_mid) at=$&ta
-meas tran mid_b find v(vctrl_mid) at=$&tb
-meas tran mid_c find v(vctrl_mid) at=$&tc
-meas tran mid_d find v(vctrl_mid) at=$&td
-meas tran hi_a find v(vctrl_hi) at=$&ta
-meas tran hi_b find v(vctrl_hi) at=$&tb
-meas tran hi_c find v(vctrl_hi) at=$&tc
-meas tran hi_d find v(vctrl_hi) at=$&td
-meas tran preset_from_low find v(vctrl_plo) at=$&tend
-meas tran preset_from_high find v(vctrl_phi) at=$&tend
+meas tran charge_lo integ i(vheld_lo) from=$&ta to=$&tb
+meas tran charge_mid integ i(vheld_mid) from=$&ta to=$&tb
+meas tran charge_hi integ i(vheld_hi) from=$&ta to=$&tb
 meas tran pump_current avg i(vdd_pump) from=$&ta to=$&tb
+meas tran current_dn avg i(vlevel) from=$&ta to=$&tb
+let current = abs(current_dn)
+let current_ua = current*1e6
 
-* The up current over the loop capacitance comes from the two long pulse
-* widths, both far above the minimum, so the capacitance cancels from the
-* share. The share times the minimum pulse is the static phase error that the
-* loop would need to cancel the net charge.
-let lo_both = (lo_b-lo_a)/8
-let lo_charge = ((lo_d-lo_c)/2-(lo_c-lo_b)/4)*(width_up_lo+width_dn_lo)/2/(width_later_lo-width_late_lo)
-let net_charge_lo_pct = 100*lo_both/lo_charge
-let mid_both = (mid_b-mid_a)/8
-let mid_charge = ((mid_d-mid_c)/2-(mid_c-mid_b)/4)*(width_up_mid+width_dn_mid)/2/(width_later_mid-width_late_mid)
-let net_charge_mid_pct = 100*mid_both/mid_charge
-let hi_both = (hi_b-hi_a)/8
-let hi_charge = ((hi_d-hi_c)/2-(hi_c-hi_b)/4)*(width_up_hi+width_dn_hi)/2/(width_later_hi-width_late_hi)
-let net_charge_hi_pct = 100*hi_both/hi_charge
-let one_charge_mv = mid_charge*1e3
+* The share times the minimum pulse is the static phase error that the loop
+* would need to cancel the net charge.
+let net_charge_lo_pct = 100*charge_lo/2/(current*(width_up_lo+width_dn_lo)/2)
+let net_charge_mid_pct = 100*charge_mid/2/(current*(width_up_mid+width_dn_mid)/2)
+let net_charge_hi_pct = 100*charge_hi/2/(current*(width_up_hi+width_dn_hi)/2)
+let net_charge_mid_fc = charge_mid/2*1e15
 let both_up_width_ps = width_up_mid*1e12
 let both_dn_width_ps = width_dn_mid*1e12
 let pump_power_mw = -pump_current*2*half*1e3
-let preset_v = preset_from_low
-let preset_spread_mv = abs(preset_from_high-preset_from_low)*1e3
 echo "net_charge_lo_pct = $&net_charge_lo_pct"
 echo "net_charge_mid_pct = $&net_charge_mid_pct"
 echo "net_charge_hi_pct = $&net_charge_hi_pct"
-echo "one_charge_mv = $&one_charge_mv"
+echo "net_charge_mid_fc = $&net_charge_mid_fc"
+echo "current_ua = $&current_ua"
 echo "both_up_width_ps = $&both_up_width_ps"
 echo "both_dn_width_ps = $&both_dn_width_ps"
 echo "pump_power_mw = $&pump_power_mw"
+
+* stepping and preset run
+alter vopen_mid dc = 0
+alter rfb_mid_held = 1e9
+alter rfb_mid_step = 1e-3
+alter vrelease_outer_off dc = -2
+alter vpreset_off dc = 0
+alter vopen_outer dc = 0
+alter vheld_lo dc = 0.5
+alter vheld_hi dc = 1.3
+tran 20p $&tstop 0 20p
+meas tran preset_from_low find v(vctrl_lo) at=$&tend
+meas tran preset_from_high find v(vctrl_hi) at=$&tend
+let preset_v = preset_from_low
+let preset_spread_mv = abs(preset_from_high-preset_from_low)*1e3
 echo "preset_v = $&preset_v"
 echo "preset_spread_mv = $&preset_spread_mv"
+
+* dummy node against vctrl where each reference edge starts a turn of the
+* switches, and at its worst
+let departure = v(xpump_mid.dummy)-v(vctrl_mid)
+let after = time ge tfirst+period
+let dummy_peak_mv = 1e3*vecmax(abs(departure)*after)
+let dummy_turn_mv = 0
+let vctrl_step_mv = 0
+let cycle = 1
+let last = 0
+while cycle lt 8
+  let at_edge = tfirst+cycle*period
+  meas tran dummy_at find v(xpump_mid.dummy) at=$&at_edge
+  meas tran vctrl_at find v(vctrl_mid) at=$&at_edge
+  let here = 1e3*abs(dummy_at-vctrl_at)
+  if here gt dummy_turn_mv
+    let dummy_turn_mv = here
+  end
+  if cycle gt 1
+    let moved = 1e3*abs(vctrl_at-last)
+    if moved gt vctrl_step_mv
+      let vctrl_step_mv = moved
+    end
+  end
+  let last = vctrl_at
+  let cycle = cycle+1
+end
+echo "dummy_turn_mv = $&dummy_turn_mv"
+echo "dummy_peak_mv = $&dummy_peak_mv"
+echo "vctrl_step_mv = $&vctrl_step_mv"
+
 .endc
 
 .end

@@ -32,3 +32,5 @@ The bench's first version took the up current from one pulse only 100 ps late, a
 The figures also move by up to 0.9% of one pulse from one run to the next when only the stimulus after the last sample changes. At 12.5 ps a step, a 1 mV change of vctrl over eight cycles is close to what the simulator resolves, so a row of 2% needs a tighter tolerance or step and a recorded convergence run.
 
 Part of the error is the detector's own, since its dn pulse is about 1 ps wider than up at tt and 1.7 ps at ss, about -0.6% and -0.9% of one pulse. The rest is the pump's at the ends of the range, where only one half of each switch conducts and the up cascode has about 0.2 V left at 1.2 V. The next step is a switch drive whose on and off gate signals are held in step by a cross-coupled pair that is strong enough not to clip the pulse, or a wider minimum pulse from the detector's reset path so that the steered nodes can settle.
+
+The bench has since been rebuilt around pumps whose vctrl a source holds, because its drift over eight cycles at 12.5 ps a step was not converged and its long up pulses pulled the dummy node away. A further round of drive changes, with the figures of the new bench, is in the pump's note on switching at the minimum pulse.
