@@ -219,7 +219,10 @@ has its fix and the run that covers it, or is marked pending with its item in
      - Icp/C raised to about 0.18 V/ns (56 uA on one 0.25 pF MIM unit). The
        line's delay gain at lock spans 0.8 to 2.1 ns/V over the corners and
        600 to 800 MHz, so the gain a cycle spans about 0.13 to 0.35 rather
-       than 0.2 to 0.3.
+       than 0.2 to 0.3. Near lock the pump gives about a quarter more charge
+       per ps than at the 100 ps of lead that the model uses, so the
+       small-signal gain is higher still; a 0.35 pF capacitor was tried and
+       is not in the design (loop overshoot note).
      - ``bandwidth`` row of the ``model`` bench, met at every corner (17.7 to
        42.4 MHz); ``lock_time`` at every corner
    * - RV-3
@@ -239,16 +242,19 @@ has its fix and the run that covers it, or is marked pending with its item in
        gave 15 to 18 ps of static phase error at ff.
      - serious
      - A replica branch and a servo amplifier set the up current equal to dn
-       at vctrl, with cascoded arrays.
-     - ``pump_net_charge_*`` rows of the ``charge_pump`` bench (pending at
-       the ends of the window at tt and ss); ``lock_corners`` and ``lock_600``
+       at vctrl, with cascoded arrays. The bench measures the net charge into
+       a held vctrl at a converged time step.
+     - ``pump_net_charge_*`` rows of the ``charge_pump`` bench (met at 0.9 V
+       at every corner and at 0.6 V at ff, pending at 0.6 V at tt and ss and
+       at 1.2 V); ``lock_corners`` and ``lock_600``
    * - RV-5
      - The corrector's integrator had finite gain, so 40% and 60% input gave
        about 47% and 53% output duty.
      - serious
      - An integrating amplifier holds the average of ph0 at half of vdd.
-     - ``dcc_residual`` rows of the ``dcc`` bench, met at every corner within
-       0.6%; ``duty`` row of the ``loop`` bench
+     - ``dcc_residual`` rows of the ``dcc`` bench, met except at ss with 40%
+       input, where the corrector holds a limit cycle (pending); ``duty`` row
+       of the ``loop`` bench
    * - RV-6
      - The receiver gave 37.9% and 57.0% duty at 0.6 and 1.2 V common mode.
      - serious

@@ -37,7 +37,7 @@ Every transistor figure below is from the schematic (no block is drawn yet), and
 | Added random jitter, estimate from slow-corner `.noise` (model) | | 1.57, 1.37, 1.36 ps | | 2 ps at ss |
 | Model against transistors after a 30 degree step (`model_check`) | 39.7% | 104.2% | 24.5% | 20% |
 
-The loop now locks inside its window at every corner, the duty-cycle corrector holds every output within 0.8% of 50%, and the quadrature error is under 2 degrees everywhere. Two things keep the loop rows open. After the release the loop overshoots and rings for about ten cycles, so lock is declared late in some runs and the phase error comes near or over 10 ps (`doc/failures/loop-overshoot.md`). At ss the runs with a +30 degree start either lose the 40% input pulse in the line or start more than 2 degrees from the asked error, and the bench rejects them. At ff the pump's pulsed up and dn charges still differ, and the loop does not settle at 600 MHz. The gain per cycle spans 0.14 to 0.34 over the corners, because the line's delay gain at lock spans about 2.4 to 1, so the bandwidth row is met without the whole set lying in 0.2 to 0.3. The added jitter (met) sums the line, bias, pump and buffers, as the row asks, and leaves out the receiver and the corrector. These and the other open rows are listed with their reasons in `signoff/pending`.
+The loop now locks inside its window at every corner, the duty-cycle corrector holds every output within 0.8% of 50%, and the quadrature error is under 2 degrees everywhere. Two things keep the loop rows open. After the release the loop overshoots and rings for about ten cycles, so lock is declared late in some runs and the phase error comes near or over 10 ps (`doc/failures/loop-overshoot.md`). At ss the runs with a +30 degree start either lose the 40% input pulse in the line or start more than 2 degrees from the asked error, and the bench rejects them. At ff the pump's pulsed up and dn charges still differ, and the loop does not settle at 600 MHz. The gain per cycle spans 0.14 to 0.34 over the corners, because the line's delay gain at lock spans about 2.4 to 1, so the bandwidth row is met without the whole set lying in 0.2 to 0.3. The model takes the pump's current at 100 ps of lead, where the pump gives about a quarter less charge per ps than near lock, so the loop's small-signal bandwidth lies above the model's figures (`review-model-small-signal-gain`). The added jitter (met) sums the line, bias, pump and buffers, as the row asks, and leaves out the receiver and the corrector. These and the other open rows are listed with their reasons in `signoff/pending`.
 
 Only `SIGNOFF PASS` is signed off. The last `signoff run` of CI ends `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are still open. CI prints that list.
 
@@ -47,7 +47,7 @@ The plot is the run at tt, 800 MHz, 40% input duty and a -30 degree start from t
 
 ## Run cost
 
-One `loop` run costs 4.2 to 4.6 CPU-minutes at tt, 3.7 to 4.0 at ss and 4.9 to 6.8 at ff, and a run that is repeated for its start up to 7.8. The whole sign-off run took 171 CPU-minutes and 24 minutes. These are from the `.ci/run` of this version in a fresh clone on eight cores, where several runs share the machine. The 4 CPU-minutes a loop run that CI allows are exceeded in most runs, which is listed as `cpu-loop-run`. The bench stops 24 cycles after lock detect and steps at most 50 times a cycle with KLU and `trtol` restored, and `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`).
+One `loop` run costs 4.4 to 6.0 CPU-minutes at tt, 3.8 to 5.5 at ss and 6.4 to 8.5 at ff, and a run that is repeated for its start up to 8.9. The whole sign-off run took 195 CPU-minutes and 27 minutes, close to the 200 that CI allows. These are from the `.ci/run` of this version in a fresh clone on eight cores, where several runs share the machine. The 4 CPU-minutes a loop run that CI allows are exceeded in most runs, which is listed as `cpu-loop-run`. The bench stops 24 cycles after lock detect and steps at most 50 times a cycle with KLU and `trtol` restored, and `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`).
 
 ## Tools
 
