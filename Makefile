@@ -38,10 +38,14 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # closed loop at the typical corner, 800 MHz, 40% input duty, -30 degrees, with its lock-transient plot
-# signoff sim exits non-zero on any missed row; the plot fails on a run that wrote no waveforms.
+# signoff sim exits non-zero on any missed row, and the plot is still drawn from such a run; the plot
+# fails on a run that wrote no waveforms.
 loop: build
-	-signoff sim $(CONFIG) loop --corner tt --at freq_mhz=800 --at duty_in_pct=40 --at phase_error_deg=-30
-	$(PYTHON) benches/plot_loop.py build/signoff/quad_dll.sim.loop doc/plots/lock_transient.png
+	@status=0; \
+	signoff sim $(CONFIG) loop --corner tt --at freq_mhz=800 --at duty_in_pct=40 --at phase_error_deg=-30 || status=$$?; \
+	$(PYTHON) benches/plot_loop.py build/signoff/quad_dll.sim.loop doc/plots/lock_transient.png || status=1; \
+	if [ $$status -ne 0 ]; then echo "make loop: FAILED, the loop missed a row at tt or drew no plot"; exit 1; fi; \
+	echo "make loop: passed, every loop row met at tt"
 
 # The loop bench's step limit and run length against 200 steps a cycle over 200 cycles, at one
 # point; the comparison fails on a missing figure. The result is recorded in doc/loop_convergence.md.
