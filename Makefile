@@ -1,12 +1,13 @@
 # emmer-quad build, tests and benches
 PYTHON := build/venv/bin/python
+PYTHON_EXE ?= python3
 CONFIG := signoff/quad_dll.toml
 
-.PHONY: all build rtl synth test loop convergence signoff clean
+.PHONY: all build rtl synth layout layout-plot test loop convergence signoff clean
 
 all: build
 
-build: build/venv/.installed rtl synth
+build: build/venv/.installed rtl synth layout
 
 build/venv/.installed: requirements.txt
 	/usr/bin/python3 -m venv build/venv
@@ -33,6 +34,19 @@ synth: build/rtl/dll_ctrl.synth.log
 build/rtl/dll_ctrl.synth.log: $(RTL)
 	mkdir -p build/rtl
 	yosys -q -l $@ -p "read_slang $(RTL); synth -top dll_ctrl; check -assert; stat"
+
+# drawn delay line; the GDS is built, never committed
+layout: build/layout/delay_line.gds
+
+build/layout/delay_line.gds: layout/delay_line.py build/venv/.installed
+	mkdir -p build/layout
+	$(PYTHON) layout/delay_line.py $@
+
+# picture of the drawn line for the documents, rendered by KLayout from the GDS
+layout-plot: doc/plots/delay_line_layout.png
+
+doc/plots/delay_line_layout.png: build/layout/delay_line.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -21,17 +21,4 @@ x4 p3 n3 p4 n4 vbn vbp b3 b2 b1 b0 vdd vss delay_stage
 * gives p4 and n4 the same next-stage load as the other taps
 xt p4 n4 vbn vbp vdd vss stage_load
 
-* estimated wire loads
-cw_spp sp_p vss 1f
-cw_spn sp_n vss 1f
-cw_t0 t0 vss 2f
-cw_t0n t0_n vss 2f
-cw_p1 p1 vss 2f
-cw_n1 n1 vss 2f
-cw_p2 p2 vss 2f
-cw_n2 n2 vss 2f
-cw_p3 p3 vss 2f
-cw_n3 n3 vss 2f
-cw_p4 p4 vss 2f
-cw_n4 n4 vss 2f
 .ends

@@ -85,35 +85,4 @@ xs1_on k1_on b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xs2_on k2_on b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs3_on k3_on b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cw_yp y_p vss 1f
-cw_yn y_n vss 1f
-cw_op out_p vss 1f
-cw_on out_n vss 1f
-cw_hap ha_p vss 0.5f
-cw_tap ta_p vss 0.5f
-cw_hbp hb_p vss 0.5f
-cw_tbp tb_p vss 0.5f
-cw_han ha_n vss 0.5f
-cw_tan ta_n vss 0.5f
-cw_hbn hb_n vss 0.5f
-cw_tbn tb_n vss 0.5f
-cw_kh kh vss 0.5f
-cw_kt kt vss 0.5f
-cw_k0yp k0_yp vss 0.5f
-cw_k1yp k1_yp vss 0.5f
-cw_k2yp k2_yp vss 0.5f
-cw_k3yp k3_yp vss 0.5f
-cw_k0yn k0_yn vss 0.5f
-cw_k1yn k1_yn vss 0.5f
-cw_k2yn k2_yn vss 0.5f
-cw_k3yn k3_yn vss 0.5f
-cw_k0op k0_op vss 0.5f
-cw_k1op k1_op vss 0.5f
-cw_k2op k2_op vss 0.5f
-cw_k3op k3_op vss 0.5f
-cw_k0on k0_on vss 0.5f
-cw_k1on k1_on vss 0.5f
-cw_k2on k2_on vss 0.5f
-cw_k3on k3_on vss 0.5f
 .ends

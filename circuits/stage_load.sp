@@ -13,14 +13,10 @@ xwp_n y_n in_n h_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xwn_n y_n in_n t_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsn_n t_n vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* The second inverter and the band bank are left out. Their load on y is kept as an
-* estimate, so y slews as in a full stage and the Miller load on the input is the same.
-cy_p y_p vss 8f
-cy_n y_n vss 8f
+* The second inverter and the band bank are left out. A MIM capacitor of about their 8 fF
+* stands in on y, so y slews as in a full stage and the Miller load on the input is the same.
+* 1.8 um square: 6.5 fF of area and 1.4 fF of edge
+xcy_p y_p vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xcy_n y_n vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 
-* estimated wire loads
-cw_hp h_p vss 0.5f
-cw_tp t_p vss 0.5f
-cw_hn h_n vss 0.5f
-cw_tn t_n vss 0.5f
 .ends
