@@ -5,7 +5,7 @@ import sys
 
 import gdstk
 
-# layers of the kit (sky130A.map)
+# layers of the PDK (sky130A.map)
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -15,47 +15,57 @@ LI = (67, 20)
 MCON = (67, 44)
 MET1, MET1_LABEL, MET1_PIN = (68, 20), (68, 5), (68, 16)
 VIA1 = (68, 44)
-MET2, MET2_LABEL, MET2_PIN = (69, 20), (69, 5), (69, 16)
+MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3, MET3_LABEL, MET3_PIN = (70, 20), (70, 5), (70, 16)
 VIA3 = (70, 44)
-MET4 = (71, 20)
+MET4, MET4_LABEL, MET4_PIN = (71, 20), (71, 5), (71, 16)
 CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 
 GRID = 0.005
-
-# row and channel heights, shared by every cell so that rails, tracks and wells join by abutment
-CAP_TOP = 0.0
-ROW_B = 1.1
-BAND_TRACK = {"b0": 3.0, "b1": 3.44, "b2": 3.88, "b3": 4.32}
-VSS_RAIL = (4.8, 5.6)
-CHANNEL_N = 6.1
-ROW_N = 9.6
-ROW_P_TOP = 18.2
-LANDING_P = 19.1
-CHANNEL_P = 19.7
-VDD_RAIL = (21.2, 22.0)
-RAIL_MIDDLE = {"vss": sum(VSS_RAIL) / 2, "vdd": sum(VDD_RAIL) / 2}
-NWELL_SPAN = (14.02, 22.1)
-TRACK_PITCH = 0.44
-TOP_EDGE = 22.6
-
-# channel track of each net below the n row, and above the p row
-TRACK_N = {"vbn": 0, "t": 1, "kt": 2, "ck": 3, "y_n": 3, "y_p": 4, "io_n": 5, "io_p": 6}
-TRACK_P = {"vbp": 0, "h": 1, "kh": 2}
-
-# A MIM must lie 1.34 um from any other plate, so the caps of a bank sit 1.54 um apart.
-SLICE = 12.16
-CAP_SIZES = [(1.0, 1.0), (1.0, 2.0), (2.0, 2.0), (2.0, 4.0)]
-CAP_LEFT = [0.77, 3.31, 5.85, 9.39]
-CAP_RISER = 3.0
-
-# licon to gate, and a stripe's half width
-GATE_GAP = 0.06
 HALF = 0.085
+GATE_GAP = 0.06
+
+# Every cell holds two lanes mirrored about the ground rail at y = 0: the p side above and the
+# n side below. Heights are distances from that rail.
+VBN_LINE = 1.265
+N_TOP = 5.6
+CROSS_PAD = 6.05
+WIRE = 6.7
+H_LINK = 7.05
+P_BOTTOM = 7.4
+VBP_LINE = 11.735
+VDD_RAIL = (12.2, 13.0)
+NWELL_SPAN = (7.22, 13.2)
+GRID_RAIL = (29.4, 30.2)
+TAP_END = 14.2
+
+# Band capacitors, one row a bit, each switch under its plate's tab. A plate must keep 1.34 um
+# from any other capacitor, so rows are 1.5 um apart, and the band line runs between the plates
+# rather than under them, where it would load the open plate of an unselected bit.
+CAP_ROWS = [14.6, 17.1, 20.6, 24.1]
+CAP_SIZES = [(1.0, 1.0), (1.0, 2.0), (2.0, 2.0), (2.0, 4.0)]
+SWITCH_WIDTHS = [0.42, 0.42, 0.5, 1.0]
+BAND_LINE = [row + length + 0.75 for row, (_, length) in zip(CAP_ROWS, CAP_SIZES)]
+PLATE = 0.14
+TAB = 0.45
+GROUND_COLUMN = 2.89
+STRAP = 0.5
+
+# stage columns
+STAGE_WIDTH = 13.2
+INV_A, INV_B, CROSS = 0.9, 5.3, 9.4
+CROSS_PAD_X = {1: 11.5, -1: 7.9}
+KH_X, KT_X = 10.4, 12.5
+TAP_X = 12.5
+BANK_X = {"y": 1.0, "out": 6.5}
+
+# straps at the left end, beyond the splitter
+LEFT_STRAPS = {"vss": -0.8, "vdd": -1.6, "vbn": -2.4, "vbp": -3.2, "b0": -4.0, "b1": -4.8, "b2": -5.6, "b3": -6.4}
+LEFT_END = -7.0
 
 
 def snap(value):
@@ -71,358 +81,343 @@ def square(cell, layer, x, y, size):
     box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def channel_n(net):
-    return CHANNEL_N + TRACK_PITCH * TRACK_N[net]
-
-
-def channel_p(net):
-    return CHANNEL_P + TRACK_PITCH * TRACK_P[net]
-
-
-# via stack from layer `low` to layer `high` (1 met1 ... 4 met4)
-PAD = {1: 0.32, 2: 0.37, 3: 0.38, 4: 0.38}
+# via stack between layers: 0 li1, 1 met1, 2 met2, 3 met3, 4 met4
+METALS = {0: LI, 1: MET1, 2: MET2, 3: MET3, 4: MET4}
+VIAS = {0: (MCON, 0.17), 1: (VIA1, 0.15), 2: (VIA2, 0.2), 3: (VIA3, 0.2)}
+PADS = {0: 0.33, 1: 0.32, 2: 0.37, 3: 0.38, 4: 0.38}
 
 
 def stack(cell, x, y, low, high):
-    metals = {1: MET1, 2: MET2, 3: MET3, 4: MET4}
-    vias = {1: (VIA1, 0.15), 2: (VIA2, 0.2), 3: (VIA3, 0.2)}
     for level in range(low, high + 1):
-        square(cell, metals[level], x, y, PAD[level])
+        square(cell, METALS[level], x, y, PADS[level])
     for level in range(low, high):
-        layer, size = vias[level]
+        layer, size = VIAS[level]
         square(cell, layer, x, y, size)
 
 
-def contact_column(cell, x, y0, y1):
-    """Licons up a source or drain stripe, with its li1."""
+def vertical(cell, layer, x, y0, y1, width=0.38):
+    box(cell, layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
+
+
+def horizontal(cell, layer, y, x0, x1, width=0.26):
+    box(cell, layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+
+
+def contacts(cell, x, y0, y1):
+    """Licons up a source or drain stripe with its li1; returns the lowest and highest licon centre."""
     count = max(1, int((y1 - y0 - 2 * 0.06 + 0.17) / 0.34))
-    span = count * 0.17 + (count - 1) * 0.17
+    span = count * 0.34 - 0.17
     start = (y0 + y1) / 2 - span / 2
     for index in range(count):
-        bottom = start + index * 0.34
-        box(cell, LICON, x - HALF, bottom, x + HALF, bottom + 0.17)
+        box(cell, LICON, x - HALF, start + index * 0.34, x + HALF, start + index * 0.34 + 0.17)
     box(cell, LI, x - HALF, start - 0.08, x + HALF, start + span + 0.08)
-    return start + 0.085, start + span - 0.085
+    return start + HALF, start + span - HALF
 
 
-def transistor(cell, x, y, w, l, kind, fingers=1, pad_side="low", pad_gap=0.5, gap=GATE_GAP):
-    """One transistor of `fingers` gates, stripes from x to the right, diffusion from y up.
-
-    Returns the stripes' x, each stripe's lowest and highest licon centre, and the gate pad's centre.
-    """
-    pitch = 0.17 + 2 * gap + l
-    stripes = [x + index * pitch for index in range(fingers + 1)]
-    left, right = stripes[0] - HALF - 0.06, stripes[-1] + HALF + 0.06
-    box(cell, DIFF, left, y, right, y + w)
-    implant = NSDM if kind == "n" else PSDM
-    box(cell, implant, left - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
-    contacts = [contact_column(cell, stripe, y, y + w) for stripe in stripes]
-
-    pad_x = stripes[-1] + pad_gap
-    if pad_side == "low":
-        pad_y, bar = y - 0.335, (y - 0.47, y - 0.2)
-        gate_span = (bar[0], y + w + 0.13)
-    else:
-        pad_y, bar = y + w + 0.335, (y + w + 0.2, y + w + 0.47)
-        gate_span = (y - 0.13, bar[1])
-    for stripe in stripes[:-1]:
-        gate = stripe + HALF + gap
-        box(cell, POLY, gate, gate_span[0], gate + l, gate_span[1])
-    box(cell, POLY, stripes[0] + HALF + gap, bar[0], pad_x + 0.165, bar[1])
-    square(cell, LICON, pad_x, pad_y, 0.17)
-    square(cell, NPC, pad_x, pad_y, 0.37)
-    box(cell, LI, pad_x - 0.165, pad_y - 0.085, pad_x + 0.165, pad_y + 0.085)
-    square(cell, MCON, pad_x, pad_y, 0.17)
-    return stripes, contacts, (pad_x, pad_y)
+def gate_pad(cell, x, y):
+    square(cell, LICON, x, y, 0.17)
+    square(cell, NPC, x, y, 0.37)
+    box(cell, POLY, x - 0.165, y - 0.135, x + 0.165, y + 0.135)
+    box(cell, LI, x - 0.165, y - HALF, x + 0.165, y + HALF)
+    square(cell, MCON, x, y, 0.17)
 
 
-def stub(cell, x, y_from, y_to, via=True):
-    """Met1 from a contact at y_from to a met2 track at y_to, with its mcon and via."""
-    square(cell, MCON, x, y_from, 0.17)
-    low, high = sorted((y_from, y_to))
-    end = 0.16 if via else 0.0
-    box(cell, MET1, x - 0.13, low - (end if y_to < y_from else 0.145), x + 0.13,
-        high + (end if y_to > y_from else 0.145))
-    if via:
-        square(cell, VIA1, x, y_to, 0.15)
+class Lane:
+    """Drawing in one lane: heights v from the ground rail become y = sign * v."""
+
+    def __init__(self, cell, sign):
+        self.cell, self.sign = cell, sign
+
+    def y(self, v):
+        return self.sign * v
+
+    def box(self, layer, x0, v0, x1, v1):
+        box(self.cell, layer, x0, self.y(v0), x1, self.y(v1))
+
+    def fet(self, x, v0, v1, l, kind, fingers=1, pad="rail", pad_gap=0.5):
+        """Stripes from x to the right over heights v0..v1; gates joined by a bar on the rail side or away.
+
+        Returns the stripes' x, each stripe's licon centres (rail end, far end) as y, and the pad's centre.
+        """
+        pitch = 0.17 + 2 * GATE_GAP + l
+        stripes = [x + index * pitch for index in range(fingers + 1)]
+        left, right = stripes[0] - HALF - 0.06, stripes[-1] + HALF + 0.06
+        self.box(DIFF, left, v0, right, v1)
+        self.box(NSDM if kind == "n" else PSDM, left - 0.125, v0 - 0.125, right + 0.125, v1 + 0.125)
+        ends = []
+        for stripe in stripes:
+            low, high = contacts(self.cell, stripe, min(self.y(v0), self.y(v1)), max(self.y(v0), self.y(v1)))
+            ends.append((low, high) if self.sign > 0 else (high, low))
+        pad_x = stripes[-1] + pad_gap
+        if pad == "rail":
+            pad_v, bar, span = v0 - 0.335, (v0 - 0.47, v0 - 0.2), (v0 - 0.47, v1 + 0.13)
+        else:
+            pad_v, bar, span = v1 + 0.335, (v1 + 0.2, v1 + 0.47), (v0 - 0.13, v1 + 0.47)
+        for stripe in stripes[:-1]:
+            gate = stripe + HALF + GATE_GAP
+            self.box(POLY, gate, span[0], gate + l, span[1])
+        self.box(POLY, stripes[0] + HALF + GATE_GAP, bar[0], pad_x + 0.165, bar[1])
+        gate_pad(self.cell, pad_x, self.y(pad_v))
+        return stripes, ends, (pad_x, self.y(pad_v))
+
+    def pair(self, x, wp, wn, pad_x, pad_v, l=0.15):
+        """P and N transistors on one gate, drains joined across the gap; the gate is taken to a pad in the gap."""
+        self.box(DIFF, x - 0.145, N_TOP - wn, x + 0.585, N_TOP)
+        self.box(NSDM, x - 0.27, N_TOP - wn - 0.125, x + 0.71, N_TOP + 0.125)
+        self.box(DIFF, x - 0.145, P_BOTTOM, x + 0.585, P_BOTTOM + wp)
+        self.box(PSDM, x - 0.27, P_BOTTOM - 0.125, x + 0.71, P_BOTTOM + wp + 0.125)
+        ends = {}
+        for name, v0, v1 in (("n", N_TOP - wn, N_TOP), ("p", P_BOTTOM, P_BOTTOM + wp)):
+            low, high = sorted((self.y(v0), self.y(v1)))
+            ends[name] = [contacts(self.cell, stripe, low, high) for stripe in (x, x + 0.44)]
+        self.box(LI, x - HALF, N_TOP - wn + 0.04, x + HALF, P_BOTTOM + wp - 0.04)
+        gate = x + HALF + GATE_GAP
+        self.box(POLY, gate, N_TOP - wn - 0.13, gate + l, P_BOTTOM + wp + 0.13)
+        self.box(POLY, pad_x - 0.165, pad_v - 0.135, gate + l, pad_v + 0.135)
+        gate_pad(self.cell, pad_x, self.y(pad_v))
+        square(self.cell, MCON, x, self.y(WIRE), 0.17)
+        return ends
+
+    def to_rail(self, x, y, rail_y):
+        """Met1 from a contact at y to a rail."""
+        square(self.cell, MCON, x, y, 0.17)
+        box(self.cell, MET1, x - 0.13, y - 0.145 * self.sign * (1 if abs(rail_y) > abs(y) else -1), x + 0.13, rail_y)
+
+    def via_down(self, x, y):
+        """A met1 pad on a contact, with a via to the met2 line through it."""
+        square(self.cell, MCON, x, y, 0.17)
+        box(self.cell, MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        square(self.cell, VIA1, x, y, 0.15)
+
+    def li_link(self, v, x0, x1):
+        self.box(LI, x0 - HALF, v - HALF, x1 + HALF, v + HALF)
+
+    def starved(self, x, wp, wn, pad_x, fingers=4):
+        """A starved inverter: the pair on its input, the starving transistors to its right."""
+        ends = self.pair(x, wp, wn, pad_x, WIRE)
+        start = x + 1.0
+        stripes, far, pad = self.fet(start, P_BOTTOM, P_BOTTOM + 4.0, 0.3, "p", fingers, pad="away")
+        for index, stripe in enumerate(stripes):
+            if index % 2:
+                self.to_rail(stripe, far[index][1], self.y(VDD_RAIL[0] + 0.2))
+            else:
+                self.box(LI, stripe - HALF, H_LINK - HALF, stripe + HALF, P_BOTTOM + 0.3)
+        self.li_link(H_LINK, x + 0.44, stripes[-2 if len(stripes) % 2 == 0 else -1])
+        self.box(LI, x + 0.44 - HALF, H_LINK - HALF, x + 0.44 + HALF, P_BOTTOM + 0.3)
+        self.via_down(*pad)
+
+        stripes, near, pad = self.fet(start, N_TOP - 4.0, N_TOP, 0.3, "n", pad="rail")
+        self.to_rail(stripes[1], near[1][0], 0.0)
+        self.li_link(5.3, x + 0.44, stripes[0])
+        self.via_down(*pad)
+        return ends
+
+    def bank(self, x, with_switches=True):
+        """Band capacitors of one node in a column, top plates on a met4 strap down to the node's wire."""
+        ground = x + GROUND_COLUMN
+        for bit, (row, (width, length), switch) in enumerate(zip(CAP_ROWS, CAP_SIZES, SWITCH_WIDTHS)):
+            tab = x + width + TAB
+            self.box(CAPM, x, row, x + width, row + length)
+            self.box(MET3, x - PLATE, row - PLATE, tab + 0.25, row + length + PLATE)
+            square(self.cell, VIA3, x + STRAP, self.y(row + length / 2), 0.2)
+
+            # switch under the plate's tab, source to the ground column, gate to its band line
+            stripes, ends, pad = self.fet(tab, row, row + switch, 0.15, "n", pad="away")
+            square(self.cell, MCON, stripes[0], ends[0][0], 0.17)
+            stack(self.cell, stripes[0], ends[0][0], 1, 3)
+            square(self.cell, MCON, stripes[1], ends[1][1], 0.17)
+            box(self.cell, MET1, stripes[1] - 0.13, ends[1][1] - 0.145, ground, ends[1][1] + 0.145)
+            self.box(MET1, pad[0] - 0.13, row + switch + 0.175, pad[0] + 0.13, BAND_LINE[bit] + 0.16)
+            square(self.cell, VIA1, pad[0], self.y(BAND_LINE[bit]), 0.15)
+            self.box(TAP, ground - 0.205, row - 0.755, ground + 0.205, row - 0.345)
+            self.box(PSDM, ground - 0.33, row - 0.88, ground + 0.33, row - 0.22)
+            square(self.cell, LICON, ground, self.y(row - 0.55), 0.17)
+            self.box(LI, ground - HALF, row - 0.715, ground + HALF, row - 0.385)
+            square(self.cell, MCON, ground, self.y(row - 0.55), 0.17)
+        self.box(MET1, ground - 0.13, CAP_ROWS[0] - 0.8, ground + 0.13, GRID_RAIL[0] + 0.1)
+        self.strap(x + STRAP, CAP_ROWS[-1] + CAP_SIZES[-1][1] / 2)
+
+    def strap(self, x, top):
+        stack(self.cell, x, self.y(WIRE), 1, 2)
+        square(self.cell, MET3, x, self.y(WIRE), 0.5)
+        square(self.cell, VIA2, x, self.y(WIRE), 0.2)
+        square(self.cell, VIA3, x, self.y(WIRE), 0.2)
+        square(self.cell, MET4, x, self.y(WIRE), 0.38)
+        vertical(self.cell, MET4, x, self.y(WIRE), self.y(top))
+
+    def wire(self, x0, x1):
+        horizontal(self.cell, MET1, self.y(WIRE), x0, x1, 0.29)
 
 
-def track(cell, y, x0, x1):
-    box(cell, MET2, x0, y - 0.13, x1, y + 0.13)
-
-
-def riser_from_p(cell, x, y_from, y_track):
-    """A pin of the p row taken up to its landing, then down in met3 to a track of the n channel."""
-    stub(cell, x, y_from, LANDING_P, via=False)
-    stack(cell, x, LANDING_P, 1, 3)
-    box(cell, MET3, x - 0.19, y_track - 0.19, x + 0.19, LANDING_P + 0.25)
-    square(cell, VIA2, x, y_track, 0.2)
-    box(cell, MET2, x - 0.185, y_track - 0.14, x + 0.185, y_track + 0.14)
-
-
-def rails(cell, width, tracks_b=True):
-    """Ground and supply rails with their taps, and the well and global tracks of a cell."""
-    box(cell, MET1, 0, VSS_RAIL[0], width, VSS_RAIL[1])
-    box(cell, MET1, 0, VDD_RAIL[0], width, VDD_RAIL[1])
-    for (low, high), implant in (((VSS_RAIL[0] + 0.15, VSS_RAIL[1] - 0.15), PSDM),
-                                 ((VDD_RAIL[0] + 0.15, VDD_RAIL[1] - 0.15), NSDM)):
-        box(cell, TAP, 0, low, width, high)
-        box(cell, implant, 0, low - 0.125, width, high + 0.125)
-        middle = (low + high) / 2
+def rails(cell, width, bands=True):
+    """Ground rails with their taps, supply rails, bias and band lines of both lanes."""
+    for v0, v1, implant in ((-0.4, 0.4, PSDM), (GRID_RAIL[0], GRID_RAIL[1], PSDM), (-GRID_RAIL[1], -GRID_RAIL[0], PSDM),
+                            (VDD_RAIL[0], VDD_RAIL[1], NSDM), (-VDD_RAIL[1], -VDD_RAIL[0], NSDM)):
+        box(cell, MET1, 0, v0, width, v1)
+        middle = (v0 + v1) / 2
+        box(cell, TAP, 0, middle - 0.25, width, middle + 0.25)
+        box(cell, implant, 0, middle - 0.375, width, middle + 0.375)
         box(cell, LI, 0, middle - 0.165, width, middle + 0.165)
         x = 0.3
         while x <= width - 0.3:
             square(cell, LICON, x, middle, 0.17)
             square(cell, MCON, x, middle, 0.17)
             x += 0.68
-    box(cell, NWELL, 0, NWELL_SPAN[0], width, NWELL_SPAN[1])
-    track(cell, channel_n("vbn"), 0, width)
-    track(cell, channel_p("vbp"), 0, width)
-    if tracks_b:
-        for y in BAND_TRACK.values():
-            track(cell, y, 0, width)
-
-
-class Tracks:
-    """Spans of the channel tracks of one cell, drawn once every pin is known."""
-
-    def __init__(self):
-        self.spans = {}
-
-    def add(self, key, x):
-        low, high = self.spans.get(key, (x, x))
-        self.spans[key] = (min(low, x), max(high, x))
-
-    def draw(self, cell):
-        for (y, _), (low, high) in self.spans.items():
-            track(cell, y, low - 0.16, high + 0.16)
-
-
-def n_device(cell, tracks, x, w, l, source, gate, drain):
-    """A transistor of the n row, its pins taken down to their channel tracks or to the ground rail."""
-    stripes, contacts, pad = transistor(cell, x, ROW_N, w, l, "n")
-    for stripe, (low, _), net in zip(stripes, contacts, (source, drain)):
-        pin_down(cell, tracks, stripe, low, net)
-    pin_down(cell, tracks, pad[0], pad[1], gate)
-
-
-def pin_down(cell, tracks, x, y, net):
-    if net.startswith("tie:"):
-        tie_gate(cell, x, y, RAIL_MIDDLE[net[4:]])
-        return
-    if net == "vss":
-        stub(cell, x, y, VSS_RAIL[1] - 0.2, via=False)
-        return
-    y_track = channel_n(net.split(":")[0])
-    stub(cell, x, y, y_track)
-    tracks.add((y_track, net), x)
-
-
-def p_device(cell, tracks, x, w, l, source, gate, drain, fingers=1, pad_gap=0.5, gap=GATE_GAP):
-    """A transistor of the p row, top-aligned, its pins taken up to the channel, the supply rail or a riser."""
-    stripes, contacts, pad = transistor(cell, x, ROW_P_TOP - w, w, l, "p", fingers, "high", pad_gap, gap)
-    nets = [source if index % 2 == 0 else drain for index in range(len(stripes))]
-    for stripe, (_, high), net in zip(stripes, contacts, nets):
-        pin_up(cell, tracks, stripe, high, net)
-    pin_up(cell, tracks, pad[0], pad[1], gate)
-
-
-def pin_up(cell, tracks, x, y, net):
-    """A p row pin: vdd to its rail, a track of the p channel, or a riser to the n channel (net 'n:NAME')."""
-    if net.startswith("tie:"):
-        tie_gate(cell, x, y, RAIL_MIDDLE[net[4:]])
-    elif net == "vdd":
-        stub(cell, x, y, VDD_RAIL[0] + 0.2, via=False)
-    elif net.startswith("n:"):
-        name = net[2:]
-        y_track = channel_n(name.split(":")[0])
-        riser_from_p(cell, x, y, y_track)
-        tracks.add((y_track, name), x)
-    else:
-        y_track = channel_p(net.split(":")[0])
-        stub(cell, x, y, y_track)
-        tracks.add((y_track, net), x)
-
-
-def cap_bank(cell, tracks, origin, node, with_switches=True):
-    """Four band capacitors of one node over their switches, top plates joined in met4."""
-    centres = []
-    for bit, ((width, length), left) in enumerate(zip(CAP_SIZES, CAP_LEFT)):
-        x0 = origin + left
-        centre = x0 + width / 2
-        centres.append(centre)
-        box(cell, CAPM, x0, CAP_TOP - length, x0 + width, CAP_TOP)
-        box(cell, MET3, x0 - 0.2, CAP_TOP - length - 0.2, x0 + width + 0.2, CAP_TOP + 0.2)
-        square(cell, VIA3, centre, CAP_TOP - 0.3, 0.2)
-
-        # switch below the plate's tab, source to ground and gate to its band track
-        stripes, contacts, pad = transistor(cell, centre - 0.44, ROW_B, [0.42, 0.42, 0.5, 1.0][bit], 0.15, "n",
-                                            pad_side="high")
-        stub(cell, stripes[0], contacts[0][1], VSS_RAIL[0] + 0.2, via=False)
-        stub(cell, pad[0], pad[1], BAND_TRACK[f"b{bit}"])
-        drain_y = contacts[1][0]
-        square(cell, MCON, centre, drain_y, 0.17)
-        stack(cell, centre, drain_y, 1, 3)
-        box(cell, MET3, centre - 0.19, CAP_TOP, centre + 0.19, drain_y + 0.19)
-    box(cell, MET4, centres[0] - 0.19, CAP_TOP - 0.49, centres[-1] + 0.19, CAP_TOP - 0.11)
-    node_riser(cell, tracks, origin + CAP_RISER, node)
-
-
-def node_riser(cell, tracks, x, node):
-    """Met4 from a bank's top plates up to the node's track in the n channel."""
-    y_track = channel_n(node.split(":")[0])
-    box(cell, MET4, x - 0.19, CAP_TOP - 0.49, x + 0.19, y_track + 0.19)
-    square(cell, VIA2, x, y_track, 0.2)
-    box(cell, MET2, x - 0.185, y_track - 0.14, x + 0.185, y_track + 0.14)
-    square(cell, MET3, x, y_track, 0.5)
-    square(cell, VIA3, x, y_track, 0.2)
-    tracks.add((y_track, node), x)
+    for sign in (1, -1):
+        box(cell, NWELL, 0, sign * NWELL_SPAN[0], width, sign * NWELL_SPAN[1])
+        box(cell, NSDM, 0, sign * (N_TOP - 4.125), width, sign * (N_TOP + 0.125))
+        box(cell, PSDM, 0, sign * (P_BOTTOM - 0.125), width, sign * (P_BOTTOM + 4.125))
+        horizontal(cell, MET2, sign * VBN_LINE, 0, width)
+        horizontal(cell, MET2, sign * VBP_LINE, 0, width)
+        if bands:
+            for v in BAND_LINE:
+                horizontal(cell, MET2, sign * v, 0, width)
 
 
 def stage_cell(library):
-    """One delay stage: four starved inverters, the cross-coupled pair and four band banks."""
+    """One delay stage: a lane for each side, the cross-coupled pair between them and the band banks."""
     cell = library.new_cell("delay_line_stage")
-    width = 4 * SLICE
-    tracks = Tracks()
-    rails(cell, width)
+    rails(cell, STAGE_WIDTH)
+    lanes = {sign: Lane(cell, sign) for sign in (1, -1)}
+    for sign, lane in lanes.items():
+        lane.starved(INV_A, 2.0, 1.0, INV_A - 0.55)
+        lane.starved(INV_B, 2.0, 1.0, INV_B - 0.55)
+        lane.wire(INV_A, INV_B - 0.55)
+        lane.wire(INV_B, STAGE_WIDTH + 0.35)
+        lane.bank(BANK_X["y"])
+        lane.bank(BANK_X["out"])
 
-    # slices a_p, a_n, b_p, b_n; io_p carries in_p to the left and out_p to the right
-    sides = [("a", "p", "io_p:in", "y_p"), ("a", "n", "io_n:in", "y_n"),
-             ("b", "p", "y_p", "io_p:out"), ("b", "n", "y_n", "io_n:out")]
-    for index, (half, side, input_net, output_net) in enumerate(sides):
-        origin = index * SLICE
-        inner = f"t:{half}{side}"
-        n_device(cell, tracks, origin + 1.8, 1.0, 0.15, inner, input_net, output_net)
-        n_device(cell, tracks, origin + 3.5, 4.0, 0.3, "vss", "vbn", inner)
-        p_device(cell, tracks, origin + 1.0, 4.0, 0.3, "vdd", "vbp", f"h:{half}{side}", fingers=4)
-        pad_gap = 0.7
-        start = 5.0 if half == "a" else 4.6
-        p_device(cell, tracks, origin + start, 2.0, 0.15, f"h:{half}{side}", "n:" + input_net, "n:" + output_net,
-                 pad_gap=pad_gap)
-        cap_bank(cell, tracks, origin, output_net)
+        # cross-coupled pair, its gate taken to the other lane's output
+        ends = lane.pair(CROSS, 1.0, 0.5, CROSS_PAD_X[sign], CROSS_PAD)
+        stack(cell, CROSS_PAD_X[sign], lane.y(CROSS_PAD), 1, 3)
+        stack(cell, CROSS_PAD_X[sign], -lane.y(WIRE), 1, 3)
+        vertical(cell, MET3, CROSS_PAD_X[sign], lane.y(CROSS_PAD), -lane.y(WIRE))
+        lane.li_link(7.9, CROSS + 0.44, KH_X)
+        lane.li_link(5.35, CROSS + 0.44, KT_X)
 
-    # cross-coupled pair with its starving devices
-    other = {"p": "n", "n": "p"}
-    for index, side in ((2, "p"), (3, "n")):
-        origin = index * SLICE
-        n_device(cell, tracks, origin + 5.2, 0.5, 0.15, "kt", f"io_{other[side]}:out", f"io_{side}:out")
-        p_device(cell, tracks, origin + 6.6, 1.0, 0.15, "kh", f"n:io_{other[side]}:out", f"n:io_{side}:out",
-                 pad_gap=0.7)
-    n_device(cell, tracks, 2 * SLICE + 6.8, 1.0, 0.3, "vss", "vbn", "kt")
-    p_device(cell, tracks, SLICE + 7.0, 4.0, 0.3, "vdd", "vbp", "kh")
-
-    # inputs from the left edge, outputs to the right edge
-    for name in ("io_p", "io_n"):
-        tracks.add((channel_n(name), f"{name}:in"), 0.16)
-        tracks.add((channel_n(name), f"{name}:out"), width - 0.16)
-    tracks.draw(cell)
-    return cell, width
+    # shared starving transistors of the pair, kh over the p lane and kt under the n lane
+    upper, lower = lanes[1], lanes[-1]
+    stripes, far, pad = upper.fet(KH_X, P_BOTTOM, P_BOTTOM + 4.0, 0.3, "p", pad="away")
+    upper.to_rail(stripes[1], far[1][1], VDD_RAIL[0] + 0.2)
+    upper.via_down(*pad)
+    stripes, near, pad = lower.fet(KT_X, N_TOP - 1.0, N_TOP, 0.3, "n", pad="rail")
+    lower.to_rail(stripes[1], near[1][0], 0.0)
+    box(cell, MET1, pad[0] - 0.13, pad[1] - 0.145, pad[0] + 0.13, -VBN_LINE + 0.16)
+    square(cell, VIA1, pad[0], -VBN_LINE, 0.15)
+    for x, v in ((KH_X, 7.9), (KT_X, 5.35)):
+        stack(cell, x, v, 0, 3)
+        stack(cell, x, -v, 0, 3)
+        vertical(cell, MET3, x, v, -v)
+    return cell
 
 
 def load_cell(library):
-    """Tail load: the input half of a stage, with MIM capacitors for the half it leaves out."""
+    """Tail load: the input inverter of a stage, with a MIM capacitor for the half it leaves out."""
     cell = library.new_cell("delay_line_load")
-    width = 2 * SLICE
-    tracks = Tracks()
-    rails(cell, width, tracks_b=False)
-    for index, side in enumerate("pn"):
-        origin = index * SLICE
-        input_net, node = f"io_{side}:in", f"y_{side}"
-        n_device(cell, tracks, origin + 1.8, 1.0, 0.15, f"t:{side}", input_net, node)
-        n_device(cell, tracks, origin + 3.5, 4.0, 0.3, "vss", "vbn", f"t:{side}")
-        p_device(cell, tracks, origin + 1.0, 4.0, 0.3, "vdd", "vbp", f"h:{side}", fingers=4)
-        p_device(cell, tracks, origin + 5.0, 2.0, 0.15, f"h:{side}", "n:" + input_net, "n:" + node, pad_gap=0.7)
+    width = 5.4
+    rails(cell, width, bands=False)
+    for sign in (1, -1):
+        lane = Lane(cell, sign)
+        lane.starved(INV_A, 2.0, 1.0, INV_A - 0.55)
+        lane.wire(INV_A, INV_A + STRAP + 0.1)
 
-        # capacitor to ground, plate tied to the rail beside the node's riser
-        x0 = origin + CAP_RISER - 0.9
-        box(cell, CAPM, x0, CAP_TOP - 1.8, x0 + 1.8, CAP_TOP)
-        box(cell, MET3, x0 - 0.2, CAP_TOP - 2.0, x0 + 2.0, CAP_TOP + 0.2)
-        square(cell, VIA3, origin + CAP_RISER, CAP_TOP - 0.3, 0.2)
-        box(cell, MET4, origin + CAP_RISER - 0.19, CAP_TOP - 0.49, origin + CAP_RISER + 0.19, CAP_TOP - 0.11)
-        node_riser(cell, tracks, origin + CAP_RISER, node)
-        tie = x0 + 2.0 - 0.25
-        rail = (VSS_RAIL[0] + VSS_RAIL[1]) / 2
-        box(cell, MET3, tie - 0.25, CAP_TOP, tie + 0.25, rail + 0.25)
-        stack(cell, tie, rail, 1, 3)
-    for name in ("io_p", "io_n"):
-        tracks.add((channel_n(name), f"{name}:in"), 0.16)
-    tracks.draw(cell)
+        # capacitor to ground, its plate taken to the ground column
+        x = BANK_X["y"]
+        row = CAP_ROWS[0]
+        tab = x + 1.8 + TAB
+        lane.box(CAPM, x, row, x + 1.8, row + 1.8)
+        lane.box(MET3, x - PLATE, row - PLATE, tab + 0.25, row + 1.8 + PLATE)
+        square(cell, VIA3, x + STRAP, lane.y(row + 0.9), 0.2)
+        lane.strap(x + STRAP, row + 0.9)
+        stack(cell, tab, lane.y(row + 0.3), 1, 3)
+        lane.box(MET1, tab - 0.13, row + 0.3, tab + 0.13, GRID_RAIL[0] + 0.1)
     return cell, width
 
 
 def splitter_cell(library):
-    """Transmission gate against an inverter, giving the dummy stage both edges of ck_in."""
+    """Pass gate to the p lane and inverter to the n lane, so the dummy stage gets both edges of ck_in."""
     cell = library.new_cell("delay_line_splitter")
-    width = 6.4
-    tracks = Tracks()
+    width = 4.2
     rails(cell, width)
+    upper, lower = Lane(cell, 1), Lane(cell, -1)
 
-    # pass gate: wide contacts keep its three risers a met3 pitch apart
-    p_device(cell, tracks, 1.2, 2.0, 0.15, "n:ck", "tie:vss", "n:io_p:out", pad_gap=0.7, gap=0.19)
-    n_device(cell, tracks, 2.36, 1.0, 0.15, "ck", "tie:vdd", "io_p:out")
+    # pass gate, always on: p gate tied to ground and n gate to the supply
+    source, drain = 1.6, 2.04
+    upper.fet(source, P_BOTTOM, P_BOTTOM + 2.0, 0.15, "p", pad="away")
+    upper.fet(source, N_TOP - 1.0, N_TOP, 0.15, "n", pad="rail", pad_gap=1.2)
+    for x in (source, drain):
+        upper.box(LI, x - HALF, N_TOP - 0.5, x + HALF, P_BOTTOM + 0.5)
+        square(cell, MCON, x, WIRE, 0.17)
+    for x, v_pad, rail in ((drain + 0.5, P_BOTTOM + 2.335, 0.0), (drain + 1.2, N_TOP - 1.335, sum(VDD_RAIL) / 2)):
+        stack(cell, x, v_pad, 1, 3)
+        stack(cell, x, rail, 1, 3)
+        vertical(cell, MET3, x, v_pad, rail)
+    upper.wire(drain, width + 0.35)
+    horizontal(cell, MET1, WIRE, LEFT_END, source, 0.29)
 
-    # inverter
-    p_device(cell, tracks, 3.6, 2.0, 0.15, "vdd", "n:ck", "n:io_n:out", pad_gap=0.7)
-    n_device(cell, tracks, 4.2, 1.0, 0.15, "vss", "ck", "io_n:out")
-
-    tracks.add((channel_n("ck"), "ck"), 0.16)
-    for name in ("io_p", "io_n"):
-        tracks.add((channel_n(name), f"{name}:out"), width - 0.16)
-    tracks.draw(cell)
+    # inverter, input taken down from the clock wire
+    ck = 0.9
+    ends = lower.pair(ck + 0.55, 2.0, 1.0, ck, WIRE)
+    lower.to_rail(ck + 0.99, ends["p"][1][0], -(VDD_RAIL[0] + 0.2))
+    lower.to_rail(ck + 0.99, ends["n"][1][1], 0.0)
+    lower.wire(ck + 0.55, width + 0.35)
+    stack(cell, ck, WIRE, 1, 3)
+    stack(cell, ck, -WIRE, 1, 3)
+    vertical(cell, MET3, ck, WIRE, -WIRE)
     return cell, width
-
-
-def tie_gate(cell, x, y, rail_y):
-    """A gate pad taken through met3 to a supply rail."""
-    square(cell, MCON, x, y, 0.17)
-    stack(cell, x, y, 1, 3)
-    stack(cell, x, rail_y, 1, 3)
-    box(cell, MET3, x - 0.19, min(y, rail_y) - 0.19, x + 0.19, max(y, rail_y) + 0.19)
-
-
-
-def main(path):
-    library = gdstk.Library("delay_line", unit=1e-6, precision=1e-9)
-    stage, stage_width = stage_cell(library)
-    load, load_width = load_cell(library)
-    splitter, splitter_width = splitter_cell(library)
-    top = library.new_cell("delay_line")
-
-    top.add(gdstk.Reference(splitter, (0, 0)))
-    origins = [splitter_width + index * stage_width for index in range(5)]
-    for origin in origins:
-        top.add(gdstk.Reference(stage, (origin, 0)))
-    load_origin = origins[-1] + stage_width
-    top.add(gdstk.Reference(load, (load_origin, 0)))
-    width = load_origin + load_width
-
-    # well past both ends, to enclose the supply taps
-    box(top, NWELL, -0.3, NWELL_SPAN[0], width + 0.3, NWELL_SPAN[1])
-
-    # taps: a met3 strap from each stage boundary up past the supply rail
-    taps = [("t0", "t0_n")] + [(f"p{index}", f"n{index}") for index in range(1, 5)]
-    for origin, names in zip(origins[1:] + [load_origin], taps):
-        for offset, net, name in ((0.35, "io_p", names[0]), (1.05, "io_n", names[1])):
-            x, y = origin + offset, channel_n(net)
-            square(top, VIA2, x, y, 0.2)
-            box(top, MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
-            box(top, MET3, x - 0.19, y - 0.19, x + 0.19, TOP_EDGE)
-            label(top, MET3, MET3_LABEL, MET3_PIN, name, x, TOP_EDGE - 0.3, 0.38)
-
-    # clock, bias and band straps at the left end
-    for name, y in [("ck_in", channel_n("ck")), ("vbn", channel_n("vbn")), ("vbp", channel_p("vbp"))] + \
-            [(name, y) for name, y in BAND_TRACK.items()]:
-        label(top, MET2, MET2_LABEL, MET2_PIN, name, 0.2, y, 0.26)
-    label(top, MET1, MET1_LABEL, MET1_PIN, "vss", 0.4, sum(VSS_RAIL) / 2, 0.8)
-    label(top, MET1, MET1_LABEL, MET1_PIN, "vdd", 0.4, sum(VDD_RAIL) / 2, 0.8)
-
-    library.write_gds(path)
-    print(f"{path}: {width:.2f} x {TOP_EDGE + 4.2:.2f} um")
 
 
 def label(cell, metal, text_layer, pin_layer, name, x, y, size):
     square(cell, pin_layer, x, y, size)
     cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=text_layer[0], texttype=text_layer[1]))
+
+
+def main(path):
+    library = gdstk.Library("delay_line", unit=1e-6, precision=1e-9)
+    stage = stage_cell(library)
+    load, load_width = load_cell(library)
+    splitter, splitter_width = splitter_cell(library)
+    top = library.new_cell("delay_line")
+
+    top.add(gdstk.Reference(splitter, (0, 0)))
+    origins = [splitter_width + index * STAGE_WIDTH for index in range(5)]
+    for origin in origins:
+        top.add(gdstk.Reference(stage, (origin, 0)))
+    load_origin = origins[-1] + STAGE_WIDTH
+    top.add(gdstk.Reference(load, (load_origin, 0)))
+    width = load_origin + load_width
+    for sign in (1, -1):
+        box(top, NWELL, -0.3, sign * NWELL_SPAN[0], width + 0.3, sign * NWELL_SPAN[1])
+
+    # Taps: a met4 strap from each output past its lane's supply rail, where the level above
+    # reaches it down the gap between capacitor columns. Each output leaves on its own lane's
+    # side, so the two straps of a stage never run beside each other.
+    names = [("t0", "t0_n")] + [(f"p{index}", f"n{index}") for index in range(1, 5)]
+    for origin, (name_p, name_n) in zip(origins, names):
+        for sign, name in ((1, name_p), (-1, name_n)):
+            x, y = origin + TAP_X, sign * WIRE
+            stack(top, x, y, 1, 2)
+            square(top, MET3, x, y, 0.5)
+            square(top, VIA2, x, y, 0.2)
+            square(top, VIA3, x, y, 0.2)
+            vertical(top, MET4, x, y, sign * TAP_END)
+            label(top, MET4, MET4_LABEL, MET4_PIN, name, x, sign * TAP_END, 0.38)
+
+    # straps at the left end joining each net's lines in both lanes
+    lines = {"vss": [0.0, sum(GRID_RAIL) / 2, -sum(GRID_RAIL) / 2], "vdd": [sum(VDD_RAIL) / 2, -sum(VDD_RAIL) / 2],
+             "vbn": [VBN_LINE, -VBN_LINE], "vbp": [VBP_LINE, -VBP_LINE]}
+    lines.update({f"b{bit}": [v, -v] for bit, v in enumerate(BAND_LINE)})
+    for name, x in LEFT_STRAPS.items():
+        metal = MET1 if name in ("vss", "vdd") else MET2
+        for y in lines[name]:
+            box(top, metal, x - 0.25, y - (0.4 if metal == MET1 else 0.13), 0, y + (0.4 if metal == MET1 else 0.13))
+            stack(top, x, y, 1 if metal == MET1 else 2, 3)
+        box(top, MET3, x - 0.25, min(lines[name]) - 0.25, x + 0.25, max(lines[name]) + 0.25)
+        label(top, MET3, MET3_LABEL, MET3_PIN, name, x, max(lines[name]), 0.5)
+    label(top, MET1, MET1_LABEL, MET1_PIN, "ck_in", LEFT_END + 0.2, WIRE, 0.26)
+
+    library.write_gds(path)
+    print(f"{path}: {width - LEFT_END:.2f} x {2 * GRID_RAIL[1]:.2f} um")
 
 
 if __name__ == "__main__":
