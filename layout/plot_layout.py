@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 2000, 240
+WIDTH, HEIGHT = 900, 660
 
 
 def main(gds, png):
