@@ -1,5 +1,5 @@
 * Main delay line: splitter, dummy stage, four stages and a tail load
-* children, one block a file, found beside this one
+* stage and tail load
 .include delay_stage.sp
 .include stage_load.sp
 .subckt delay_line ck_in t0 t0_n p1 n1 p2 n2 p3 n3 p4 n4 vbn vbp b3 b2 b1 b0 vdd vss
