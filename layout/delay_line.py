@@ -212,7 +212,7 @@ class Lane:
         self.via_down(*pad)
         return ends
 
-    def bank(self, x, with_switches=True):
+    def bank(self, x):
         """Band capacitors of one node in a column, top plates on a met4 strap down to the node's wire."""
         ground = x + GROUND_COLUMN
         for bit, (row, (width, length), switch) in enumerate(zip(CAP_ROWS, CAP_SIZES, SWITCH_WIDTHS)):
@@ -288,7 +288,7 @@ def stage_cell(library):
         lane.bank(BANK_X["out"])
 
         # cross-coupled pair, its gate taken to the other lane's output
-        ends = lane.pair(CROSS, 1.0, 0.5, CROSS_PAD_X[sign], CROSS_PAD)
+        lane.pair(CROSS, 1.0, 0.5, CROSS_PAD_X[sign], CROSS_PAD)
         stack(cell, CROSS_PAD_X[sign], lane.y(CROSS_PAD), 1, 3)
         stack(cell, CROSS_PAD_X[sign], -lane.y(WIRE), 1, 3)
         vertical(cell, MET3, CROSS_PAD_X[sign], lane.y(CROSS_PAD), -lane.y(WIRE))
@@ -367,7 +367,7 @@ def splitter_cell(library):
     return cell, width
 
 
-def label(cell, metal, text_layer, pin_layer, name, x, y, size):
+def label(cell, text_layer, pin_layer, name, x, y, size):
     square(cell, pin_layer, x, y, size)
     cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=text_layer[0], texttype=text_layer[1]))
 
@@ -401,7 +401,7 @@ def main(path):
             square(top, VIA2, x, y, 0.2)
             square(top, VIA3, x, y, 0.2)
             vertical(top, MET4, x, y, sign * TAP_END)
-            label(top, MET4, MET4_LABEL, MET4_PIN, name, x, sign * TAP_END, 0.38)
+            label(top, MET4_LABEL, MET4_PIN, name, x, sign * TAP_END, 0.38)
 
     # straps at the left end joining each net's lines in both lanes
     lines = {"vss": [0.0, sum(GRID_RAIL) / 2, -sum(GRID_RAIL) / 2], "vdd": [sum(VDD_RAIL) / 2, -sum(VDD_RAIL) / 2],
@@ -413,8 +413,8 @@ def main(path):
             box(top, metal, x - 0.25, y - (0.4 if metal == MET1 else 0.13), 0, y + (0.4 if metal == MET1 else 0.13))
             stack(top, x, y, 1 if metal == MET1 else 2, 3)
         box(top, MET3, x - 0.25, min(lines[name]) - 0.25, x + 0.25, max(lines[name]) + 0.25)
-        label(top, MET3, MET3_LABEL, MET3_PIN, name, x, max(lines[name]), 0.5)
-    label(top, MET1, MET1_LABEL, MET1_PIN, "ck_in", LEFT_END + 0.2, WIRE, 0.26)
+        label(top, MET3_LABEL, MET3_PIN, name, x, max(lines[name]), 0.5)
+    label(top, MET1_LABEL, MET1_PIN, "ck_in", LEFT_END + 0.2, WIRE, 0.26)
 
     library.write_gds(path)
     print(f"{path}: {width - LEFT_END:.2f} x {2 * GRID_RAIL[1]:.2f} um")
