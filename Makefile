@@ -2,7 +2,7 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/quad_dll.toml
 
-.PHONY: all build rtl synth test loop convergence signoff clean
+.PHONY: all build rtl synth test loop convergence flow signoff clean
 
 all: build
 
@@ -55,6 +55,10 @@ convergence: build
 	-signoff sim $(CONFIG) $(CONVERGENCE_POINT)
 	cat $(LOOP_RUNS)/*/command.log > build/convergence/short.log
 	$(PYTHON) benches/convergence.py build/convergence/short.log build/convergence/reference.log
+
+# control logic through the stock OpenROAD flow, results under build/flow
+flow:
+	flow/run.sh
 
 signoff: build
 	signoff run $(CONFIG)

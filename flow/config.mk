@@ -1,0 +1,37 @@
+# Stock sky130hd flow on the control logic
+export DESIGN_NAME = dll_ctrl
+export DESIGN_NICKNAME = dll_ctrl
+export PLATFORM = sky130hd
+
+# The behavioural clock gate is left out, and clock_gate.v maps its name onto the kit's cell.
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(filter-out %/sky130_fd_sc_hd__dlclkp.sv,$(wildcard $(PROJECT_ROOT)/rtl/*.sv)) \
+                       $(PROJECT_ROOT)/flow/clock_gate.v
+export SDC_FILE = $(PROJECT_ROOT)/flow/dll_ctrl.sdc
+export DLL_CTRL_SDC = $(SDC_FILE)
+
+# Corners
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.05
+
+# The kit's adder cells ripple too slowly for the slow corner, so ABC builds the adders from gates.
+export ADDER_MAP_FILE :=
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+
+# Placement and repair effort
+# Routability and timing modes of global placement and the repair after global routing cost most
+# of the flow's CPU time on a block this small, so they are left out.
+export NUM_CORES = 2
+export GPL_ROUTABILITY_DRIVEN = 0
+export GPL_TIMING_DRIVEN = 0
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# Timing repair after the tree
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
