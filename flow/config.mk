@@ -21,8 +21,12 @@ export HOLD_SLACK_MARGIN = 0.05
 export ADDER_MAP_FILE :=
 
 # Floorplan
-export CORE_UTILIZATION = 40
+# Neighbouring cells left the detailed router with met1 shorts at their pins, so every cell gets
+# one free site on each side.
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Placement and repair effort
 # Routability and timing modes of global placement and the repair after global routing cost most
@@ -31,6 +35,7 @@ export NUM_CORES = 2
 export GPL_ROUTABILITY_DRIVEN = 0
 export GPL_TIMING_DRIVEN = 0
 export SKIP_INCREMENTAL_REPAIR = 1
+export DETAILED_ROUTE_END_ITERATION = 16
 
 # Timing repair after the tree
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -24,9 +24,9 @@ set_load 0.01 [all_outputs]
 # APB port
 set apb_inputs [get_ports {presetn psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready pslverr}]
-set_input_delay -clock pclk -max 3.0 $apb_inputs
+set_input_delay -clock pclk -max 2.0 $apb_inputs
 set_input_delay -clock pclk -min 0.5 $apb_inputs
-set_output_delay -clock pclk -max 3.0 $apb_outputs
+set_output_delay -clock pclk -max 2.0 $apb_outputs
 set_output_delay -clock pclk -min 0.0 $apb_outputs
 
 # Controls to the analog blocks
