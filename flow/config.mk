@@ -37,6 +37,11 @@ export GPL_TIMING_DRIVEN = 0
 export SKIP_INCREMENTAL_REPAIR = 1
 export DETAILED_ROUTE_END_ITERATION = 16
 
+# Clock tree
+# The tree drives about 20 ungated flip-flops and two clock gates on clk_logic, and 60 on pclk, all
+# switching in lock. The kit's largest clock buffers drew most of the logic's power there.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
+
 # Timing repair after the tree
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
