@@ -13,8 +13,10 @@ Three logic cones are longer than that, and the flow cannot close them by sizing
 | Run | Flow settings | Worst setup slack (routed) |
 |---|---|---|
 | 1 | stock settings, the kit's adder cells | -4.03 ns, centring step |
-| 2 | adders built by ABC from gates, plain placement | -2.05 ns, pass bit |
+| 3 | adders built by ABC from gates, plain placement with padding | -2.05 ns, pass bit |
+| 4 | the same with 2 ns APB budgets | -2.05 ns, pass bit |
+| 5 | the same with a tree of `clkbuf_4` | -2.12 ns, pass bit |
 
-Mapping the adders from gates removed the slow ripple of the kit's full adders, which was worth about 2 ns. What is left is logic depth, so the fix belongs in the RTL. Every one of the three cones has inputs that are static for a cycle or more before they are used (the counts are read after `READ_WAIT`, and `n1` and `n2` are held from the end of their windows), so each can be split by one register: the centring sum and its two compares one cycle before the step, the two pass compares one cycle before the finish, and the time-out decoded one count early into a flip-flop. Until the RTL has those stages, `setup_slack` stays open with the best figure above.
+Mapping the adders from gates removed the slow ripple of the kit's full adders, which was worth about 2 ns. The later runs changed the port budgets and the clock tree and moved the slack by less than 0.1 ns. What is left is logic depth, so the fix belongs in the RTL. On the routed layout of run 4 the typical Liberty gives +1.22 ns of setup slack. Every one of the three cones has inputs that are static for a cycle or more before they are used (the counts are read after `READ_WAIT`, and `n1` and `n2` are held from the end of their windows), so each can be split by one register: the centring sum and its two compares one cycle before the step, the two pass compares one cycle before the finish, and the time-out decoded one count early into a flip-flop. Until the RTL has those stages, `setup_slack` stays open with the best figure above.
 
-Runs: `signoff sim signoff/quad_dll.toml flow` (routed layout, OpenSTA at the slow and fast corners).
+Runs: `flow/run.sh` with the bench's timing sessions for run 1, then `signoff sim signoff/quad_dll.toml flow` (routed layout, OpenSTA at the slow and fast corners).

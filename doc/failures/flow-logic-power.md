@@ -1,0 +1,14 @@
+# Power of the routed logic in lock
+
+The `flow` bench gives the power of the routed logic at the typical corner in lock with the monitor idle. `clk_logic` runs at 200 MHz and `pclk` at 100 MHz with the bus idle, both clock gates are closed, the divided ring is stopped and the inputs are static, so only clock pins and the clock tree switch.
+
+| Run | Clock tree | clk_logic | pclk | Total |
+|---|---|---|---|---|
+| 4 | kit default buffers (`clkbuf_16` at every level) | 0.65 mW | 0.56 mW | 1.21 mW |
+| 5 | `clkbuf_4` only | 0.39 mW | 0.42 mW | 0.81 mW |
+
+In run 4 the clock tree of `clk_logic` held ten `clkbuf_16`, three of them delay buffers that balance the ungated flip-flops against the branches behind the clock gates. The ten drew about 0.47 mW to clock about 20 flip-flops and the two gates. The tree is now built of `clkbuf_4`. The `logic_power` row is met. The `clk_logic` share now matches the 0.4 mW planned for the gated logic, but the 60 flip-flops on `pclk` (register fields, status synchronisers and the heartbeat watch) are not gated and add about 0.42 mW that the plan did not count. With the analog blocks at 4.91 to 4.94 mW, the `power_total_mw` goal comes to about 5.7 mW against 5 mW. A clock gate on the register fields, which change only on a write, and a slower `pclk` are the two ways to close it, and neither is in the RTL yet.
+
+OpenSTA's `report_power` (OpenROAD 26Q2, and `sta` 3.1.0) crashes when `set_case_analysis` holds a clock gate's `GATE` or `GCLK` pin, so the bench closes the gates by disabling their timing arcs and giving their pins zero activity instead.
+
+Runs: `signoff sim signoff/quad_dll.toml flow`, power of the routed layout at tt with the flow's extraction.
