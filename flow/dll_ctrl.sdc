@@ -38,6 +38,7 @@ set_output_delay -clock clk_logic -min 0.0 $analog_outputs
 set_output_delay -clock pclk -max 1.0 [get_ports clock_dead]
 set_output_delay -clock pclk -min 0.0 [get_ports clock_dead]
 
-# The detector and window flags and rst_n are asynchronous and enter through synchronisers. The band
-# straps are static, and the event count q is read only after its window has closed.
+# The detector and window flags are asynchronous and enter through two-flop synchronisers, and rst_n
+# is asynchronous. The band straps are static, and the event count q is read only after its window
+# has closed.
 set_false_path -from [get_ports {early late stall low high rst_n start_band[*] start_direct q[*]}]

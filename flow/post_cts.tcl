@@ -1,6 +1,5 @@
 # Timing repair once the clock tree is built
 # Reading the SDC again makes its clocks ideal, so they are propagated again before the repair.
-set ::clock_tree_built 1
 read_sdc $::env(DLL_CTRL_SDC)
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
