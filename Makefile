@@ -3,7 +3,7 @@ PYTHON := build/venv/bin/python
 PYTHON_EXE ?= python3
 CONFIG := signoff/quad_dll.toml
 
-.PHONY: all build rtl synth layout layout-plot test loop convergence signoff clean
+.PHONY: all build rtl synth layout layout-plot test loop convergence flow signoff clean
 
 all: build
 
@@ -73,6 +73,10 @@ convergence: build
 	-signoff sim $(CONFIG) $(CONVERGENCE_POINT)
 	cat $(LOOP_RUNS)/*/command.log > build/convergence/short.log
 	$(PYTHON) benches/convergence.py build/convergence/short.log build/convergence/reference.log
+
+# control logic through the stock OpenROAD flow, results under build/flow
+flow:
+	flow/run.sh
 
 signoff: build
 	signoff run $(CONFIG)
