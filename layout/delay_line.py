@@ -280,8 +280,8 @@ def stage_cell(library):
     rails(cell, STAGE_WIDTH)
     lanes = {sign: Lane(cell, sign) for sign in (1, -1)}
     for sign, lane in lanes.items():
-        lane.starved(INV_A, 2.0, 1.0, INV_A - 0.55)
-        lane.starved(INV_B, 2.0, 1.0, INV_B - 0.55)
+        lane.starved(INV_A, 3.0, 1.5, INV_A - 0.55)
+        lane.starved(INV_B, 3.0, 1.5, INV_B - 0.55)
         lane.wire(INV_A, INV_B - 0.55)
         lane.wire(INV_B, STAGE_WIDTH + 0.35)
         lane.bank(BANK_X["y"])
@@ -318,7 +318,7 @@ def load_cell(library):
     rails(cell, width, bands=False)
     for sign in (1, -1):
         lane = Lane(cell, sign)
-        lane.starved(INV_A, 2.0, 1.0, INV_A - 0.55)
+        lane.starved(INV_A, 3.0, 1.5, INV_A - 0.55)
         lane.wire(INV_A, INV_A + STRAP + 0.1)
 
         # capacitor to ground, its plate taken to the ground column
