@@ -28,6 +28,10 @@ Putting the switches at the array drains made the error nearly the same at every
 
 The best variant is the last kind, pairs at a reduced on-level behind an inverter each, where the off-pull of every inverter is weak so the turning-on device conducts before the other lets go. With ideal on-levels it holds tt and ss within 2% and is about 6% short at ff. With real rails it fails, because each turn dumps the gate's charge (about 17 fC for the up pair) into the rail, which steps by 50 to 70 mV on 0.2 pF. The array drain node follows the on-level, so the vctrl side pays for that step at the turn-on and the dummy side is repaid later. The rails also move for several cycles after the start, which the `charge_pump` bench measures through, since it starts counting at 3.2 ns.
 
+## The dummy node
+
+An ideal follower in place of the present pump's dummy buffer (dummy node equal to vctrl) moves the 1.2 V figure to -1.99% at tt, -2.69% at ss and -2.25% at ff, and the 0.6 V figure to -4.38%, +2.84% and -0.34% (scratch deck, schematic). A faster dummy follower alone therefore takes about 2.5% off the error at the top of the range but leaves both ends outside 2% at some corner.
+
 ## Next step
 
-Steering pairs need an on-level that moves by less than about 5 mV at a turn, and a drive that holds up against dn at ff. Halving the pairs' swing with off-levels from two more rails (near 1.35 and 0.4 V) would halve the charge, and off-level ripple does not matter. The present pump's rows stay as they are: -3.20% at tt and +3.78% at ss at 0.6 V, and -4.64 to -4.97% at 1.2 V over the corners (`charge_pump` bench, schematic).
+Steering pairs need an on-level that moves by less than about 5 mV at a turn, and a drive that holds up against dn at ff. Pulling the off-levels to two more ideal sources (1.35 and 0.4 V), which halves the swing and the dumped charge, moved the best variant to +13.1%, +18.6% and +28.5% at tt without resizing its drivers, so that is not a drop-in fix either. The present pump's rows stay as they are: -3.20% at tt and +3.78% at ss at 0.6 V, and -4.64 to -4.97% at 1.2 V over the corners (`charge_pump` bench, schematic).
