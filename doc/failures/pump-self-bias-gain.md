@@ -20,7 +20,17 @@ We estimated the self-biased gain from measured data only. `signoff sim signoff/
 | ff | 700 | 0.604 | 1766 | 0.304 | 147.3 | 0.323 |
 | ff | 800 | 0.618 | 1384 | 0.238 | 150.3 | 0.258 |
 
-The spread grows from 2.46:1 to 3.58:1. The beta multiplier already helps a little, because its current is about 22% higher at ss than at ff while the starving current at lock is 9 to 18% lower. No self-biased pump was built.
+The estimate puts the spread at 3.58:1 against 2.46:1. The beta multiplier already helps a little, because its current is about 22% higher at ss than at ff while the starving current at lock is 9 to 18% lower.
+
+We then ran the `model` bench at the three corners on a scratch copy of the pump whose dn sink and replica sink take their gate from a one-unit copy of the `line_bias` control branch, mirrored 1:1 into a diode of four sink units, so that Icp is about 0.31 of the starving current (about 40 uA at 0.6 V at tt). The servo still sets the up current to match.
+
+| Corner | a at 600, 700, 800 MHz, present pump | a, self-biased copy | bandwidth, self-biased copy |
+|---|---|---|---|
+| tt | 0.281, 0.231, 0.202 | 0.163, 0.121, 0.106 | 17.0, 14.4, 14.3 MHz |
+| ss | 0.213, 0.175, 0.138 | 0.111, 0.091, 0.070 | 11.3, 10.6, 9.2 MHz |
+| ff | 0.339, 0.304, 0.238 | 0.196, 0.184, 0.134 | 21.0, 22.7, 18.3 MHz |
+
+The spread is 2.81:1, so the simulation confirms the direction of the estimate. The copy was sized low, which is why it misses the bandwidth row, but a different k scales every point alike. Its replica and mirror add about 50 uA of supply current at 0.6 V (scratch operating point of two pumps), which the pump's lower current only partly pays back. The design keeps its pump current from the beta multiplier.
 
 The `line_bias` branch also draws 0.45 to 1.2 mW from 0.5 to 1.3 V at tt, mostly in its resistor floor, so a quarter-size replica of it inside the pump, with its mirror, would draw about 60 uA at lock. That is more than the power row's margin at tt.
 
