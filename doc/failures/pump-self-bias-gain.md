@@ -30,7 +30,7 @@ We then ran the `model` bench at the three corners on a scratch copy of the pump
 | ss | 0.213, 0.175, 0.138 | 0.111, 0.091, 0.070 | 11.3, 10.6, 9.2 MHz |
 | ff | 0.339, 0.304, 0.238 | 0.196, 0.184, 0.134 | 21.0, 22.7, 18.3 MHz |
 
-The spread is 2.81:1, so the simulation confirms the direction of the estimate. The copy was sized low, which is why it misses the bandwidth row, but a different k scales every point alike. Its replica and mirror add about 50 uA of supply current at 0.6 V (scratch operating point of two pumps), which the pump's lower current only partly pays back. The design keeps its pump current from the beta multiplier.
+The spread is 2.81:1, so the simulation confirms the direction of the estimate. The copy was sized low, which is why it misses the bandwidth row, but a different k scales every point alike. With its replica and mirror the copy draws about 50 uA more supply current than the present pump at 0.6 V, although its own current is 16 uA lower (scratch operating point). The design keeps its pump current from the beta multiplier.
 
 The `line_bias` branch also draws 0.45 to 1.2 mW from 0.5 to 1.3 V at tt, mostly in its resistor floor, so a quarter-size replica of it inside the pump, with its mirror, would draw about 60 uA at lock. That is more than the power row's margin at tt.
 
