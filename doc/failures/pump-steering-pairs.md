@@ -11,7 +11,7 @@ Each variant ran in a scratch deck of one detector behind two output buffers, it
 | Variant | Corner | 0.6 V | 0.9 V | 1.2 V |
 |---|---|---|---|---|
 | present pump | tt | -3.12% | -1.30% | -4.85% |
-| pairs held at a reduced on-level (rails of about 0.7 and 1.1 V from diodes), the nand and nor pulling to the rails | tt | +11.3% | +7.45% | +2.70% |
+| pairs held at a reduced on-level (rails of about 0.7 and 1.1 V from diodes), the nand and nor pulling to the rails, in a larger deck of six such pumps on one bias | tt | +11.3% | +7.45% | +2.70% |
 | the same with low-threshold pairs and drivers | tt | +46.6% | +42.6% | +36.7% |
 | full-swing low-threshold pairs at the array drains, a cascode from each pair output to vctrl or the dummy node | tt | +31.3% | +31.4% | +34.0% |
 | the same with a 5 uA keep-alive current in each cascode | tt | +32.9% | +35.0% | +38.8% |
@@ -22,11 +22,11 @@ Each variant ran in a scratch deck of one detector behind two output buffers, it
 | the same with the on-levels from diodes and 0.2 pF each | tt | -10.5% | -12.8% | -19.3% |
 | the same with 1.8 pF each and twice the bias | tt | -2.39% | -2.60% | -4.35% |
 
-Pairs held at a reduced on-level need drivers that pull to a rail, and with the kit's PMOS threshold near 0.9 V a rail of 1.1 V gives a PMOS pull-up almost no drive. Within the minimum pulse the up pair's gate fell only from 1.8 to 1.37 V and the dn pair's gate rose to 0.08 V, and with low-threshold drivers to 0.49 V.
+Pairs held at a reduced on-level need drivers that pull to a rail, and with the kit's PMOS threshold near 0.9 V a rail of 1.1 V gives a PMOS pull-up almost no drive. Within the minimum pulse the up pair's gate fell only from 1.8 to 1.37 V and the dn pair's gate rose to 0.08 V, and with low-threshold drivers to 0.49 V, so neither pair switched and the figures of those two rows say little.
 
-Putting the switches at the array drains made the error nearly the same at every vctrl, as hoped, but about 31% too positive. With the source-driven deck the up side gave 11.4 fC and the dn side -8.8 fC. After each pulse the cascode on the vctrl side keeps discharging its source node into vctrl for the rest of the cycle, from 1.44 to 1.20 V, while the dummy side's node rests only for the pulse. At the next turn-on the on side draws the difference from the array drain node, whose capacitance is about 40 fF, so the vctrl side gains charge that the dummy side loses. A keep-alive current of 5 uA is too small to hold the node within a pulse. Switching the cascode gates as well, with one cascode unit and ideal on-levels, gave only 4.8 fC for up, with the array near triode.
+Putting the switches at the array drains made the error nearly the same at every vctrl, as hoped, but about 31% too positive. With the source-driven deck the up side gave 11.4 fC and the dn side -8.8 fC. After each pulse the cascode on the vctrl side keeps discharging its source node into vctrl for the rest of the cycle, from 1.44 to 1.20 V, while the dummy side's node rests only for the pulse. At the next turn-on the on side draws the difference from the array drain node, about 40 fF by our estimate, so the vctrl side gains charge that the dummy side loses. A keep-alive current of 5 uA is too small to hold the node within a pulse. Switching the cascode gates as well, with one cascode unit and ideal on-levels, gave only 4.8 fC for up, with the array near triode.
 
-The best variant is the last kind, pairs at a reduced on-level behind an inverter each, where the off-pull of every inverter is weak so the turning-on device conducts before the other lets go. With ideal on-levels it holds tt and ss within 2% and is about 6% short at ff. With real rails it fails, because each turn dumps the gate's charge (about 17 fC for the up pair) into the rail, which steps by 50 to 70 mV on 0.2 pF. The array drain node follows the on-level, so the vctrl side pays for that step at the turn-on and the dummy side is repaid later. The rails also move for several cycles after the start, which the `charge_pump` bench measures through, since it starts counting at 3.2 ns.
+The best variant is the last kind, pairs at a reduced on-level behind an inverter each, where the off-pull of every inverter is weak so the turning-on device conducts before the other lets go. With ideal on-levels it holds tt and ss within 2% and is about 6% short at ff. With real rails it fails, because each turn dumps the gate's charge (about 17 fC for the up pair by our estimate) into the rail, which steps by 50 to 70 mV on 0.2 pF. The array drain node follows the on-level, so the vctrl side pays for that step at the turn-on and the dummy side is repaid later. The rails also move for several cycles after the start, which the `charge_pump` bench measures through, since it starts counting at 3.2 ns.
 
 ## The dummy node
 
