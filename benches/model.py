@@ -22,6 +22,8 @@ LOGIC_MHZ = 210.0
 STEP_DEG = 30
 STEP_CYCLES = 24
 SENSE_OHM = 1000.0
+MONITOR_JITTER_PS = 10.0
+MONITOR_SEED = 7
 NUMBER = re.compile(rf"^{spice.NUMBER}$")
 
 
@@ -219,6 +221,37 @@ def logic_counts():
             raise spice.SimulationError(f"rtl/dll_sequencer.sv sets no parameter {name}")
         found[key] = int(match[1])
     return found
+
+
+def monitor_counts():
+    """The monitor's windows, waits and centring bounds as the RTL sets them, in comparisons."""
+    text = (ROOT / "rtl" / "monitor_control.sv").read_text()
+    found = {}
+    for name in ("CENTRE_WINDOW", "WINDOW", "CENTRE_LOW", "CENTRE_HIGH", "HOLD_WAIT", "READ_WAIT"):
+        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not match:
+            raise spice.SimulationError(f"rtl/monitor_control.sv sets no parameter {name}")
+        found[name] = int(match[1])
+    return {"comparisons": 4 * found["WINDOW"], "centre_comparisons": 4 * found["CENTRE_WINDOW"],
+            "centre_low": found["CENTRE_LOW"], "centre_high": found["CENTRE_HIGH"],
+            "hold_wait": found["HOLD_WAIT"], "read_wait": found["READ_WAIT"]}
+
+
+def run_monitor(params, pumps, held):
+    """The monitor's sequence under 10 ps rms of period jitter, with the pump held and with the loop live."""
+    counts = monitor_counts()
+    for freq in held:
+        local, _, _ = at_frequency(params, pumps, freq)
+        for name, hold in (("hold", True), ("live", False)):
+            reading = model.monitor_sequence(local, freq, MONITOR_JITTER_PS, hold=hold, seed=MONITOR_SEED, **counts)
+            print(f"monitor_{name}_counts = {reading.n1} {reading.n2}  (centre {reading.centre}, {freq:.0f} MHz)")
+            if reading.centre_missed:
+                print(f"note: the centring search missed with the loop {name} at {freq:.0f} MHz")
+            print(f"monitor_{name}_sigma_ps = {reading.sigma_ps:.3f}  (injected {reading.injected_ps:.3f} ps rms, "
+                  f"{freq:.0f} MHz)")
+            print(f"monitor_{name}_error_pct = {reading.error_pct:.2f}  ({freq:.0f} MHz)")
+        factor = model.tracking_factor(reading.loop_gain)
+        print(f"monitor_tracking_pct = {100 * (factor - 1):.2f}  (a {reading.loop_gain:.3f}, {freq:.0f} MHz)")
 
 
 def measure_params(blocks, frequencies=FREQUENCIES, flags=True):
@@ -550,6 +583,7 @@ def main():
             raise spice.SimulationError("no band holds any of the frequencies inside the window")
         record = {"corner": corner, "loop_gain": {}, "noise": {}}
         run_model(params, pumps, corner, record, held)
+        run_monitor(params, pumps, held)
         # the specification estimates random jitter at the slow corner only
         if corner == "ss":
             run_noise(blocks, params, pumps, buffer_ps, record, held)

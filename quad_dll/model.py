@@ -633,6 +633,109 @@ def count_steps_pct(sigma_ps, delta_ps, period_ps, ring_period_ps, comparisons=1
     return 100 * abs(by_n / base - 1), 100 * abs(by_ring / base - 1)
 
 
+@dataclasses.dataclass
+class MonitorReading:
+    """Counts and reading of one monitor sequence, with the jitter that its windows saw."""
+
+    sigma_ps: float
+    injected_ps: float
+    n1: int
+    n2: int
+    centre: int
+    centre_missed: bool
+    loop_gain: float
+
+    @property
+    def error_pct(self):
+        return 100 * (self.sigma_ps / self.injected_ps - 1)
+
+
+def monitor_sequence(params, freq_mhz, jitter_ps_rms=10.0, hold=True, seed=1, sigma_t_ps=10.0, comparisons=1000,
+                     centre_comparisons=100, centre_low=85, centre_high=115, hold_wait=2, read_wait=3,
+                     settle_cycles=400):
+    """The monitor's measurement on a locked loop under Gaussian period jitter.
+
+    The loop runs at its lock point, live, for settle_cycles. The sequence then follows the logic: an
+    optional pump hold from the first centring window, centring windows of both trim states searched
+    by halving steps from the middle code until n1 + n2 lies in [centre_low, centre_high], and one
+    full window in each trim state. Every window opens after a clear cycle and is read after
+    read_wait logic cycles, four clock cycles each, and the loop keeps running through those gaps.
+    The replica's delay follows vctrl as the main line's does, and sits at T - sigma_t (trim 0) or
+    T + sigma_t (trim 1) at the lock point, moved by its offset and the centring code. Each comparison sets the
+    period just ended against the replica's delay for the edge that began it.
+    """
+    if not (math.isfinite(jitter_ps_rms) and jitter_ps_rms > 0):
+        raise ModelError(f"input jitter {jitter_ps_rms!r} ps rms must be a positive number")
+    if not (math.isfinite(sigma_t_ps) and sigma_t_ps > 0):
+        raise ModelError(f"trim offset {sigma_t_ps!r} ps must be a positive number")
+    for name, value in (("comparisons", comparisons), ("centre_comparisons", centre_comparisons)):
+        if not (isinstance(value, int) and value > 0 and value % 4 == 0):
+            raise ModelError(f"{name} {value!r} must be a positive multiple of four clock cycles")
+    line = Line(params.line_table)
+    found = lock_point(params, freq_mhz, line)
+    if found is None:
+        raise ModelError(f"no band locks at {freq_mhz} MHz inside the window")
+    band, vctrl = found
+    a = loop_gain(params, freq_mhz, line)
+    plant = Plant(params, freq_mhz=freq_mhz, jitter_ps_rms=jitter_ps_rms, seed=seed, vctrl=vctrl)
+    centre_of_line = line.delay_ps(band, vctrl)
+    period = plant.period_ps
+    holding = False
+
+    def run(cycles):
+        for _ in range(cycles):
+            plant.cycle(band=band, pump_hold=holding)
+
+    def window(trim, centre, count):
+        """Count of 'r0 leads' decisions, and the period deviations compared."""
+        run(4)
+        leads = 0
+        deviations = []
+        offset = (trim - 0.5) * 2 * sigma_t_ps + (centre - CENTRE_MID) * params.centre_step_ps + params.replica_offset_ps
+        for _ in range(count):
+            replica = period + plant.delay_ps(band) - centre_of_line + offset
+            plant.cycle(band=band, pump_hold=holding)
+            leads += plant.last_period_ps < replica
+            deviations.append(plant.last_period_ps - period)
+        run(4 * read_wait)
+        return leads, deviations
+
+    run(settle_cycles)
+    holding = hold
+    run(4 * hold_wait)
+
+    centre, step, missed = CENTRE_MID, 8, False
+    while True:
+        first, _ = window(0, centre, centre_comparisons)
+        second, _ = window(1, centre, centre_comparisons)
+        total = first + second
+        if centre_low <= total <= centre_high:
+            break
+        if step == 0:
+            missed = True
+            break
+        centre = centre - step if total > centre_high else centre + step
+        step //= 2
+
+    n1, short = window(0, centre, comparisons)
+    n2, long = window(1, centre, comparisons)
+    for count in (n1, n2):
+        if not 0 < count < comparisons:
+            raise ModelError(f"comparison count {count} at an end of its range")
+    spread = special.ndtri(n1 / comparisons) - special.ndtri(n2 / comparisons)
+    sigma = -2 * sigma_t_ps / spread
+    injected = float(np.sqrt(np.mean(np.square(short + long))))
+    return MonitorReading(sigma_ps=float(sigma), injected_ps=injected, n1=int(n1), n2=int(n2), centre=centre,
+                          centre_missed=missed, loop_gain=a)
+
+
+def tracking_factor(a):
+    """Reading over the true jitter when the loop tracks each period through the windows."""
+    if not 0 <= a < 2:
+        raise ModelError(f"loop gain {a} outside [0, 2)")
+    return math.sqrt(2 / (2 - a))
+
+
 # Added jitter
 
 def added_jitter_ps(sources, a, freq_mhz, low_hz=1e4, high_hz=4e8, points=400):
