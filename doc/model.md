@@ -70,6 +70,14 @@ The receiver and the duty-cycle corrector are not in the estimate yet.
 
 `Monitor` compares each period with the replica's delay, d = D + offset + (centre − 16)·step + (trim − ½)·Δtrim, and gives "r0 leads" when the period is shorter. In ring mode the replica runs twice a period with the multiplexer, dummy and ring inverter. The reading is σ = Δd/(Φ⁻¹(p1) − Φ⁻¹(p2)) with Δd = (2¹⁶·T/8)(1/N1 − 1/N2). For σ = 10 ps, Δd = 20 ps and a 4 ns ring at 800 MHz, one count of n1 moves the reading by about 0.2% and one ring count by about 1.9%.
 
+## Monitor sequence
+
+`monitor_sequence` runs the monitor's measurement on the plant at its lock point, with Gaussian period jitter on the input and the loop live from the start. The sequence is the logic's own: the pump hold (or none), centring windows of 100 comparisons in each trim state, searched from the middle code by steps of 8, 4, 2 and 1 until n1 + n2 lies between 85 and 115, and then one window of 1,000 comparisons in each trim state. Every window opens after a clear cycle and is read three logic cycles after it closes, and the loop keeps running through those gaps. The bench reads the window lengths, waits and bounds from `rtl/monitor_control.sv`.
+
+The replica's delay follows vctrl as the main line's does. At the lock point it sits at T − 10 ps (trim 0) and T + 10 ps (trim 1), moved by its offset and the centring code. Each comparison sets the period just ended against the replica's delay for the edge that began it, so with a live loop the replica carries the correction that the loop made for the periods before. The reading is σ = (d1 − d2)/(Φ⁻¹(n1/1000) − Φ⁻¹(n2/1000)), and its error is taken against the rms of the periods that the two windows actually compared.
+
+With the pump held, the line's delay is frozen and the reading is off only by the binomial spread, about 3.4% rms at 10 ps. With the loop live, the comparison sees the phase error e = D − T, whose spread is σ·√(2/(2 − a)), so the reading comes out high by that factor (6 to 9% for a of 0.2 to 0.34). The bench prints both errors at each frequency (`monitor_hold_error_pct`, `monitor_live_error_pct`) and the expected rise (`monitor_tracking_pct`), with seed 7. Only the held reading has a row (`monitor_hold_model`, within 10%).
+
 ## Check against the transistors
 
 The `model_check` bench measures the same parameters at 800 MHz, then runs `benches/phase_step.sp`: the whole IP on transistors with the idle monitor, the logic in Icarus started directly at the band that the line alone gives, and no initial condition on vctrl, so vctrl starts from the preset that the logic applies through its bias wait. Once the logic has declared lock and 8 more cycles have passed, a copy of the source delayed by 30 degrees is switched in while both copies sit at the same level. The bench takes the phase error of each of the next 24 cycles less its mean over the five before the step, and prints the largest difference from the model's step response as a share of the step (`step_error_pct`), leaving out the step's own cycle.
