@@ -105,20 +105,22 @@ xpsout_e pgate sdiode_e vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 
 xnsout_c pgate sdiode_c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnsout_f pgate sdiode_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* replica load to vctrl, about 12 kohm
+* replica load to vctrl, about 12 kohm with its switch
 * Low enough to put the pole at rep far above the servo's crossover, which
 * the gate load on pgate sets. By our estimate the replica still has a gain
 * of about 2 from pgate to rep through it.
-xrrep rep rep_tie vss sky130_fd_pr__res_high_po_0p35 l=13
+xrrep rep rep_tie vss sky130_fd_pr__res_high_po_0p35 l=11
 
 * replica load to the dummy node in hold
 * The servo leaves rep a fraction of a mV from vctrl, and through the resistor
 * that moved a held vctrl by tens of mV a microsecond. In hold the resistor
 * ends on the dummy node, which takes the servo's residual, so the only paths
 * left on vctrl are switches with a few mV across them.
-* NMOS twice the PMOS on vctrl, which about cancels the junction leakage of the steering switches
-xnrtie_v rep_tie hold_n vctrl vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xprtie_v rep_tie hold vctrl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The switch adds 0.4 to 2 kohm over the range to a shorter resistor, so the tie
+* stays within 11% of 12 kohm and adds 8 fF to vctrl. NMOS wider than PMOS,
+* because the PMOS junctions on vctrl leak more at 125 C.
+xnrtie_v rep_tie hold_n vctrl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xprtie_v rep_tie hold vctrl vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xnrtie_d rep_tie hold dummy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprtie_d rep_tie hold_n dummy vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -223,7 +225,7 @@ xnout_f dummy diode_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * preset divider, 0.6 vdd from three units over two
-* Header and footer switch the divider onto vctrl directly, so both see a
+* Header and footer switch the divider, and a transmission gate joins its tap to vctrl, so all see a
 * full gate drive wherever vctrl is. It is about 2 kohm, which settles vctrl
 * within the 20 ns preset from either end of the range, and draws about
 * 0.2 mA only while preset is asserted.
@@ -235,15 +237,17 @@ xrdiv_bot1 divmid divbot vss sky130_fd_pr__res_high_po_0p35 l=8
 xrdiv_bot2 divmid divbot vss sky130_fd_pr__res_high_po_0p35 l=8
 xndiv divbot preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* divider to the dummy node in hold
+* divider to the dummy node outside preset
 * The off header leaks through the divider onto vctrl, 0.16 nA at tt and
-* 0.35 uA at ff and 125 C, so in hold the divider ends on the dummy node and
-* vctrl sees only a switch with a few mV across it.
-* NMOS twice the PMOS on vctrl as at rep_tie, about 1 kohm, below the divider's own
-xndiv_v divmid hold_n vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiv_v divmid hold vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xndiv_d divmid hold dummy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdiv_d divmid hold_n dummy vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 0.35 uA at ff and 125 C, which a held vctrl integrates. Outside preset the
+* divider therefore ends on the dummy node, and vctrl sees only a switch with
+* a few mV across it.
+* equal halves, which brings the net junction leakage on vctrl within
+* 6 pA from 0.6 to 1.2 V at 125 C
+xndiv_v divmid preset vctrl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpdiv_v divmid preset_n vctrl vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xndiv_d divmid preset_n dummy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdiv_d divmid preset dummy vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * loop capacitor, one unit of about 0.25 pF
 * With 56 uA it gives Icp/C of about 0.18 V/ns, so the loop removes 0.16 to 0.38 of the

@@ -12,10 +12,8 @@ The first design failed by three orders of magnitude. A DC sweep of a held pump 
 
 Two paths carried nearly all of it. The replica's 12 kohm tie from rep to vctrl carries the servo's residual, rep sits 0.3 to 0.8 mV below vctrl, and that current flowed on while the pump was held (24 to 60 nA at tt). At 125 C the preset divider's off header leaks through the divider into vctrl, about 0.35 uA at ff. At tt the first path alone would have moved vctrl by about 250 mV over one measurement, hundreds of picoseconds of delay.
 
-In hold both paths now end on the dummy node instead of vctrl, through a changeover switch at the vctrl end of each. The dummy node follows vctrl within a few mV and takes these currents through its buffer, and vctrl keeps only the off switches, with a few mV across them. Their junction leakage then set the drift at 125 C, about 35 pA out of balance, because the PMOS junctions on vctrl push in more than the NMOS junctions pull out. The new switches therefore take NMOS devices twice as wide as the PMOS ones, which brings the net current within 8 pA from 0.6 to 1.2 V at every corner and at ff and 125 C.
+Both paths now end on the dummy node instead of vctrl whenever they are not in use, through a changeover switch at the vctrl end of each. The replica's tie changes over in hold, and the divider's tap everywhere outside preset, so its leakage no longer reaches vctrl in lock either. The dummy node follows vctrl within a few mV and takes these currents through its buffer, and vctrl keeps only the off switches, with a few mV across them. Their junction leakage then sets the drift at 125 C. With small switches the PMOS junctions on vctrl pushed in about 35 pA more than the NMOS junctions pulled out, and with switches wide enough to keep the replica's tie near 12 kohm the balance tipped the other way. The sizes in the circuit (replica tie 3 and 2.5 um, divider tap 3 and 3 um) hold the net current within 6 pA from 0.6 to 1.2 V at ss and 125 C and at ff and 125 C, and within 5 pA at tt and at ff and -40 C.
 
-A direct transient of the held node over the whole 3.39 us agreed with the rate from the DC current and the capacitance (41.1 against 42.7 uV at tt, 26 against 20 uV at ff and 125 C), so the bench takes the rate.
+The replica's switch adds 0.4 to 2 kohm over the range, so its resistor is now 11 um long instead of 13 um and the tie stays within 11% of its former 13.9 kohm (12.5 kohm at 0.6 V, 15.5 kohm at 1.2 V). The switches add about 8 fF to vctrl in lock (317.6 against 309.9 fF at tt, 0.9 V). A first try with switches 4 to 4.8 um wide, the divider's tap joined to vctrl except in hold, added 37 fF and lowered the model's bandwidth by about 8% at tt.
 
-The switch on the replica's tie adds its on-resistance to the 12 kohm in normal operation, up to about 10 kohm at 1.2 V, which lowers the servo residual that flows into vctrl. The net-charge rows moved with it at tt (-3.20 to -3.16% at 0.6 V, -1.13 to -0.89% at 0.9 V, -4.77 to -3.99% at 1.2 V), and the replica's pole moved down by up to about half. A wider switch or a shorter resistor would put that back, at the cost of more junction on vctrl.
-
-The divider's leakage still reaches vctrl outside hold, about 0.35 uA at ff and 125 C, which the loop must cancel with about 10 ps of static phase error at 600 MHz. That crossing has no loop row yet.
+A direct transient of the held node over the whole 3.39 us agreed with the rate from the DC current and the capacitance (40.7 uV both ways at tt, 53.1 uV both ways at ff and 125 C, held at 0.66 V in a scratch deck of the pump and its loads), so the bench takes the rate.
