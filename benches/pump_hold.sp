@@ -105,7 +105,7 @@ let finish = settle+1.6*hold_period
 * Window thresholds from a ramp up and down, as the vctrl_window bench takes
 * them, then the band and vctrl at which the line holds one period, as the
 * band search from band 0 finds them.
-alter @vheld_set[pwl] = [ 0 0.4 500n 1.4 1u 0.4 ]
+alter @vheld_set[pwl] = [ 0 0.3 500n 1.7 1u 0.3 ]
 tran 2n 1u 0 2n
 meas tran low_rising find v(held_set) when v(low_held)=$&half fall=1
 meas tran high_rising find v(held_set) when v(high_held)=$&half rise=1

@@ -1,6 +1,6 @@
 # Held vctrl drifting through a monitor measurement
 
-The monitor holds the pump from its first centring window to the read of its second 1000-comparison window, so vctrl must keep its value on the 0.3 pF loop capacitor for about 3.4 us at 600 MHz. The pump bench now measures the current into a held vctrl at the lock point of 600 MHz, the capacitance of that node, and the line's delay gain there, and judges the drift in delay over the two windows and their reads (`pump_hold_drift`, at most 0.5 ps).
+The monitor holds the pump from its first centring window to the read of its second 1000-comparison window, so vctrl must keep its value on the 0.3 pF loop capacitor for about 3.4 us at 600 MHz. The `pump_hold` bench measures the current into a held vctrl at the lock point of 600 MHz, the capacitance of that node, and the line's delay gain there, and judges the drift in delay over the two windows and their reads, 2032 clock cycles (`pump_hold_drift` at every corner and `pump_hold_drift_hot` at ff and 125 C, each at most 0.5 ps). It is a deck of its own beside the `charge_pump` bench, because inside the pump bench every transient of the line's lock search ran the whole pump deck, and a run at tt had used 9 CPU-minutes, against 2 for the pump bench alone, before it was stopped three line runs into the search.
 
 The first design failed by three orders of magnitude. A DC sweep of a held pump with its top-level loads (scratch decks, schematic) gave these currents out of vctrl:
 
