@@ -78,6 +78,8 @@ The replica's delay follows vctrl as the main line's does. At the lock point it 
 
 With the pump held, the line's delay is frozen and the reading is off only by the binomial spread, about 3.4% rms at 10 ps. With the loop live, the comparison sees the phase error e = D − T, whose spread is σ·√(2/(2 − a)), so the reading comes out high by that factor (6 to 9% for a of 0.2 to 0.34). The bench prints both errors at each frequency (`monitor_hold_error_pct`, `monitor_live_error_pct`) and the expected rise (`monitor_tracking_pct`), with seed 7. Only the held reading has a row (`monitor_hold_model`, within 10%).
 
+In `signoff sim signoff/quad_dll.toml model` at tt (model, parameters from the schematic's block decks), the held reading was off by +0.42, -0.50 and +0.53% at 600, 700 and 800 MHz, and the live one read high by 5.63, 5.61 and 4.51%, where the loop gains of 0.279, 0.223 and 0.196 predict 7.8, 6.1 and 5.3%. Both use the same injected sequence (10.06 ps rms), so the binomial draw is common to them.
+
 ## Check against the transistors
 
 The `model_check` bench measures the same parameters at 800 MHz, then runs `benches/phase_step.sp`: the whole IP on transistors with the idle monitor, the logic in Icarus started directly at the band that the line alone gives, and no initial condition on vctrl, so vctrl starts from the preset that the logic applies through its bias wait. Once the logic has declared lock and 8 more cycles have passed, a copy of the source delayed by 30 degrees is switched in while both copies sit at the same level. The bench takes the phase error of each of the next 24 cycles less its mean over the five before the step, and prints the largest difference from the model's step response as a share of the step (`step_error_pct`), leaving out the step's own cycle.

@@ -17,3 +17,14 @@ Both paths now end on the dummy node instead of vctrl whenever they are not in u
 The replica's switch adds 0.4 to 2 kohm over the range, so its resistor is now 11 um long instead of 13 um and the tie stays within 11% of its former 13.9 kohm (12.5 kohm at 0.6 V, 15.5 kohm at 1.2 V). The switches add about 8 fF to vctrl in lock (317.6 against 309.9 fF at tt, 0.9 V). A first try with switches 4 to 4.8 um wide, the divider's tap joined to vctrl except in hold, added 37 fF and lowered the model's bandwidth by about 8% at tt.
 
 A direct transient of the held node over the whole 3.39 us agreed with the rate from the DC current and the capacitance (40.7 uV both ways at tt, 53.1 uV both ways at ff and 125 C, held at 0.66 V in a scratch deck of the pump and its loads), so the bench takes the rate.
+
+The `pump_hold` bench gave these figures on the schematic (`signoff sim signoff/quad_dll.toml pump_hold` at each corner, the hot crossing run with it):
+
+| Corner | Lock band, vctrl | Delay gain | Net current into vctrl | Capacitance | vctrl drift | Delay drift |
+|---|---|---|---|---|---|---|
+| tt | 4, 0.662 V | 1591 ps/V | +3.82 pA | 0.320 pF | +40.4 uV | 0.064 ps |
+| ss (125 C) | 2, 0.654 V | 1261 ps/V | +3.09 pA | 0.354 pF | +29.5 uV | 0.037 ps |
+| ff (-40 C) | 6, 0.600 V | 1931 ps/V | +5.65 pA | 0.302 pF | +63.3 uV | 0.122 ps |
+| ff, 125 C | 6, 0.533 V | 2309 ps/V | +6.74 pA | 0.300 pF | +76.0 uV | 0.176 ps |
+
+At ff and 125 C the window comparator's high threshold is 1.47 V, above the pump's 1.3 V ceiling, and 600 MHz locks at 0.53 V, near the pump's floor.
