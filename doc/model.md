@@ -76,9 +76,17 @@ The receiver and the duty-cycle corrector are not in the estimate yet.
 
 The replica's delay follows vctrl as the main line's does. At the lock point it sits at T − 10 ps (trim 0) and T + 10 ps (trim 1), moved by its offset and the centring code. Each comparison sets the period just ended against the replica's delay for the edge that began it, so with a live loop the replica carries the correction that the loop made for the periods before. The reading is σ = (d1 − d2)/(Φ⁻¹(n1/1000) − Φ⁻¹(n2/1000)), and its error is taken against the rms of the periods that the two windows actually compared.
 
-With the pump held, the line's delay is frozen and the reading is off only by the binomial spread, about 3.4% rms at 10 ps. With the loop live, the comparison sees the phase error e = D − T, whose spread is σ·√(2/(2 − a)), so the reading comes out high by that factor (6 to 9% for a of 0.2 to 0.34). The bench prints both errors at each frequency (`monitor_hold_error_pct`, `monitor_live_error_pct`) and the expected rise (`monitor_tracking_pct`), with seed 7. Only the held reading has a row (`monitor_hold_model`, within 10%).
+With the pump held, the line's delay is frozen and the reading is off only by the binomial spread, about 3.4% rms at 10 ps. With the loop live, the comparison sees the phase error e = D − T, whose spread is σ·√(2/(2 − a)), so the reading comes out high by that factor (5 to 10% for a of 0.2 to 0.34). The bench prints both errors at each frequency (`monitor_hold_error_pct`, `monitor_live_error_pct`) and the expected rise (`monitor_tracking_pct`), with seed 7. Only the held reading has a row (`monitor_hold_model`, within 10%).
 
-In `signoff sim signoff/quad_dll.toml model` at tt (model, parameters from the schematic's block decks), the held reading was off by +0.42, -0.50 and +0.53% at 600, 700 and 800 MHz, and the live one read high by 5.63, 5.61 and 4.51%, where the loop gains of 0.279, 0.223 and 0.196 predict 7.8, 6.1 and 5.3%. Both use the same injected sequence (10.06 ps rms), so the binomial draw is common to them.
+These are from `signoff sim signoff/quad_dll.toml model` at each corner (model, parameters from the schematic's block decks), at 600, 700 and 800 MHz:
+
+| Corner | Loop gain a | Held reading | Live reading | √(2/(2 − a)) − 1 |
+|---|---|---|---|---|
+| tt | 0.279, 0.223, 0.196 | +0.42, -0.50, +0.53% | +5.63, +5.61, +4.51% | 7.8, 6.1, 5.3% |
+| ss | 0.207, 0.170, 0.134 | -1.20, -0.41, +0.70% | +4.55, +4.22, +1.07% | 5.6, 4.5, 3.5% |
+| ff | 0.328, 0.290, 0.227 | -0.41, -0.61, -0.65% | +7.67, +5.82, +5.86% | 9.4, 8.2, 6.2% |
+
+Both readings at one frequency use the same injected sequence (about 10.06 ps rms), so they share their binomial draw. The live readings lie 0.3 to 2.4 points below the prediction, inside the spread of one draw.
 
 ## Check against the transistors
 
