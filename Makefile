@@ -2,7 +2,7 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/quad_dll.toml
 
-.PHONY: all build rtl synth test loop convergence signoff clean
+.PHONY: all build rtl synth test loop convergence crossings signoff clean
 
 all: build
 
@@ -55,6 +55,12 @@ convergence: build
 	-signoff sim $(CONFIG) $(CONVERGENCE_POINT)
 	cat $(LOOP_RUNS)/*/command.log > build/convergence/short.log
 	$(PYTHON) benches/convergence.py build/convergence/short.log build/convergence/reference.log
+
+# Each block's shortest bench once at the crossings of supply, temperature and process that the
+# sign-off corners leave out, two simulations at a time. The logs go to build/crossings and the
+# results are recorded in doc/crossings.md. It fails on any missed row or failed run.
+crossings: build
+	$(PYTHON) benches/crossings.py
 
 signoff: build
 	signoff run $(CONFIG)
