@@ -1,0 +1,97 @@
+# Crossings of the operating ranges
+
+The sign-off corners pair slow devices with high resistance and capacitance, 1.71 V and 125 C, and fast devices with low resistance and capacitance, 1.89 V and -40 C. The specification's ranges (1.8 V ±5%, -40 to 125 C, and the PDK's process corners) also allow the other pairings. Before the corners count as closed, each block's shortest bench runs once at four of them:
+
+| Crossing | Devices | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| `ss_cold` | ss | 1.71 V | -40 C | high |
+| `ff_hot_low` | ff | 1.71 V | 125 C | low |
+| `ss_fast_rc` | ss | 1.71 V | 125 C | low |
+| `ff_slow_rc` | ff | 1.89 V | -40 C | high |
+
+The crossings are corners of `benches/crossings.toml`, which includes `signoff/quad_dll.toml`, so every row of a bench is judged there as in sign-off. The file lives outside `signoff/` because CI runs every configuration in that folder whole. `make crossings` runs `benches/crossings.py`, which calls `signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc --samples 0 -j 2` for each bench, two simulations at a time, and writes the logs and a summary with the CPU time of each bench to `build/crossings/`. It fails on any missed row or failed run. A single bench can be named, for example `build/venv/bin/python benches/crossings.py pfd`.
+
+Every figure below is from the schematic, from the `make crossings` run on the version that first carried the target (50.9 CPU-minutes and 43 minutes on eight shared cores), unless it names another command.
+
+## The start
+
+The start deck (`benches/start.sp`) runs the whole IP with the logic in Icarus, from reset to the detector's release and no further. It follows the loop deck's start, with two differences. vctrl is set by the pump's own preset during the bias wait rather than by the bench, and the logic starts directly at band 0, the band at which its search starts. The clock is 600 MHz with 40% input duty at 0.8 V peak-to-peak differential, because the logic clock is slowest at 600 MHz. As in the loop deck, the bias starts from the operating point. Its start from a supply ramp is the bias bench's `start_ns`.
+
+Times are counted from the rising edge of `rst_n`. The corrector starts when `dcc_hold` falls, and the detector is released when `release` rises.
+
+| Corner | Corrector start | Release | Release in clock cycles | Divide ratio | vctrl at release | ck_in duty before release |
+|---|---|---|---|---|---|---|
+| tt (`signoff sim benches/crossings.toml start --corner tt`) | 15.8 ns | 75.9 ns | 45.6 | 4.00 | 1.186 V | 51.7% |
+| `ss_cold` | 55.2 ns | 120.0 ns | 72.0 | 4.00 | 1.075 V | 47.9% |
+| `ff_hot_low` | 15.7 ns | 75.8 ns | 45.5 | 4.00 | 1.122 V | 50.8% |
+| `ss_fast_rc` | 16.0 ns | 76.2 ns | 45.7 | 4.00 | 1.086 V | 51.3% |
+| `ff_slow_rc` | 13.9 ns | 74.0 ns | 44.4 | 4.00 | 1.224 V | 52.0% |
+
+The IP starts at every crossing. At `ss_cold` the corrector starts about 40 ns later than elsewhere, because the first clock edges reach the logic later, and the sequence after that takes its usual 60 ns. The deck does not separate the receiver's share of that wait from the corrector's and the divider's.
+
+## Block benches
+
+A dash means that the bench has no row for the figure. Figures that failed to measure are described in the last column.
+
+| Block | Bench | Figure | `ss_cold` | `ff_hot_low` | `ss_fast_rc` | `ff_slow_rc` | Met |
+|---|---|---|---|---|---|---|---|
+| bias | bias | reference current (10 uA planned) | 7.01 uA | 14.66 uA | 17.09 uA | 6.55 uA | - |
+| bias | bias | start from the supply ramp | 95.3 ns | 84.5 ns | 90.7 ns | 84.1 ns | - |
+| clock_rx | clock_rx | `rx_duty`, 0.4 V peak-to-peak, both common modes | no output | 48.8% | 49.5% | 49.9% | no, at `ss_cold` |
+| clock_rx | clock_rx | `rx_duty`, 1.2 V peak-to-peak, both common modes | 54.7% | 51.6% | 52.6% | 49.8% | yes |
+| dcc | dcc | `dcc_residual`, 40, 50, 60% input | no clock | +0.05, -0.01, -0.05% | +3.22, +0.07, +0.03% | +0.12, +0.25, +0.23% | no, at `ss_cold` and `ss_fast_rc` |
+| dcc | dcc | `dcc_settling`, 40, 50, 60% input | no clock | 23.5, 13.5, 24.8 ns | 85.1, 81.4, 16.4 ns | 29.5, 0, 30.8 ns | no, at `ss_cold` and `ss_fast_rc` |
+| dcc | dcc | `dcc_hold_toggles`, 40, 50, 60% input | no clock | 69.4, 58.7, 47.9% | 88.1, 65.4, 54.4% | 56.9, 47.8, 38.3% | no, at `ss_cold` and `ss_fast_rc` |
+| delay line | line_delay | delay at band 8, 0.9 V, 800 MHz | no edge after p1 | 1420 ps | 1789 ps | 1766 ps | - |
+| delay line | line_delay | delay at band 0, 1.15 V, 840 MHz | 945 ps | 676 ps | 901 ps | 573 ps | - |
+| delay line | line_delay | delay at band 15, 0.65 V, 570 MHz | no edge | 2413 ps | 2778 ps | no edge | - |
+| pfd | pfd | `pfd_release` | 456 ps | 308 ps | 474 ps | 252 ps | yes |
+| pfd | pfd | `pfd_release_share` | 49.8% | 46.4% | 53.2% | 45.7% | yes |
+| pfd | pfd | `pfd_pulse_min` | 192 ps | dn peaks at 0.62 V | 173 ps | 108 ps | no, at `ff_hot_low` |
+| charge_pump | charge_pump | `pump_net_charge_low`, `_mid`, `_high` | +1.53, -2.30, -6.74% | no pulse from the detector | +3.73, +1.02, -5.52% | +0.32, -0.61, -4.08% | no, as at the sign-off corners and at `ff_hot_low` |
+| charge_pump | charge_pump | `pump_preset`, `pump_preset_settled` | 1.037 V, 0.17 mV | no pulse from the detector | 1.100 V, 0.22 mV | 1.140 V, 0.04 mV | yes, but for `ff_hot_low` |
+| lock_window | lock_window | `window_early`, `window_late` | 61.7, 61.4 ps | no detector pulse | no detector pulse | 45.6, 46.1 ps | no, at every crossing |
+| lock_window | lock_window | `window_stall` | not set by 4 ns | no detector pulse | no detector pulse | 4.12 ns | no, at every crossing |
+| vctrl_window | vctrl_window | `window_low` | 0.639 V | 0.521 V | 0.570 V | 0.596 V | no, at `ff_hot_low` |
+| vctrl_window | vctrl_window | `window_high` | 0.926 V | 1.265 V | 1.178 V | 1.267 V | no, at `ss_cold` |
+| tspc_div4 | tspc_div4 | divide ratio and duty at 840 MHz | 4, 52.1% | 4, 51.3% | 4, 51.9% | 4, 51.3% | - |
+| strongarm | strongarm | decisions at -3, -1, +1, +3 ps, and offset | right, +0.05 ps | right, -0.05 ps | right, -0.05 ps | right, -0.05 ps | - |
+| event_counter | counter | count of 700 events, and after a 2 us hold | 700, 700 | 700, 700 | 700, 700 | 700, 700 | - |
+| monitor | monitor_ring | ring frequency at both trim states | 267, 261 MHz | 415, 411 MHz | 308, 305 MHz | 442, 432 MHz | - |
+| monitor | monitor_ring | delta_d | 43.2 ps | 13.5 ps | 17.6 ps | 25.8 ps | - |
+
+The two extra line points ran as `signoff sim benches/crossings.toml line_delay --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc --at band=0 --at vctrl=1.15 --at freq_mhz=840` and the same with `--at band=15 --at vctrl=0.65 --at freq_mhz=570`. They put the band set's ends at the window thresholds that `window_high` and `window_low` allow. The `bands` bench itself was not run at the crossings.
+
+## What the crossings showed
+
+The bias, divider, comparator, counter and the start work at every crossing. The failures, with their causes where they were found, are in the failure notes named `crossing-*.md`:
+
+- The receiver gives no output at `ss_cold` with 0.4 V peak-to-peak (`crossing-receiver-cold-small-swing.md`). The corrector bench, which takes its clock through the receiver at that swing, then has no clock at `ss_cold`.
+- The detector's dn output carries a runt of 0.62 V at `ff_hot_low` in place of its minimum pulse, so the pump bench and the window bench, which the detector drives, give no figures there (`crossing-pfd-hot-runt.md`).
+- The lock window's W and its stall threshold follow the product of a poly resistor and a MIM capacitor, whose spread is widest when high values meet cold (`crossing-window-passive-spread.md`). In the window bench at `ss_fast_rc` the detector gave no edge in any of the 14 trials, while it gives pulses in the pfd bench at that crossing. The cause was not found.
+- The vctrl window's thresholds move with temperature by more than their range allows (`crossing-vctrl-window-temperature.md`).
+- The corrector misses its residual, settling and hold rows at `ss_fast_rc` with 40% input (`crossing-dcc-fast-passives.md`).
+- The line passes no edge at band 15 and 0.65 V at `ss_cold` and `ff_slow_rc`, and none at band 8 and 0.9 V at `ss_cold` (`crossing-line-low-control.md`).
+- The monitor's ring runs at 261 to 442 MHz against the planned 290 to 390 MHz (`crossing-monitor-ring-range.md`).
+- The bias current spans 6.55 to 17.09 uA against the 10 uA planned. The window benches and the model's pump deck take an ideal 10 uA reference, so none of their figures includes that spread.
+
+No block was mended here, so no crossing row was added to `signoff/quad_dll.toml`. Each miss stands as an open item.
+
+## Run cost
+
+| Bench | CPU-minutes for four crossings |
+|---|---|
+| bias | 0.07 |
+| clock_rx | 0.52 |
+| dcc | 2.41 |
+| line_delay | 0.25 |
+| pfd | 3.28 |
+| charge_pump | 7.13 |
+| lock_window | 6.94 |
+| vctrl_window | 0.12 |
+| tspc_div4 | 0.19 |
+| strongarm | 6.47 |
+| counter | 17.88 |
+| monitor_ring | 2.93 |
+| start | 2.67 |
+| total | 50.86 |
