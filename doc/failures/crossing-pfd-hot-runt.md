@@ -4,4 +4,12 @@ At `ff_hot_low` (ff devices, 1.71 V, 125 C) the pfd bench measures no dn pulse w
 
 At the sign-off corners the minimum pulse is 108 ps at ff (1.89 V, -40 C), where the output stages are faster. A runt turns the pump's switches on only part of the way, so the pump bench and the window bench, which the detector drives, give no figures at `ff_hot_low`. The earlier runt at ss and ff is described in `pfd-runt-pulses.md`.
 
-A longer reset loop would widen the pulse at every corner, and `pfd_pulse_min` allows at most 250 ps, against 192 ps at `ss_cold` today. Stronger first and second output stages would move the alignment of each output with its complement, which is open already. Either change moves the pump's net charge rows and the loop, which were not rerun here, so the detector is unchanged and the case stays open.
+Two attempts were made in scratch copies of the pfd bench's runs, and neither is kept:
+
+| Attempt | dn peak at `ff_hot_low` | `pfd_pulse_min` at `ss_cold` |
+|---|---|---|
+| none (the design) | 0.62 V | 192 ps |
+| first two stages of up and dn, and the first stage of up_n and dn_n, at 1.5 times their width | 0.70 V | not run |
+| high-threshold PMOS (`pfet_01v8_hvt`) for the two series pull-ups of `rst` | 0.79 V | 245 ps |
+
+The second attempt makes the set node fall further before the reset starts. It widens the pulse at every corner, and at `ss_cold` it already reaches 245 ps of the 250 ps that `pfd_pulse_min` allows, while the output at `ff_hot_low` is still a runt. The minimum pulse therefore spans more than the row allows between these two crossings, unless the output stages get faster relative to the reset loop without moving the alignment of each output with its complement, which is open already. Any such change also moves the pump's net charge rows and the loop, which were not rerun here. The detector is unchanged and the case stays open.
