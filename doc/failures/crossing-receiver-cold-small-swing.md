@@ -4,4 +4,12 @@ At `ss_cold` (ss devices, 1.71 V, -40 C, high resistors and capacitors) the rece
 
 The self-biased amplifier stacks a PMOS tail, a PMOS input, an NMOS input and an NMOS tail across 1.71 V. At -40 C on slow devices the two thresholds and two saturation drops leave it very little current, so its gain at 800 MHz collapses. The corrector bench, which takes its clock through the receiver at 0.4 V peak-to-peak, has no clock there either.
 
-One attempt was made in a scratch copy: low-threshold NMOS (`nfet_01v8_lvt`, same sizes) for the NMOS pair and tail. The output still gave no regular edges at that point. The low-threshold PMOS has a minimum length of 0.35 um, too slow for the PMOS pair at 800 MHz, so the next attempt would lower the stack itself, for example an NMOS-input stage with a PMOS mirror load ahead of the complementary stage. The receiver is unchanged, and the case stays open.
+Behind the coupling capacitors the amplifier's inputs rest at about half the supply, so the PMOS pair has at most 0.85 V of gate drive, about its threshold at `ss_cold`, and the operating point puts 5.4 uA through the whole receiver. Three attempts were made in scratch copies (clock_rx bench, all seven corners and crossings), and none is kept:
+
+| Attempt | `ss_cold`, 0.4 and 1.2 V peak-to-peak | Elsewhere |
+|---|---|---|
+| low-threshold NMOS (`nfet_01v8_lvt`, same sizes) for the NMOS pair and tail | no regular output | not run |
+| the same, with the inputs biased at 0.42 of the supply | 66.1%, 65.9% | 48.8 to 54.9% |
+| the same, with the inputs biased at 0.46 of the supply | 65.4%, 60.1% | 49.2 to 54.0% |
+
+The lower input bias lets the PMOS pair conduct and the receiver toggles at `ss_cold`, but its output there stays high for about two thirds of the cycle, because the low-threshold NMOS side now pulls down much faster than the PMOS side pulls up. The row allows 44 to 56%. The low-threshold PMOS has a minimum length of 0.35 um, too slow for the PMOS pair at 800 MHz. A receiver that holds the row at `ss_cold` needs a lower stack, for example an NMOS-input stage with a PMOS mirror load ahead of the complementary stage. The receiver is unchanged, and the case stays open with the best figure of 60.1 to 65.4% against 44 to 56%.
