@@ -73,7 +73,7 @@ The bias, divider, comparator, counter and the start work at every crossing. The
 - The corrector misses its residual, settling and hold rows at `ss_fast_rc` with 40% input (`crossing-dcc-fast-passives.md`).
 - The line passes no edge at band 15 and 0.65 V at `ss_cold` and `ff_slow_rc`, and none at band 8 and 0.9 V at `ss_cold` (`crossing-line-low-control.md`).
 - The monitor's ring runs at 261 to 442 MHz against the planned 290 to 390 MHz (`crossing-monitor-ring-range.md`).
-- The bias current spans 6.55 to 17.09 uA against the 10 uA planned. The window benches and the model's pump deck take an ideal 10 uA reference, so none of their figures includes that spread.
+- The bias current spans 6.55 to 17.09 uA over the crossings, against 9.8 to 10.7 uA at the sign-off corners (`signoff sim benches/crossings.toml bias --corner tt,ss,ff`). The beta multiplier's current follows one over the mobility and the square of the resistor, and at the sign-off corners the slow devices meet the high resistor, so the two offset each other. At the crossings they add. The pump, pfd and window benches and the model's decks take an ideal 10 uA reference, so none of their figures includes that spread. Only the corrector bench runs on the bias block. The bias was not changed here.
 
 No block was mended here, so no crossing row was added to `signoff/quad_dll.toml`. Each miss stands as an open item.
 
