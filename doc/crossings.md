@@ -45,6 +45,9 @@ A dash means that the bench has no row for the figure. Figures that failed to me
 | delay line | line_delay | delay at band 8, 0.9 V, 800 MHz | no edge after p1 | 1420 ps | 1789 ps | 1766 ps | - |
 | delay line | line_delay | delay at band 0, 1.15 V, 840 MHz | 945 ps | 676 ps | 901 ps | 573 ps | - |
 | delay line | line_delay | delay at band 15, 0.65 V, 570 MHz | no edge | 2413 ps | 2778 ps | no edge | - |
+| delay line | bands | `band_low` | 171 MHz | 363 MHz | 335 MHz | 203 MHz | yes |
+| delay line | bands | `band_high` | 831 MHz | 1522 MHz | 1114 MHz | 1865 MHz | no, at `ss_cold` |
+| delay line | bands | `band_overlap` | -18.5% | 74.6% | 47.1% | 78.9% | no, at `ss_cold` |
 | pfd | pfd | `pfd_release` | 456 ps | 308 ps | 474 ps | 252 ps | yes |
 | pfd | pfd | `pfd_release_share` | 49.8% | 46.4% | 53.2% | 45.7% | yes |
 | pfd | pfd | `pfd_pulse_min` | 192 ps | dn peaks at 0.62 V | 173 ps | 108 ps | no, at `ff_hot_low` |
@@ -60,7 +63,7 @@ A dash means that the bench has no row for the figure. Figures that failed to me
 | monitor | monitor_ring | ring frequency at both trim states | 267, 261 MHz | 415, 411 MHz | 308, 305 MHz | 442, 432 MHz | - |
 | monitor | monitor_ring | delta_d | 43.2 ps | 13.5 ps | 17.6 ps | 25.8 ps | - |
 
-The two extra line points ran as `signoff sim benches/crossings.toml line_delay --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc --at band=0 --at vctrl=1.15 --at freq_mhz=840` and the same with `--at band=15 --at vctrl=0.65 --at freq_mhz=570`. They put the band set's ends at the window thresholds that `window_high` and `window_low` allow. The `bands` bench itself was not run at the crossings.
+The two extra line points ran as `signoff sim benches/crossings.toml line_delay --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc --at band=0 --at vctrl=1.15 --at freq_mhz=840` and the same with `--at band=15 --at vctrl=0.65 --at freq_mhz=570`. They put the band set's ends at the window thresholds that `window_high` and `window_low` allow. The `bands` bench, which is not the line's shortest bench, ran once as well, as `signoff sim benches/crossings.toml bands --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc -j 2` (11.4 CPU-minutes). It searches each band between the window's thresholds less three times their mismatch sigma, and at `ss_cold` that is 0.68 to 0.90 V. Band 0 then reaches only 831 MHz, and bands 0 and 1 leave a gap from 688 to 707 MHz.
 
 ## What the crossings showed
 
@@ -69,7 +72,7 @@ The bias, divider, comparator, counter and the start work at every crossing. The
 - The receiver gives no output at `ss_cold` with 0.4 V peak-to-peak (`crossing-receiver-cold-small-swing.md`). The corrector bench, which takes its clock through the receiver at that swing, then has no clock at `ss_cold`.
 - The detector's dn output carries a runt of 0.62 V at `ff_hot_low` in place of its minimum pulse, so the pump bench and the window bench, which the detector drives, give no figures there (`crossing-pfd-hot-runt.md`).
 - The lock window's W and its stall threshold follow the product of a poly resistor and a MIM capacitor, whose spread is widest when high values meet cold (`crossing-window-passive-spread.md`). In the window bench at `ss_fast_rc` the detector gave no edge in any of the 14 trials, while it gives pulses in the pfd bench at that crossing. The cause was not found.
-- The vctrl window's thresholds move with temperature by more than their range allows (`crossing-vctrl-window-temperature.md`).
+- The vctrl window's thresholds move with temperature by more than their range allows (`crossing-vctrl-window-temperature.md`). At `ss_cold` the high threshold of 0.93 V narrows the control range so far that the band set misses 840 MHz and leaves a gap between bands 0 and 1.
 - The corrector misses its residual, settling and hold rows at `ss_fast_rc` with 40% input (`crossing-dcc-fast-passives.md`).
 - The line passes no edge at band 15 and 0.65 V at `ss_cold` and `ff_slow_rc`, and none at band 8 and 0.9 V at `ss_cold` (`crossing-line-low-control.md`).
 - The monitor's ring runs at 261 to 442 MHz against the planned 290 to 390 MHz (`crossing-monitor-ring-range.md`).
