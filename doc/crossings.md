@@ -63,7 +63,7 @@ A dash means that the bench has no row for the figure. Figures that failed to me
 | monitor | monitor_ring | ring frequency at both trim states | 267, 261 MHz | 415, 411 MHz | 308, 305 MHz | 442, 432 MHz | - |
 | monitor | monitor_ring | delta_d | 43.2 ps | 13.5 ps | 17.6 ps | 25.8 ps | - |
 
-The two extra line points ran as `signoff sim benches/crossings.toml line_delay --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc --at band=0 --at vctrl=1.15 --at freq_mhz=840` and the same with `--at band=15 --at vctrl=0.65 --at freq_mhz=570`. They put the band set's ends at the window thresholds that `window_high` and `window_low` allow. The `bands` bench, which is not the line's shortest bench, ran once as well, as `signoff sim benches/crossings.toml bands --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc -j 2` (11.4 CPU-minutes). It searches each band between the window's thresholds less three times their mismatch sigma, and at `ss_cold` that is 0.68 to 0.90 V. Band 0 then reaches only 831 MHz, and bands 0 and 1 leave a gap from 688 to 707 MHz.
+The two extra line points ran as `signoff sim benches/crossings.toml line_delay --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc --at band=0 --at vctrl=1.15 --at freq_mhz=840` and the same with `--at band=15 --at vctrl=0.65 --at freq_mhz=570`. They put the band set's ends at the window thresholds that `window_high` and `window_low` allow. The `bands` bench, which is not the line's shortest bench, ran once as well, as `signoff sim benches/crossings.toml bands --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc -j 2` (11.4 CPU-minutes). It searches each band between the window's thresholds moved inward by three times their mismatch bound, and at `ss_cold` that is 0.68 to 0.90 V. Band 0 then reaches only 831 MHz, and bands 0 and 1 leave a gap from 688 to 707 MHz.
 
 ## What the crossings showed
 

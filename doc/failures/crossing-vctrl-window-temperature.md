@@ -9,4 +9,4 @@ The thresholds are diode drops of low-threshold devices at 10 uA, one PMOS drop 
 | `ss_fast_rc` | 0.570 V | 1.178 V |
 | `ff_slow_rc` | 0.596 V | 1.267 V |
 
-The rows allow 0.54 to 0.65 V and 1.15 to 1.28 V. At `ss_cold` the high threshold lies 0.78 V below the supply and misses by 0.22 V, and at `ff_hot_low` the low threshold misses by 19 mV. The low threshold already spans 118 mV over the crossings against the 110 mV that its row allows, so no shift of the drop alone can hold it. The window is meant to follow the pump's compliance, which also shrinks at cold, so the row and that intent differ there. The bands bench at `ss_cold` shows the cost: between the thresholds less their offsets (0.68 to 0.90 V) band 0 reaches only 831 MHz against 840, and bands 0 and 1 leave a gap from 688 to 707 MHz (overlap -18.5% against 20%). A threshold with a smaller temperature coefficient (a ratio of the supply, or a drop at a current that rises with temperature) would be needed, and the bands bench would have to be rerun with it. The window is unchanged.
+The rows allow 0.54 to 0.65 V and 1.15 to 1.28 V. At `ss_cold` the high threshold lies 0.78 V below the supply and misses by 0.22 V, and at `ff_hot_low` the low threshold misses by 19 mV. The low threshold already spans 118 mV over the crossings against the 110 mV that its row allows, so no shift of the drop alone can hold it. The window is meant to follow the pump's compliance, which also shrinks at cold, so the row and that intent differ there. The bands bench at `ss_cold` shows the cost: between the thresholds moved inward by their mismatch (0.68 to 0.90 V) band 0 reaches only 831 MHz against 840, and bands 0 and 1 leave a gap from 688 to 707 MHz (overlap -18.5% against 20%). A threshold with a smaller temperature coefficient (a ratio of the supply, or a drop at a current that rises with temperature) would be needed, and the bands bench would have to be rerun with it. The window is unchanged.
