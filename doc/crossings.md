@@ -27,11 +27,11 @@ Times are counted from the rising edge of `rst_n`. The corrector starts when `dc
 | `ss_fast_rc` | 16.0 ns | 76.2 ns | 45.7 | 4.00 | 1.086 V | 51.3% |
 | `ff_slow_rc` | 13.9 ns | 74.0 ns | 44.4 | 4.00 | 1.224 V | 52.0% |
 
-The IP starts at every crossing. At `ss_cold` the corrector starts about 40 ns later than elsewhere, because the first clock edges reach the logic later, and the sequence after that takes its usual 60 ns. The deck does not separate the receiver's share of that wait from the corrector's and the divider's.
+The IP starts at every crossing. At `ss_cold` the corrector starts about 40 ns later than elsewhere, because the first clock edges reach the logic later, and the sequence after that takes about its usual 60 ns. The deck does not separate the receiver's share of that wait from the corrector's and the divider's.
 
 ## Block benches
 
-A dash means that the bench has no row for the figure. Figures that failed to measure are described in the last column.
+A dash means that the bench has no row for the figure. A figure that failed to measure is described in its cell instead.
 
 | Block | Bench | Figure | `ss_cold` | `ff_hot_low` | `ss_fast_rc` | `ff_slow_rc` | Met |
 |---|---|---|---|---|---|---|---|
