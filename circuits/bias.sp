@@ -15,7 +15,7 @@ xn2a pbias nbias src vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xn2b pbias nbias src vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2c pbias nbias src vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2d pbias nbias src vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about 7.9 kohm sets 10 uA at every corner
+* about 7.9 kohm, 10 uA at the sign-off corners, where the resistor and the mobility offset
 xr src vss vss sky130_fd_pr__res_high_po w=0.35 l=8
 
 * start-up
