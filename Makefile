@@ -3,7 +3,7 @@ PYTHON := build/venv/bin/python
 PYTHON_EXE ?= python3
 CONFIG := signoff/quad_dll.toml
 
-.PHONY: all build rtl synth layout layout-plot test loop convergence flow signoff clean
+.PHONY: all build rtl synth layout layout-plot test loop convergence flow crossings signoff clean
 
 all: build
 
@@ -77,6 +77,12 @@ convergence: build
 # control logic through the stock OpenROAD flow, results under build/flow
 flow:
 	flow/run.sh
+
+# Each block's shortest bench once at the crossings of supply, temperature and process that the
+# sign-off corners leave out, two simulations at a time. The logs go to build/crossings and the
+# results are recorded in doc/crossings.md. It fails on any missed row or failed run.
+crossings: build
+	$(PYTHON) benches/crossings.py
 
 signoff: build
 	signoff run $(CONFIG)
