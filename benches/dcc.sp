@@ -1,9 +1,10 @@
-Duty-cycle corrector behind the receiver, in closed loop through a stand-in for the line and the output buffers
+Duty-cycle corrector behind the receiver, in closed loop through a stand-in for the line up to its sensed tap
 .param vdd=1.8 freq_mhz=800 duty_in_pct=40 vcm=0.6 vdiff_pp=0.4
 .param steps=60 settled=60n
 .param period={1e-6/freq_mhz} edge=50p
 .param width={period*duty_in_pct/100-edge}
-.param release=30n
+.param release=30n frozen_cycles=40
+.param freeze_at={release+settled+22*period}
 .option klu method=trap
 
 .subckt inverter in out vdd vss
@@ -27,9 +28,12 @@ cpadn clk_n 0 30f
 xrx clk_p clk_n rx_out vdd 0 clock_rx
 cw_rx rx_out 0 3f
 
-* corrector, held at mid-scale while the receiver's coupling settles
+* corrector, held at mid-scale while the receiver's coupling settles, then frozen after the
+* measured cycles while the tap loses its pulses
 vhold hold 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
-xdut rx_out ph0 hold nbias ck_in vdd_dcc 0 dcc
+vfreeze freeze 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0 {freeze_at} 0 {freeze_at+100p} {vdd})
+vpass pass 0 pwl(0 {vdd} {freeze_at+2*period} {vdd} {freeze_at+2*period+100p} 0)
+xdut rx_out tap hold freeze nbias ck_in vdd_dcc 0 dcc
 
 * loads on ck_in: line, logic divider, monitor gate and wire
 xdiv ck_in clk_logic vdd 0 tspc_div4
@@ -38,12 +42,16 @@ cw_ck ck_in 0 10f
 
 * stand-in for the line
 * A copy of the line's splitter loads ck_in as the line does, and two chains of four inverters give
-* p4 and n4. The whole line would cost four times the CPU time.
+* p4 and n4. The whole line would cost four times the CPU time. The first gate of the p4 chain
+* stops passing pulses once pass falls, as a slow line swallows short pulses during acquisition.
 xtp sp_p 0 ck_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtn sp_p vdd ck_in 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xip sp_n ck_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin sp_n ck_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 sp_p p_1 vdd 0 inverter
+xg1p p_1 sp_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg2p p_1 pass vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg1n p_1 sp_p g_1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg2n g_1 pass 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2 p_1 p_2 vdd 0 inverter
 xp3 p_2 p_3 vdd 0 inverter
 xp4 p_3 p4 vdd 0 inverter
@@ -52,31 +60,31 @@ xn2 n_1 n_2 vdd 0 inverter
 xn3 n_2 n_3 vdd 0 inverter
 xn4 n_3 n4 vdd 0 inverter
 
-* output buffer, and the complement loaded like a buffer input
-xbuf0 p4 ph0 vdd 0 out_buffer
+* output buffer of the sensed tap, and the complement loaded like a buffer input
+xbuf0 p4 tap vdd 0 out_buffer
 xloadn4 n4 vdd 0 tap_load
-cph0 ph0 0 50f
+ctap tap 0 50f
 
-.tran {period/steps} {release+settled+21*period} 0 {period/steps}
+.tran {period/steps} {freeze_at+frozen_cycles*period} 0 {period/steps}
 
 .control
 set num_threads=1
 run
 
-* duty of ph0 in every cycle after the release
+* duty of the tap in every cycle from the release to the freeze
 let half = v(vdd)[0]/2
-let t_end = time[length(time)-1]
 meas tran t_release when v(hold)=$&half fall=1
-meas tran t_first when v(ph0)=$&half rise=1 from=$&t_release
-meas tran t_second when v(ph0)=$&half rise=2 from=$&t_release
+meas tran t_end when v(freeze)=$&half rise=1
+meas tran t_first when v(tap)=$&half rise=1 from=$&t_release
+meas tran t_second when v(tap)=$&half rise=2 from=$&t_release
 let cycle_time = t_second - t_first
 let count = 0
 let last_rise = t_first
 let duty_cycle = vector(200)*0
 let cycle_end = vector(200)*0
 while last_rise < t_end - 1.5*cycle_time
-  meas tran t_fall when v(ph0)=$&half fall=1 from=$&last_rise
-  meas tran t_next when v(ph0)=$&half rise=1 from=$&t_fall
+  meas tran t_fall when v(tap)=$&half fall=1 from=$&last_rise
+  meas tran t_next when v(tap)=$&half rise=1 from=$&t_fall
   let duty_cycle[count] = 100*(t_fall-last_rise)/(t_next-last_rise)
   let cycle_end[count] = t_next
   let last_rise = t_next
@@ -127,5 +135,36 @@ echo "vctl_end = $&vctl_v"
 meas tran dcc_supply_a avg i(vdcc) from=$&t_from to=$&t_to
 let power_uw = -dcc_supply_a*v(vdd)[0]*1e6
 echo "power_uw = $&power_uw"
+
+* duty of ck_in over four cycles early in the freeze and the last four of it
+* The tap stops two cycles into the freeze, so a corrector that kept integrating would drive
+* its control to a rail within a few cycles. The first window starts four cycles in, after the
+* switches' own step, which falls before the detector's release in the loop.
+let t_last = time[length(time)-1]
+let window_start = vector(2)
+let window_start[0] = t_end + 4*cycle_time
+let window_start[1] = t_last - 5*cycle_time
+let ck_duty = vector(2)
+let window = 0
+while window < 2
+  let from = window_start[window]
+  meas tran ck_first when v(ck_in)=$&half rise=1 from=$&from
+  let last_rise = ck_first
+  let high_time = 0
+  let cycles = 0
+  while cycles < 4
+    meas tran ck_fall when v(ck_in)=$&half fall=1 from=$&last_rise
+    meas tran ck_rise when v(ck_in)=$&half rise=1 from=$&ck_fall
+    let high_time = high_time + ck_fall - last_rise
+    let last_rise = ck_rise
+    let cycles = cycles + 1
+  end
+  let ck_duty[window] = 100*high_time/(last_rise - ck_first)
+  let window = window + 1
+end
+let ck_frozen_pct = ck_duty[0]
+let freeze_drift_pct = ck_duty[1] - ck_duty[0]
+echo "ck_frozen_pct = $&ck_frozen_pct"
+echo "freeze_drift_pct = $&freeze_drift_pct"
 .endc
 .end

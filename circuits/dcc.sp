@@ -1,9 +1,11 @@
 * Duty-cycle corrector, threshold adjuster on a slowed edge with an integrating loop
-.subckt dcc in ph0 hold nbias out vdd vss
+.subckt dcc in sense hold freeze nbias out vdd vss
 
-* hold inverter
+* control inverters
 xphi hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnhi hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfv freeze_n freeze vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnfv freeze_n freeze vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slowed edge
 * 3x Lmin for a ramp of about 150 ps, pmos five times wider for equal rise and fall
@@ -22,8 +24,8 @@ xnct ctl vctl vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 * sharpening chain
 xps1 sharp skew vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xns1 sharp skew vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* A third inverter makes ck_in the complement of the input, so that ph0 itself can feed the
-* integrator's inverting input.
+* A third inverter makes ck_in the complement of the input, so that the sensed tap itself can
+* feed the integrator's inverting input.
 xps3 sharp2 sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xns3 sharp2 sharp vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 * sized like the third out_buffer stage for about 10 fF
@@ -31,19 +33,36 @@ xps2 out sharp2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 xns2 out sharp2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * integrator input and reference
-* The amplifier holds sum at half of vdd, so ph0's own average is half of vdd at rest.
-* ph0 is compared with half of vdd rather than with its complement, because a complement's
-* buffer shortens the high time exactly as ph0's does and hides the buffers' own duty error
+* The amplifier holds sum at half of vdd, so the sensed tap's own average is half of vdd at rest.
+* The tap is compared with half of vdd rather than with its complement, because a complement's
+* buffer shortens the high time exactly as the tap's does and hides the buffers' own duty error
 * (about 1.5% at ss).
 * The three resistors are alike, so their voltage coefficient cancels.
-xrin ph0 sum vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xrin sense_in sense_r vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
 xrup vdd ref vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
 xrdn ref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* large, because the charge left on the resistor's tap end at each freeze lands here
+xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* freeze
+* Both ends of the input resistor are opened and its far end is tied to ref, so sum is left
+* with the integrating capacitor alone and vctl keeps its level whatever the tap does. The
+* far end rests at ref rather than floating, because a floating end would carry the tap's
+* level into sum at the next release.
+* wide, because an on-resistance that differs between the high and low tap shifts the duty
+xnfi sense freeze_n sense_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfi sense freeze sense_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide for the same reason, and the pmos 1.4 times the nmos so that their channel charges into
+* sum cancel at half of vdd (ss, scratch runs of the dcc bench)
+xnfz sense_r freeze_n sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfz sense_r freeze sum vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xnfr sense_r freeze ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfr sense_r freeze_n ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * integrating amplifier
-* unit tail, left on while held so that the release gives no kick
-xntl tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four-unit tail, because with one unit the amplifier's own pole made the loop cycle at ss
+* with 40% input; left on while held so that the release gives no kick
+xntl tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * wide pair, so the virtual ground stays within a few mV while the input current swings
 xnia mirror ref tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnib vctl sum tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -76,4 +95,7 @@ cw8 vctl vss 2f
 cw9 sum vss 1f
 cw10 ref vss 1f
 cw11 hold_x vss 0.5f
+cw13 freeze_n vss 1f
+cw14 sense_in vss 0.5f
+cw15 sense_r vss 0.5f
 .ends
