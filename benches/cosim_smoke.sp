@@ -4,7 +4,7 @@
 
 .param vdd=1.8
 .param tlogic=5n
-.param band_start=5
+.param band_start=5 direct=1
 .option method=trap
 
 * logic clock and reset

@@ -10,7 +10,7 @@ import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TESTS = ROOT / "tests" / "logic"
-OUTPUT_COUNT = 19
+OUTPUT_COUNT = 20
 
 
 class BenchError(RuntimeError):

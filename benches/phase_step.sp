@@ -1,6 +1,6 @@
 Closed loop on transistors through the logic's preset, then a phase step of the input once locked
 .param freq_mhz=800 step_deg=30 vdd=1.8
-.param band_start=0 cycles=240 before_step=8 after_step=27 steps=50
+.param band_start=0 direct=1 cycles=240 before_step=8 after_step=27 steps=50
 .param period={1e-6/freq_mhz} edge=50p vcm=0.9 vswing=0.2
 .param step_delay={period*step_deg/360}
 .option klu method=trap bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-10
@@ -31,7 +31,7 @@ cpadp clk_p 0 30f
 cpadn clk_n 0 30f
 
 xdut clk_p clk_n ph0 ph90 ph180 ph270 clk_logic
-+ band3 band2 band1 band0 release dcc_hold pump_hold pump_preset window_clear
++ band3 band2 band1 band0 release dcc_hold dcc_freeze pump_hold pump_preset window_clear
 + early late stall low high
 + 0 0 0 0 0 0 0 0 0
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ring_div vdd vdd 0 quad_dll

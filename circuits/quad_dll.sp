@@ -1,6 +1,6 @@
 * Quadrature DLL, analog top level
 .subckt quad_dll clk_p clk_n ph0 ph90 ph180 ph270 clk_logic
-+ band3 band2 band1 band0 release dcc_hold pump_hold pump_preset window_clear
++ band3 band2 band1 band0 release dcc_hold dcc_freeze pump_hold pump_preset window_clear
 + early late stall low high
 + mon_meas mon_ring mon_trim c4 c3 c2 c1 c0 mon_clear
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ring_div bias_en vdd vss
@@ -9,8 +9,10 @@
 xbias bias_en nbias pbias vdd vss bias
 
 * receiver and duty-cycle corrector
+* The corrector senses the detector's buffered reference, which matches ph0's buffer and load and
+* still toggles while a slow line swallows short pulses.
 xrx clk_p clk_n rx_out vdd vss clock_rx
-xdcc rx_out ph0 dcc_hold nbias ck_in vdd vss dcc
+xdcc rx_out ref_buf dcc_hold dcc_freeze nbias ck_in vdd vss dcc
 
 * line and its bias
 xlbias vctrl vbn vbp vdd vss line_bias

@@ -27,6 +27,7 @@ module dll_ctrl (
   // release is a Verilog keyword, so the detector's release port is named pfd_release here
   output logic        pfd_release,
   output logic        dcc_hold,
+  output logic        dcc_freeze,
   output logic        pump_hold,
   output logic        pump_preset,
   output logic        window_clear,
@@ -100,7 +101,7 @@ module dll_ctrl (
     .clk_logic, .rst_n(engine_rst_n),
     .early_seen, .late_seen, .stall_seen, .low_seen, .high_seen,
     .start_band, .start_direct, .auto_relock, .restart,
-    .band, .pfd_release, .dcc_hold, .pump_preset, .window_clear, .locked, .lock_lost, .cal_fail
+    .band, .pfd_release, .dcc_hold, .dcc_freeze, .pump_preset, .window_clear, .locked, .lock_lost, .cal_fail
   );
 
   // Monitor

@@ -1,14 +1,17 @@
 `timescale 1ps/1ps
 
 // Start-up sequencer, band search and lock detector of the quadrature DLL, run on clk_logic.
-// From reset or a restart it presets vctrl at band 0 with the detector held, lets the corrector
-// settle, releases the detector and steps to the next band whenever vctrl stays below its window
-// for K cycles. Lock follows LOCK_CYCLES clean logic cycles, and a stall, L flagged samples or
-// L cycles outside the window drop it.
+// From reset or a restart it holds the corrector at mid-scale, lets it settle once with the
+// detector held and vctrl preset, and then freezes it until lock. The detector is released after
+// each preset, and the search steps to the next band whenever vctrl stays below its window for K
+// cycles, or retries the band after a stall. Lock follows LOCK_CYCLES clean logic cycles, after
+// which the corrector runs one logic cycle in SLOW_RATIO, and a stall, L flagged samples or L
+// cycles outside the window drop it.
 module dll_sequencer #(
-  parameter int BIAS_WAIT      = 4,
-  parameter int PRESET_WAIT    = 4,
-  parameter int SETTLE_WAIT    = 6,
+  parameter int BIAS_WAIT      = 2,
+  parameter int PRESET_WAIT    = 3,
+  parameter int SETTLE_WAIT    = 9,
+  parameter int SLOW_RATIO     = 16,
   parameter int RELEASE_BLANK  = 3,
   parameter int LOCK_CYCLES    = 3,
   parameter int K              = 16,
@@ -29,6 +32,7 @@ module dll_sequencer #(
   output logic [3:0] band,
   output logic       pfd_release,
   output logic       dcc_hold,
+  output logic       dcc_freeze,
   output logic       pump_preset,
   output logic       window_clear,
   output logic       locked,
@@ -117,26 +121,23 @@ module dll_sequencer #(
     end else begin
       case (state)
         // The band is loaded from the first cycle, so a direct start runs the line at its
-        // own band through the bias wait.
+        // own band while the corrector settles.
         WAIT_BIAS: begin
           band_next = restart_band;
-          if (wait_done) begin
-            if (start_direct) state_next = SETTLE;
-            else state_next = PRESET;
-          end
+          if (wait_done) state_next = SETTLE;
         end
 
-        PRESET:
+        // The corrector settles here, once after each restart. It moves ck_in's rising edge,
+        // the detector's reference, so it must not run while the loop acquires.
+        SETTLE:
           if (timeout) begin
             fail_next  = 1'b1;
             state_next = STOPPED;
           end else if (wait_done) begin
-            state_next = SETTLE;
+            state_next = PRESET;
           end
 
-        // A line that swallows a short input pulse gives the detector no feedback edge, which
-        // reads as a stall, so the corrector runs before the detector is released.
-        SETTLE:
+        PRESET:
           if (timeout) begin
             fail_next  = 1'b1;
             state_next = STOPPED;
@@ -144,12 +145,13 @@ module dll_sequencer #(
             state_next = ACQUIRE;
           end
 
+        // A stall retries the same band from the preset, because a stall says nothing about
+        // the band, and a return to band 0 would repeat the same stall.
         ACQUIRE:
           if (timeout || slow_fail || fast_fail) begin
             fail_next  = 1'b1;
             state_next = STOPPED;
           end else if (stall_seen) begin
-            band_next  = restart_band;
             state_next = PRESET;
           end else if (lock_now) begin
             state_next = TRACK;
@@ -208,12 +210,10 @@ module dll_sequencer #(
       state        <= state_next;
       band         <= band_next;
       pfd_release  <= release_next;
-      // The corrector runs through the bias wait and the settle state, so it has settled
-      // before the release even with a 40% input.
-      dcc_hold     <= !release_next && (state_next != SETTLE) && (state_next != WAIT_BIAS);
-      // The preset is applied through the bias wait as well, so a direct start also begins
-      // from the preset and takes no extra cycles for it.
-      pump_preset  <= (state_next == PRESET) || (state_next == WAIT_BIAS);
+      dcc_hold     <= (state_next == WAIT_BIAS);
+      // The preset is applied from the bias wait on, so a direct start also begins from the
+      // preset and takes no extra cycles for it.
+      pump_preset  <= (state_next == WAIT_BIAS) || (state_next == SETTLE) || (state_next == PRESET);
       window_clear <= clear_next;
       locked       <= (state_next == TRACK);
       lock_lost    <= lost_next;
@@ -280,6 +280,22 @@ module dll_sequencer #(
 
       if (window_inside) window_run <= '0;
       else window_run <= window_run + 1'b1;
+    end
+  end
+
+  // Corrector freeze
+  // After lock the corrector runs one logic cycle in SLOW_RATIO, at least ten times slower than
+  // the loop. These flops take the free-running clock, because the sequencer's gate is closed
+  // in a quiet lock.
+  logic [$clog2(SLOW_RATIO)-1:0] slow_count;
+
+  always_ff @(posedge clk_logic or negedge rst_n) begin
+    if (!rst_n) begin
+      slow_count <= '0;
+      dcc_freeze <= 1'b1;
+    end else begin
+      slow_count <= (state == TRACK) ? slow_count + 1'b1 : '0;
+      dcc_freeze <= (state_next != SETTLE) && !(state_next == TRACK && slow_count == SLOW_RATIO - 1);
     end
   end
 

@@ -14,7 +14,7 @@ module dll_ctrl_reset_tb;
   logic [5:0] paddr = '0;
   logic [15:0] pwdata = '0;
   logic [3:0] band;
-  logic pfd_release, dcc_hold, pump_hold, pump_preset, window_clear, locked, lock_lost;
+  logic pfd_release, dcc_hold, dcc_freeze, pump_hold, pump_preset, window_clear, locked, lock_lost;
   logic mon_meas, mon_ring, mon_trim, mon_clear, cal_fail, mon_pass, clock_dead, pready, pslverr;
   logic [4:0] centre;
   logic [15:0] prdata;
@@ -56,8 +56,8 @@ module dll_ctrl_reset_tb;
 
     repeat (200) begin
       @(negedge clk_logic);
-      $display("outputs %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", band, pfd_release,
-               dcc_hold, pump_hold, pump_preset, window_clear, locked, lock_lost, mon_meas, mon_ring,
+      $display("outputs %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", band, pfd_release,
+               dcc_hold, dcc_freeze, pump_hold, pump_preset, window_clear, locked, lock_lost, mon_meas, mon_ring,
                mon_trim, centre, mon_clear, cal_fail, mon_pass, clock_dead, prdata, pready, pslverr);
     end
     $finish;

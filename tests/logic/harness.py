@@ -31,7 +31,7 @@ AUTO_RELOCK = 1
 MEASURE_ENABLE = 2
 RING_ENABLE = 4
 
-OUTPUTS = ["band", "pfd_release", "dcc_hold", "pump_hold", "pump_preset", "window_clear", "locked", "lock_lost",
+OUTPUTS = ["band", "pfd_release", "dcc_hold", "dcc_freeze", "pump_hold", "pump_preset", "window_clear", "locked", "lock_lost",
            "mon_meas", "mon_ring", "mon_trim", "centre", "mon_clear", "cal_fail", "mon_pass", "clock_dead",
            "prdata", "pready", "pslverr"]
 
@@ -160,7 +160,8 @@ class Loop:
     def sample(self):
         dut = self.dut
         names = ["band", "pfd_release", "pump_hold", "pump_preset", "window_clear", "mon_meas", "mon_ring",
-                 "mon_trim", "centre", "mon_clear", "locked", "lock_lost", "cal_fail", "dcc_hold", "clock_dead"]
+                 "mon_trim", "centre", "mon_clear", "locked", "lock_lost", "cal_fail", "dcc_hold", "dcc_freeze",
+                 "clock_dead"]
         self.outputs = {name: int(getattr(dut, name).value) if known(getattr(dut, name)) else None
                         for name in names}
 

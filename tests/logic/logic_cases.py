@@ -29,6 +29,9 @@ STALL_STOP_NS = 100
 DEAD_STOP_NS = 2000
 JITTER_CYCLES = 100_000
 
+SETTLE_WAIT = 9
+SLOW_RATIO = 16
+
 COLD_LIMIT = 2000
 SEARCH_TIMEOUT = 2048
 RELOCK_LIMIT = 400
@@ -108,7 +111,8 @@ async def expect_cal_fail(loop, band, limit=COLD_LIMIT):
     await loop.cycles(50)
     out = loop.outputs
     expect(out["locked"] == 0 and out["cal_fail"] == 1, "cal_fail did not stay, or lock came after it")
-    expect(out["pfd_release"] == 0 and out["dcc_hold"] == 1, "the search did not stop with the detector held")
+    expect(out["pfd_release"] == 0 and out["dcc_freeze"] == 1, "the search did not stop with the detector held")
+    expect(out["dcc_hold"] == 0, "the corrector was sent to mid-scale without a restart")
 
 
 @cocotb.test()
@@ -190,12 +194,12 @@ async def stall_stop_100ns(dut):
     expect(loop.outputs["lock_lost"] == 1, "lock_lost not set by the stall")
     expect(loop.outputs["clock_dead"] == 0, "clock_dead set by a 100 ns stop")
 
-    # The corrector must be held whenever the detector is, outside the settle state.
-    def corrector_held(bench):
+    # The corrector stays frozen, neither reset nor running, until the loop locks again.
+    def corrector_frozen(bench):
         out = bench.outputs
-        if out["pfd_release"] == 0 and out["pump_preset"] == 1 and out["dcc_hold"] != 1:
-            raise BenchError(f"corrector running during the preset at logic cycle {bench.cycle}")
-    loop.checks.append(corrector_held)
+        if not bench.locked and (out["dcc_hold"] != 0 or out["dcc_freeze"] != 1):
+            raise BenchError(f"corrector reset or running before relock at logic cycle {bench.cycle}")
+    loop.checks.append(corrector_frozen)
 
     relock = await loop.until(lambda bench: bench.locked, RELOCK_LIMIT)
     expect(relock is not None, f"no relock within {RELOCK_LIMIT} logic cycles after the stop")
@@ -204,6 +208,57 @@ async def stall_stop_100ns(dut):
     expect(abs(loop.plant.delay_ps(band) - loop.plant.period_ps) < params.window_ps,
            "relocked away from one period")
     dut._log.info("lock dropped %d and came back %d logic cycles after the restart", drop, loop.cycle - after)
+
+
+@cocotb.test()
+async def stall_during_search(dut):
+    """A stall while the search acquires at band 1 retries band 1 with the corrector frozen.
+
+    The corrector settles once after reset, is frozen from then until lock, and after lock runs
+    one logic cycle in SLOW_RATIO.
+    """
+    params = plan_bands(typical())
+    line = Line(params.line_table)
+    freq = 1e6 / line.delay_ps(2, (params.v_low + params.v_high) / 2)
+    band, _ = lock_point(params, freq)
+    expect(band >= 2, f"the case's clock locks at band {band}, before the stall's band")
+    loop = Loop(dut, params, freq)
+    state = {"acquiring": 0, "stalled_at": None, "settled": 0, "bands": []}
+
+    def inject(bench, flags):
+        out = bench.outputs
+        if state["stalled_at"] is None and out["band"] == 1 and out["pfd_release"] == 1:
+            state["acquiring"] += 1
+            if state["acquiring"] == 8:
+                state["stalled_at"] = bench.cycle
+                flags.stall = True
+                bench.plant.flags.stall = True
+
+    def watch(bench):
+        out = bench.outputs
+        if out["dcc_freeze"] == 0 and not bench.locked:
+            state["settled"] += 1
+        if state["stalled_at"] is not None and not bench.locked:
+            state["bands"].append(out["band"])
+            if out["dcc_hold"] != 0 or out["dcc_freeze"] != 1:
+                raise BenchError(f"corrector reset or running after the stall at logic cycle {bench.cycle}")
+    loop.inject = inject
+    loop.checks.append(watch)
+
+    await loop.start()
+    await cold_lock(loop)
+    expect(state["stalled_at"] is not None, "the search never acquired at band 1")
+    expect(min(state["bands"]) >= 1, f"the search went back to band {min(state['bands'])} after the stall")
+    expect(state["settled"] == SETTLE_WAIT, f"the corrector ran {state['settled']} logic cycles before lock, "
+                                            f"not the {SETTLE_WAIT} of its one settle")
+    check_lock_point(loop, band)
+
+    running = []
+    loop.checks.append(lambda bench: running.append(bench.outputs["dcc_freeze"] == 0))
+    await loop.cycles(20 * SLOW_RATIO)
+    expect(sum(running) == 20, f"the corrector ran {sum(running)} of {len(running)} logic cycles in lock, "
+                               f"not one in {SLOW_RATIO}")
+    check_lock_point(loop, band)
 
 
 @cocotb.test()

@@ -8,10 +8,10 @@ A typical measurement writes N1_MAX and N2_MIN, writes 2 to COMMAND, polls STATU
 
 | Address | Field | Access | Reset | Function |
 |---|---|---|---|---|
-| 0x00 | CONTROL[0] `auto_relock` | RW | 1 | Restart the search from band 0 and the preset after a loss of lock |
+| 0x00 | CONTROL[0] `auto_relock` | RW | 1 | Restart the search from band 0 and the preset after a loss of lock, with the duty-cycle corrector frozen at its level |
 | 0x00 | CONTROL[1] `measure_enable` | RW | 1 | Run the centring search and the two 1,000-comparison windows |
 | 0x00 | CONTROL[2] `ring_enable` | RW | 1 | Run the two ring counts |
-| 0x04 | COMMAND[0] `restart` | W | 0 | Restart the sequencer from the bias wait, clearing `cal_fail` and `lock_lost` |
+| 0x04 | COMMAND[0] `restart` | W | 0 | Restart the sequencer from the bias wait, clearing `cal_fail` and `lock_lost`, with the duty-cycle corrector returned to mid-scale and settled again |
 | 0x04 | COMMAND[1] `monitor_start` | W | 0 | Start a monitor sequence, which aborts at once unless the loop is locked |
 | 0x08 | STATUS[0] `locked` | R | 0 | Loop locked |
 | 0x08 | STATUS[1] `lock_lost` | R | 0 | Lock was lost since the last reset or restart |
