@@ -136,13 +136,13 @@ meas tran dcc_supply_a avg i(vdcc) from=$&t_from to=$&t_to
 let power_uw = -dcc_supply_a*v(vdd)[0]*1e6
 echo "power_uw = $&power_uw"
 
-* duty of ck_in over four cycles early in the freeze and the last four of it
+* duty of ck_in over four cycles from the twelfth of the freeze, where the logic releases the
+* detector, and over the last four
 * The tap stops two cycles into the freeze, so a corrector that kept integrating would drive
-* its control to a rail within a few cycles. The first window starts four cycles in, after the
-* switches' own step, which falls before the detector's release in the loop.
+* its control to a rail within a few cycles.
 let t_last = time[length(time)-1]
 let window_start = vector(2)
-let window_start[0] = t_end + 4*cycle_time
+let window_start[0] = t_end + 11*cycle_time
 let window_start[1] = t_last - 5*cycle_time
 let ck_duty = vector(2)
 let window = 0

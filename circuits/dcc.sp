@@ -38,26 +38,25 @@ xns2 out sharp2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 * buffer shortens the high time exactly as the tap's does and hides the buffers' own duty error
 * (about 1.5% at ss).
 * The three resistors are alike, so their voltage coefficient cancels.
-xrin sense_in sense_r vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xrin sense sense_r vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
 xrup vdd ref vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
 xrdn ref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
-* large, because the charge left on the resistor's tap end at each freeze lands here
-xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * freeze
-* Both ends of the input resistor are opened and its far end is tied to ref, so sum is left
-* with the integrating capacitor alone and vctl keeps its level whatever the tap does. The
-* far end rests at ref rather than floating, because a floating end would carry the tap's
-* level into sum at the next release.
-* wide, because an on-resistance that differs between the high and low tap shifts the duty
-xnfi sense freeze_n sense_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpfi sense freeze sense_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wide for the same reason, and the pmos 1.4 times the nmos so that their channel charges into
-* sum cancel at half of vdd (ss, scratch runs of the dcc bench)
+* The input resistor's far end is moved from sum to a copy of ref, so sum is left with the
+* integrating capacitor alone and vctl keeps its level. The copy takes the tap's current while
+* frozen and sits near the tap's average, so little charge moves into sum when it reconnects.
+* ref itself is never switched, because a kick there moves vctl straight away.
+xrup2 vdd park vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xrdn2 park vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xcpark park vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* wide, and the pmos 1.4 times the nmos so that their channel charges into sum cancel at half
+* of vdd (ss, scratch runs of the dcc bench)
 xnfz sense_r freeze_n sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpfz sense_r freeze sum vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xnfr sense_r freeze ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpfr sense_r freeze_n ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnfr sense_r freeze park vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfr sense_r freeze_n park vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * integrating amplifier
 * four-unit tail, because with one unit the amplifier's own pole made the loop cycle at ss
@@ -96,6 +95,6 @@ cw9 sum vss 1f
 cw10 ref vss 1f
 cw11 hold_x vss 0.5f
 cw13 freeze_n vss 1f
-cw14 sense_in vss 0.5f
-cw15 sense_r vss 0.5f
+cw14 sense_r vss 0.5f
+cw15 park vss 1f
 .ends
