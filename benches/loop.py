@@ -17,6 +17,8 @@ VCTRL_RANGE = (0.55, 1.25)
 BANDS = 16
 LAST_CYCLES = 20
 START_TOLERANCE_DEG = 2
+# cycles from the first release, enough for the band steps from band 0 to the band of lock
+SEARCH_CYCLES = 400
 # A trim of the preset finds no edge while the line still swallows short pulses, and then skips.
 TRIM_MEASURES = [r"measure\s+(ref_one|fb_one|ref_two|fb_two)\s"]
 
@@ -91,20 +93,25 @@ def figures(waves, period, vdd):
     start, stop = window[0], window[-1]
     inside = [edge[(edge >= start - period / 2) & (edge < stop - period / 2)] for edge in phases]
 
-    result = {}
+    result = {"lock_detected": 0}
     release = edges(names[6])
     if len(release):
-        result["vctrl_release"] = float(np.interp(release[0], time, waves[names[9]]))
-        before = ref[ref < release[0]]
+        # A search releases the detector once a band, so the start and lock time are taken from
+        # the last release before lock.
+        locked = edges(names[7])
+        locked = locked[locked > release[0]]
+        if len(locked):
+            release = release[release < locked[0]]
+            result["lock_cycles"] = (locked[0] - release[-1]) / period
+            result["lock_detected"] = 1
+        result["releases"] = len(release)
+        result["vctrl_release"] = float(np.interp(release[-1], time, waves[names[9]]))
+        before = ref[ref < release[-1]]
         if len(before):
             offset = -measure.hold_error(phases[0], before[-1:])
             # no feedback edge within half a period means the line was not yet passing every edge
             if abs(offset) < period / 2:
                 result["start_error_deg"] = offset / period * 360
-        locked = edges(names[7])
-        locked = locked[locked > release[0]]
-        if len(locked):
-            result["lock_cycles"] = (locked[0] - release[0]) / period
     hold = measure.hold_error(window, inside[0])
     result["hold_error_ps"] = abs(hold) * 1e12
     result["hold_error_signed_ps"] = hold * 1e12
@@ -133,13 +140,18 @@ def main():
 
     params = {"freq_mhz": freq_mhz, "duty_in_pct": duty_in, "phase_error_deg": phase_error, "vdd": vdd,
               "band_start": band, "vctrl_start": f"{vctrl:.5f}", "delay_gain": f"{gain:.4e}"}
+    # A search starts from band 0 through the logic's own band steps, with no trim of the
+    # preset, which the bench can only aim at the band of lock.
+    search = bool(float(os.environ.get("SIGNOFF_SEARCH") or 0))
+    if search:
+        params.update({"direct": 0, "trim_count": 0, "cycles": SEARCH_CYCLES})
     # run settings of the convergence comparison; the deck's defaults otherwise
     for name in ("steps", "cycles", "after_lock"):
         if os.environ.get(f"SIGNOFF_{name.upper()}"):
             params[name] = int(float(os.environ[f"SIGNOFF_{name.upper()}"]))
     found = run_loop(params, folder, header, netlist, period, vdd)
     start = found.get("start_error_deg")
-    if start is not None and abs(start - phase_error) > START_TOLERANCE_DEG:
+    if not search and start is not None and abs(start - phase_error) > START_TOLERANCE_DEG:
         # The trims chase a corrector that is still settling, so the run is repeated once from
         # the trimmed level moved by the start error that it gave, with no trims.
         print(f"first_start_error_deg = {start:.4f}")
@@ -151,7 +163,8 @@ def main():
             print(f"{name} = {one:.4f}")
     if "lock_cycles" not in found:
         print("note: locked was never asserted after the detector's release")
-    check_start(found, phase_error)
+    if not search:
+        check_start(found, phase_error)
 
 
 def retry_level(vctrl, start_deg, asked_deg, period, gain):

@@ -1,6 +1,6 @@
 Closed loop on transistors from a preset band code and control voltage
 .param freq_mhz=800 duty_in_pct=50 phase_error_deg=30 vdd=1.8
-.param band_start=8 vctrl_start=0.9 delay_gain=1.8e-9 trim_count=3 cycles=110 after_lock=24 steps=50
+.param band_start=8 direct=1 vctrl_start=0.9 delay_gain=1.8e-9 trim_count=2 cycles=90 after_lock=24 steps=50
 .param period={1e-6/freq_mhz} edge=50p vcm=0.9 vswing=0.2
 .param high_time={period*duty_in_pct/100}
 .option klu method=trap bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-10
@@ -21,7 +21,7 @@ cpadp clk_p 0 30f
 cpadn clk_n 0 30f
 
 xdut clk_p clk_n ph0 ph90 ph180 ph270 clk_logic
-+ band3 band2 band1 band0 release dcc_hold pump_hold pump_preset window_clear
++ band3 band2 band1 band0 release dcc_hold dcc_freeze pump_hold pump_preset window_clear
 + early late stall low high
 + mon_meas mon_ring mon_trim c4 c3 c2 c1 c0 mon_clear
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ring_div vdd vdd 0 quad_dll
@@ -40,13 +40,15 @@ vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 3n 0 3.05n {vdd})
 * control logic in Icarus
 .include $ROOT/benches/dll_ctrl_cosim.sp
 
-* preset of vctrl, held by the bench until the detector's release
-* The switch reaches the loop capacitor's node inside the IP by its flattened name.
+* preset of vctrl, held by the bench whenever the detector is held
+* The switch reaches the loop capacitor's node inside the IP by its flattened name. In a search
+* from band 0 it holds the same level at every band's preset, so the band of lock starts from the
+* asked error while the slower bands run down to the window's low threshold.
 vpreset preset_level 0 {vctrl_start}
 spreset preset_level xdut.vctrl vdd release preset_switch
 .model preset_switch sw vt={vdd/2} vh=0.05 ron=20 roff=1e13
 .ic v(xdut.vctrl)={vctrl_start}
-.tran {period/steps} {cycles*period} 0 {period/steps}
+.tran {period/steps} {(cycles+100)*period} 0 {period/steps}
 .csparam half={vdd/2}
 .csparam tail={after_lock*period}
 .csparam span={cycles*period}
@@ -65,52 +67,46 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* run to lock detect, then after_lock cycles more, or to the end without lock
-* A resume after a finished run would start the transient again with the co-simulation
-* disconnected, so the run resumes only when it stopped at lock. With d_cosim in the deck
-* ngspice reports that stop as "Too many iterations without convergence", and the transient
-* goes on from the same point.
-* The preset is trimmed three times before the release, 18, 25 and 31 cycles after the
-* corrector starts with the bias wait, because the line alone at 50% input duty does not give
-* exactly the delay that the line has here. The release follows about 36 cycles after that
-* start. The line answers a step of vctrl over about five cycles in the loop, where the
-* replica shares vbn and vbp, so the trims are six or seven cycles apart. dcc_hold is low
-* until the logic's reset reaches it, so its fall is watched only from 5 ns. Every saved
-* vector and every stop takes the next debug number, which delete needs: 1 to 11 are the
-* saves, 12 and 13 the first two stops, 14 the corrector's start and 15 to 17 the trims.
-save v(xdut.ref_buf) v(ph0) v(ph90) v(ph180) v(ph270) v(release) v(locked) v(lock_lost) v(xdut.vctrl) i(vdd) v(dcc_hold)
+* The run follows the logic's own events rather than fixed times, so it never ends inside
+* its start: the corrector's freeze after its settle, the release, then lock detect, and
+* after_lock cycles more. Without lock it ends cycles after the first release, which covers
+* the band steps of a search from band 0 (direct at 0). The transient's own end lies beyond
+* every case and is never reached.
+* The preset is trimmed 3 and 8 cycles after the corrector freezes, because the line alone at
+* 50% input duty does not give exactly the delay that the line has here. The release follows
+* 12 cycles after the freeze, and the line answers a step of vctrl over about five cycles.
+* dcc_freeze is high from the logic's reset, so its fall is watched only from 5 ns.
+* Every saved vector and every stop takes the next debug number, which delete needs: 1 to 12
+* are the saves, and the stops are numbered in the order that they are set below.
+save v(xdut.ref_buf) v(ph0) v(ph90) v(ph180) v(ph270) v(release) v(locked) v(lock_lost) v(xdut.vctrl) i(vdd) v(dcc_hold) v(dcc_freeze)
 let level = $&vctrl_set
+let number = 12
 stop when time > 5n
-stop when v(locked) > $&half
 run
-delete 12
-stop when v(dcc_hold) < $&half
+let number = number + 1
+delete $&number
+stop when v(dcc_freeze) < $&half
 resume
-delete 14
+let number = number + 1
+delete $&number
+stop when v(dcc_freeze) > $&half
+resume
+let number = number + 1
+delete $&number
+let frozen = time[length(time)-1]
+
 let trims = 0
 while trims < trim_count
   let trims = trims + 1
-  let now = time[length(time)-1]
   if trims eq 1
-    let next = now + 18*period
-  end
-  if trims eq 2
-    let next = now + 7*period
-  end
-  if trims eq 3
-    let next = now + 6*period
+    let next = frozen + 3*period
+  else
+    let next = frozen + 8*period
   end
   stop when time > $&next
   resume
-  if trims eq 1
-    delete 15
-  end
-  if trims eq 2
-    delete 16
-  end
-  if trims eq 3
-    delete 17
-  end
+  let number = number + 1
+  delete $&number
 
   let now = time[length(time)-1]
   let from = now - 2.5*period
@@ -135,14 +131,25 @@ while trims < trim_count
     echo "preset_trim at $&now: no feedback edge to pair"
   end
 end
+
+stop when v(release) > $&half
+resume
+let number = number + 1
+delete $&number
+let released = time[length(time)-1]
+let limit = released + span
+echo "released_at = $&released"
+stop when time > $&limit
+stop when v(locked) > $&half
 resume
 let stopped = time[length(time)-1]
-if stopped < span
-  delete 13
+if stopped < limit
+  let number = number + 1
+  delete $&number
+  let number = number + 1
+  delete $&number
   let finish = stopped + tail
-  if finish < span
-    stop when time > $&finish
-  end
+  stop when time > $&finish
   resume
 end
 wrdata waves.txt v(xdut.ref_buf) v(ph0) v(ph90) v(ph180) v(ph270) v(release) v(locked) v(lock_lost) v(xdut.vctrl) i(vdd)

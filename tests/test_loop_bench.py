@@ -41,6 +41,7 @@ def test_figures_known_answers():
     assert found["quad_error_deg"] == pytest.approx([0, 0, 0, 0], abs=0.1)
     assert found["duty_pct"] == pytest.approx([50] * 4, abs=0.2)
     assert found["lock_cycles"] == pytest.approx(24.0, abs=0.05)
+    assert found["lock_detected"] == 1
     assert found["power_mw"] == pytest.approx(4.5, rel=1e-3)
 
 
@@ -62,6 +63,18 @@ def test_figures_duty_and_no_lock():
     found = loop.figures(waves(duty=0.4, lock_at=1.0), PERIOD, VDD)
     assert found["duty_pct"] == pytest.approx([40] * 4, abs=0.2)
     assert "lock_cycles" not in found
+    assert found["lock_detected"] == 0
+
+
+def test_figures_take_the_last_release_before_lock():
+    # a search released at 10 ns, held again at 15 ns and released at 25 ns, locked at 40 ns
+    data = waves()
+    time = data["time"]
+    data["release"] = step(time, 10e-9) - step(time, 15e-9) + step(time, 25e-9)
+    found = loop.figures(data, PERIOD, VDD)
+    assert found["lock_cycles"] == pytest.approx(12.0, abs=0.05)
+    assert found["releases"] == 2
+    assert found["lock_detected"] == 1
 
 
 def test_figures_short_run_fails():
