@@ -141,12 +141,13 @@ echo "power_uw = $&power_uw"
 * The tap stops two cycles into the freeze, so a corrector that kept integrating would drive
 * its control to a rail within a few cycles.
 let t_last = time[length(time)-1]
-let window_start = vector(2)
+let window_start = vector(3)
 let window_start[0] = t_end + 11*cycle_time
 let window_start[1] = t_last - 5*cycle_time
-let ck_duty = vector(2)
+let window_start[2] = t_end - 5*cycle_time
+let ck_duty = vector(3)
 let window = 0
-while window < 2
+while window < 3
   let from = window_start[window]
   meas tran ck_first when v(ck_in)=$&half rise=1 from=$&from
   let last_rise = ck_first
@@ -164,6 +165,8 @@ while window < 2
 end
 let ck_frozen_pct = ck_duty[0]
 let freeze_drift_pct = ck_duty[1] - ck_duty[0]
+let freeze_step_pct = ck_duty[0] - ck_duty[2]
+echo "freeze_step_pct = $&freeze_step_pct"
 echo "ck_frozen_pct = $&ck_frozen_pct"
 echo "freeze_drift_pct = $&freeze_drift_pct"
 .endc

@@ -13,8 +13,13 @@ Closed loop on transistors from a preset band code and control voltage
 vdd vdd 0 {vdd}
 
 * forwarded clock, 100 ohm differential source with pad capacitance
-vclkp srcp 0 pulse({vcm-vswing} {vcm+vswing} {period/4} {edge} {edge} {high_time-edge} {period})
-vclkn srcn 0 pulse({vcm+vswing} {vcm-vswing} {period/4} {edge} {edge} {high_time-edge} {period})
+* A forwarded clock runs long before the IP leaves reset, so the operating point sees each
+* source at its mean and the receiver's coupling starts settled. The offset goes within one
+* edge, before the first clock edge.
+vclkp srcp_clock 0 pulse({vcm-vswing} {vcm+vswing} {period/4} {edge} {edge} {high_time-edge} {period})
+vclkn srcn_clock 0 pulse({vcm+vswing} {vcm-vswing} {period/4} {edge} {edge} {high_time-edge} {period})
+vmeanp srcp srcp_clock pwl(0 {2*vswing*duty_in_pct/100} {edge} 0)
+vmeann srcn srcn_clock pwl(0 {-2*vswing*duty_in_pct/100} {edge} 0)
 rsrcp srcp clk_p 50
 rsrcn srcn clk_n 50
 cpadp clk_p 0 30f
@@ -48,7 +53,12 @@ vpreset preset_level 0 {vctrl_start}
 spreset preset_level xdut.vctrl vdd release preset_switch
 .model preset_switch sw vt={vdd/2} vh=0.05 ron=20 roff=1e13
 .ic v(xdut.vctrl)={vctrl_start}
-.tran {period/steps} {(cycles+100)*period} 0 {period/steps}
+* The operating point is taken before the logic's reset reaches the corrector, with its hold and
+* freeze low, which leaves sum far from ref. A reset of a few ns would then start the corrector
+* from a ref still recovering through its divider, where a real reset lasts long enough, so both
+* start at half of vdd.
+.ic v(xdut.xdcc.sum)={vdd/2} v(xdut.xdcc.ref)={vdd/2}
+.tran {period/steps} {(cycles+after_lock+100)*period} 0 {period/steps}
 .csparam half={vdd/2}
 .csparam tail={after_lock*period}
 .csparam span={cycles*period}
