@@ -44,8 +44,8 @@ loop: build
 	$(PYTHON) benches/plot_loop.py build/signoff/quad_dll.sim.loop doc/plots/lock_transient.png
 
 # The loop bench's step limit and run length against 200 steps a cycle over 200 cycles, at one
-# point; the comparison fails on a missing figure. The result is recorded in doc/loop_convergence.md.
-CONVERGENCE_POINT := loop --corner tt --at freq_mhz=800 --at duty_in_pct=40 --at phase_error_deg=-30
+# point, a direct start; the comparison fails on a missing figure. The result is recorded in doc/loop_convergence.md.
+CONVERGENCE_POINT := loop --corner tt --at freq_mhz=800 --at duty_in_pct=40 --at phase_error_deg=-30 --at search=0
 LOOP_RUNS := build/signoff/quad_dll.sim.loop/spec/loop
 
 convergence: build

@@ -9,3 +9,5 @@ The logic now loads the band from its first cycle after reset, and the corrector
 Two trial sign-off runs showed why the trims are spaced as they are. With two trims 5 cycles apart, runs at tt and ss ended 3 to 17 degrees from the asked start. In the loop the line answers a step of `vctrl` over about five cycles, where it took about two alone, because the replica's stages share `vbn` and `vbp`, and the corrector still moves the delay by about 2 ps a cycle at 60% input. A second trim made before the first had taken full effect therefore corrected the wrong error.
 
 Two things in ngspice cost runs on the way. A `stop when time > T` stays true once passed, so it stops again at every following step until it is deleted, and two trims then used the same lag and doubled the correction. `delete` takes debug numbers, and every vector in the `save` list takes one, so the deck sets its saves first and names the numbers of its stops in a comment. With both fixed, the tt run at 600 MHz and 50% duty started at -30.56 degrees against -30 asked (scratch copy of the bench with the committed circuits).
+
+With the corrector frozen before the release, the line in the loop no longer moves under the trims, so the bench trims twice, 3 and 8 cycles after the corrector's freeze, and the logic releases the detector 12 cycles after it. The deck follows the logic's own events (the freeze, the release, lock detect) rather than fixed times, and counts its run limit from the release. Its earlier form trimmed while the corrector still settled, and in the first runs with the frozen corrector, whose control still drifted, the tt run at 40% input and +30 degrees started at 33.4 and then 27.2 degrees and was rejected. With the corrector's control held, the four tt points at 800 MHz started within 1.9 degrees of the asked error on the first run.

@@ -15,3 +15,5 @@ Profiles of 12 cycles of the whole deck at tt, with `rusage all`, four runs at o
 | KLU, 50 steps a cycle, `set xtrtol=7` | 22.8 s | 820 |
 
 ngspice cuts `trtol` to 1 whenever the deck holds an XSPICE device, here the bridges and `d_cosim`. Once the step limit is relaxed that cut, not the limit, sets the step, so `set xtrtol=7` in the deck's control block restores the usual value. The loop bench now uses KLU, `xtrtol=7` and a limit of 50 steps a cycle, and it stops 24 cycles after lock detect (at most 92 cycles), with a reset of 3 ns instead of 10 ns. That needed a loop that settles soon after lock detect, which is in the notes on the loop gain, the corrector and the release. A run now costs 3.1 to 5.4 CPU-minutes in CI, the ff runs above the 4 that CI allows. The step limit and run length also move the spacings and the duty by more than the 0.1 degree and 0.1% that a run should stay within, which `doc/loop_convergence.md` records with its runs.
+
+The frozen corrector let the bench drop its third trim and follow the logic's events, and the run now stops at lock detect plus 24 cycles with lock after 32 cycles at every typical point. The four tt runs at 800 MHz (`signoff sim -j 1 signoff/quad_dll.toml loop --corner tt`, schematic, one run at a time beside other work on the machine) cost 2.2 to 2.8 CPU-minutes each. The pre-release part is now longer, 14 logic cycles (about 56 clock cycles) from the logic's reset, because the corrector gets nine logic cycles to settle once, where it used to run through the bias wait and a six-cycle settle state. A search from band 0 costs more, because each band step waits K logic cycles below the window before the next preset.
