@@ -17,3 +17,5 @@ The adjuster's range is still narrowest at ff. In scratch runs with the receiver
 The corrector is still not settled at ss with 40% input. With the receiver in front, that input reaches the corrector as 43.9%, vctl sits near 0.60 V where the transfer is steepest, and the duty swings between 45% and 53% from cycle to cycle in a limit cycle. The 20-cycle average reads -0.60% (`dcc`, ss, 40%) and -0.78% in a scratch run of the same deck, and the duty never stays within 0.5% of its average (settle_ns of 85 ns, the length of the run). A 0.13 pF integrating capacitor (`xcint` w=8) cut the swing but did not remove it. A gentler transfer at ss, or a loop gain that falls where the transfer is steep, is the next step.
 
 A corrector that moved only ck_in's falling edge (see "Corrector moved ck_in's rising edge") did not cycle at ss with 40% input. On its `dcc` bench (schematic, ss) that case read 0.22% and settled in 18 ns. It was withdrawn because it lost the loop's start with 60% input, as that note describes.
+
+The limit cycle at ss with 40% input came from the amplifier's own pole, not from the transfer alone. A four-unit tail (w=8 l=1) moves that pole out, and the same case (`dcc`, ss, 40%) now settles in 41 ns with a residual of 0.04%. The note on the corrector freeze has the runs.
