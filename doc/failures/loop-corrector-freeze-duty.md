@@ -10,4 +10,6 @@ The runs below are `signoff sim signoff/quad_dll.toml loop --corner tt --at freq
 
 Scratch runs of the `dcc` bench tried to remove the step. An RC filter between the integrator and the control device (50 kohm, 4 um square) changed it to +0.9%, because the held level, not the ripple at the edges, sets it. A split input resistor with a 3 to 4.5 um square capacitor at its middle cut the step to 0.1 to 0.2% at tt but brought back the limit cycle at ss with 40% input (settling 86 ns, a -8% step), and the PDK's resistor model reported an expression out of range at tt. A twice larger integrating capacitor gave -1.4% at tt and 45 to 54 ns of settling.
 
+The run of `make convergence` (tt, 40% input, -30 degrees) shows the drift going on after lock: over 200 cycles after lock detect, at 200 steps a cycle, the outputs' duty fell from about 46% to 38 to 40% and the phase error grew to 14 ps, so the one logic cycle in sixteen that the corrector runs after lock does not hold its control against it.
+
 The row is left at its best figure from these runs. The next step is a freeze that holds the control's average rather than its instant value, for example a sample of the filtered control taken over whole cycles, or an integrator input that carries no ripple and is stable at ss.
