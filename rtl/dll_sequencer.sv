@@ -5,13 +5,12 @@
 // detector held and vctrl preset, and then freezes it until lock. The detector is released after
 // each preset, and the search steps to the next band whenever vctrl stays below its window for K
 // cycles, or retries the band after a stall. Lock follows LOCK_CYCLES clean logic cycles, after
-// which the corrector runs one logic cycle in SLOW_RATIO, and a stall, L flagged samples or L
-// cycles outside the window drop it.
+// which the corrector runs again, and a stall, L flagged samples or L cycles outside the window
+// drop it.
 module dll_sequencer #(
   parameter int BIAS_WAIT      = 2,
   parameter int PRESET_WAIT    = 3,
   parameter int SETTLE_WAIT    = 9,
-  parameter int SLOW_RATIO     = 16,
   parameter int RELEASE_BLANK  = 3,
   parameter int LOCK_CYCLES    = 3,
   parameter int K              = 16,
@@ -284,19 +283,13 @@ module dll_sequencer #(
   end
 
   // Corrector freeze
-  // After lock the corrector runs one logic cycle in SLOW_RATIO, at least ten times slower than
-  // the loop. These flops take the free-running clock, because the sequencer's gate is closed
-  // in a quiet lock.
-  logic [$clog2(SLOW_RATIO)-1:0] slow_count;
-
+  // The corrector runs only in SETTLE and in lock. Run one logic cycle in sixteen after lock, its
+  // frozen control drifted and the duty fell to 38 to 40% within 200 cycles (loop bench).
   always_ff @(posedge clk_logic or negedge rst_n) begin
-    if (!rst_n) begin
-      slow_count <= '0;
+    if (!rst_n)
       dcc_freeze <= 1'b1;
-    end else begin
-      slow_count <= (state == TRACK) ? slow_count + 1'b1 : '0;
-      dcc_freeze <= (state_next != SETTLE) && !(state_next == TRACK && slow_count == SLOW_RATIO - 1);
-    end
+    else
+      dcc_freeze <= (state_next != SETTLE) && (state_next != TRACK);
   end
 
 endmodule

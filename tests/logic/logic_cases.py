@@ -30,7 +30,6 @@ DEAD_STOP_NS = 2000
 JITTER_CYCLES = 100_000
 
 SETTLE_WAIT = 9
-SLOW_RATIO = 16
 
 COLD_LIMIT = 2000
 SEARCH_TIMEOUT = 2048
@@ -214,8 +213,7 @@ async def stall_stop_100ns(dut):
 async def stall_during_search(dut):
     """A stall while the search acquires at band 1 retries band 1 with the corrector frozen.
 
-    The corrector settles once after reset, is frozen from then until lock, and after lock runs
-    one logic cycle in SLOW_RATIO.
+    The corrector settles once after reset, is frozen from then until lock, and runs again in lock.
     """
     params = plan_bands(typical())
     line = Line(params.line_table)
@@ -255,9 +253,8 @@ async def stall_during_search(dut):
 
     running = []
     loop.checks.append(lambda bench: running.append(bench.outputs["dcc_freeze"] == 0))
-    await loop.cycles(20 * SLOW_RATIO)
-    expect(sum(running) == 20, f"the corrector ran {sum(running)} of {len(running)} logic cycles in lock, "
-                               f"not one in {SLOW_RATIO}")
+    await loop.cycles(20)
+    expect(all(running), f"the corrector ran {sum(running)} of {len(running)} logic cycles in lock, not every one")
     check_lock_point(loop, band)
 
 

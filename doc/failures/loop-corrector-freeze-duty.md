@@ -13,3 +13,7 @@ Scratch runs of the `dcc` bench tried to remove the step. An RC filter between t
 The run of `make convergence` (tt, 40% input, -30 degrees) shows the drift going on after lock: over 200 cycles after lock detect, at 200 steps a cycle, the outputs' duty fell from about 46% to 38 to 40% and the phase error grew to 14 ps, so the one logic cycle in sixteen that the corrector runs after lock does not hold its control against it.
 
 The row is left at its best figure from these runs. The next step is a freeze that holds the control's average rather than its instant value, for example a sample of the filtered control taken over whole cycles, or an integrator input that carries no ripple and is stable at ss.
+
+## Fix
+
+The corrector now runs at its own speed again once lock is declared, and stays frozen only from the freeze before the release until lock. On the drawn line at tt (`signoff sim signoff/quad_dll.toml loop --corner tt --at freq_mhz=800 --at duty_in_pct=40,60 --at phase_error_deg=-30 --at search=0`, extracted line) the outputs read 49.7 to 50.2% with a hold error of 6.8 to 8.0 ps and lock in 32 cycles, against 47.2 to 49.3% and 7.1 to 10.0 ps with one logic cycle in sixteen after lock. The corrector therefore still moves ck_in's rising edge inside the loop's bandwidth once locked, which the design review asked to avoid, so that part of the fix stays open until the freeze holds the control's average.
