@@ -38,6 +38,9 @@ class Params:
     replica_offset_ps: float = 0.0
     ring_extra_ps: float = 0.0
     comparator_noise_ps: float = 0.0
+    line_taps: tuple = (1.0,)  # share of a vctrl step's delay change on each edge launched from the step on
+    icp_lead_ua: float = 0.0   # pump charge per ps of lead near lock, 0 to take icp_ua
+    lead_knee_ps: float = 20.0
     bias_wait: int = 4
     preset_wait: int = 4
     settle_wait: int = 6
@@ -91,12 +94,17 @@ class Params:
         return (self.icp_up_ua + self.icp_dn_ua) / 2
 
     @property
+    def icp_small_ua(self):
+        """Charge per ps of lead that the detector and pump give near lock."""
+        return self.icp_lead_ua if self.icp_lead_ua > 0 else self.icp_ua
+
+    @property
     def mismatch(self):
         """Up against dn current, as a share of their mean."""
         return (self.icp_up_ua - self.icp_dn_ua) / self.icp_ua
 
     def check(self):
-        names = [field.name for field in dataclasses.fields(self) if field.name != "line_table"]
+        names = [field.name for field in dataclasses.fields(self) if field.name not in ("line_table", "line_taps")]
         for name in names:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -109,6 +117,9 @@ class Params:
             raise ModelError("window thresholds out of order")
         if not self.line_table:
             raise ModelError("the line's delay table is empty")
+        checked_taps(self.line_taps)
+        if self.icp_lead_ua < 0 or self.lead_knee_ps <= 0:
+            raise ModelError("the pump's small-signal charge or its knee is negative")
         return self
 
 
@@ -250,6 +261,7 @@ class Plant:
         self.phase_error_ps = 0.0
         self.flags = Flags()
         self.pending = []          # feedback edges still in the line
+        self.launched = []         # the line's settled delay at each launch, latest first
         self.released = False
         self.armed_at = None       # time at which the detector leaves reset
         self.state = 0             # +1 up high, -1 dn high, 0 both low
@@ -272,7 +284,18 @@ class Plant:
     def charge(self, up_ps, dn_ps):
         """Moves vctrl by the charge of one up and one dn pulse."""
         p = self.params
-        volts = (p.icp_up_ua * up_ps - p.icp_dn_ua * dn_ps) * 1e-18 / (p.loop_cap_pf * 1e-12)
+        self.move(p.icp_up_ua * up_ps - p.icp_dn_ua * dn_ps)
+
+    def charge_lead(self, sign, lead_ps):
+        """Moves vctrl by the charge of a pulse pair with the given lead, at the small-signal rate up to the knee."""
+        p = self.params
+        near = min(lead_ps, p.lead_knee_ps)
+        far = (p.icp_up_ua if sign > 0 else p.icp_dn_ua) * (lead_ps - near)
+        self.move(sign * (p.icp_lead_ua * near + far) + (p.icp_up_ua - p.icp_dn_ua) * p.pulse_min_ps)
+
+    def move(self, charge_ua_ps):
+        p = self.params
+        volts = charge_ua_ps * 1e-18 / (p.loop_cap_pf * 1e-12)
         # the pump loses its current at the ends of its compliance range
         if volts > 0:
             self.vctrl = min(self.vctrl + volts, max(self.vctrl, p.vctrl_max))
@@ -295,7 +318,11 @@ class Plant:
                     self.flags.early = True
             if max(up, dn) > p.stall_ns * 1e3:
                 self.flags.stall = True
-            if not hold:
+            if hold:
+                pass
+            elif p.icp_lead_ua > 0:
+                self.charge_lead(self.state, lead)
+            else:
                 self.charge(up, dn)
             self.state = 0
 
@@ -317,8 +344,10 @@ class Plant:
         start = self.time_ps
         stop = start + period
 
-        # edge launched at this cycle's reference edge
-        delay = self.delay_ps(band)
+        # edge launched at this cycle's reference edge, the line answering a change of vctrl over several edges
+        self.launched = [self.delay_ps(band)] + self.launched[:len(p.line_taps) - 1]
+        history = self.launched + [self.launched[-1]] * (len(p.line_taps) - len(self.launched))
+        delay = float(np.dot(p.line_taps, history))
         self.pending.append(start + delay)
         self.phase_error_ps = delay - period
 
@@ -332,8 +361,12 @@ class Plant:
             self.armed_at = stop + p.release_ps
 
         # edges of this cycle in time order
-        events = [(time, "fb") for time in self.pending if time <= stop]
-        self.pending = [time for time in self.pending if time > stop]
+        # A feedback edge up to a quarter period late is paired with this cycle's reference edge now,
+        # because the pump's charge starts at that reference edge and the line's taps count from there.
+        # The line is always longer than a quarter period, so the edges stay in time order.
+        late = stop + period / 4
+        events = [(time, "fb") for time in self.pending if time <= late]
+        self.pending = [time for time in self.pending if time > late]
         events.append((stop, "ref"))
         for time, kind in sorted(events):
             if self.armed_at is not None and time >= self.armed_at:
@@ -409,54 +442,185 @@ def lock_point(params, freq_mhz, line=None):
 
 
 def loop_gain(params, freq_mhz, line=None):
-    """Share a = Icp K_DL / C of the phase error that one cycle removes, at the lock point."""
+    """Share a = Icp K_DL / C of the phase error that one cycle removes near lock, at the lock point.
+
+    Icp is the pump's small-signal charge per ps of lead where the bench measured it, else the mean current.
+    """
     line = line or Line(params.line_table)
     found = lock_point(params, freq_mhz, line)
     if found is None:
         raise ModelError(f"no band locks at {freq_mhz} MHz inside the window")
     band, vctrl = found
     gain = line.gain_ps_per_v(band, vctrl)
-    return params.icp_ua * 1e-6 * gain * 1e-12 / (params.loop_cap_pf * 1e-12)
+    return params.icp_small_ua * 1e-6 * gain * 1e-12 / (params.loop_cap_pf * 1e-12)
 
 
-def closed_loop(a, freq_mhz, offsets_hz):
-    """Transfer from a disturbance of the period to the line's delay, H(z) = a z^-1 / (1 - (1 - a) z^-1)."""
+def checked_taps(taps):
+    """The line's answer to a vctrl step as an array: finite shares that sum to one."""
+    try:
+        taps = np.asarray(taps, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"line taps {taps!r} are not numbers") from error
+    if taps.ndim != 1 or not len(taps) or not np.all(np.isfinite(taps)):
+        raise ModelError(f"line taps {taps!r} are empty or not finite")
+    if abs(taps.sum() - 1) > 0.02:
+        raise ModelError(f"line taps {taps!r} sum to {taps.sum():.3f}, not 1")
+    return taps
+
+
+def lag(taps, z):
+    """G(z) = sum of h_k z^-k, the line's answer to a step of vctrl."""
+    taps = checked_taps(taps)
+    z = np.asarray(z, dtype=complex)
+    return sum(tap * z ** -index for index, tap in enumerate(taps))
+
+
+def loop_poles(a, taps=(1.0,)):
+    """Roots of z^K - z^(K-1) + a sum h_k z^(K-1-k), the loop e[n+1] = e[n] - a sum h_k e[n-k]."""
+    taps = checked_taps(taps)
+    coefficients = np.zeros(len(taps) + 1)
+    coefficients[0], coefficients[1] = 1.0, -1.0
+    coefficients[1:] += a * taps
+    return np.roots(coefficients)
+
+
+def stable(a, taps=(1.0,)):
+    return a > 0 and bool(np.all(np.abs(loop_poles(a, taps)) < 1 - 1e-9))
+
+
+def settling(a, taps=(1.0,), cycles=400):
+    """Phase error of each cycle after the release from a unit error, with no correction before it."""
+    taps = checked_taps(taps)
+    errors = np.zeros(cycles)
+    errors[0] = 1.0
+    for index in range(cycles - 1):
+        past = errors[max(index - len(taps) + 1, 0):index + 1][::-1]
+        errors[index + 1] = errors[index] - a * float(np.dot(taps[:len(past)], past))
+    return errors
+
+
+def overshoot_pct(a, taps=(1.0,)):
+    """Largest excursion past zero after the release from a phase error, as a share of that error."""
+    if not stable(a, taps):
+        raise ModelError(f"the loop with a = {a:.3f} and taps {tuple(np.round(taps, 3))} is unstable")
+    return 100 * max(0.0, -float(np.min(settling(a, taps))))
+
+
+def ring_cycles(a, taps=(1.0,)):
+    """Ring period, in cycles, of the slowest complex pair of poles; inf when the slowest pole is real."""
+    poles = loop_poles(a, taps)
+    slowest = poles[np.argmax(np.abs(poles))]
+    angle = abs(np.angle(slowest))
+    return 2 * math.pi / angle if angle > 1e-9 else math.inf
+
+
+def closed_loop(a, freq_mhz, offsets_hz, taps=(1.0,)):
+    """Transfer from a disturbance of the period to the line's delay, H(z) = a G(z) / (z - 1 + a G(z))."""
     z = np.exp(2j * np.pi * np.asarray(offsets_hz, dtype=float) / (freq_mhz * 1e6))
-    return a / (z - (1 - a))
+    gain = a * lag(taps, z)
+    return gain / (z - 1 + gain)
 
 
-def bandwidth_mhz(a, freq_mhz):
-    """-3 dB frequency of the first-order sampled loop."""
-    if not 0 < a < 1:
-        raise ModelError(f"loop gain {a} outside (0, 1)")
-    cosine = (1 + (1 - a) ** 2 - 2 * a ** 2) / (2 * (1 - a))
-    return math.acos(max(-1.0, min(1.0, cosine))) / (2 * math.pi) * freq_mhz
+def bandwidth_mhz(a, freq_mhz, taps=(1.0,)):
+    """-3 dB frequency of the sampled loop, the first offset past any peaking where |H| falls to 1/sqrt(2)."""
+    if not 0 < a < 1 or not stable(a, taps):
+        raise ModelError(f"loop gain {a} outside (0, 1) or unstable with taps {tuple(taps)}")
+    half = freq_mhz * 1e6 / 2
+    grid = np.linspace(half / 4000, half, 4000)
+    magnitude = np.abs(closed_loop(a, freq_mhz, grid, taps))
+    below = np.flatnonzero(magnitude < 1 / math.sqrt(2))
+    if not len(below):
+        raise ModelError(f"the loop with a = {a} stays above -3 dB up to half the clock")
+    low, high = (grid[below[0] - 1] if below[0] else 0.0), grid[below[0]]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if abs(closed_loop(a, freq_mhz, [middle], taps)[0]) < 1 / math.sqrt(2):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2 * 1e-6
 
 
-def jitter_transfer(a, freq_mhz, offsets_hz):
+def jitter_transfer(a, freq_mhz, offsets_hz, taps=(1.0,)):
     """Input phase to output phase: the previous edge through the line plus the delay's correction."""
     z = np.exp(2j * np.pi * np.asarray(offsets_hz, dtype=float) / (freq_mhz * 1e6))
-    return 1 / z + a * (1 - 1 / z) / (z - 1 + a)
+    return 1 / z + closed_loop(a, freq_mhz, offsets_hz, taps) * (1 - 1 / z)
 
 
-def step_response(a, step_ps, cycles):
+def step_response(a, step_ps, cycles, taps=(1.0,)):
     """Phase error of each cycle after the input is delayed by step_ps, the step's own cycle first."""
-    errors = [-step_ps]
-    delay = 0.0
-    for _ in range(cycles - 1):
-        delay -= a * errors[-1]
-        errors.append(delay)
-    return np.array(errors)
+    return tracked_response(a, [step_ps] + [0.0] * (cycles - 1), taps)
 
 
-def tracked_response(a, deviations_ps):
-    """Phase error of each cycle when the reference periods deviate by the given amounts, the first at the step."""
+def tracked_response(a, deviations_ps, taps=(1.0,)):
+    """Phase error of each cycle when the reference periods deviate by the given amounts, the first at the step.
+
+    The line's delay moves by D[n+1] = D[n] - a sum h_k e[n-k], and e[n] = D[n] - deviation[n].
+    """
+    taps = checked_taps(taps)
     errors = []
     delay = 0.0
     for deviation in deviations_ps:
         errors.append(delay - deviation)
-        delay -= a * errors[-1]
+        past = errors[::-1][:len(taps)]
+        delay -= a * float(np.dot(taps[:len(past)], past))
     return np.array(errors)
+
+
+def plant_response(params, freq_mhz, deviations_ps, settle=200):
+    """Phase error of each cycle of the plant, settled at its lock point, as the reference periods deviate.
+
+    Unlike tracked_response this keeps the detector and the pump's charge against lead, so a large
+    step gets the large-signal current past the knee. The mean error of the last five settled cycles
+    is taken off, as a bench does with the hold error.
+    """
+    found = lock_point(params, freq_mhz)
+    if found is None:
+        raise ModelError(f"no band locks at {freq_mhz} MHz inside the window")
+    band, vctrl = found
+    plant = Plant(params, freq_mhz=freq_mhz, vctrl=vctrl)
+    settled = []
+    for _ in range(settle):
+        plant.cycle(band=band)
+        settled.append(plant.phase_error_ps)
+    static = float(np.mean(settled[-5:]))
+    errors = []
+    for deviation in deviations_ps:
+        plant.step_phase(deviation)
+        plant.cycle(band=band)
+        errors.append(plant.phase_error_ps - static)
+    return np.array(errors)
+
+
+def gain_window(taps, freq_mhz, overshoot_max_pct=5.0, bandwidth_min_mhz=15.0, bandwidth_max_mhz=50.0):
+    """Smallest and largest a that keep the overshoot and the bandwidth inside their bounds; None if none does."""
+    def bandwidth(a):
+        try:
+            return bandwidth_mhz(a, freq_mhz, taps)
+        except ModelError:
+            return math.inf
+
+    def search(test, low, high):
+        # largest a in (low, high) for which test holds, test holding at low
+        for _ in range(40):
+            middle = (low + high) / 2
+            low, high = (middle, high) if test(middle) else (low, middle)
+        return low
+
+    def gentle(a):
+        return stable(a, taps) and overshoot_pct(a, taps) <= overshoot_max_pct and bandwidth(a) <= bandwidth_max_mhz
+
+    top = 0.999
+    if gentle(top):
+        highest = top
+    elif gentle(1e-4):
+        highest = search(gentle, 1e-4, top)
+    else:
+        return None
+    if bandwidth(highest) < bandwidth_min_mhz:
+        return None
+    lowest = search(lambda a: bandwidth(a) < bandwidth_min_mhz, 1e-4, highest)
+    return lowest, highest
 
 
 def phase_error_sigma_ps(a, jitter_ps_rms):
@@ -635,7 +799,7 @@ def count_steps_pct(sigma_ps, delta_ps, period_ps, ring_period_ps, comparisons=1
 
 # Added jitter
 
-def added_jitter_ps(sources, a, freq_mhz, low_hz=1e4, high_hz=4e8, points=400):
+def added_jitter_ps(sources, a, freq_mhz, low_hz=1e4, high_hz=4e8, points=400, taps=(1.0,)):
     """Rms jitter over a band from noise sources, each passed through its own transfer.
 
     Every source is (name, offsets_hz, psd_s2_per_hz, path): the one-sided spectral density of the
@@ -658,11 +822,11 @@ def added_jitter_ps(sources, a, freq_mhz, low_hz=1e4, high_hz=4e8, points=400):
             raise ModelError(f"source {name} has a bad density or unordered offsets")
         density = np.exp(np.interp(np.log(grid), np.log(offsets), np.log(np.maximum(psd, 1e-60))))
         if path == "line":
-            density = density * np.abs(1 - closed_loop(a, freq_mhz, grid)) ** 2
+            density = density * np.abs(1 - closed_loop(a, freq_mhz, grid, taps)) ** 2
         elif path == "tracked":
-            density = density * np.abs(closed_loop(a, freq_mhz, grid)) ** 2
+            density = density * np.abs(closed_loop(a, freq_mhz, grid, taps)) ** 2
         elif path == "input":
-            density = density * np.abs(jitter_transfer(a, freq_mhz, grid)) ** 2
+            density = density * np.abs(jitter_transfer(a, freq_mhz, grid, taps)) ** 2
         elif path != "direct":
             raise ModelError(f"source {name} has an unknown path {path!r}")
         share = float(np.trapezoid(density, grid))

@@ -75,6 +75,92 @@ def test_bandwidth_closed_form():
         model.bandwidth_mhz(1.2, freq)
 
 
+def lagged_errors(a, count):
+    """e[n] after the release for h = [0, 1], from the roots of z^2 - z + a (a > 1/4): r^n (cos n t + sin n t / sqrt(4a - 1))."""
+    radius, angle = math.sqrt(a), math.atan(math.sqrt(4 * a - 1))
+    return np.array([radius ** n * (math.cos(n * angle) + math.sin(n * angle) / math.sqrt(4 * a - 1))
+                     for n in range(count)])
+
+
+def test_first_order_loop_never_overshoots():
+    for a in (0.2, 0.5, 0.9):
+        assert model.settling(a, (1.0,), 8) == pytest.approx((1 - a) ** np.arange(8))
+        assert model.overshoot_pct(a, (1.0,)) == 0.0
+        assert model.ring_cycles(a, (1.0,)) == math.inf
+
+
+def test_one_cycle_lag_overshoot_and_ring_known_answer():
+    # z^2 - z + 1/2 has roots (1 +- j)/2, so e[n] = 2^(-n/2) sqrt(2) sin((n + 1) pi/4), lowest at n = 5
+    assert model.settling(0.5, (0.0, 1.0), 12) == pytest.approx(lagged_errors(0.5, 12), abs=1e-12)
+    assert model.overshoot_pct(0.5, (0.0, 1.0)) == pytest.approx(25.0, rel=1e-9)
+    assert model.ring_cycles(0.5, (0.0, 1.0)) == pytest.approx(8.0)
+    expected = -100 * float(np.min(lagged_errors(0.3, 200)))
+    assert model.overshoot_pct(0.3, (0.0, 1.0)) == pytest.approx(expected, rel=1e-9)
+    assert model.ring_cycles(0.3, (0.0, 1.0)) == pytest.approx(2 * math.pi / math.atan(math.sqrt(0.2)))
+    # the double root at a = 1/4 is the last gain without overshoot
+    assert model.overshoot_pct(0.25, (0.0, 1.0)) == 0.0
+    assert model.overshoot_pct(0.26, (0.0, 1.0)) > 0.0
+    # half the gain, or the taps swapped into a first-order loop, loses the overshoot
+    assert model.overshoot_pct(0.5, (1.0, 0.0)) == 0.0
+    with pytest.raises(model.ModelError):
+        model.overshoot_pct(1.1, (0.0, 1.0))
+
+
+def test_lagged_bandwidth_known_answer():
+    a, freq = 0.5, 800.0
+    corner = model.bandwidth_mhz(a, freq, (0.0, 1.0))
+
+    def magnitude(offset_mhz):
+        z = np.exp(2j * np.pi * offset_mhz / freq)
+        return abs(a / (z * z - z + a))
+
+    assert magnitude(corner) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert all(magnitude(offset) > 1 / math.sqrt(2) for offset in np.linspace(1, corner * 0.99, 50))
+    # peaking widens the lagged loop against the first-order one at the same gain
+    assert corner > model.bandwidth_mhz(a, freq)
+    assert model.bandwidth_mhz(a, freq, (1.0, 0.0)) == pytest.approx(model.bandwidth_mhz(a, freq), rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.bandwidth_mhz(1.1, freq, (0.0, 1.0))
+
+
+def test_lagged_step_response():
+    errors = model.step_response(0.5, 100.0, 5, (0.0, 1.0))
+    # the step's own cycle, no change on the next edge, then the whole correction one edge later
+    assert errors == pytest.approx([-100.0, 0.0, 50.0, 50.0, 25.0])
+    assert model.tracked_response(0.5, [100.0, 0.0, 0.0, 0.0, 0.0], (0.0, 1.0)) == pytest.approx(errors)
+
+
+def test_gain_window_bounds():
+    low, high = model.gain_window((1.0,), 800.0, 5.0, 15.0, 50.0)
+    assert model.bandwidth_mhz(low, 800.0) == pytest.approx(15.0, rel=1e-3)
+    assert model.bandwidth_mhz(high, 800.0) == pytest.approx(50.0, rel=1e-3)
+    low, high = model.gain_window((0.0, 1.0), 600.0, 5.0, 15.0, 50.0)
+    assert model.overshoot_pct(high, (0.0, 1.0)) <= 5.0
+    assert model.overshoot_pct(high * 1.01, (0.0, 1.0)) > 5.0 or model.bandwidth_mhz(high * 1.01, 600.0, (0.0, 1.0)) > 50
+    assert model.bandwidth_mhz(low, 600.0, (0.0, 1.0)) == pytest.approx(15.0, rel=1e-3)
+    # with no overshoot allowed the lagged loop cannot reach 45 MHz at 600 MHz
+    assert model.gain_window((0.0, 1.0), 600.0, 0.0, 45.0, 50.0) is None
+
+
+def test_plant_follows_the_lagged_loop():
+    params = known_params(line_taps=(0.0, 1.0), icp_lead_ua=250.0)
+    assert model.loop_gain(params, 800.0) == pytest.approx(0.5, rel=0.01)
+    # a step inside the knee is small-signal throughout
+    found = model.plant_response(params, 800.0, [10.0] + [0.0] * 11)
+    assert found == pytest.approx(model.step_response(model.loop_gain(params, 800.0), 10.0, 12, (0.0, 1.0)), abs=0.3)
+    # past the knee the pump gives its large-signal current, 50 uA against 250
+    large = model.plant_response(params, 800.0, [100.0, 0.0, 0.0])
+    assert large[2] == pytest.approx(0.5 * (20 * 250 + 80 * 50) / 250, rel=0.05)
+
+
+def test_bad_taps_fail():
+    for taps in ((), (0.5, 0.2), (float("nan"), 1.0), ("one",)):
+        with pytest.raises(model.ModelError):
+            model.settling(0.2, taps)
+    with pytest.raises(model.ModelError):
+        known_params(line_taps=(0.5, 0.2)).check()
+
+
 def test_jitter_transfer_ends():
     low, high = model.jitter_transfer(0.2, 800.0, [1e3, 400e6])
     assert abs(low) == pytest.approx(1.0, abs=1e-4)
@@ -265,6 +351,40 @@ def test_pump_currents_known_answer_both_orders():
     assert (swapped["icp_up_ua"], swapped["icp_dn_ua"]) == pytest.approx((50.0, 60.0))
     with pytest.raises(spice.SimulationError):
         bench.pump_currents(dict(row, loop_cap_pf=-1.0))
+
+
+def test_line_taps_known_answer():
+    bench = load_bench()
+    before, change = 1200.0, -40.0
+    settled = [0.2, 0.7, 0.9, 0.97, 0.99, 1.0]
+    rows = [{"k": -2, "delay_ps": before}, {"k": -1, "delay_ps": before}]
+    rows += [{"k": k, "delay_ps": before + change * (settled[k] if k < 6 else 1.0)} for k in range(12)]
+    taps = bench.line_taps(rows)
+    assert taps == pytest.approx([0.2, 0.5, 0.2, 0.07, 0.02, 0.01])
+    # a step the other way gives the same shares
+    rows = [dict(row, delay_ps=2 * before - row["delay_ps"]) for row in rows]
+    assert bench.line_taps(rows) == pytest.approx(taps)
+    with pytest.raises(spice.SimulationError):
+        bench.line_taps(rows[:8])
+    with pytest.raises(spice.SimulationError):
+        bench.line_taps([dict(row, delay_ps=before) for row in rows])
+
+
+def test_small_signal_charge_known_answer():
+    bench = load_bench()
+    # 100 uA a ps of lead, 0.5 pF, and an offset of -2 mV a cycle from the minimum pulses
+    rows = [{"lead_ps": lead, "step_up_mv": 100e-6 * lead * 1e-12 / 0.5e-12 * 1e3 - 2,
+             "step_dn_mv": -100e-6 * lead * 1e-12 / 0.5e-12 * 1e3 - 2} for lead in (20, 10, 5)]
+    assert bench.small_signal_ua(rows, 0.5) == pytest.approx(100.0)
+    swapped = [dict(row, step_up_mv=row["step_dn_mv"], step_dn_mv=row["step_up_mv"]) for row in rows]
+    with pytest.raises(spice.SimulationError):
+        bench.small_signal_ua(swapped, 0.5)
+    with pytest.raises(spice.SimulationError):
+        bench.small_signal_ua(rows[:2], 0.5)
+    log = "lead_point = 0 lead_ps = 20 step_up_mv = 1.5 step_dn_mv = -2.5\n"
+    assert bench.lead_rows(log)[0]["step_dn_mv"] == -2.5
+    with pytest.raises(spice.SimulationError):
+        bench.lead_rows("lead_point = 0 lead_ps = 20 step_up_mv = 1.5\n")
 
 
 def noise_log(density=1e-8, points=31):
