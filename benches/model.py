@@ -21,31 +21,38 @@ INPUT_JITTER_PS = 15.0
 LOGIC_MHZ = 210.0
 STEP_DEG = 30
 STEP_CYCLES = 24
+LINE_STEP_V = 0.04
+LINE_TAPS = 8
+SMALL_LEADS_PS = (20, 5)
+OVERSHOOT_MAX_PCT = 5.0
+BANDWIDTH_MHZ = (15.0, 50.0)
 SENSE_OHM = 1000.0
+BLOCKS = {"receiver": ("receiver",), "corrector": ("corrector",), "line": ("line", "dummy"), "bias": ("line_bias",),
+          "pump": ("pump",), "buffers": ("output_buffer", "reference_buffer")}
 NUMBER = re.compile(rf"^{spice.NUMBER}$")
 
 
-def points(log, required):
+def points(log, required, key="point"):
     """Rows that a deck printed as 'point = N name = value ...', joined by point number.
 
     Every field must be a number, every row must hold `required`, and a log with no row fails.
     """
     joined = {}
     for line in log.split("\n"):
-        if not line.startswith("point = "):
+        if not line.startswith(f"{key} = "):
             continue
         row = {}
         for name, text in re.findall(r"(\w+) = (\S*)", line):
             if not NUMBER.match(text):
                 raise spice.SimulationError(f"field {name} is not a number in: {line.strip()}")
-            row[name] = int(float(text)) if name in ("point", "band") else float(text)
-        joined.setdefault(row["point"], {}).update(row)
+            row[name] = int(float(text)) if name in ("point", "band", key) else float(text)
+        joined.setdefault(row[key], {}).update(row)
     if not joined:
         raise spice.SimulationError(f"the run printed no point with {required}")
     rows = [joined[key] for key in sorted(joined)]
     for row in rows:
         if required not in row:
-            raise spice.SimulationError(f"point {row['point']} has no {required}")
+            raise spice.SimulationError(f"{key} {row[key]} has no {required}")
     return rows
 
 
@@ -90,16 +97,93 @@ class Blocks:
 
     def pump(self, volts, freq_mhz):
         levels = " ".join(f"{value:.4f}" for value in volts)
-        log = self.run("model_pump.sp", "pump", {"freq_mhz": freq_mhz}, {"foreach level": f"foreach level {levels}"})
+        leads = " ".join(str(lead) for lead in SMALL_LEADS_PS)
+        log = self.run("model_pump.sp", "pump", {"freq_mhz": freq_mhz},
+                       {"foreach level": f"foreach level {levels}", "foreach small": f"  foreach small {leads}"})
         rows = points(log, "vctrl")
+        small = lead_rows(log)
         found = []
         for row in rows:
             for name in ("loop_cap_pf", "release_ps", "step_up_mv", "up_up_ps", "up_dn_ps", "step_dn_mv", "dn_up_ps",
                          "dn_dn_ps"):
                 if name not in row:
                     raise spice.SimulationError(f"pump point {row['point']} lacks {name}")
-            found.append(pump_currents(row))
+            currents = pump_currents(row)
+            currents["icp_lead_ua"] = small_signal_ua([lead for lead in small if lead["lead_point"] == row["point"]],
+                                                      row["loop_cap_pf"])
+            found.append(currents)
         return found
+
+    def line_step(self, lock_points):
+        """The line's answer to a step of vctrl at each (freq, band, vctrl) lock point, as taps."""
+        def listed(values, digits):
+            return " ".join(f"{value:.{digits}f}" for value in values)
+        freqs = [freq for freq, _, _ in lock_points]
+        bands = [band for _, band, _ in lock_points]
+        volts = [vctrl for _, _, vctrl in lock_points]
+        if len(bands) == 1:
+            freqs, bands, volts = freqs * 2, bands * 2, volts * 2
+        log = self.run("model_line_step.sp", "line_step", {"step_v": f"{LINE_STEP_V:g}"}, {
+            "compose freqs values": f"compose freqs values {listed(freqs, 3)}",
+            "compose bands values": f"compose bands values {' '.join(str(int(band)) for band in bands)}",
+            "compose volts values": f"compose volts values {listed(volts, 5)}",
+        })
+        edges = {}
+        for line in log.split("\n"):
+            if line.startswith("edge = "):
+                row = points(line, "delay_ps", key="edge")[0]
+                edges.setdefault(row["edge"], []).append(row)
+        return [line_taps(edges.get(index, [])) for index in range(len(lock_points))]
+
+
+def lead_rows(log):
+    """Rows of the pump deck's small-lead runs, each with its lead and the steps of both sets."""
+    found = []
+    for line in log.split("\n"):
+        if line.startswith("lead_point = "):
+            row = points(line, "lead_ps", key="lead_point")[0]
+            for name in ("step_up_mv", "step_dn_mv"):
+                if name not in row:
+                    raise spice.SimulationError(f"pump lead row lacks {name}: {line.strip()}")
+            found.append(row)
+    return found
+
+
+def small_signal_ua(rows, loop_cap_pf):
+    """Charge per ps of lead near lock, as a current: the up and dn sets' difference over twice the lead.
+
+    The difference removes the charge that both minimum pulses leave at equal inputs.
+    """
+    leads = sorted({row["lead_ps"] for row in rows})
+    if len(rows) != len(SMALL_LEADS_PS) or leads != sorted(SMALL_LEADS_PS):
+        raise spice.SimulationError(f"the pump deck gave small leads {leads}, not {sorted(SMALL_LEADS_PS)}")
+    slopes = [(row["step_up_mv"] - row["step_dn_mv"]) * 1e-3 * loop_cap_pf * 1e-12 / (2 * row["lead_ps"] * 1e-12)
+              for row in rows]
+    current = float(np.mean(slopes)) * 1e6
+    if not current > 0:
+        raise spice.SimulationError(f"the pump gives {current:.1f} uA of charge per ps of lead near lock")
+    return current
+
+
+def line_taps(rows, taps=LINE_TAPS):
+    """Share of the delay change on each edge launched from the step on, from the deck's edge rows.
+
+    Edges -2 and -1 give the delay before the step and the last three the delay after it; the last
+    tap takes what is left, so the shares sum to one.
+    """
+    delays = {int(row["k"]): row["delay_ps"] for row in rows}
+    last = max(delays, default=0)
+    needed = [-2, -1] + list(range(taps)) + [last - 2, last - 1]
+    if last < taps + 3 or any(index not in delays or not delays[index] > 0 for index in needed):
+        raise spice.SimulationError(f"the line step gave edges {sorted(delays)}, too few or without a delay")
+    before = (delays[-2] + delays[-1]) / 2
+    after = (delays[last - 2] + delays[last - 1] + delays[last]) / 3
+    change = after - before
+    if abs(change) < 1.0:
+        raise spice.SimulationError(f"the line's delay moved by {change:.2f} ps after the vctrl step")
+    settled = [(delays[index] - before) / change for index in range(taps - 1)] + [1.0]
+    shares = np.diff([0.0] + settled)
+    return tuple(float(share) for share in shares)
 
 
 def pump_currents(row):
@@ -203,6 +287,102 @@ def noise_sources(found, currents, point, freq_mhz, pulse_min_ps, icp_ua, buffer
     return sources
 
 
+def crossing_slope(time, wave, level, since):
+    """Smaller of the mean rising and mean falling slopes, in V/s, where a wave crosses a level after `since`."""
+    inside = time >= since
+    time, wave = time[inside], wave[inside] - level
+    found = {1: [], -1: []}
+    for index in np.flatnonzero(np.sign(wave[:-1]) * np.sign(wave[1:]) < 0):
+        slope = (wave[index + 1] - wave[index]) / (time[index + 1] - time[index])
+        found[1 if slope > 0 else -1].append(abs(slope))
+    if len(found[1]) < 3 or len(found[-1]) < 3:
+        raise spice.SimulationError(f"fewer than three rising and falling crossings of {level:.3f} V")
+    return min(float(np.mean(found[1])), float(np.mean(found[-1])))
+
+
+def ramp_time(time, driver, driven, driver_level, driven_level, since):
+    """Mean time from each crossing of the driver to the next crossing of the driven node, in s."""
+    def crossings(wave, level):
+        wave = wave - level
+        index = np.flatnonzero(np.sign(wave[:-1]) * np.sign(wave[1:]) < 0)
+        return time[index] + (time[index + 1] - time[index]) * wave[index] / (wave[index] - wave[index + 1])
+    starts, ends = crossings(driver, driver_level), crossings(driven, driven_level)
+    delays = [ends[ends > start][0] - start for start in starts[starts >= since] if np.any(ends > start)]
+    if len(delays) < 4:
+        raise spice.SimulationError("the slowed edge shows fewer than four ramps")
+    return float(np.mean(delays))
+
+
+def comparator_timing(freqs, density, referred, slew, clock):
+    """Timing-error density of a stage switched by a ramp: its output noise over its gain times the ramp's slew.
+
+    The gain is the largest ratio of output to input-referred noise, because the receiver's input is
+    AC coupled. Noise above half the clock folds into the band as a flat floor.
+    """
+    gain = float(np.max(density / np.maximum(referred, 1e-30)))
+    timing = (density / (gain * slew)) ** 2
+    above = freqs >= clock / 2
+    folded = np.trapezoid(timing[above], freqs[above]) if np.count_nonzero(above) > 1 else 0.0
+    return timing + 2 * folded / clock
+
+
+def front_sources(found, rows, waves, freq_mhz):
+    """Timing-error densities of the receiver and the corrector, each ahead of the detector's reference.
+
+    Each stage is taken at its trip with its input driven, and its noise is turned into timing by its
+    input's slew in the receiver and corrector's own loop. The slowed edge is a current charging its node,
+    as a line stage is, and the integrator's input noise moves the duty, so each edge by half of it.
+    """
+    clock = freq_mhz * 1e6
+    period = 1 / clock
+    time = waves["time"]
+    since = time[-1] - 10 * period
+    needed = ("rx_bias", "amp_trip", "slow_trip", "skew_trip", "vctl_cycle", "i_slow_dn", "i_slow_up")
+    if any(name not in rows for name in needed):
+        raise spice.SimulationError(f"the noise run lacks one of {needed}")
+
+    def spectrum(kind):
+        freqs, density = found[(0, kind)]
+        _, referred = found[(0, f"{kind}_in")]
+        return freqs, density, referred
+
+    freqs, density, referred = spectrum("rx_input")
+    names = waves.dtype.names
+    input_slew = crossing_slope(time, waves[names[1]], 0.0, since)
+    amp_slew = crossing_slope(time, waves[names[2]], rows["amp_trip"], since)
+    slow_slew = crossing_slope(time, waves[names[4]], rows["slow_trip"], since)
+    skew_slew = crossing_slope(time, waves[names[5]], rows["skew_trip"], since)
+    receiver = comparator_timing(freqs, density, referred, input_slew, clock)
+    receiver = receiver + comparator_timing(*spectrum("rx_inverter"), amp_slew, clock)
+    corrector = comparator_timing(*spectrum("dcc_edge"), slow_slew, clock)
+    corrector = corrector + comparator_timing(*spectrum("dcc_sharp"), skew_slew, clock)
+
+    # slowed edge, charged for its ramp time to the adjuster's trip
+    # slowed edge, charged for its ramp time to the adjuster's trip; the reference takes one of its
+    # two directions, and the noisier is counted
+    ramp = ramp_time(time, waves[names[3]], waves[names[4]], float(np.mean(waves[names[3]])), rows["slow_trip"], since)
+    ramps = []
+    for kind, current in (("dcc_slow_dn", rows["i_slow_dn"]), ("dcc_slow_up", rows["i_slow_up"])):
+        if not current > 0:
+            raise spice.SimulationError(f"the slowed edge's sense current {kind} is not positive")
+        node_freqs, node_density, _ = spectrum(kind)
+        noise = (node_density / SENSE_OHM) ** 2
+        white = white_level(node_freqs, noise)
+        ramps.append(2 * (white / 2 * ramp / current ** 2) / clock + ramp ** 2 * np.maximum(noise - white, 0) / current ** 2)
+    corrector = corrector + max(ramps, key=lambda density: float(np.trapezoid(density, freqs)))
+
+    # integrator's input noise as a duty error, half of it on each edge
+    _, _, referred = spectrum("dcc_integrator")
+    corrector = corrector + (referred * period / (2 * rows["vdd"])) ** 2
+    print(f"rx_input_slew_v_per_ns = {input_slew * 1e-9:.3f}")
+    print(f"rx_amp_slew_v_per_ns = {amp_slew * 1e-9:.3f}")
+    print(f"dcc_slow_slew_v_per_ns = {slow_slew * 1e-9:.3f}")
+    print(f"dcc_skew_slew_v_per_ns = {skew_slew * 1e-9:.3f}")
+    print(f"dcc_ramp_ps = {ramp * 1e12:.1f}")
+    print(f"dcc_vctl_cycle = {rows['vctl_cycle']:.4f}")
+    return [("receiver", freqs, receiver, "input"), ("corrector", freqs, corrector, "input")]
+
+
 def table_of(rows):
     return tuple((row["band"], row["vctrl"], row["delay_ps"]) for row in rows if row["delay_ps"] > 0)
 
@@ -288,6 +468,8 @@ def measure_params(blocks, frequencies=FREQUENCIES, flags=True):
     for pump in pumps:
         print(f"icp_up_ua = {pump['icp_up_ua']:.2f}  (vctrl {pump['vctrl']:.4f} V)")
         print(f"icp_dn_ua = {pump['icp_dn_ua']:.2f}  (vctrl {pump['vctrl']:.4f} V)")
+        print(f"icp_lead_ua = {pump['icp_lead_ua']:.2f}  (vctrl {pump['vctrl']:.4f} V, "
+              f"{min(SMALL_LEADS_PS)} to {max(SMALL_LEADS_PS)} ps of lead)")
 
     counts = logic_counts()
     params = dataclasses.replace(
@@ -312,15 +494,20 @@ def measure_params(blocks, frequencies=FREQUENCIES, flags=True):
     return params, pumps, float(np.mean(buffers)), held
 
 
-def at_frequency(params, pumps, freq_mhz):
-    """Parameters with the pump's currents interpolated to the lock point of one frequency; None if no band holds it."""
+def at_frequency(params, pumps, freq_mhz, taps=None):
+    """Parameters with the pump's currents interpolated to the lock point of one frequency; None if no band holds it.
+
+    With `taps`, the line's answer to a vctrl step measured at that frequency's lock point goes in too.
+    """
     found = model.lock_point(params, freq_mhz)
     if found is None:
         return None
     volts = np.array([pump["vctrl"] for pump in pumps])
     order = np.argsort(volts)
     pick = {name: float(np.interp(found[1], volts[order], np.array([pump[name] for pump in pumps])[order]))
-            for name in ("icp_up_ua", "icp_dn_ua")}
+            for name in ("icp_up_ua", "icp_dn_ua", "icp_lead_ua") if name in pumps[0]}
+    if taps is not None:
+        pick["line_taps"] = taps[freq_mhz]
     local = dataclasses.replace(params, **pick)
     # the pump's static error moves the lock point, so it is found again with these currents
     again = model.lock_point(local, freq_mhz)
@@ -337,43 +524,121 @@ def held_frequencies(params, pumps, frequencies=FREQUENCIES):
     return held
 
 
-def run_noise(blocks, params, pumps, buffer_ps, record, held):
+def measure_taps(blocks, params, pumps, held):
+    """The line's answer to a vctrl step at the lock point of each frequency, printed tap by tap."""
+    locks = [(freq,) + at_frequency(params, pumps, freq)[1:] for freq in held]
+    found = dict(zip(held, blocks.line_step(locks)))
+    for freq, taps in found.items():
+        for index, share in enumerate(taps):
+            print(f"line_tap_{index} = {share:.4f}  ({freq:.0f} MHz)")
+    return found
+
+
+def block_shares(shares):
+    """Rms share of each block from the shares of its sources; every source must belong to one block."""
+    owned = [name for names in BLOCKS.values() for name in names]
+    stray = sorted(set(shares) - set(owned))
+    if stray:
+        raise spice.SimulationError(f"noise sources {stray} belong to no block")
+    return {block: float(np.sqrt(sum(shares[name] ** 2 for name in names if name in shares)))
+            for block, names in BLOCKS.items()}
+
+
+def run_noise(blocks, params, pumps, taps, buffer_ps, record, held):
     """Added jitter at each frequency from the noise analyses at its lock point."""
-    locks = [at_frequency(params, pumps, freq) for freq in held]
+    locks = [at_frequency(params, pumps, freq, taps) for freq in held]
     levels = " ".join(f"{vctrl:.4f}" for _, _, vctrl in locks)
     log = blocks.run("model_noise.sp", "noise", {"sense": f"{SENSE_OHM:g}"}, {"foreach level": f"foreach level {levels}"})
     currents = {row["point"]: row for row in points(log, "i_dn")}
     found = spectra(log)
+    front = points(log, "vctl_cycle", key="front")[0]
+    front["vdd"] = blocks.vdd
+    waves = np.genfromtxt(blocks.folder / "front.txt", names=True, deletechars="")
+    if waves.size < 1000 or len(waves.dtype.names) != 7:
+        raise spice.SimulationError("front.txt is short or lacks a column")
     for point, (freq, (local, band, vctrl)) in enumerate(zip(held, locks)):
         row = currents.get(point)
         if row is None or not all(row.get(name, 0) > 0 for name in ("i_dn", "i_up", "i_buf1", "i_buf2", "i_buf3", "i_buf4")):
             raise spice.SimulationError(f"noise point {point} lacks a positive sense current")
         a = model.loop_gain(local, freq)
-        sources = noise_sources(found, row, point, freq, local.pulse_min_ps, local.icp_ua, buffer_ps)
-        total, shares = model.added_jitter_ps(sources, a, freq)
+        sources = noise_sources(found, row, point, freq, local.pulse_min_ps, local.icp_small_ua, buffer_ps)
+        sources += front_sources(found, front, waves, freq)
+        total, shares = model.added_jitter_ps(sources, a, freq, taps=local.line_taps)
         record["noise"][f"{freq:.0f}"] = [[name, list(offsets), list(density), path]
                                           for name, offsets, density, path in sources]
         for name, share in shares.items():
             print(f"jitter_{name}_ps = {share:.3f}  ({freq:.0f} MHz)")
-        print(f"added_jitter_ps = {total:.3f}  ({freq:.0f} MHz)")
+        for block, names in block_shares(shares).items():
+            print(f"added_jitter_{block}_ps = {names:.3f}  ({freq:.0f} MHz, estimate from .noise)")
+        print(f"added_jitter_ps = {total:.3f}  ({freq:.0f} MHz, estimate from .noise)")
 
 
-def run_model(params, pumps, corner, record, held):
+def loop_figures(local, freq, band, vctrl, line):
+    """Small-signal gain, overshoot, ring and bandwidth of the lagged loop at one lock point, printed."""
+    gain = line.gain_ps_per_v(band, vctrl)
+    a = model.loop_gain(local, freq, line)
+    large = local.icp_ua * 1e-6 * gain * 1e-12 / (local.loop_cap_pf * 1e-12)
+    print(f"lock_band = {band}  ({freq:.0f} MHz)")
+    print(f"lock_vctrl = {vctrl:.4f}  ({freq:.0f} MHz)")
+    print(f"delay_gain_ps_per_v = {gain:.1f}  ({freq:.0f} MHz)")
+    print(f"icp_small_ua = {local.icp_small_ua:.2f}  ({freq:.0f} MHz)")
+    print(f"loop_gain_large = {large:.4f}  ({freq:.0f} MHz, pump at 100 ps of lead)")
+    print(f"loop_gain = {a:.4f}  ({freq:.0f} MHz)")
+    if not model.stable(a, local.line_taps):
+        print(f"note: the loop is unstable at {freq:.0f} MHz with a = {a:.3f}")
+        return a, None
+    print(f"overshoot_pct = {model.overshoot_pct(a, local.line_taps):.2f}  ({freq:.0f} MHz)")
+    print(f"ring_cycles = {model.ring_cycles(a, local.line_taps):.1f}  ({freq:.0f} MHz)")
+    settling = model.settling(a, local.line_taps, 16)
+    print(f"release_response = {' '.join(f'{value:.3f}' for value in settling)}  ({freq:.0f} MHz, from a unit error)")
+    return a, model.bandwidth_mhz(a, freq, local.line_taps)
+
+
+def sizing(local, freq, band, vctrl, line):
+    """The window of Icp/C, in V/ns, that keeps the lagged loop inside its overshoot and bandwidth bounds."""
+    gain = line.gain_ps_per_v(band, vctrl) * 1e-12
+    window = model.gain_window(local.line_taps, freq, OVERSHOOT_MAX_PCT, *BANDWIDTH_MHZ)
+    if window is None:
+        print(f"note: no a meets {OVERSHOOT_MAX_PCT:g}% and {BANDWIDTH_MHZ[0]:g} to {BANDWIDTH_MHZ[1]:g} MHz "
+              f"at {freq:.0f} MHz")
+        return None
+    lowest, highest = window
+    print(f"gain_min = {lowest:.4f}  ({freq:.0f} MHz, {BANDWIDTH_MHZ[0]:g} MHz of bandwidth)")
+    print(f"gain_max = {highest:.4f}  ({freq:.0f} MHz, {OVERSHOOT_MAX_PCT:g}% overshoot or "
+          f"{BANDWIDTH_MHZ[1]:g} MHz)")
+    return lowest / gain * 1e-9, highest / gain * 1e-9
+
+
+def run_model(params, pumps, taps, corner, record, held):
     """The model's figures at this corner, for the frequencies that a band holds inside the window."""
+    bounds = []
     for freq in held:
-        local, band, vctrl = at_frequency(params, pumps, freq)
+        local, band, vctrl = at_frequency(params, pumps, freq, taps)
         line = model.Line(local.line_table)
-        a = model.loop_gain(local, freq, line)
+        a, bandwidth = loop_figures(local, freq, band, vctrl, line)
         record["loop_gain"][f"{freq:.0f}"] = a
-        print(f"lock_band = {band}  ({freq:.0f} MHz)")
-        print(f"lock_vctrl = {vctrl:.4f}  ({freq:.0f} MHz)")
-        print(f"delay_gain_ps_per_v = {line.gain_ps_per_v(band, vctrl):.1f}  ({freq:.0f} MHz)")
-        print(f"loop_gain = {a:.4f}  ({freq:.0f} MHz)")
+        record["taps"][f"{freq:.0f}"] = list(local.line_taps)
         print(f"static_error_ps = {model.static_phase_error_ps(local):.2f}  ({freq:.0f} MHz)")
-        print(f"bandwidth_mhz = {model.bandwidth_mhz(a, freq):.3f}  ({freq:.0f} MHz)")
+        if bandwidth is None:
+            raise spice.SimulationError(f"the loop is unstable at {freq:.0f} MHz, so it has no bandwidth")
+        print(f"bandwidth_mhz = {bandwidth:.3f}  ({freq:.0f} MHz)")
+        bounds.append(sizing(local, freq, band, vctrl, line))
+
+    # one Icp/C for every frequency of this corner
+    local, _, _ = at_frequency(params, pumps, max(held), taps)
+    now = local.icp_small_ua * 1e-6 / (local.loop_cap_pf * 1e-12) * 1e-9
+    print(f"icp_per_cap_v_per_ns = {now:.4f}  (pump near lock over the loop capacitor)")
+    if None in bounds:
+        print("note: no Icp/C keeps every frequency inside the bounds")
+    else:
+        lowest, highest = max(low for low, _ in bounds), min(high for _, high in bounds)
+        print(f"icp_per_cap_min_v_per_ns = {lowest:.4f}")
+        print(f"icp_per_cap_max_v_per_ns = {highest:.4f}")
+        if lowest > highest:
+            print("note: the frequencies ask for Icp/C windows that do not overlap")
 
     # window and counts under input jitter
-    local, band, vctrl = at_frequency(params, pumps, max(held))
+    local, band, vctrl = at_frequency(params, pumps, max(held), taps)
     a = model.loop_gain(local, max(held))
     flagged = model.flag_probability(local, a, INPUT_JITTER_PS)
     sigma_v = model.vctrl_sigma_v(local, a, INPUT_JITTER_PS)
@@ -386,7 +651,7 @@ def run_model(params, pumps, corner, record, held):
         print(f"note: the logic's L of {params.loss_count} is below the {loss} that this corner's W needs")
 
     for freq in held:
-        local, _, _ = at_frequency(params, pumps, freq)
+        local, _, _ = at_frequency(params, pumps, freq, taps)
         time_us, band, vctrl = model.cold_start_us(local, freq, INPUT_JITTER_PS, seed=1)
         print(f"cold_lock_band = {band}  ({freq:.0f} MHz)")
         print(f"cold_lock_us = {time_us:.3f}  ({freq:.0f} MHz)")
@@ -427,6 +692,52 @@ def step_figures(waves, log, period, step_ps, vdd):
             "preset_pulses": len(preset), "release_band": band}
 
 
+def edge_errors(waves, period, vdd):
+    """Reference edges and the phase error at each, feedback late positive, from the first two wave columns."""
+    names = waves.dtype.names
+    time = waves["time"]
+    ref = measure.crossings(time, waves[names[1]], vdd / 2)
+    feedback = measure.crossings(time, waves[names[2]], vdd / 2)
+    if len(ref) < 30 or len(feedback) < 30:
+        raise spice.SimulationError("the waves hold fewer than thirty reference or feedback edges")
+    ref = ref[(ref > ref[0] + period) & (ref < feedback[-1] - period / 2)]
+    return ref, measure.nearest_offsets(feedback, ref) * -1
+
+
+def front_step_figures(waves, log, period, step_ps, vdd, cycles=STEP_CYCLES):
+    """Open-loop phase error after the source step, and the taps of the answer to the vctrl step, from the front deck.
+
+    The error after the source step is taken from the step's own cycle, less its mean over the five
+    cycles before. The vctrl step comes at a buffered reference edge, and the first edge compared after
+    it is tap 0. The last four edges give the settled change, because the error alternates from one
+    cycle to the next.
+    """
+    found = {name: re.findall(rf"^{name} = ({spice.NUMBER})", log, re.M) for name in ("step_at", "vctrl_step_at")}
+    if not all(found.values()):
+        raise spice.SimulationError("the front deck printed no step time")
+    step_at, vctrl_at = float(found["step_at"][-1]), float(found["vctrl_step_at"][-1])
+    ref, errors = edge_errors(waves, period, vdd)
+
+    after = np.flatnonzero((ref > step_at) & (ref < vctrl_at) & (errors < np.median(errors[ref < step_at]) - step_ps / 2))
+    if not len(after) or after[0] < 10:
+        raise spice.SimulationError("the front deck shows no step of the source, or too few cycles before it")
+    first = after[0]
+    opened = errors[first:first + cycles] - np.mean(errors[first - 5:first])
+    if len(opened) < cycles:
+        raise spice.SimulationError(f"only {len(opened)} cycles after the source step, {cycles} needed")
+
+    at = int(np.argmin(np.abs(ref - vctrl_at)))
+    answer = errors[at + 1:] - np.mean(errors[at - 4:at + 1])
+    if len(answer) < cycles + 4:
+        raise spice.SimulationError(f"only {len(answer)} cycles after the vctrl step, {cycles + 4} needed")
+    settled = float(np.mean(answer[-4:]))
+    if abs(settled) < 1e-12:
+        raise spice.SimulationError("the line's delay did not move after the vctrl step")
+    shares = list(answer[:cycles - 1] / settled) + [1.0]
+    taps = tuple(float(share) for share in np.diff([0.0] + shares))
+    return opened, taps
+
+
 def step_error_pct(measured, expected, step):
     """Largest difference over the cycles after the step's own, as a share of the step."""
     measured, expected = np.asarray(measured, dtype=float), np.asarray(expected, dtype=float)
@@ -435,24 +746,42 @@ def step_error_pct(measured, expected, step):
     return 100 * float(np.max(np.abs(measured[1:] - expected[1:]))) / step
 
 
-def check(blocks, params, pumps, vdd):
+def check(blocks, params, pumps, taps, vdd):
     """The phase step on the whole transistor deck against the model's response."""
     freq = max(FREQUENCIES)
     period = 1e-6 / freq
-    local, band, vctrl = at_frequency(params, pumps, freq)
+    local, band, vctrl = at_frequency(params, pumps, freq, taps)
+    loop_figures(local, freq, band, vctrl, model.Line(local.line_table))
+    step = period * STEP_DEG / 360
+
+    # receiver, corrector and line with the loop open, for their answer to the source and to vctrl
+    front_log = blocks.run("model_front_step.sp", "front_step",
+                           {"freq_mhz": freq, "step_deg": STEP_DEG, "band": band, "vctrl_lock": f"{vctrl:.4f}"})
+    front_waves = np.genfromtxt(blocks.folder / "front_step.txt", names=True, deletechars="")
+    opened, coupled = front_step_figures(front_waves, front_log, period, step, vdd)
+    coupled_local = dataclasses.replace(local, line_taps=coupled)
     a = model.loop_gain(local, freq)
-    print(f"loop_gain = {a:.4f}  ({freq:.0f} MHz)")
+    print(f"front_step_ps = {' '.join(f'{value * 1e12:.1f}' for value in opened)}  (loop open)")
+    print(f"coupled_taps = {' '.join(f'{share:.3f}' for share in coupled)}  (line with the corrector)")
+    if model.stable(a, coupled):
+        print(f"coupled_overshoot_pct = {model.overshoot_pct(a, coupled):.2f}  ({freq:.0f} MHz)")
+    else:
+        print(f"note: the loop with the corrector's coupled taps is unstable at a = {a:.3f}")
+
     print(f"band_start = {band}")
-    text = spice.compose(BENCHES / "phase_step.sp", {"freq_mhz": freq, "vdd": vdd, "band_start": band},
+    print(f"vctrl_start = {vctrl:.4f}")
+    text = spice.compose(BENCHES / "phase_step.sp",
+                         {"freq_mhz": freq, "vdd": vdd, "band_start": band, "vctrl_start": f"{vctrl:.4f}"},
                          blocks.header, blocks.netlist)
+    before = spice.cpu_minutes()
     log = spice.run(text, blocks.folder, "phase_step")
+    print(f"phase_step_cpu_minutes = {spice.cpu_minutes() - before:.2f}")
     if "mismatched XSPICE/co-simulator" in log:
         raise spice.SimulationError("the logic's co-simulation lost its ports")
     waves = np.genfromtxt(blocks.folder / "waves.txt", names=True, deletechars="")
     if waves.size < 100 or len(waves.dtype.names) != 12:
         raise spice.SimulationError("waves.txt is short or lacks a column")
 
-    step = period * STEP_DEG / 360
     found = step_figures(waves, log, period, step, vdd)
     print(f"preset_vctrl = {found['preset_vctrl']:.4f}")
     print(f"release_band = {found['release_band']}")
@@ -466,35 +795,48 @@ def check(blocks, params, pumps, vdd):
     if len(measured) < STEP_CYCLES:
         raise spice.SimulationError(f"only {len(measured)} cycles after the step, {STEP_CYCLES} needed")
     measured = measured[:STEP_CYCLES]
-    expected = model.step_response(a, step * 1e12, STEP_CYCLES) * 1e-12
-    # The reference edges reach the detector through the receiver and the corrector, which spread
-    # the source's step over several cycles. The model driven by those edges tells the loop's own
-    # error apart from theirs, and is printed beside the row's figure.
-    tracked = model.tracked_response(a, found["deviations"][:STEP_CYCLES] * 1e12) * 1e-12
-    for index, (seen, wanted, fed) in enumerate(zip(measured, expected, tracked)):
+    # The model is the plant with the pump near lock, the line's answer to vctrl as the front deck
+    # measured it with the corrector sensing ph0, and the front deck's open-loop answer to the source
+    # step as its disturbance. The same with the line-alone taps is printed beside it.
+    expected = model.plant_response(coupled_local, freq, -opened * 1e12) * 1e-12
+    alone = model.plant_response(local, freq, -opened * 1e12) * 1e-12
+    for index, (seen, wanted, line_only) in enumerate(zip(measured, expected, alone)):
         print(f"step_cycle = {index}  transistors {seen * 1e12:.2f} ps, model {wanted * 1e12:.2f} ps, "
-              f"model on the reference edges {fed * 1e12:.2f} ps")
-    print(f"step_error_tracked_pct = {step_error_pct(measured, tracked, step):.2f}")
+              f"model with the line-alone taps {line_only * 1e12:.2f} ps")
+    print(f"step_error_line_taps_pct = {step_error_pct(measured, alone, step):.2f}")
     print(f"step_error_pct = {step_error_pct(measured, expected, step):.2f}")
 
 
+def shaped(name_path, grid, density, a, freq, taps):
+    """A source's density as it reaches the output, through its own path around the loop."""
+    if name_path == "line":
+        return density * np.abs(1 - model.closed_loop(a, freq, grid, taps)) ** 2
+    if name_path == "tracked":
+        return density * np.abs(model.closed_loop(a, freq, grid, taps)) ** 2
+    if name_path == "input":
+        return density * np.abs(model.jitter_transfer(a, freq, grid, taps)) ** 2
+    return density
+
+
 def plot(folder, output):
-    """Jitter transfer and the added-jitter densities from the model record of one run."""
+    """Jitter transfer and the added-jitter densities by block from the model record of one run."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     record = json.loads((pathlib.Path(folder) / "model.json").read_text())
+    taps = {freq: tuple(found) for freq, found in record.get("taps", {}).items()}
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
     for freq, a in sorted(record["loop_gain"].items()):
         offsets = np.logspace(4, np.log10(min(4e8, float(freq) * 1e6 / 2)), 300)
-        gain = 20 * np.log10(np.abs(model.jitter_transfer(a, float(freq), offsets)))
-        track = 20 * np.log10(np.abs(model.closed_loop(a, float(freq), offsets)))
+        lag = taps.get(freq, (1.0,))
+        gain = 20 * np.log10(np.abs(model.jitter_transfer(a, float(freq), offsets, lag)))
+        track = 20 * np.log10(np.abs(model.closed_loop(a, float(freq), offsets, lag)))
         axes.semilogx(offsets, gain, label=f"{freq} MHz, input to output")
         axes.semilogx(offsets, track, linestyle="--", label=f"{freq} MHz, H (a = {a:.3f})")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("dB")
-    axes.set_ylim(-30, 6)
+    axes.set_ylim(-30, 12)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6)
     axes.set_title(f"Jitter transfer, model at {record['corner']}", fontsize=9)
@@ -504,22 +846,23 @@ def plot(folder, output):
     if record["noise"]:
         freq = max(record["noise"], key=float)
         a = record["loop_gain"][freq]
+        lag = taps.get(freq, (1.0,))
+        by_block = {}
+        for name, grid, density, name_path in record["noise"][freq]:
+            grid = np.array(grid)
+            block = next(block for block, names in BLOCKS.items() if name in names)
+            reached = shaped(name_path, grid, np.array(density), a, float(freq), lag)
+            by_block[block] = (grid, by_block.get(block, (grid, 0.0))[1] + reached)
         figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
-        for name, grid, density, path in record["noise"][freq]:
-            grid, density = np.array(grid), np.array(density)
-            if path == "line":
-                density = density * np.abs(1 - model.closed_loop(a, float(freq), grid)) ** 2
-            elif path == "tracked":
-                density = density * np.abs(model.closed_loop(a, float(freq), grid)) ** 2
-            elif path == "input":
-                density = density * np.abs(model.jitter_transfer(a, float(freq), grid)) ** 2
+        for block, (grid, density) in by_block.items():
             inside = (grid >= 1e4) & (grid <= float(freq) * 1e6 / 2)
-            axes.loglog(grid[inside], density[inside] * 1e24, label=name)
+            axes.loglog(grid[inside], density[inside] * 1e24, label=block)
         axes.set_xlabel("offset (Hz)")
         axes.set_ylabel("timing error density (ps$^2$/Hz)")
         axes.grid(True, which="both", linewidth=0.3)
         axes.legend(fontsize=6)
-        axes.set_title(f"Added jitter at the output, {freq} MHz, model at {record['corner']}", fontsize=9)
+        axes.set_title(f"Added jitter at the output by block, {freq} MHz, model at {record['corner']} "
+                       "(estimate from .noise)", fontsize=8)
         figure.tight_layout()
         figure.savefig(pathlib.Path(output) / "phase_noise.png")
 
@@ -542,17 +885,18 @@ def main():
         held = held_frequencies(params, pumps, held)
         if not held:
             raise spice.SimulationError(f"no band holds {max(FREQUENCIES):.0f} MHz inside the window")
-        check(blocks, params, pumps, vdd)
+        check(blocks, params, pumps, measure_taps(blocks, params, pumps, held), vdd)
     else:
         params, pumps, buffer_ps, held = measure_params(blocks)
         held = held_frequencies(params, pumps, held)
         if not held:
             raise spice.SimulationError("no band holds any of the frequencies inside the window")
-        record = {"corner": corner, "loop_gain": {}, "noise": {}}
-        run_model(params, pumps, corner, record, held)
+        taps = measure_taps(blocks, params, pumps, held)
+        record = {"corner": corner, "loop_gain": {}, "taps": {}, "noise": {}}
+        run_model(params, pumps, taps, corner, record, held)
         # the specification estimates random jitter at the slow corner only
         if corner == "ss":
-            run_noise(blocks, params, pumps, buffer_ps, record, held)
+            run_noise(blocks, params, pumps, taps, buffer_ps, record, held)
         (folder / "model.json").write_text(json.dumps(record))
         # A frequency that no band holds has no figure, and a missing figure must fail the rows.
         missing = [f"{freq:.0f}" for freq in FREQUENCIES if freq not in held]

@@ -58,6 +58,11 @@ sinit_d vctrl_d init open 0 release_switch
 sinit_c vctrl_c init open 0 release_switch
 
 .tran 10p {tb+100p} 0 10p
+.csparam vdd={vdd}
+.csparam period={period}
+.csparam lead={lead}
+.csparam edge=50p
+.csparam width={period/2-50p}
 .csparam half={vdd/2}
 .csparam ta={ta}
 .csparam tb={tb}
@@ -97,6 +102,24 @@ foreach level 0.9
   echo "point = $&index vctrl = $level loop_cap_pf = $&loop_cap_pf release_ps = $&release_ps"
   echo "point = $&index step_up_mv = $&step_up_mv up_up_ps = $&up_up_ps up_dn_ps = $&up_dn_ps"
   echo "point = $&index step_dn_mv = $&step_dn_mv dn_up_ps = $&dn_up_ps dn_dn_ps = $&dn_dn_ps"
+
+  * small leads as near lock, where the detector and pump give more charge per ps than at 100 ps
+  foreach small 20 5
+    destroy all
+    let shifted = tfirst + $small*1e-12
+    alter @vlate[pulse] = [ 0 $&vdd $&shifted $&edge $&edge $&width $&period ]
+    tran 10p $&finish 0 10p
+    meas tran up_start find v(vctrl_u) at=$&ta
+    meas tran up_end find v(vctrl_u) at=$&tb
+    meas tran dn_start find v(vctrl_d) at=$&ta
+    meas tran dn_end find v(vctrl_d) at=$&tb
+    let step_up_mv = 1e3*(up_end - up_start)/4
+    let step_dn_mv = 1e3*(dn_end - dn_start)/4
+    echo "lead_point = $&index lead_ps = $small step_up_mv = $&step_up_mv step_dn_mv = $&step_dn_mv"
+  end
+  destroy all
+  let shifted = tfirst + lead
+  alter @vlate[pulse] = [ 0 $&vdd $&shifted $&edge $&edge $&width $&period ]
   let index = index + 1
 end
 .endc

@@ -1,6 +1,6 @@
-Closed loop on transistors through the logic's preset, then a phase step of the input once locked
+Closed loop on transistors from a preset band and control voltage, then a phase step of the input once locked
 .param freq_mhz=800 step_deg=30 vdd=1.8
-.param band_start=0 cycles=240 before_step=8 after_step=27 steps=50
+.param band_start=0 vctrl_start=0.9 cycles=160 before_step=8 after_step=27 steps=50
 .param period={1e-6/freq_mhz} edge=50p vcm=0.9 vswing=0.2
 .param step_delay={period*step_deg/360}
 .option klu method=trap bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-10
@@ -49,6 +49,15 @@ vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 3n 0 3.05n {vdd})
 
 * control logic in Icarus, started directly at band_start
 .include $ROOT/benches/dll_ctrl_cosim.sp
+
+* preset of vctrl at the model's lock point, held by the bench until the detector's release
+* The switch reaches the loop capacitor's node inside the IP by its flattened name. The run then
+* starts close to lock, which saves the hundred or so cycles that vctrl takes to come down from
+* its operating point.
+vpreset preset_level 0 {vctrl_start}
+spreset preset_level xdut.vctrl vdd release preset_switch
+.model preset_switch sw vt={vdd/2} vh=0.05 ron=20 roff=1e13
+.ic v(xdut.vctrl)={vctrl_start}
 
 .tran {period/steps} {cycles*period} 0 {period/steps}
 .csparam half={vdd/2}

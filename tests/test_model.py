@@ -324,6 +324,39 @@ def test_step_trajectory_needs_a_step():
         bench.step_figures(step_waves()[0], "no step\n", PERIOD, 104e-12, VDD)
 
 
+def front_waves(step=104e-12, change=-20e-12, cycles=100, source_at=30, vctrl_at=60):
+    """Open-loop reference and feedback clocks: the source step spread over two cycles, then a vctrl step."""
+    ref = 2e-9 + PERIOD * np.arange(cycles)
+    ref[source_at:] += step * 0.9
+    ref[source_at + 1:] += step * 0.1
+    errors = np.full(cycles, 3e-12)
+    errors[source_at] -= step * 0.9
+    errors[source_at + 1] -= step * 0.1
+    settled = [0.0, 0.25, 0.75, 0.95] + [1.0] * (cycles - vctrl_at - 5)
+    errors[vctrl_at + 1:] += change * np.array(settled)
+    time = np.arange(0, ref[-1] + PERIOD, 2e-12)
+    waves = np.zeros(len(time), dtype=[(name, float) for name in ("time", "ref", "ph0")])
+    waves["time"], waves["ref"], waves["ph0"] = time, clock(time, ref), clock(time, ref + errors)
+    log = f"step_at = {ref[source_at] - PERIOD / 2:.6e}\nvctrl_step_at = {ref[vctrl_at] - 1e-12:.6e}\n"
+    return waves, log
+
+
+def test_front_step_known_answer():
+    bench = load_bench()
+    waves, log = front_waves()
+    opened, taps = bench.front_step_figures(waves, log, PERIOD, 104e-12, VDD)
+    assert opened[:4] * 1e12 == pytest.approx([-93.6, -10.4, 0.0, 0.0], abs=0.3)
+    assert taps[:5] == pytest.approx([0.0, 0.25, 0.5, 0.2, 0.05], abs=0.02)
+    assert sum(taps) == pytest.approx(1.0)
+    # a vctrl step the other way gives the same taps
+    _, again = bench.front_step_figures(*front_waves(change=20e-12), PERIOD, 104e-12, VDD)
+    assert again == pytest.approx(taps, abs=0.02)
+    with pytest.raises(spice.SimulationError):
+        bench.front_step_figures(waves, log.split("\n")[0], PERIOD, 104e-12, VDD)
+    with pytest.raises(spice.SimulationError):
+        bench.front_step_figures(*front_waves(step=0.0), PERIOD, 104e-12, VDD)
+
+
 def test_step_error_worst_either_sign():
     bench = load_bench()
     expected = np.array([-100.0, 20.0, 16.0, 12.8])
@@ -360,7 +393,7 @@ def test_line_taps_known_answer():
     rows = [{"k": -2, "delay_ps": before}, {"k": -1, "delay_ps": before}]
     rows += [{"k": k, "delay_ps": before + change * (settled[k] if k < 6 else 1.0)} for k in range(12)]
     taps = bench.line_taps(rows)
-    assert taps == pytest.approx([0.2, 0.5, 0.2, 0.07, 0.02, 0.01])
+    assert taps == pytest.approx([0.2, 0.5, 0.2, 0.07, 0.02, 0.01, 0.0, 0.0])
     # a step the other way gives the same shares
     rows = [dict(row, delay_ps=2 * before - row["delay_ps"]) for row in rows]
     assert bench.line_taps(rows) == pytest.approx(taps)
@@ -374,13 +407,13 @@ def test_small_signal_charge_known_answer():
     bench = load_bench()
     # 100 uA a ps of lead, 0.5 pF, and an offset of -2 mV a cycle from the minimum pulses
     rows = [{"lead_ps": lead, "step_up_mv": 100e-6 * lead * 1e-12 / 0.5e-12 * 1e3 - 2,
-             "step_dn_mv": -100e-6 * lead * 1e-12 / 0.5e-12 * 1e3 - 2} for lead in (20, 10, 5)]
+             "step_dn_mv": -100e-6 * lead * 1e-12 / 0.5e-12 * 1e3 - 2} for lead in (20, 5)]
     assert bench.small_signal_ua(rows, 0.5) == pytest.approx(100.0)
     swapped = [dict(row, step_up_mv=row["step_dn_mv"], step_dn_mv=row["step_up_mv"]) for row in rows]
     with pytest.raises(spice.SimulationError):
         bench.small_signal_ua(swapped, 0.5)
     with pytest.raises(spice.SimulationError):
-        bench.small_signal_ua(rows[:2], 0.5)
+        bench.small_signal_ua(rows[:1], 0.5)
     log = "lead_point = 0 lead_ps = 20 step_up_mv = 1.5 step_dn_mv = -2.5\n"
     assert bench.lead_rows(log)[0]["step_dn_mv"] == -2.5
     with pytest.raises(spice.SimulationError):
@@ -412,6 +445,40 @@ def test_noise_sources_white_line_known_answer():
     variance = 8 * current_density / 2 * node / 1e-4 ** 2
     assert density[0] * 400e6 == pytest.approx(variance, rel=1e-6)
     assert np.max(named["line_bias"][1]) < 1e-4 * density[0]
+
+
+def test_crossing_slope_takes_the_slower_direction():
+    bench = load_bench()
+    time = np.arange(0, 20e-9, 1e-12)
+    # 1 V/ns up and 2 V/ns down through 0.9 V, a triangle of 2/3 ns up and 1/3 ns down
+    phase = np.mod(time, 1e-9)
+    wave = np.where(phase < 2e-9 / 3, 0.5 + 1.2 * phase / (2e-9 / 3), 1.7 - 1.2 * (phase - 2e-9 / 3) / (1e-9 / 3))
+    assert bench.crossing_slope(time, wave, 0.9, 5e-9) == pytest.approx(1.2 / (2e-9 / 3), rel=0.01)
+    assert bench.crossing_slope(time, 2.2 - wave, 1.3, 5e-9) == pytest.approx(1.2 / (2e-9 / 3), rel=0.01)
+    with pytest.raises(spice.SimulationError):
+        bench.crossing_slope(time, wave, 1.9, 5e-9)
+
+
+def test_comparator_timing_known_answer():
+    bench = load_bench()
+    freqs = np.logspace(4, 10, 61)
+    # 10 nV/rtHz at the output, a gain of 10 and a 1 V/ns ramp: 1 fs/rtHz, the band above 400 MHz folded in
+    density, referred = np.full(61, 10e-9), np.full(61, 1e-9)
+    timing = bench.comparator_timing(freqs, density, referred, 1e9, 800e6)
+    folded = 2 * (1e-15) ** 2 * (1e10 - 4e8) / 800e6
+    assert timing[0] == pytest.approx(1e-30 + folded, rel=0.02)
+    # twice the slew gives a quarter of the density
+    assert bench.comparator_timing(freqs, density, referred, 2e9, 800e6)[0] == pytest.approx(timing[0] / 4, rel=1e-6)
+
+
+def test_block_shares_sum_sources_and_refuse_strays():
+    bench = load_bench()
+    shares = bench.block_shares({"line": 0.3, "dummy": 0.4, "receiver": 1.0})
+    assert shares["line"] == pytest.approx(0.5)
+    assert shares["receiver"] == pytest.approx(1.0)
+    assert shares["pump"] == 0.0
+    with pytest.raises(spice.SimulationError):
+        bench.block_shares({"line": 0.3, "mystery": 0.1})
 
 
 def test_noise_parser_refuses_garbled_lines():

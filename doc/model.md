@@ -8,15 +8,29 @@ where both detector outputs pulse for at least the minimum pulse t_min and the l
 
 ## Loop gain and bandwidth
 
-Near lock the loop is first order. One cycle removes the share
+The line does not answer a step of vctrl at once. Its bias nodes (`vbn`, `vbp`, with their decoupling and the gates of both lines) settle over a few cycles, so the edge launched at the step takes only part of the delay change and the next few edges take the rest. We measure that answer at each lock point as taps h_k, the share of the final delay change on the k-th edge launched from the step on (at tt, 800 MHz, about 0.23, 0.47, 0.19, 0.07, 0.03, 0.02). The phase error then follows the sampled loop
 
-    a = Icp · K_DL / C
+    e[n+1] = e[n] − a · Σ h_k · e[n−k]
 
-of the phase error, where K_DL = |dD/dvctrl| is the delay gain of the four stages at the lock point and Icp the mean of the up and dn currents. After the input is delayed by a step Δ, the detector sees −Δ in that cycle and a·Δ·(1 − a)^(k−1) in the k-th cycle after it. The closed loop from a change of the period to the line's delay is H(z) = a·z⁻¹ / (1 − (1 − a)·z⁻¹), and the bandwidth that the rows use is the −3 dB frequency of H, close to a·f/2π. The transfer from the input's phase to the output's phase is z⁻¹ + a·(1 − z⁻¹)/(z − 1 + a). It is flat to well past the bandwidth and peaks by 2a/(2 − a) at half the clock frequency.
+where a = Icp · K_DL / C is the share of the error that one cycle's charge removes once the line has settled, K_DL = |dD/dvctrl| is the delay gain of the four stages at the lock point and Icp the pump's charge per ps of lead near lock. With h = [1] the loop is first order and never overshoots for a < 1. With one cycle of lag, h = [0, 1], the characteristic polynomial z² − z + a has complex roots above a = 1/4, and at a = 1/2 the error after a release overshoots by 25% and rings every 8 cycles. The measured taps lie between the two.
+
+The detector and pump give more charge per ps of lead near lock (5 to 20 ps) than at 100 ps, because the detector widens a small lead and the pump's current settles inside a short pulse. The model therefore takes Icp for the small-signal gain from the pump deck at 5 and 20 ps of lead (the difference between a lead and a lag of the same size, so that the charge of the minimum pulses cancels), and keeps the currents at 100 ps for large errors. At tt the pump gives about 96 to 106 uA a ps near lock against about 60 uA at 100 ps.
+
+The closed loop from a change of the period to the line's delay is
+
+    H(z) = a·G(z) / (z − 1 + a·G(z)),   G(z) = Σ h_k · z^−k
+
+and the bandwidth is the −3 dB frequency of H, the first offset past any peaking where |H| falls to 1/√2. A lagged loop peaks, so its bandwidth at a given a lies above the first-order figure a·f/2π. The overshoot is the largest excursion past zero after a release from a phase error, as a share of that error, and the ring period comes from the slowest complex pair of roots. The transfer from the input's phase to the output's phase is z⁻¹ + H(z)·(1 − z⁻¹).
 
 A pump whose up and dn currents differ holds the loop at a static phase error, because in lock the up pulse must carry as much charge as the dn pulse:
 
     e_static = t_min · (Icp_dn / Icp_up − 1)
+
+In the cycle-by-cycle plant, the line's delay for each launched edge is the tap-weighted sum of the settled delays at the last launches, and the pump gives the small-signal charge per ps up to 20 ps of lead and the current at 100 ps beyond.
+
+## Sizing the loop
+
+The model bench finds, at each lock point, the range of a that keeps the overshoot at or below 5% and the bandwidth between 15 and 50 MHz, and turns it into a range of Icp/C (V/ns) through K_DL. The range that holds at every frequency of the corner is printed beside today's Icp/C near lock.
 
 ## Parameters
 
@@ -30,9 +44,12 @@ The `model` bench measures every parameter at its corner with small decks of its
 | line delay table | `model_line.sp` | four-stage delay from `t0` to `p4` with every tap loaded, six periods after the start: band 0 at the high threshold, mid-window and a quarter up, every band at the low threshold up to the first that holds 600 MHz, each lock band at the high threshold, and 30 mV either side of each lock point at its own frequency |
 | buffer_ps | `model_line.sp` | delay of the output buffer on `p4` |
 | icp_up_ua, icp_dn_ua | `model_pump.sp` | detector-driven pulses at 800 MHz with 100 ps of lead either way, the charge of both sets solved for both currents, at the lock points of the lowest and highest frequency, or at one point between them when they lie within 50 mV |
+| icp_lead_ua | `model_pump.sp` | the same pump and detector with 5 and 20 ps of lead, the difference between the up and dn sets over twice the lead, averaged |
+| line taps h_k | `model_line_step.sp` | the line with its tap loads, the idle replica and the wires on the bias nodes, at each lock point, vctrl stepped by 40 mV at a buffered reference edge after ten periods, delay of each edge launched at `t0` from two before the step to sixteen after |
 | loop_cap_pf | `model_pump.sp` | a held pump with 10 uA for 2 ns |
 | pulse_min_ps, release_ps | `model_pump.sp` | width of the lagging output, and the detector's reset release after a reference edge |
-| noise densities | `model_noise.sp` | `.noise` of starved nodes, buffer nodes and the pump, each held at mid-supply by a noiseless 1 kΩ sense resistor, at each lock point (slow corner only) |
+| noise densities | `model_noise.sp` | `.noise` of starved nodes, buffer nodes and the pump, each held at mid-supply by a noiseless 1 kΩ sense resistor, at each lock point, and of each receiver and corrector stage at its trip (slow corner only) |
+| slews of the receiver and corrector | `model_noise.sp` | the receiver and corrector in their own loop through an output buffer at 800 MHz, 0.4 V peak-to-peak differential with 50 ps edges, the last ten cycles of 120 ns |
 
 The line model fits ln D against vctrl with a monotone cubic for every band measured at three or more points. A band measured at one or two points takes the shape of the nearest fitted band through its own points, and a band not measured is interpolated from its neighbours. Points closer than 10 mV are averaged first.
 
@@ -56,15 +73,30 @@ The cold start runs the plant with 15 ps rms of input jitter under a sequencer t
 
 The added random jitter is an estimate from `.noise` at the slow corner, because ngspice's devices are silent in a transient. Each starved node of a stage is charged by its starving current for about an eighth of the period, so a white current noise S adds (S/2)·t/I² of variance to every edge, and slow noise moves the delay by t·ΔI/I. Two samples of each node give the device share from their difference, and the rest is the bias share, which is common to all stages and so is added in amplitude. Each source is then shaped by its path through the loop and integrated from 10 kHz to 400 MHz, or to half the clock frequency where that is lower.
 
-| Source | Path to the output |
-|---|---|
-| line stages and their bias | 1 − H, the loop corrects the line's delay |
-| dummy stage | input to output, as input jitter |
-| output buffer | direct |
-| reference buffer | H, the loop follows it |
-| pump charge in each minimum pulse | H, divided by Icp |
+The receiver and the duty-cycle corrector sit between the pads and every phase, and a DLL passes its input's edge jitter straight to the outputs, so their noise is added jitter in full. Each of their stages is taken at its trip with its input driven by a noiseless source, and its output noise over its small-signal gain is turned into timing through the slew of the edge that drives it in operation. The slews come from a transient of the receiver and corrector in their own loop through an output buffer, at 800 MHz and 0.4 V peak-to-peak differential with 50 ps source edges, which gives the slowest input edge of the specification's range. The slower of the rising and falling edges is taken.
 
-The receiver and the duty-cycle corrector are not in the estimate yet.
+| Stage | Noise | Turned into timing by |
+|---|---|---|
+| receiver amplifier | at `amp`, amplifier at its trip (a noiseless current into `in_p` sets it), input from the pads | the differential input's slew |
+| receiver output inverter | at the output, `amp` driven at the inverter's trip | the slew of `amp` |
+| corrector threshold adjuster | at `skew`, `slow` driven at the adjuster's trip, `vctl` at its value over the cycle | the slew of the slowed edge |
+| corrector sharpening inverter | at `sharp`, `skew` driven at its trip | the slew of `skew` |
+| slowed edge | current noise of the node held at mid-supply, as for a line stage, for its ramp time to the adjuster's trip | its current, the noisier direction |
+| corrector integrator | input-referred noise at `ph0`, with `vctl` held at its cycle value | a duty error, T/(2·vdd) a volt, half of it on each edge |
+
+A stage's noise above half the clock frequency folds into the band as a flat floor. The integrator's noise is not filtered by the corrector's own loop here, which overstates it at high offsets.
+
+| Block | Source | Path to the output |
+|---|---|---|
+| receiver, corrector | each stage above | input to output, as input jitter |
+| line | line stages | 1 − H, the loop corrects the line's delay |
+| line | dummy stage | input to output, as input jitter |
+| bias | the stages' bias | 1 − H |
+| buffers | output buffer | direct |
+| buffers | reference buffer | H, the loop follows it |
+| pump | charge in each minimum pulse | H, divided by the small-signal Icp |
+
+The model bench prints each block's share as `added_jitter_<block>_ps` and their rms sum as `added_jitter_ps`, at each lock frequency of the slow corner. These are estimates from noise analyses at fixed bias points, not from a noisy transient, which ngspice cannot run.
 
 ## Monitor counts
 
@@ -72,9 +104,9 @@ The receiver and the duty-cycle corrector are not in the estimate yet.
 
 ## Check against the transistors
 
-The `model_check` bench measures the same parameters at 800 MHz, then runs `benches/phase_step.sp`: the whole IP on transistors with the idle monitor, the logic in Icarus started directly at the band that the line alone gives, and no initial condition on vctrl, so vctrl starts from the preset that the logic applies through its bias wait. Once the logic has declared lock and 8 more cycles have passed, a copy of the source delayed by 30 degrees is switched in while both copies sit at the same level. The bench takes the phase error of each of the next 24 cycles less its mean over the five before the step, and prints the largest difference from the model's step response as a share of the step (`step_error_pct`), leaving out the step's own cycle.
+The `model_check` bench measures the same parameters at 800 MHz, then runs `benches/phase_step.sp`: the whole IP on transistors with the idle monitor and the logic in Icarus, started directly at the lock band with vctrl held at the model's lock point until the detector's release. The hold is the `loop` bench's preset switch, and it saves the hundred or so cycles that vctrl otherwise takes to come down from its operating point and the ringing that this long start leaves behind. Once the logic has declared lock and 8 more cycles have passed, a copy of the source delayed by 30 degrees is switched in while both copies sit at the same level. The bench takes the phase error of each of the next 24 cycles less its mean over the five before the step, and prints the largest difference from the model's response as a share of the step (`step_error_pct`), leaving out the step's own cycle.
 
-The reference edges reach the detector through the receiver and the duty-cycle corrector, which the model does not hold, and the corrector spreads the source's step over several cycles. The bench therefore also drives the model with the reference periods that the detector actually saw and prints that comparison as `step_error_tracked_pct`. Only `step_error_pct` is judged.
+The reference edges reach the detector through the receiver and the duty-cycle corrector, and the corrector spreads the source's step over several cycles and answers the line's own duty change. The bench therefore also runs `benches/model_front_step.sp`, the receiver, corrector and line with vctrl held at the lock point (the loop open), and measures two things there: the phase error after the same source step, and the error after a 20 mV step of vctrl at a buffered reference edge, which gives the line's taps with the corrector sensing `ph0` (`coupled_taps`). The model is then the plant with the pump near lock and those taps, driven by the open-loop error as its disturbance. The same with the line-alone taps is printed as `step_error_line_taps_pct`, and only `step_error_pct` is judged.
 
 ## Results
 
