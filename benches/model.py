@@ -313,6 +313,22 @@ def ramp_time(time, driver, driven, driver_level, driven_level, since):
     return float(np.mean(delays))
 
 
+def settling_tau(time, wave, start, period):
+    """Time from `start` for the period average of a wave to make 63% of its change to its mean over the last ten periods."""
+    step = np.median(np.diff(time))
+    window = max(int(round(period / step)), 1)
+    average = np.convolve(wave, np.ones(window) / window, mode="same")
+    final = float(np.mean(wave[time >= time[-1] - 10 * period]))
+    initial = float(np.interp(start, time, wave))
+    if abs(final - initial) < 5e-3:
+        raise spice.SimulationError(f"the corrector's control moved by only {1e3 * (final - initial):.1f} mV after its release")
+    share = (average - initial) / (final - initial)
+    inside = np.flatnonzero((time > start + period) & (time < time[-1] - period) & (share >= 1 - np.exp(-1)))
+    if not len(inside):
+        raise spice.SimulationError("the corrector's control never made 63% of its change")
+    return float(time[inside[0]] - start)
+
+
 def comparator_timing(freqs, density, referred, slew, clock):
     """Timing-error density of a stage switched by a ramp: its output noise over its gain times the ramp's slew.
 
@@ -337,7 +353,7 @@ def front_sources(found, rows, waves, freq_mhz):
     period = 1 / clock
     time = waves["time"]
     since = time[-1] - 10 * period
-    needed = ("rx_bias", "amp_trip", "slow_trip", "skew_trip", "vctl_cycle", "i_slow_dn", "i_slow_up")
+    needed = ("rx_bias", "amp_trip", "slow_trip", "skew_trip", "vctl_cycle", "release_time", "i_slow_dn", "i_slow_up")
     if any(name not in rows for name in needed):
         raise spice.SimulationError(f"the noise run lacks one of {needed}")
 
@@ -371,15 +387,18 @@ def front_sources(found, rows, waves, freq_mhz):
         ramps.append(2 * (white / 2 * ramp / current ** 2) / clock + ramp ** 2 * np.maximum(noise - white, 0) / current ** 2)
     corrector = corrector + max(ramps, key=lambda density: float(np.trapezoid(density, freqs)))
 
-    # integrator's input noise as a duty error, half of it on each edge
+    # Integrator's input noise as a duty error, half of it on each edge. The corrector's own loop passes
+    # it only below its bandwidth, taken from its settling after the release as a first-order pole.
+    tau = settling_tau(time, waves[names[7]], rows["release_time"], period)
     _, _, referred = spectrum("dcc_integrator")
-    corrector = corrector + (referred * period / (2 * rows["vdd"])) ** 2
+    corrector = corrector + (referred * period / (2 * rows["vdd"])) ** 2 / (1 + (2 * np.pi * freqs * tau) ** 2)
     print(f"rx_input_slew_v_per_ns = {input_slew * 1e-9:.3f}")
     print(f"rx_amp_slew_v_per_ns = {amp_slew * 1e-9:.3f}")
     print(f"dcc_slow_slew_v_per_ns = {slow_slew * 1e-9:.3f}")
     print(f"dcc_skew_slew_v_per_ns = {skew_slew * 1e-9:.3f}")
     print(f"dcc_ramp_ps = {ramp * 1e12:.1f}")
     print(f"dcc_vctl_cycle = {rows['vctl_cycle']:.4f}")
+    print(f"dcc_loop_tau_ns = {tau * 1e9:.2f}")
     return [("receiver", freqs, receiver, "input"), ("corrector", freqs, corrector, "input")]
 
 
@@ -554,7 +573,7 @@ def run_noise(blocks, params, pumps, taps, buffer_ps, record, held):
     front = points(log, "vctl_cycle", key="front")[0]
     front["vdd"] = blocks.vdd
     waves = np.genfromtxt(blocks.folder / "front.txt", names=True, deletechars="")
-    if waves.size < 1000 or len(waves.dtype.names) != 7:
+    if waves.size < 1000 or len(waves.dtype.names) != 8:
         raise spice.SimulationError("front.txt is short or lacks a column")
     for point, (freq, (local, band, vctrl)) in enumerate(zip(held, locks)):
         row = currents.get(point)

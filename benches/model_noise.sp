@@ -1,5 +1,5 @@
 Noise of the receiver, the corrector, the starving currents, the line bias, the pump and an output buffer
-.param sense=1k freq_mhz=800 vdiff_pp=0.4 vcm=0.9 settle_time=120n
+.param sense=1k freq_mhz=800 vdiff_pp=0.4 vcm=0.9 settle_time=120n release_time=5n
 .param period={1e-6/freq_mhz} edge=50p
 * KLU breaks .noise, so this deck keeps the default solver.
 .option klu=0
@@ -63,7 +63,7 @@ rfp src_p clk_p 50
 rfn src_n clk_n 50
 cfp clk_p 0 30f
 cfn clk_n 0 30f
-vfhold fhold 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+vfhold fhold 0 pwl(0 {vdd} {release_time} {vdd} {release_time+100p} 0)
 xfrx clk_p clk_n rx_out vdd 0 clock_rx
 xfdcc rx_out fph0 fhold nbias ck_in vdd 0 dcc
 xfbuf ck_in fph0 vdd 0 out_buffer
@@ -112,6 +112,7 @@ xdcce zero dcce_ph0 zero nbias dcce_out vdd 0 dcc
 .csparam period={period}
 .csparam supply={vdd}
 .csparam settle_time={settle_time}
+.csparam release_time={release_time}
 
 .control
 set num_threads=1
@@ -154,50 +155,59 @@ foreach level 0.9
 end
 
 * receiver and corrector over the last ten cycles of their own loop
+* Each figure is kept in a string variable, because a vector belongs to its analysis's plot and
+* the next analysis hides it.
 destroy all
 let finish = settle_time
 let step = period/100
 tran $&step $&finish 0 $&step
 let from = finish - 10*period
 meas tran vctl_cycle avg v(xfdcc.vctl) from=$&from to=$&finish
+set vctl_cycle = "$&vctl_cycle"
 let input_diff = v(xfrx.in_p) - v(xfrx.in_n)
 set wr_singlescale
 set wr_vecnames
-wrdata front.txt input_diff v(xfrx.amp) v(rx_out) v(xfdcc.slow) v(xfdcc.skew) v(ck_in)
-echo "front = 0 vctl_cycle = $&vctl_cycle"
-alter vcctla dc = $&vctl_cycle
-alter vcctlb dc = $&vctl_cycle
+wrdata front.txt input_diff v(xfrx.amp) v(rx_out) v(xfdcc.slow) v(xfdcc.skew) v(ck_in) v(xfdcc.vctl)
+echo "front = 0 vctl_cycle = $vctl_cycle release_time = $&release_time"
+alter vcctla dc = $vctl_cycle
+alter vcctlb dc = $vctl_cycle
 
 * trip of each stage from a sweep of its input
 dc irtrip -2u 2u 5n
 meas dc rx_bias when v(rxa_out)=$&half
+set rx_bias = "$&rx_bias"
 dc vramp 0 $&supply 2m
 meas dc amp_trip when v(rxb_out)=$&half
+set amp_trip = "$&amp_trip"
 dc vcslow 0 $&supply 2m
 meas dc slow_trip when v(xdcca.skew)=$&half
+set slow_trip = "$&slow_trip"
 dc vcskew 0 $&supply 2m
 meas dc skew_trip when v(xdccb.sharp)=$&half
-echo "front = 0 rx_bias = $&rx_bias amp_trip = $&amp_trip slow_trip = $&slow_trip skew_trip = $&skew_trip"
-alter irtrip dc = $&rx_bias
-alter vramp dc = $&amp_trip
-alter vcslow dc = $&slow_trip
-alter vcskew dc = $&skew_trip
+set skew_trip = "$&skew_trip"
+echo "front = 0 rx_bias = $rx_bias amp_trip = $amp_trip slow_trip = $slow_trip skew_trip = $skew_trip"
+alter irtrip dc = $rx_bias
+alter vramp dc = $amp_trip
+alter vcslow dc = $slow_trip
+alter vcskew dc = $skew_trip
 
 * integrator, coarse then fine, because its gain from ph0 to vctl is that of an open amplifier
 let low = half - 0.2
 let high = half + 0.2
 dc vcph0 $&low $&high 1m
-meas dc ph0_coarse when v(xdcce.vctl)=$&vctl_cycle
-let low = ph0_coarse - 2m
-let high = ph0_coarse + 2m
-dc vcph0 $&low $&high 2u
-meas dc ph0_hold when v(xdcce.vctl)=$&vctl_cycle
-alter vcph0 dc = $&ph0_hold
+meas dc ph0_coarse when v(xdcce.vctl)=$vctl_cycle
+set ph0_coarse = "$&ph0_coarse"
+let low = $ph0_coarse - 2m
+let high = $ph0_coarse + 2m
+dc vcph0 $&low $&high 10u
+meas dc ph0_hold when v(xdcce.vctl)=$vctl_cycle
+set ph0_hold = "$&ph0_hold"
+alter vcph0 dc = $ph0_hold
 op
 let i_slow_dn = (half - v(xdccc.slow))/sense
 let i_slow_up = (v(xdccd.slow) - half)/sense
 let vctl_hold = v(xdcce.vctl)
-echo "front = 0 ph0_hold = $&ph0_hold vctl_hold = $&vctl_hold i_slow_dn = $&i_slow_dn i_slow_up = $&i_slow_up"
+echo "front = 0 ph0_hold = $ph0_hold vctl_hold = $&vctl_hold i_slow_dn = $&i_slow_dn i_slow_up = $&i_slow_up"
 
 set kinds = ( rx_input rx_inverter dcc_edge dcc_sharp dcc_slow_dn dcc_slow_up dcc_integrator )
 set outputs = ( "v(xrxa.amp)" "v(rxb_out)" "v(xdcca.skew)" "v(xdccb.sharp)" "v(xdccc.slow)" "v(xdccd.slow)" "v(xdcce.vctl)" )

@@ -471,6 +471,17 @@ def test_comparator_timing_known_answer():
     assert bench.comparator_timing(freqs, density, referred, 2e9, 800e6)[0] == pytest.approx(timing[0] / 4, rel=1e-6)
 
 
+def test_settling_tau_known_answer():
+    bench = load_bench()
+    time = np.arange(0, 120e-9, 5e-12)
+    # 12 ns from 0.9 V towards 0.6 V after a release at 5 ns, with a ripple at the clock
+    wave = np.where(time < 5e-9, 0.9, 0.6 + 0.3 * np.exp(-(time - 5e-9) / 12e-9)) + 0.01 * np.sin(2 * np.pi * 8e8 * time)
+    assert bench.settling_tau(time, wave, 5e-9, 1.25e-9) == pytest.approx(12e-9, rel=0.05)
+    assert bench.settling_tau(time, 1.5 - wave, 5e-9, 1.25e-9) == pytest.approx(12e-9, rel=0.05)
+    with pytest.raises(spice.SimulationError):
+        bench.settling_tau(time, np.full_like(time, 0.9), 5e-9, 1.25e-9)
+
+
 def test_block_shares_sum_sources_and_refuse_strays():
     bench = load_bench()
     shares = bench.block_shares({"line": 0.3, "dummy": 0.4, "receiver": 1.0})

@@ -82,9 +82,9 @@ The receiver and the duty-cycle corrector sit between the pads and every phase, 
 | corrector threshold adjuster | at `skew`, `slow` driven at the adjuster's trip, `vctl` at its value over the cycle | the slew of the slowed edge |
 | corrector sharpening inverter | at `sharp`, `skew` driven at its trip | the slew of `skew` |
 | slowed edge | current noise of the node held at mid-supply, as for a line stage, for its ramp time to the adjuster's trip | its current, the noisier direction |
-| corrector integrator | input-referred noise at `ph0`, with `vctl` held at its cycle value | a duty error, T/(2·vdd) a volt, half of it on each edge |
+| corrector integrator | input-referred noise at `ph0`, with `vctl` held at its cycle value | a duty error, T/(2·vdd) a volt, half of it on each edge, passed below the corrector loop's bandwidth |
 
-A stage's noise above half the clock frequency folds into the band as a flat floor. The integrator's noise is not filtered by the corrector's own loop here, which overstates it at high offsets.
+A stage's noise above half the clock frequency folds into the band as a flat floor. The corrector's loop is taken as a single pole, with the time constant at which its control makes 63% of its change after the release in the same transient. Above that bandwidth the integrator's input-referred noise rises as its gain falls, and passing it unfiltered would count 3.8 ps at ss that never reaches an edge.
 
 | Block | Source | Path to the output |
 |---|---|---|

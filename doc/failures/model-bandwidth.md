@@ -1,7 +1,11 @@
-# Loop bandwidth below 15 MHz at every corner
+# Loop bandwidth above 50 MHz once the model follows the loop
 
-This one is open. The `model` bench at each corner gives the loop gain a = Icp·K_DL/C at the lock point of 600, 700 and 800 MHz, and from it the bandwidth. With the line, pump and windows of this version the bandwidth is 8.7 to 8.9 MHz at tt, 6.0 to 6.8 MHz at ss and 10.2 to 11.6 MHz at ff, against 15 to 50 MHz (`signoff sim signoff/quad_dll.toml model --corner tt`, and the same at ss and ff).
+This one is open. Until this version the model took the pump's current at 100 ps of lead and a first-order loop, and gave 18.9 to 40.9 MHz over the corners, inside the 15 to 50 MHz row. Near lock (5 to 20 ps of lead) the detector and pump give about 1.6 to 1.7 times the charge per ps that they give at 100 ps (at tt, 95 to 106 uA against 58 to 63 uA, `model_pump.sp`), and the line answers a vctrl step over several edges (taps of about 0.23, 0.47, 0.19 and 0.07 at tt, 800 MHz, line alone). With both in the model the loop peaks, and the −3 dB point moves well above the first-order figure.
 
-The band search walks up from band 0 and stops at the first band whose delay at the low threshold reaches the period, so every lock point lands in the bottom tenth of the control window, 0.60 to 0.68 V. The line's delay gain there is 840 to 1970 ps/V, and with 51 to 67 uA of pump current on 0.95 to 1.20 pF the loop removes only 0.046 to 0.110 of the phase error a cycle, where 15 MHz at 800 MHz needs about 0.12.
+| Run | Corner | Small-signal a at 600, 700, 800 MHz | Overshoot | Bandwidth |
+|---|---|---|---|---|
+| `signoff sim signoff/quad_dll.toml model --corner tt`, taps of the line without the replica | tt | 0.483, 0.391, 0.341 | 13.7, 10.3, 9.1% | 84.3, 78.5, 77.7 MHz |
 
-The fix belongs to the pump and the loop capacitor, whose ratio Icp/C must rise about three times, or to the band plan, so that lock sits where the line's gain is higher. The earlier note on the bias pole shows that a smaller capacitor rang against `line_bias` at 600 MHz with the first line, so any change must be checked with the `loop` bench at 600 MHz as well. No attempt has been made on the circuits from the model's side, and the row stays pending. Its worst figure is 6.0 MHz at ss and 800 MHz.
+The loop that the transistors show agrees: in the `model_check` run at tt it overshoots a 30 degree step by a third and rings with a period of about 14 cycles (doc/failures/loop-overshoot.md).
+
+The fix is in the pump and the loop capacitor, which belong to the pump's redesign. The model bench prints the window of Icp/C (near lock, over the loop capacitor) that keeps every lock frequency of a corner at or below 5% overshoot and inside 15 to 50 MHz, beside today's value. At tt that window is 0.081 to 0.189 V/ns against 0.277 V/ns today, so Icp/C must come down to between about 0.3 and 0.7 times its present value. The row stays pending with its figures until the pump is redesigned.

@@ -1,15 +1,19 @@
-# Phase step against the model misses at tt and ss
+# Phase step against the model
 
-This one is open. The `model_check` bench starts the whole IP with the logic's direct start at the band that the line alone gives, with no initial condition on vctrl, steps the source by 30 degrees once the logic has declared lock, and compares the phase error of the next 30 cycles with the model's first-order step response. Three runs were made at tt, 800 MHz (`signoff sim signoff/quad_dll.toml model_check --corner tt`).
+This one is open at ss. The `model_check` bench steps the source by 30 degrees once the logic has declared lock on transistors and compares the phase error of the next 24 cycles with the model. The first version compared it with a first-order loop and missed by 39.7% at tt, 104.2% at ss and 24.5% at ff in the sign-off run, because the transistor loop overshoots and rings and the corrector spreads the step over several reference edges.
 
-| Run | Cycles | Step taken | step_error_pct | CPU |
-|---|---|---|---|---|
-| 1 | 140 | at the first quiet instant after lock detect | no figure, the run ended one cycle after the step | 9.1 min |
-| 2 | 200 | the same | 24.3 | 12.9 min |
-| 3 | 240 | 24 cycles after lock detect | 21.5 | 10.8 min |
+The model now carries three things that the transistors showed:
 
-Today's sequencer goes from its bias wait straight to settling on a direct start and never asserts `pump_preset`, so vctrl starts from the operating point (1.49 V at tt in the first two runs, 0.87 V at the release in the third, after the line had changed), and lock came about 130 cycles after the start. The run therefore cannot yet show that the preset lies inside the window, and it costs twice the 5 CPU-minutes that the bench may take. In run 2 the phase error was still falling from +18 ps towards the pump's hold error when the step came, and that drift was read as response, so run 3 waits 24 cycles after lock detect, as the `loop` bench does before it measures.
+1. the line's answer to a vctrl step over several edges and the pump's charge per ps near lock, which make the loop ring,
+2. the open-loop answer of the receiver, corrector and line to the same source step (`model_front_step.sp`, loop open with vctrl held), which the plant takes as its disturbance (at tt, -87.0, -17.0, -14.8 and -12.1 ps on the step's cycle and the next three),
+3. the line's answer to vctrl measured in the same deck with the corrector sensing `ph0`, because the corrector answers the line's own duty change and adds a long tail to the taps (at tt its overshoot with the small-signal a is 25.2% against 16.7% with the line alone).
 
-Run 3 shows two things that the first-order model leaves out. The reference edges reach the detector through the receiver and the duty-cycle corrector, and they took the 104 ps step as 87 ps in the step's own cycle followed by 4, 14, 14, 6 and 7 ps in the next five, because the corrector answers the one long low phase. The line also ran about 15 ps short in the cycle after the long period, so the error went to -16 ps where the model gives +6 ps. After that the transistors ring with a period of about 20 cycles and a peak of +23 ps, which a first-order loop cannot do. Driven by the reference edges that the detector actually saw, the model comes within 16.8% of the step (`step_error_tracked_pct`), so most of the miss is the corrector's answer to the step, and the rest the ring.
+The whole IP now starts with vctrl held at the model's lock point until the release, as the `loop` bench does, instead of coming down from the operating point. Lock came 32 cycles after the release instead of 56, and the run ended at 149 ns instead of 178.
 
-At ff the same bench met the row with 18.2% (7.7% on the reference edges) at 11.7 CPU-minutes. At ss the first run ended one cycle short of the 30, because the step takes longer to reach `t0` there, so the deck now runs 36 cycles after the switch. The second ss run gave 38.9% (25.0% on the reference edges) at 8.3 CPU-minutes: the reference edges took the step as 85 ps and then 14, 12, 30, 13 and 15 ps more, and the error peaked at +35 ps eight cycles later. The next step is to give the model the corrector's step response and the line bias pole, both measured at the corner, rather than to judge the row on the reference edges.
+| Run at tt, 800 MHz | Start | Cycles settled after lock | step_error_pct | Line-alone taps | CPU |
+|---|---|---|---|---|---|
+| sign-off version, first-order model | vctrl from its operating point, error -454 ps at the release | 8 | 39.7 | | 6.0 min whole bench |
+| 1 | vctrl held at 0.605 V, error -13.7 ps at the release | 8 | 18.4 | 20.4 | 8.4 min whole bench, 2.0 min the transistor deck |
+| 2 (deck alone, same model) | the same | 40 | 24.1 | 24.2 | 2.5 min the transistor deck |
+
+The step's figures are not settled to 0.5 ps. Between runs 1 and 2 they moved by up to 10.1 ps, and the error before the step by 3.5 ps. The loop does not settle to a fixed error after lock. It wanders by about 5 ps over 20 to 40 cycles with the 14-cycle ring that the step also excites, and the two runs already part before the step, where their decks differ only in the run's length, so the wander is that of a lightly damped loop rather than of the start. The bench keeps the short wait, because a longer one does not converge and costs more, and the row's figure at tt lies between 18.4 and 24.1% depending on it. The cure is the loop's own damping, which belongs to the pump's and the corrector's redesign (doc/failures/loop-overshoot.md).
