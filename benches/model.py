@@ -570,7 +570,9 @@ def run_noise(blocks, params, pumps, taps, buffer_ps, record, held):
     log = blocks.run("model_noise.sp", "noise", {"sense": f"{SENSE_OHM:g}"}, {"foreach level": f"foreach level {levels}"})
     currents = {row["point"]: row for row in points(log, "i_dn")}
     found = spectra(log)
-    front = points(log, "vctl_cycle", key="front")[0]
+    front_log = blocks.run("model_noise_front.sp", "noise_front", {"sense": f"{SENSE_OHM:g}"})
+    found.update(spectra(front_log))
+    front = points(front_log, "vctl_cycle", key="front")[0]
     front["vdd"] = blocks.vdd
     waves = np.genfromtxt(blocks.folder / "front.txt", names=True, deletechars="")
     if waves.size < 1000 or len(waves.dtype.names) != 8:

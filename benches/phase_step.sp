@@ -1,6 +1,6 @@
 Closed loop on transistors from a preset band and control voltage, then a phase step of the input once locked
 .param freq_mhz=800 step_deg=30 vdd=1.8
-.param band_start=0 vctrl_start=0.9 cycles=160 before_step=8 after_step=27 steps=50
+.param band_start=0 vctrl_start=0.9 cycles=240 before_step=8 after_step=27 steps=50
 .param period={1e-6/freq_mhz} edge=50p vcm=0.9 vswing=0.2
 .param step_delay={period*step_deg/360}
 .option klu method=trap bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-10

@@ -48,8 +48,8 @@ The `model` bench measures every parameter at its corner with small decks of its
 | line taps h_k | `model_line_step.sp` | the line with its tap loads, the idle replica and the wires on the bias nodes, at each lock point, vctrl stepped by 40 mV at a buffered reference edge after ten periods, delay of each edge launched at `t0` from two before the step to sixteen after |
 | loop_cap_pf | `model_pump.sp` | a held pump with 10 uA for 2 ns |
 | pulse_min_ps, release_ps | `model_pump.sp` | width of the lagging output, and the detector's reset release after a reference edge |
-| noise densities | `model_noise.sp` | `.noise` of starved nodes, buffer nodes and the pump, each held at mid-supply by a noiseless 1 kΩ sense resistor, at each lock point, and of each receiver and corrector stage at its trip (slow corner only) |
-| slews of the receiver and corrector | `model_noise.sp` | the receiver and corrector in their own loop through an output buffer at 800 MHz, 0.4 V peak-to-peak differential with 50 ps edges, the last ten cycles of 120 ns |
+| noise densities | `model_noise.sp`, `model_noise_front.sp` | `.noise` of starved nodes, buffer nodes and the pump, each held at mid-supply by a noiseless 1 kΩ sense resistor, at each lock point, and of each receiver and corrector stage at its trip (slow corner only) |
+| slews of the receiver and corrector | `model_noise_front.sp` | the receiver and corrector in their own loop through an output buffer at 800 MHz, 0.4 V peak-to-peak differential with 50 ps edges, the last ten cycles of 120 ns |
 
 The line model fits ln D against vctrl with a monotone cubic for every band measured at three or more points. A band measured at one or two points takes the shape of the nearest fitted band through its own points, and a band not measured is interpolated from its neighbours. Points closer than 10 mV are averaged first.
 
