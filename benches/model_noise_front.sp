@@ -130,9 +130,9 @@ echo "front = 0 ph0_hold = $ph0_hold vctl_hold = $&vctl_hold i_slow_dn = $&i_slo
 set kinds = ( rx_input rx_inverter dcc_edge dcc_sharp dcc_slow_dn dcc_slow_up dcc_integrator )
 set outputs = ( "v(xrxa.amp)" "v(rxb_out)" "v(xdcca.skew)" "v(xdccb.sharp)" "v(xdccc.slow)" "v(xdccd.slow)" "v(xdcce.vctl)" )
 set inputs = ( vrp vramp vcslow vcskew vcslow vcslow vcph0 )
-let kind = 1
-while kind le 7
-  noise $outputs[$&kind] $inputs[$&kind] dec 5 1e4 1e10
+* The counter is a string variable, because each noise analysis makes a new current plot.
+foreach kind 1 2 3 4 5 6 7
+  noise $outputs[$kind] $inputs[$kind] dec 5 1e4 1e10
   setplot previous
   let count = length(frequency)
   let row = 0
@@ -140,11 +140,10 @@ while kind le 7
     let at = frequency[row]
     let density = onoise_spectrum[row]
     let referred = inoise_spectrum[row]
-    echo "spectrum = 0 kind = $kinds[$&kind] freq = $&at density = $&density"
-    echo "spectrum = 0 kind = $kinds[$&kind]_in freq = $&at density = $&referred"
+    echo "spectrum = 0 kind = $kinds[$kind] freq = $&at density = $&density"
+    echo "spectrum = 0 kind = $kinds[$kind]_in freq = $&at density = $&referred"
     let row = row + 1
   end
-  let kind = kind + 1
 end
 .endc
 .end
