@@ -27,6 +27,7 @@ SMALL_LEADS_PS = (20, 5)
 OVERSHOOT_MAX_PCT = 5.0
 BANDWIDTH_MHZ = (15.0, 50.0)
 SENSE_OHM = 1000.0
+FRONT_MHZ = 800.0
 BLOCKS = {"receiver": ("receiver",), "corrector": ("corrector",), "line": ("line", "dummy"), "bias": ("line_bias",),
           "pump": ("pump",), "buffers": ("output_buffer", "reference_buffer")}
 NUMBER = re.compile(rf"^{spice.NUMBER}$")
@@ -351,8 +352,10 @@ def front_sources(found, rows, waves, freq_mhz):
     """
     clock = freq_mhz * 1e6
     period = 1 / clock
+    # the receiver and corrector's own loop runs at FRONT_MHZ, whatever the lock frequency
+    front_period = 1e-6 / FRONT_MHZ
     time = waves["time"]
-    since = time[-1] - 10 * period
+    since = time[-1] - 10 * front_period
     needed = ("rx_bias", "amp_trip", "slow_trip", "skew_trip", "vctl_cycle", "release_time", "i_slow_dn", "i_slow_up")
     if any(name not in rows for name in needed):
         raise spice.SimulationError(f"the noise run lacks one of {needed}")
@@ -389,7 +392,7 @@ def front_sources(found, rows, waves, freq_mhz):
 
     # Integrator's input noise as a duty error, half of it on each edge. The corrector's own loop passes
     # it only below its bandwidth, taken from its settling after the release as a first-order pole.
-    tau = settling_tau(time, waves[names[7]], rows["release_time"], period)
+    tau = settling_tau(time, waves[names[7]], rows["release_time"], front_period)
     _, _, referred = spectrum("dcc_integrator")
     corrector = corrector + (referred * period / (2 * rows["vdd"])) ** 2 / (1 + (2 * np.pi * freqs * tau) ** 2)
     print(f"rx_input_slew_v_per_ns = {input_slew * 1e-9:.3f}")
@@ -570,7 +573,7 @@ def run_noise(blocks, params, pumps, taps, buffer_ps, record, held):
     log = blocks.run("model_noise.sp", "noise", {"sense": f"{SENSE_OHM:g}"}, {"foreach level": f"foreach level {levels}"})
     currents = {row["point"]: row for row in points(log, "i_dn")}
     found = spectra(log)
-    front_log = blocks.run("model_noise_front.sp", "noise_front", {"sense": f"{SENSE_OHM:g}"})
+    front_log = blocks.run("model_noise_front.sp", "noise_front", {"sense": f"{SENSE_OHM:g}", "freq_mhz": FRONT_MHZ})
     found.update(spectra(front_log))
     front = points(front_log, "vctl_cycle", key="front")[0]
     front["vdd"] = blocks.vdd
@@ -882,8 +885,8 @@ def plot(folder, output):
         axes.set_ylabel("timing error density (ps$^2$/Hz)")
         axes.grid(True, which="both", linewidth=0.3)
         axes.legend(fontsize=6)
-        axes.set_title(f"Added jitter at the output by block, {freq} MHz, model at {record['corner']} "
-                       "(estimate from .noise)", fontsize=8)
+        axes.set_title(f"Added jitter by block, {freq} MHz, model at {record['corner']}, estimate from .noise",
+                       fontsize=8)
         figure.tight_layout()
         figure.savefig(pathlib.Path(output) / "phase_noise.png")
 

@@ -110,20 +110,26 @@ The reference edges reach the detector through the receiver and the duty-cycle c
 
 ## Results
 
-These figures are from the model, with every parameter taken from the schematic's block decks at the same corner, in the `model` and `model_check` runs of the sign-off run that `.ci/run` made on this version. The step comparison is from `signoff sim signoff/quad_dll.toml model_check` at each corner, the whole IP on transistors. At tt the bench printed only `step_error_pct`, and the figure on the reference edges was taken from the same run's waveforms with the bench's present code. Where three values are given, they are for 600, 700 and 800 MHz.
+These figures are from the model, with every parameter taken from the schematic's block decks at the same corner, in `signoff sim signoff/quad_dll.toml model` and `model_check` runs of this version at each corner. The step comparison runs the whole IP on transistors. Where three values are given, they are for 600, 700 and 800 MHz, and a is the small-signal gain near lock.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lock band | 4, 2, 1 | 2, 1, 0 | 6, 4, 3 | |
-| Loop gain a | 0.281, 0.231, 0.202 | 0.213, 0.175, 0.138 | 0.339, 0.305, 0.239 | |
-| Bandwidth | 31.7, 29.4, 28.8 MHz | 23.0, 21.5, 18.9 MHz | 40.1, 40.9, 34.9 MHz | 15 to 50 MHz |
+| Line taps at 800 MHz | 0.13, 0.35, 0.23, 0.12, 0.08, 0.03, 0.04, 0.02 | 0.10, 0.31, 0.22, 0.13, 0.10, 0.05, 0.03, 0.06 | 0.19, 0.39, 0.22, 0.11, 0.05, 0.02, 0.01, 0.01 | |
+| Pump near lock and at 100 ps of lead | 96 to 107 uA, 55 to 63 uA | 98 uA, 62 to 67 uA | 94 uA, 52 to 54 uA | |
+| Loop gain a | 0.488, 0.393, 0.343 | 0.324, 0.265, 0.209 | 0.604, 0.542, 0.424 | |
+| Overshoot after a release | 27.0, 21.4, 21.4% | 13.7, 11.9, 9.9% | 30.4, 28.6, 22.7% | |
+| Ring period | 11.4, 14.3, 16.2 cycles | 16.2, 19.1, 23.5 cycles | 9.8, 11.4, 13.1 cycles | |
+| Bandwidth | 76.4, 70.9, 70.0 MHz | 52.6, 50.8, 46.0 MHz | 92.3, 93.9, 89.0 MHz | 15 to 50 MHz |
+| Icp/C near lock, today | 0.279 V/ns | 0.258 V/ns | 0.307 V/ns | |
+| Icp/C for 5% and 15 to 50 MHz at every frequency | 0.076 to 0.159 V/ns | 0.107 to 0.184 V/ns | 0.068 to 0.145 V/ns | |
 | Static phase error | -5.0, -6.7, -6.7 ps | -12.2 ps | -5.4 ps | |
-| Cold start to lock | 0.93, 0.49, 0.28 us | 0.54, 0.30, 0.13 us | 1.31, 0.82, 0.58 us | 20 us |
-| Added random jitter (estimate) | not run | 1.57, 1.37, 1.36 ps | not run | 2 ps at ss |
-| W, early and late | 46, 46 ps | 88, 94 ps | 46, 46 ps | |
-| Chosen K, M, L | 3, 3, 11 | 3, 3, 3 | 3, 3, 11 | |
-| Step against the model, 800 MHz | 21.5% (16.8% on the reference edges) | 38.9% (25.0% on the reference edges) | 18.2% (7.7% on the reference edges) | 20% |
+| Cold start to lock | 0.92, 0.46, 0.29 us | 0.54, 0.30, 0.13 us | 1.31, 0.80, 0.55 us | 20 us |
+| Added random jitter (estimate) | not run | 1.71, 1.50, 1.48 ps | not run | 2 ps at ss |
+| Step against the model, 800 MHz | 18.4% (21.0% with the line-alone taps) | no figure, lock never declared | 8.6% (9.5%) | 20% |
 
-In an earlier ss run of the `model` bench, on the same line and bias, the line stages gave about 1.0 ps of the added jitter and their bias about 0.7 ps, the dummy stage 0.5 to 0.6 ps, and the buffers and the pump less than 0.2 ps each. The plots `doc/plots/phase_noise.png` (800 MHz) and `doc/plots/jitter_transfer.png` come from the model record of the ss `model` run of the sign-off run (`build/venv/bin/python benches/model.py plot FOLDER doc/plots`, with FOLDER that run's folder).
+At tt the loop needs Icp/C of 0.076 to 0.159 V/ns and has 0.279, and a single value for all three corners would have to lie between 0.107 and 0.145 V/ns, about 0.4 to 0.5 times today's. The sizing window is that of a, so a pump whose current tracks the line's delay gain (self-biased) would leave more room.
 
-With 15 ps rms of input jitter and W = 46 ps (the W that the model's own flag deck measures at ff; the lock_window bench gives 26 ps there), a logic sample carries a phase flag 2.4% of the time, so L = 11 is the shortest run that jitter alone gives less than once in ten years. The logic's L of 20 meets that, but with the smaller W of the lock_window bench the choice should be made again.
+The added jitter at ss shares out as follows (600, 700, 800 MHz): line stages and dummy 1.29, 1.13, 1.13 ps, their bias 0.89, 0.74, 0.70 ps, corrector 0.53, 0.50, 0.48 ps, pump 0.40, 0.39, 0.37 ps, buffers 0.18, 0.18, 0.17 ps and receiver 0.07 ps. Most of the corrector's share is the slowed edge's own current noise (about 0.4 ps), and the receiver's is small because the benches' 50 ps source edges are steep. These ss figures were computed by the bench's own code from the two noise decks' logs, because under `signoff sim` the receiver and corrector deck stalled in gmin stepping of a DC sweep where the same deck run by ngspice from the same script outside signoff finished in 45 s. The plots `doc/plots/phase_noise.png` (800 MHz, by block) and `doc/plots/jitter_transfer.png` come from that ss record (`build/venv/bin/python benches/model.py plot FOLDER doc/plots`).
+
+With 15 ps rms of input jitter and W = 46 ps (the W that the model's own flag deck measures at ff; the lock_window bench gives 26 ps there), a logic sample carries a phase flag 3.7% of the time, so L = 12 is the shortest run that jitter alone gives less than once in ten years. The logic's L of 20 meets that, but with the smaller W of the lock_window bench the choice should be made again.
