@@ -4,7 +4,7 @@
 * Icp is set in steps of 20 uA, the replica's current. Each step is four
 * up source units (xpsrc*, 5 uA each), two dn sink units (xnsink*, 10 uA
 * each), one unit in each cascode and one switch unit in each of the eight
-* steering switches. The loop capacitor is set by the count of 0.25 pF
+* steering switches. The loop capacitor is set by the count of 0.35 pF
 * units (xcloop*).
 
 * tail bias, 5 uA a unit
@@ -249,11 +249,12 @@ xpdiv_v divmid preset_n vctrl vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=
 xndiv_d divmid preset_n dummy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdiv_d divmid preset dummy vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* loop capacitor, one unit of about 0.25 pF
-* With 56 uA it gives Icp/C of about 0.18 V/ns, so the loop removes 0.16 to 0.38 of the
-* phase error a cycle over the line's delay gain at lock (0.9 to 2.1 ns/V, 600 to 800 MHz,
-* every corner), which keeps the bandwidth inside 15 to 50 MHz.
-xcloop1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* loop capacitor, two units of about 0.35 pF
+* The pump gives about 90 uA of charge a ps near lock, and the line answers a vctrl step over
+* three to four edges, so the loop needs Icp/C of about 0.08 to 0.15 V/ns for under 5% overshoot
+* and 15 to 50 MHz at every corner (model bench). Two units give about 0.12 V/ns.
+xcloop1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xcloop2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * estimated wire loads
 cw1 pgate vss 3f

@@ -299,3 +299,84 @@ has its fix and the run that covers it, or is marked pending with its item in
        behind a buffer shared in kind, with a centring range over the offset
        and mismatch.
      - pending: ``monitor`` rows and the mismatch sweep
+
+Review of the loop at the corners
+---------------------------------
+
+The loop after its corner work was read as a designer would at a review, with
+the line's measured answer to a ``vctrl`` step. Each case below has its fix and
+the run that covers it, or is marked pending with its item in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-11
+     - The loop lags about one cycle more than the detector's own, through
+       the line bias and its decoupling, but was sized and modelled as
+       first-order, with the pump taken at 100 ps of lead. Near lock the
+       small-signal gain was about 0.4 to 0.6 a cycle, with 20 to 30% of
+       overshoot.
+     - serious
+     - The model runs the sampled loop with the line's measured taps and the
+       pump's charge per ps at 5 and 20 ps of lead, and gives the overshoot,
+       the ring and the bandwidth from it. The loop capacitor is two 0.35 pF
+       units, for Icp/C of about 0.12 V/ns, inside the 0.08 to 0.15 V/ns that
+       the model asks for at every corner.
+     - ``bandwidth`` and ``model_agreement`` rows of the ``model`` and
+       ``model_check`` benches; ``tests/test_model.py`` (lagged first-order
+       loop, overshoot and ring period)
+   * - RV-12
+     - The loop gain spreads about 2.4 to 1 with corner, band and period,
+       because the pump's current is fixed while the line's delay gain is not.
+     - serious
+     - A self-biased pump that mirrors the line's starving current was built
+       in a copy and measured on the model bench. It widened the spread to 2.8
+       to 1, because the starving current at lock is highest where the delay
+       gain is already highest, so it is not in the design. A band-switched
+       loop capacitor needs the band code at the pump and is not built.
+     - pending: ``pump-gain-tracking`` (``doc/failures/pump-self-bias-gain.md``)
+   * - RV-13
+     - The corrector moved the detector's reference inside the loop's
+       bandwidth during acquisition, and at ss the two loops rang together.
+     - serious
+     - The corrector settles once with the detector held and is frozen, not
+       reset, from then until lock. It runs at its own speed again in lock,
+       because at one logic cycle in sixteen its frozen control drifted and
+       the duty fell below 48%.
+     - ``dcc_freeze_hold`` row of the ``dcc`` bench; ``loop`` rows; the
+       slower corrector in lock is pending (``review-corrector-in-lock``)
+   * - RV-14
+     - The pump's net charge at the minimum pulse is off by 3 to 5% at the
+       ends of the window, and its dummy node lags ``vctrl``.
+     - serious
+     - About ten steering variants were tried and recorded; none met the
+       rows at every corner with real rails, so the pump's switches are
+       unchanged.
+     - pending: ``pump_net_charge_low`` and ``pump_net_charge_high``
+       (``doc/failures/pump-steering-pairs.md``)
+   * - RV-15
+     - The detector was released with the corrector unsettled, every band
+       step and stall reset the corrector, and the search path never ran on
+       transistors.
+     - serious
+     - One settle with the detector held, a freeze across band steps and
+       stalls, the corrector sensing the detector's buffered reference, and a
+       stall that retries the same band. The ``loop`` bench has a case per
+       corner that searches from band 0.
+     - ``lock_search`` and ``lock_search_hold`` rows; logic bench case
+       ``stall_during_search``
+   * - RV-16
+     - The added jitter left out the receiver and the corrector.
+     - serious
+     - The noise bench runs the receiver and corrector at the cycle's bias
+       points of the slow corner, each source taken through its own edge's
+       slew, and the model sums every block from the pads to the phases.
+     - ``added_jitter`` row at ss, with each block's share printed by the
+       ``model`` bench
