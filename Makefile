@@ -2,7 +2,7 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/quad_dll.toml
 
-.PHONY: all build rtl synth test loop convergence signoff clean
+.PHONY: all build rtl synth test loop convergence monitor-convergence monitor-mismatch signoff clean
 
 all: build
 
@@ -59,6 +59,28 @@ convergence: build
 	-signoff sim $(CONFIG) $(CONVERGENCE_POINT)
 	cat $(LOOP_RUNS)/*/command.log > build/convergence/short.log
 	$(PYTHON) benches/convergence.py build/convergence/short.log build/convergence/reference.log
+
+# The monitor bench's step limit against four times as many steps, at one point with 200 comparisons
+# in each trim state; the comparison fails on a missing figure. The result is recorded in
+# doc/monitor_convergence.md.
+MONITOR_POINT := monitor --corner tt --at sigma_ps=10 --at comparisons=200
+MONITOR_RUNS := build/signoff/quad_dll.sim.monitor/spec/monitor
+
+monitor-convergence: build
+	mkdir -p build/monitor_convergence
+	-signoff sim $(CONFIG) $(MONITOR_POINT) --at steps=200
+	cat $(MONITOR_RUNS)/*/command.log > build/monitor_convergence/reference.log
+	-signoff sim $(CONFIG) $(MONITOR_POINT)
+	cat $(MONITOR_RUNS)/*/command.log > build/monitor_convergence/short.log
+	$(PYTHON) benches/monitor_convergence.py build/monitor_convergence/short.log build/monitor_convergence/reference.log
+
+# The monitor with the centring search at tt under ten mismatch seeds, two runs at a time; the
+# readings and failures replace the table at the end of doc/monitor_mismatch.md.
+MISMATCH_SEEDS := 1,2,3,4,5,6,7,8,9,10
+
+monitor-mismatch: build
+	-signoff sim -j 2 --out build/monitor_mismatch $(CONFIG) monitor --corner tt --at sigma_ps=10 --at mismatch_seed=$(MISMATCH_SEEDS)
+	$(PYTHON) benches/monitor_results.py record build/monitor_mismatch doc/monitor_mismatch.md
 
 signoff: build
 	signoff run $(CONFIG)

@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Jitter monitor on transistors: the replica against the main line, and the reading of a jittered clock."""
+
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from loop import Line, preset  # noqa: E402
+from quad_dll import driver, measure, monitor, spice  # noqa: E402
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+FREQ_MHZ = 800
+EDGE = 40e-12
+SETTLE_CYCLES = 8
+GAP_CYCLES = 8
+CENTRE_COMPARISONS = 100
+CENTRE_LOW, CENTRE_HIGH = 85, 115
+FIRST_CODE, FIRST_STEP = 16, 8
+RING_CYCLES = 6
+CODES = (1, 16, 31)
+
+
+def lock_point(folder, header, netlist, period):
+    """Band and vctrl at which the main line alone delays by one period, as the loop bench presets it."""
+    line = Line(folder, header, netlist, FREQ_MHZ)
+    band, vctrl, error_deg, _ = preset(line, period, 0.0)
+    print(f"band = {band}")
+    print(f"vctrl = {vctrl:.4f}")
+    print(f"line_error_ps = {error_deg / 360 * period * 1e12:.2f}")
+    return band, vctrl
+
+
+def replica(folder, header, netlist):
+    """Replica minus main line at the ends of the search's codes, and the ring's trim step against the path's."""
+    period = 1e-6 / FREQ_MHZ
+    band, vctrl = lock_point(folder, header, netlist, period)
+    params = {"freq_mhz": FREQ_MHZ, "band": band, "vctrl": f"{vctrl:.5f}"}
+    log = spice.run(spice.compose(BENCHES / "replica.sp", params, header, netlist), folder, "replica")
+    offsets = {(code, trim): spice.value(log, f"offset_code{code}_trim{trim}_ps") for code in CODES for trim in (0, 1)}
+    for code in CODES:
+        print(f"replica_code{code}_ps = {(offsets[code, 0] + offsets[code, 1]) / 2:.2f}")
+    print(f"replica_low_ps = {(offsets[CODES[0], 0] + offsets[CODES[0], 1]) / 2:.2f}")
+    print(f"replica_high_ps = {(offsets[CODES[-1], 0] + offsets[CODES[-1], 1]) / 2:.2f}")
+    path_step = offsets[16, 1] - offsets[16, 0]
+    ring_step = (spice.value(log, "ring_trim1_ps") - spice.value(log, "ring_trim0_ps")) / 2
+    print(f"path_step_ps = {path_step:.2f}")
+    print(f"ring_step_ps = {ring_step:.2f}")
+    print(f"ring_against_path_pct = {100 * (ring_step / path_step - 1):.2f}")
+    code_step = (offsets[CODES[-1], 0] - offsets[CODES[0], 0]) / (CODES[-1] - CODES[0])
+    print(f"code_step_ps = {code_step:.3f}")
+
+
+class Pair:
+    """The delay pair and comparator at one lock point, run on seeded jittered clocks."""
+
+    def __init__(self, folder, header, netlist, band, vctrl, sigma, seed, steps):
+        self.folder, self.header, self.netlist = folder, header, netlist
+        self.band, self.vctrl, self.sigma, self.seed, self.steps = band, vctrl, sigma, seed, steps
+        self.period = 1e-6 / FREQ_MHZ
+        self.runs = 0
+
+    def window(self, code, comparisons, vdd):
+        """Counts of 'r0 leads' over one window of comparisons in each trim state, and the drawn deviations."""
+        count = SETTLE_CYCLES + 2 * comparisons + GAP_CYCLES + 2
+        deviations = monitor.period_deviations(count, self.sigma, [self.seed, self.runs])
+        edges = monitor.rising_edges(deviations, self.period, self.period / 2)
+        trim_at = edges[SETTLE_CYCLES + comparisons + GAP_CYCLES // 2]
+        stop = edges[-1] + self.period / 2
+        params = {"freq_mhz": FREQ_MHZ, "band": self.band, "vctrl": f"{self.vctrl:.5f}", "code": code,
+                  "steps": self.steps, "stop": f"{stop:.6e}", "trim_at": f"{trim_at:.6e}"}
+        text = spice.compose(BENCHES / "monitor.sp", params, self.header, self.netlist)
+        points = monitor.clock_pwl(edges, vdd, EDGE)
+        source = "vclk src 0 pwl(\n" + "\n".join(f"+ {time:.6e} {volts:.4g}" for time, volts in points) + ")"
+        text, replaced = re.subn(r"(?m)^vclk .*$", lambda _: source, text, count=1)
+        if replaced != 1:
+            raise spice.SimulationError("the monitor deck has no clock source to replace")
+        name = f"window_{self.runs:02d}"
+        folder = self.folder / name
+        self.runs += 1
+        log = spice.run(text, folder, name)
+        waves = np.loadtxt(folder / "decisions.txt")
+        if waves.ndim != 2 or waves.shape[1] != 4 or len(waves) < 100:
+            raise measure.MeasureError(f"{name}: decisions.txt is short or lacks a column")
+        rises, found = monitor.decisions(waves[:, 0], waves[:, 1], waves[:, 3], vdd / 2)
+        judged = monitor.judged_periods(rises, edges)
+        low = (judged >= SETTLE_CYCLES) & (judged < SETTLE_CYCLES + comparisons)
+        start = SETTLE_CYCLES + comparisons + GAP_CYCLES
+        high = (judged >= start) & (judged < start + comparisons)
+        if np.count_nonzero(low) != comparisons or np.count_nonzero(high) != comparisons:
+            raise measure.MeasureError(f"{name}: {np.count_nonzero(low)} and {np.count_nonzero(high)} decisions "
+                                       f"in the windows, {comparisons} each expected")
+        steps = re.findall(rf"(?mi)^\s*accepted timepoints\s*=\s*({spice.NUMBER})", log)
+        if steps:
+            print(f"{name}_steps_per_cycle = {float(steps[-1]) / (stop / self.period):.1f}")
+        return int(found[low].sum()), int(found[high].sum()), deviations[judged[low | high]]
+
+    def centre(self, vdd):
+        """Centring code by the logic's search: 100-comparison windows until n1 + n2 is within 100 +- 15."""
+        code, step = FIRST_CODE, FIRST_STEP
+        while True:
+            n1, n2, _ = self.window(code, CENTRE_COMPARISONS, vdd)
+            total = n1 + n2
+            print(f"centring code {code}: n1 = {n1}, n2 = {n2}")
+            if CENTRE_LOW <= total <= CENTRE_HIGH:
+                return code, False
+            if step == 0:
+                return code, True
+            code = code - step if total > CENTRE_HIGH else code + step
+            step //= 2
+
+
+def ring_counts(folder, header, netlist, band, vctrl, code, vdd, steps):
+    """The logic's two ring counts from the ring periods of one run in each trim state."""
+    period = 1e-6 / FREQ_MHZ
+    params = {"freq_mhz": FREQ_MHZ, "band": band, "vctrl": f"{vctrl:.5f}", "code": code, "steps": steps}
+    spice.run(spice.compose(BENCHES / "monitor_ring.sp", params, header, netlist), folder, "ring")
+    counts = []
+    for trim in (0, 1):
+        waves = np.loadtxt(folder / f"ring_trim{trim}.txt")
+        if waves.ndim != 2 or waves.shape[1] != 2:
+            raise measure.MeasureError(f"ring_trim{trim}.txt lacks a column")
+        ring = monitor.ring_period(waves[:, 0], waves[:, 1], vdd / 2, RING_CYCLES, waves[-1, 0] / 3)
+        counts.append(monitor.ring_count(ring, period))
+        print(f"ring{trim + 1}_mhz = {1e-6 / ring:.3f}")
+        print(f"ring{trim + 1}_ps = {ring * 1e12:.3f}")
+    return counts
+
+
+def mismatch_header(header, folder):
+    """The corner's header, with the kit's mismatch switched on where a mismatch seed is asked.
+
+    The monitor under mismatch is a make target of its own rather than a row, so the bench draws its
+    samples by seed. The main line, the replica and the edge stages then all carry their own mismatch.
+    """
+    seed = os.environ.get("SIGNOFF_MISMATCH_SEED")
+    if not seed:
+        return header
+    text = pathlib.Path(header).read_text()
+    text, switched = re.subn(r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text)
+    text, seeded = re.subn(r"(?m)^\.option seed=\S+\s*$", f".option seed={int(float(seed))}", text)
+    if switched != 1 or seeded != 1:
+        raise spice.SimulationError("the corner's header has no mismatch switch or seed to set")
+    path = folder / "header_mismatch.spice"
+    path.write_text(text)
+    print(f"mismatch_seed = {int(float(seed))}")
+    return str(path)
+
+
+def reading(folder, header, netlist, vdd):
+    """The monitor's reading of a clock of the asked period jitter, against the jitter drawn."""
+    period = 1e-6 / FREQ_MHZ
+    sigma = float(spice.setting("SIGNOFF_SIGMA_PS")) * 1e-12
+    seed = int(float(os.environ.get("SIGNOFF_SEED") or 1))
+    steps = int(float(os.environ.get("SIGNOFF_STEPS") or 50))
+    comparisons = int(float(os.environ.get("SIGNOFF_COMPARISONS") or driver.COMPARISONS))
+    header = mismatch_header(header, folder)
+    band, vctrl = lock_point(folder, header, netlist, period)
+
+    pair = Pair(folder, header, netlist, band, vctrl, sigma, seed, steps)
+    code, missed = pair.centre(vdd)
+    print(f"centre_code = {code}")
+    print(f"centre_missed = {int(missed)}")
+    n1, n2, drawn = pair.window(code, comparisons, vdd)
+    print(f"n1 = {n1}")
+    print(f"n2 = {n2}")
+    (ring1, overflow1), (ring2, overflow2) = ring_counts(folder, header, netlist, band, vctrl, code, vdd, steps)
+    print(f"ring1 = {ring1}")
+    print(f"ring2 = {ring2}")
+
+    counts = driver.Reading(n1=round(n1 * driver.COMPARISONS / comparisons),
+                            n2=round(n2 * driver.COMPARISONS / comparisons),
+                            ring1=ring1, ring2=ring2, overflow1=overflow1, overflow2=overflow2)
+    step = driver.delay_step(counts, period)
+    found = driver.sigma(counts, period)
+    injected = monitor.rms(drawn)
+    print(f"delay_step_ps = {step * 1e12:.3f}")
+    print(f"sigma_drawn_ps = {injected * 1e12:.4f}")
+    print(f"sigma_read_ps = {found * 1e12:.4f}")
+    print(f"error_pct = {monitor.error_pct(found, injected):.3f}")
+
+
+def main():
+    folder = pathlib.Path(spice.setting("SIGNOFF_DIR"))
+    header, netlist = spice.setting("SIGNOFF_HEADER"), spice.setting("SIGNOFF_NETLIST")
+    vdd = float(spice.setting("SIGNOFF_VDD"))
+    if sys.argv[1:] == ["replica"]:
+        replica(folder, header, netlist)
+    elif not sys.argv[1:]:
+        reading(folder, header, netlist, vdd)
+    else:
+        raise spice.SimulationError(f"unknown mode {' '.join(sys.argv[1:])}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, driver.MonitorError, OSError) as error:
+        print(f"monitor: {error}", file=sys.stderr)
+        sys.exit(1)
+    finally:
+        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")

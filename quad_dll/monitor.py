@@ -1,0 +1,121 @@
+"""Jittered clock edges for the monitor bench, and the comparator's decisions and ring periods read from waveforms."""
+
+import math
+
+import numpy as np
+
+from quad_dll import driver, measure
+
+DIVIDER = 4
+
+
+def period_deviations(count, sigma, seed):
+    """Seeded Gaussian period deviations in seconds, one a clock period."""
+    if count < 1 or not sigma >= 0:
+        raise measure.MeasureError("a positive count and a sigma of zero or more are needed")
+    return np.random.default_rng(seed).normal(0.0, sigma, count)
+
+
+def rising_edges(deviations, period, start):
+    """Rising-edge times of a clock whose k-th period is period + deviations[k]."""
+    periods = period + np.asarray(deviations, dtype=float)
+    if np.any(periods <= 0):
+        raise measure.MeasureError("a deviation of a period or more gives no clock")
+    return start + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def clock_pwl(edges, vdd, edge_time):
+    """PWL points (time, volts) of a clock that rises at each edge and falls halfway to the next.
+
+    Each edge is a ramp of edge_time centred on its time, and the clock starts low.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2 or np.any(np.diff(edges) <= 2 * edge_time):
+        raise measure.MeasureError("edges must rise in order, more than two ramps apart")
+    falls = (edges[:-1] + edges[1:]) / 2
+    points = [(0.0, 0.0)]
+    half = edge_time / 2
+    for rise, fall in zip(edges[:-1], falls):
+        points += [(rise - half, 0.0), (rise + half, vdd), (fall - half, vdd), (fall + half, 0.0)]
+    points += [(edges[-1] - half, 0.0), (edges[-1] + half, vdd)]
+    if points[1][0] <= 0:
+        raise measure.MeasureError("the first edge must start after time zero")
+    return points
+
+
+def decisions(time, clock, lead, level):
+    """One decision a comparator clock cycle: 1 where lead rose above level while the clock was high.
+
+    The comparator returns its output to zero when its clock falls, so each high phase holds one
+    decision. A clock that is still high at the end of the waveform gives none.
+    """
+    rises = measure.crossings(time, clock, level)
+    falls = measure.crossings(time, clock, level, rising=False)
+    if len(rises) == 0:
+        raise measure.MeasureError("the comparator clock never rises")
+    time = np.asarray(time, dtype=float)
+    lead = np.asarray(lead, dtype=float)
+    if lead.shape != time.shape:
+        raise measure.MeasureError("the decision waveform does not match its time axis")
+    found = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after) == 0:
+            break
+        inside = (time >= rise) & (time <= after[0])
+        found.append(int(np.max(lead[inside], initial=-np.inf) > level))
+    return rises[: len(found)], np.array(found, dtype=int)
+
+
+def judged_periods(clock_rises, edges):
+    """Index of the source period that each decision judges.
+
+    A decision at a comparator clock edge compares source edge n + 1 at r0 with edge n through the
+    replica, so it judges period n, where n + 1 is the last source edge before the clock edge. The
+    latency from a source edge to the clock must be steady and under one period for that pairing.
+    """
+    edges = np.asarray(edges, dtype=float)
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    if len(edges) < 3 or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("source edges must be three or more, in order")
+    following = np.searchsorted(edges, clock_rises, side="right") - 1
+    if np.any(following < 1):
+        raise measure.MeasureError("a decision comes before two source edges")
+    latency = clock_rises - edges[following]
+    if np.ptp(latency) > float(np.median(np.diff(edges))) / 2:
+        raise measure.MeasureError(f"the clock latency spreads over {np.ptp(latency) * 1e12:.0f} ps")
+    return following - 1
+
+
+def rms(values):
+    """Root mean square of the injected deviations, the sigma that a reading is judged against."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0:
+        raise measure.MeasureError("no deviations")
+    return float(np.sqrt(np.mean(values ** 2)))
+
+
+def ring_period(time, volts, level, cycles, after):
+    """Mean ring period over the last `cycles` periods of a waveform, counting only edges after a time."""
+    edges = measure.crossings(time, volts, level)
+    edges = edges[edges > after]
+    if len(edges) < cycles + 1:
+        raise measure.MeasureError(f"{len(edges)} ring edges after {after:.3g} s, {cycles + 1} needed")
+    edges = edges[-(cycles + 1):]
+    return float((edges[-1] - edges[0]) / cycles)
+
+
+def ring_count(period_ring, period_clock):
+    """The logic's count of the divided ring over RING_CYCLES clock periods, and its overflow bit."""
+    if not (period_ring > 0 and period_clock > 0):
+        raise measure.MeasureError("ring and clock periods must be positive")
+    count = math.floor(driver.RING_CYCLES * period_clock / (DIVIDER * period_ring))
+    overflow = count >= 1 << driver.RING_BITS
+    return count & ((1 << driver.RING_BITS) - 1), overflow
+
+
+def error_pct(reading, drawn):
+    """Signed error of a reading against the sigma drawn, in percent."""
+    if not drawn > 0:
+        raise measure.MeasureError("the drawn sigma must be positive")
+    return 100.0 * (reading - drawn) / drawn
