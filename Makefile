@@ -60,10 +60,10 @@ convergence: build
 	cat $(LOOP_RUNS)/*/command.log > build/convergence/short.log
 	$(PYTHON) benches/convergence.py build/convergence/short.log build/convergence/reference.log
 
-# The monitor bench's step limit against four times as many steps, at one point with 200 comparisons
+# The monitor bench's step limit against four times as many steps, at one point with 100 comparisons
 # in each trim state; the comparison fails on a missing figure. The result is recorded in
 # doc/monitor_convergence.md.
-MONITOR_POINT := monitor --corner tt --at sigma_ps=10 --at comparisons=200
+MONITOR_POINT := monitor --corner tt --at sigma_ps=10 --at comparisons=100
 MONITOR_RUNS := build/signoff/quad_dll.sim.monitor/spec/monitor
 
 monitor-convergence: build

@@ -70,7 +70,7 @@ set num_threads=1
 foreach level 0 1
   alterparam trim_high=$level
   reset
-  tran $&tstep 40n 0 $&tstep
+  tran $&tstep 50n 0 $&tstep
   wrdata ring_trim{$level}.txt v(ring_out)
 end
 .endc

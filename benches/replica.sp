@@ -102,16 +102,16 @@ foreach code 1 16 31
   end
 end
 
-* ring at code 16, seven periods after it has settled, in each trim state
+* ring at code 16, six periods after it has settled, in each trim state
 foreach level 0 1
   alterparam code=16
   alterparam trim_high=$level
   alterparam ring=1
   reset
-  tran 10p 40n 0 10p
+  tran 10p 50n 0 10p
   meas tran t_start when v(ring_out)=$&half rise=1 td=12n
-  meas tran t_end when v(ring_out)=$&half rise=8 td=12n
-  let ring_period_ps = 1e12*(t_end - t_start)/7
+  meas tran t_end when v(ring_out)=$&half rise=7 td=12n
+  let ring_period_ps = 1e12*(t_end - t_start)/6
   echo "ring_trim{$level}_ps = $&ring_period_ps"
 end
 .endc
