@@ -22,6 +22,8 @@ CENTRE_LOW, CENTRE_HIGH = 85, 115
 FIRST_CODE, FIRST_STEP = 16, 8
 RING_CYCLES = 6
 CODES = (1, 16, 31)
+# longest delay from a source edge to its ck_in edge through the driver
+DRIVER_LAG = 200e-12
 
 
 def lock_point(folder, header, netlist, period):
@@ -83,8 +85,9 @@ class Pair:
         self.runs += 1
         log = spice.run(text, folder, name)
         waves = np.loadtxt(folder / "decisions.txt")
-        if waves.ndim != 2 or waves.shape[1] != 4 or len(waves) < 100:
+        if waves.ndim != 2 or waves.shape[1] != 6 or len(waves) < 100:
             raise measure.MeasureError(f"{name}: decisions.txt is short or lacks a column")
+        monitor.check_follows(edges, measure.crossings(waves[:, 0], waves[:, 5], vdd / 2), DRIVER_LAG)
         rises, found = monitor.decisions(waves[:, 0], waves[:, 1], waves[:, 3], vdd / 2)
         judged = monitor.judged_periods(rises, edges)
         low = (judged >= SETTLE_CYCLES) & (judged < SETTLE_CYCLES + comparisons)

@@ -23,14 +23,12 @@ vmeas mode_meas 0 {vdd}
 vring mode_ring 0 0
 vtrim trim 0 pwl(0 0 {trim_at} 0 {trim_at+100p} {vdd})
 
-* clock through 100 ohm and a driver like the corrector's output stage
+* clock through 100 ohm and the corrector's last two output stages, which keep its polarity
 * The bench script replaces this source with the seeded jittered edges.
 vclk src 0 pulse(0 {vdd} {period/2} 40p 40p {period/2-40p} {period})
 rclk src drv 100
-xd1p ck1 drv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1n ck1 drv 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd2p ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xd2n ck2 ck1 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xd2p ck2 drv vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xd2n ck2 drv 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xd3p ck_in ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xd3n ck_in ck2 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
@@ -61,14 +59,14 @@ xdivide ring_out ring_div vdd 0 tspc_div4
 cw_lead lead 0 1f
 cdiv ring_div 0 5f
 
-.save v(xpair.sa_clk) v(lead)
+.save v(xpair.sa_clk) v(lead) v(ck_in)
 .tran {period/steps} {stop} 0 {period/steps}
 
 .control
 set num_threads=1
 rusage totiter
 run
-wrdata decisions.txt v(xpair.sa_clk) v(lead)
+wrdata decisions.txt v(xpair.sa_clk) v(lead) v(ck_in)
 rusage time totiter accept rejected
 .endc
 .end

@@ -25,13 +25,11 @@ vmeas mode_meas 0 {vdd*(1-ring)}
 vring mode_ring 0 pwl(0 0 2n 0 2.05n {vdd*ring})
 vclear clear 0 {vdd}
 
-* clock through 100 ohm and a driver like the corrector's output stage
+* clock through 100 ohm and the corrector's last two output stages, which keep its polarity
 vclk src 0 pulse(0 {vdd} {period/2} 40p 40p {period/2-40p} {period})
 rclk src drv 100
-xd1p ck1 drv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1n ck1 drv 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd2p ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xd2n ck2 ck1 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xd2p ck2 drv vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xd2n ck2 drv 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xd3p ck_in ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xd3n ck_in ck2 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

@@ -87,6 +87,24 @@ def judged_periods(clock_rises, edges):
     return following - 1
 
 
+def check_follows(source_edges, clock_edges, most):
+    """Fails unless every source edge is followed by exactly one clock edge within `most` seconds.
+
+    This catches an inverting driver, whose clock edges follow the source's falling edges instead.
+    """
+    source_edges = np.asarray(source_edges, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if len(clock_edges) == 0:
+        raise measure.MeasureError("the clock has no edge")
+    inside = source_edges[source_edges < clock_edges[-1] - most]
+    if len(inside) == 0:
+        raise measure.MeasureError("no source edge before the last clock edge")
+    following = np.searchsorted(clock_edges, inside, side="right")
+    lag = clock_edges[np.minimum(following, len(clock_edges) - 1)] - inside
+    if np.any(following >= len(clock_edges)) or np.any(lag > most):
+        raise measure.MeasureError(f"a source edge has no clock edge within {most * 1e12:.0f} ps")
+
+
 def rms(values):
     """Root mean square of the injected deviations, the sigma that a reading is judged against."""
     values = np.asarray(values, dtype=float)

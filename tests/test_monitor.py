@@ -135,3 +135,12 @@ def test_error_sign():
     assert monitor.error_pct(9e-12, 10e-12) == pytest.approx(-10.0)
     with pytest.raises(measure.MeasureError):
         monitor.error_pct(9e-12, 0.0)
+
+
+def test_check_follows_catches_an_inverted_clock():
+    source = 0.5e-9 + np.arange(6) * PERIOD
+    monitor.check_follows(source, source + 80e-12, 200e-12)
+    with pytest.raises(measure.MeasureError):
+        monitor.check_follows(source, source + PERIOD / 2 + 80e-12, 200e-12)
+    with pytest.raises(measure.MeasureError):
+        monitor.check_follows(source, np.array([]), 200e-12)
