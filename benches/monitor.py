@@ -89,6 +89,8 @@ class Pair:
             raise measure.MeasureError(f"{name}: decisions.txt is short or lacks a column")
         monitor.check_follows(edges, measure.crossings(waves[:, 0], waves[:, 5], vdd / 2), DRIVER_LAG)
         rises, found = monitor.decisions(waves[:, 0], waves[:, 1], waves[:, 3], vdd / 2)
+        # the first source edge closes no period, so its decision judges nothing
+        rises, found = rises[rises > edges[1]], found[rises > edges[1]]
         judged = monitor.judged_periods(rises, edges)
         low = (judged >= SETTLE_CYCLES) & (judged < SETTLE_CYCLES + comparisons)
         start = SETTLE_CYCLES + comparisons + GAP_CYCLES

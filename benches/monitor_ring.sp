@@ -61,7 +61,9 @@ cw_lead lead 0 1f
 cdiv ring_div 0 5f
 
 .save v(ring_out)
-.csparam tstep={period/steps}
+* The ring periods move by about 20 ps between 10 ps and 2 ps steps, so the ring runs take a
+* tenth of the comparison run's step limit.
+.csparam tstep={period/steps/10}
 
 .control
 set num_threads=1

@@ -106,7 +106,7 @@ foreach level 0 1
   alterparam trim_high=$level
   alterparam ring=1
   reset
-  tran 10p 50n 0 10p
+  tran 2p 50n 0 2p
   meas tran t_start when v(ring_out)=$&half rise=1 td=12n
   meas tran t_end when v(ring_out)=$&half rise=7 td=12n
   let ring_period_ps = 1e12*(t_end - t_start)/6
