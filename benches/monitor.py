@@ -85,13 +85,15 @@ class Pair:
         self.runs += 1
         log = spice.run(text, folder, name)
         waves = np.loadtxt(folder / "decisions.txt")
-        if waves.ndim != 2 or waves.shape[1] != 6 or len(waves) < 100:
+        if waves.ndim != 2 or waves.shape[1] != 8 or len(waves) < 100:
             raise measure.MeasureError(f"{name}: decisions.txt is short or lacks a column")
         monitor.check_follows(edges, measure.crossings(waves[:, 0], waves[:, 5], vdd / 2), DRIVER_LAG)
         rises, found = monitor.decisions(waves[:, 0], waves[:, 1], waves[:, 3], vdd / 2)
-        # the first source edge closes no period, so its decision judges nothing
-        rises, found = rises[rises > edges[1]], found[rises > edges[1]]
-        judged = monitor.judged_periods(rises, edges)
+        r0_rises = measure.crossings(waves[:, 0], waves[:, 7], vdd / 2)
+        # the first r0 edge closes no period, so its decision judges nothing
+        keep = rises > r0_rises[1]
+        judged = monitor.judged_periods(rises[keep], r0_rises, edges)
+        found = found[keep]
         low = (judged >= SETTLE_CYCLES) & (judged < SETTLE_CYCLES + comparisons)
         start = SETTLE_CYCLES + comparisons + GAP_CYCLES
         high = (judged >= start) & (judged < start + comparisons)

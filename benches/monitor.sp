@@ -59,14 +59,14 @@ xdivide ring_out ring_div vdd 0 tspc_div4
 cw_lead lead 0 1f
 cdiv ring_div 0 5f
 
-.save v(xpair.sa_clk) v(lead) v(ck_in)
+.save v(xpair.sa_clk) v(lead) v(ck_in) v(xpair.r0)
 .tran {period/steps} {stop} 0 {period/steps}
 
 .control
 set num_threads=1
 rusage totiter
 run
-wrdata decisions.txt v(xpair.sa_clk) v(lead) v(ck_in)
+wrdata decisions.txt v(xpair.sa_clk) v(lead) v(ck_in) v(xpair.r0)
 rusage time totiter accept rejected
 .endc
 .end

@@ -67,24 +67,33 @@ def decisions(time, clock, lead, level):
     return rises[: len(found)], np.array(found, dtype=int)
 
 
-def judged_periods(clock_rises, edges):
+def last_before(later, earlier):
+    """Index of the last earlier edge before each later edge; the lag must be steady and under one period."""
+    earlier = np.asarray(earlier, dtype=float)
+    later = np.asarray(later, dtype=float)
+    if len(earlier) < 3 or np.any(np.diff(earlier) <= 0):
+        raise measure.MeasureError("edges must be three or more, in order")
+    index = np.searchsorted(earlier, later, side="right") - 1
+    if np.any(index < 0):
+        raise measure.MeasureError("an edge comes before every edge it could follow")
+    lag = later - earlier[index]
+    if np.ptp(lag) > float(np.median(np.diff(earlier))) / 2:
+        raise measure.MeasureError(f"the lag between two edge trains spreads over {np.ptp(lag) * 1e12:.0f} ps")
+    return index
+
+
+def judged_periods(clock_rises, r0_rises, edges):
     """Index of the source period that each decision judges.
 
-    A decision at a comparator clock edge compares source edge n + 1 at r0 with edge n through the
-    replica, so it judges period n, where n + 1 is the last source edge before the clock edge. The
-    latency from a source edge to the clock must be steady and under one period for that pairing.
+    A decision at a comparator clock edge compares r0's edge n + 1, from which the clock is taken,
+    with edge n through the replica, so it judges period n. The clock is paired with the last r0
+    edge before it and that r0 edge with the last source edge before it; each of the two lags is
+    under one period at every corner, while their sum is not.
     """
-    edges = np.asarray(edges, dtype=float)
-    clock_rises = np.asarray(clock_rises, dtype=float)
-    if len(edges) < 3 or np.any(np.diff(edges) <= 0):
-        raise measure.MeasureError("source edges must be three or more, in order")
-    following = np.searchsorted(edges, clock_rises, side="right") - 1
-    if np.any(following < 1):
+    source = last_before(r0_rises, edges)[last_before(clock_rises, r0_rises)]
+    if np.any(source < 1):
         raise measure.MeasureError("a decision comes before two source edges")
-    latency = clock_rises - edges[following]
-    if np.ptp(latency) > float(np.median(np.diff(edges))) / 2:
-        raise measure.MeasureError(f"the clock latency spreads over {np.ptp(latency) * 1e12:.0f} ps")
-    return following - 1
+    return source - 1
 
 
 def check_follows(source_edges, clock_edges, most):

@@ -87,13 +87,17 @@ def test_decisions_refuse_garbled_input():
 
 
 def test_judged_periods_pair_each_decision_with_the_period_before_it():
-    edges = monitor.rising_edges(np.zeros(6), PERIOD, 0.5e-9)
-    rises = edges[1:5] + 0.7e-9
-    assert list(monitor.judged_periods(rises, edges)) == [0, 1, 2, 3]
+    edges = monitor.rising_edges(np.zeros(8), PERIOD, 0.5e-9)
+    r0 = edges + 0.7e-9
+    # the clock lags the source by more than a period, as at the slow corner
+    rises = r0[1:6] + 0.6e-9
+    assert list(monitor.judged_periods(rises, r0, edges)) == [0, 1, 2, 3, 4]
     with pytest.raises(measure.MeasureError):
-        monitor.judged_periods(edges[:2] + 0.1e-9, edges)
+        monitor.judged_periods(r0[:2] + 0.1e-9, r0, edges)
     with pytest.raises(measure.MeasureError):
-        monitor.judged_periods([edges[1] + 0.1e-9, edges[2] + 0.9e-9], edges)
+        monitor.judged_periods([r0[2] + 0.1e-9, r0[3] + 0.9e-9], r0, edges)
+    with pytest.raises(measure.MeasureError):
+        monitor.judged_periods(rises, r0[::-1], edges)
 
 
 def test_rms_counts_the_mean():
