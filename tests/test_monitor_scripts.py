@@ -72,3 +72,13 @@ def test_record_replaces_only_the_readings(tmp_path):
 def test_no_runs_is_an_error(tmp_path):
     with pytest.raises(SystemExit):
         results.table([tmp_path])
+
+
+def test_plot_needs_a_reading(tmp_path):
+    run_folder(tmp_path, "ff_sigma_ps_10.0", "mismatch_seed = 1\n" + log())
+    results.plot([tmp_path], tmp_path / "reading.png")
+    assert (tmp_path / "reading.png").stat().st_size > 1000
+    failed = tmp_path / "failed"
+    run_folder(failed, "tt_sigma_ps_10.0", "monitor: a ring count is zero\n")
+    with pytest.raises(SystemExit):
+        results.plot([failed], tmp_path / "none.png")
