@@ -1,0 +1,10 @@
+# Monitor reading 22% high at ff
+
+This one is open. The `monitor` run at ff with 10 ps of jitter read 12.11 ps against 9.95 ps drawn (`error_pct` = +21.6), where the same run at tt read +5.0%. We fitted each window's 1,000 decisions against the injected periods with a logistic threshold on period n and the two before it (scratch script on the run's `decisions.txt`):
+
+| Corner | Threshold, trim low | Threshold, trim high | Spacing | Ring step (driver) | Weight of period n - 1 |
+|---|---|---|---|---|---|
+| tt | -11.8 ps | +6.8 ps | 18.6 ps | 18.1 ps | -0.01 to -0.02 |
+| ff | -6.3 ps | +3.0 ps | 9.3 ps | 10.4 ps | -0.10 |
+
+At tt the ring's step matches the spacing of the two decision thresholds within 3%, and the rest of the error is the sampling of 1,000 comparisons. At ff the ring's step is 11% above the spacing, and the small trim step (about a sigma) leaves the counts near the middle, where a given step error costs the most. The weight on the previous period is the line's memory of its last half period, about a tenth at ff, and adds well under 1% to the reading. The ring and the comparator therefore still see different trim steps at ff, the fault of the note on trim edges, and the steps that follow the corner (`doc/failures/monitor-centring-tracking.md`) make it worse, because a small step turns the same sub-picosecond difference into a larger share.
