@@ -27,14 +27,14 @@ xgo_nb go_x sel_ring_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.8
 * equal full-swing stages behind a first inverter on the replica output, half on each, and r0 passes
 * the same three stages with fixed loads. In the ring each loaded node passes one rising and one
 * falling edge a period, and the comparator's edge passes one node rising and the other falling, so
-* the trim moves the comparator's edge by the mean of the two ring edges at every corner.
+* to first order the trim moves the comparator's edge by the mean of the two ring edges.
 * del_b is the ring's feedback, so it also carries the ring gate.
 
 * delayed edge stages
 * first inverter as the first out_buffer stage, so the replica output is loaded as the main line's p4
 xd0_p del_0 rep_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd0_n del_0 rep_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* the loaded stages: one minimum MIM is a centring step of about 4 ps at tt and 2.5 ps at ff
+* the loaded stages: one minimum MIM is a centring step of about 5 ps at tt and 3 ps at ff
 xda_p del_a del_0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 xda_n del_a del_0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdb_p del_b del_a vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
