@@ -3,7 +3,7 @@ PYTHON := build/venv/bin/python
 PYTHON_EXE ?= python3
 CONFIG := signoff/quad_dll.toml
 
-.PHONY: all build rtl synth layout layout-plot test loop convergence flow crossings signoff clean
+.PHONY: all build rtl synth layout layout-plot test loop convergence flow crossings monitor monitor-convergence monitor-mismatch signoff clean
 
 all: build
 
@@ -83,6 +83,36 @@ flow:
 # results are recorded in doc/crossings.md. It fails on any missed row or failed run.
 crossings: build
 	$(PYTHON) benches/crossings.py
+
+# The monitor bench at every corner and jitter of its rows. One run takes 17 to 27 CPU-minutes,
+# so the bench lives in its own configuration beside the sign-off one and runs here, two at a time.
+MONITOR_CONFIG := benches/monitor.toml
+
+monitor: build
+	-signoff sim -j 2 $(MONITOR_CONFIG) monitor --corner tt,ss,ff
+	$(PYTHON) benches/monitor_results.py plot build/signoff/monitor.sim.monitor doc/plots/monitor_reading.png
+
+# The monitor bench's step limit against four times as many steps, at one point with 100 comparisons
+# in each trim state; the comparison fails on a missing figure. The result is recorded in
+# doc/monitor_convergence.md.
+MONITOR_POINT := monitor --corner tt --at sigma_ps=10 --at comparisons=100
+MONITOR_RUNS := build/signoff/monitor.sim.monitor/spec/monitor
+
+monitor-convergence: build
+	mkdir -p build/monitor_convergence
+	-signoff sim $(MONITOR_CONFIG) $(MONITOR_POINT) --at steps=200
+	cat $(MONITOR_RUNS)/*/command.log > build/monitor_convergence/reference.log
+	-signoff sim $(MONITOR_CONFIG) $(MONITOR_POINT)
+	cat $(MONITOR_RUNS)/*/command.log > build/monitor_convergence/short.log
+	$(PYTHON) benches/monitor_convergence.py build/monitor_convergence/short.log build/monitor_convergence/reference.log
+
+# The monitor with the centring search at tt under ten mismatch seeds, two runs at a time; the
+# readings and failures replace the table at the end of doc/monitor_mismatch.md.
+MISMATCH_SEEDS := 1,2,3,4,5,6,7,8,9,10
+
+monitor-mismatch: build
+	-signoff sim -j 2 --out build/monitor_mismatch $(MONITOR_CONFIG) monitor --corner tt --at sigma_ps=10 --at mismatch_seed=$(MISMATCH_SEEDS)
+	$(PYTHON) benches/monitor_results.py record build/monitor_mismatch doc/monitor_mismatch.md
 
 signoff: build
 	signoff run $(CONFIG)
