@@ -136,8 +136,14 @@ module apb_registers #(
   assign write  = access & pwrite & ~pslverr;
   assign pready = 1'b1;
 
+  // Register clock gate
+  // The fields change only on a write, so their clock runs only in the access phase of one.
+  logic field_clk;
+
+  sky130_fd_sc_hd__dlclkp field_gate (.CLK(pclk), .GATE(access & pwrite), .GCLK(field_clk));
+
   // Registers
-  always_ff @(posedge pclk or negedge presetn) begin
+  always_ff @(posedge field_clk or negedge presetn) begin
     if (!presetn) begin
       auto_relock    <= 1'b1;
       measure_enable <= 1'b1;

@@ -58,6 +58,7 @@ module monitor_control #(
   logic [3:0] step;
   logic [9:0] first_count;
   logic [10:0] centre_sum;
+  logic centre_inside, centre_above, n1_pass, n2_pass;
 
   // Clock gate
   logic gated_clk, active;
@@ -67,6 +68,22 @@ module monitor_control #(
   sky130_fd_sc_hd__dlclkp gate (.CLK(clk_logic), .GATE(active), .GCLK(gated_clk));
 
   assign centre_sum = {1'b0, first_count} + {1'b0, event_count};
+
+  // Centring and pass compares
+  // The sum and the compares take a cycle of their own, a cycle before the step and the finish
+  // that use them. Both counts are static by then: the event count has had two cycles after the
+  // window to settle, and first_count is held from the end of the first window.
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      centre_inside <= 1'b0;
+      centre_above  <= 1'b0;
+      n1_pass       <= 1'b0;
+    end else begin
+      centre_inside <= (centre_sum >= CENTRE_LOW) && (centre_sum <= CENTRE_HIGH);
+      centre_above  <= centre_sum > CENTRE_HIGH;
+      n1_pass       <= first_count <= n1_max;
+    end
+  end
 
   // Sequence
   always_ff @(posedge gated_clk or negedge rst_n) begin
@@ -88,6 +105,7 @@ module monitor_control #(
       aborted       <= 1'b0;
       centre_missed <= 1'b0;
       mon_pass      <= 1'b0;
+      n2_pass       <= 1'b0;
       n1            <= '0;
       n2            <= '0;
       ring1         <= '0;
@@ -167,19 +185,20 @@ module monitor_control #(
             end else begin
               mon_trim <= 1'b0;
               if (phase == CENTRING) begin
-                if (centre_sum >= CENTRE_LOW && centre_sum <= CENTRE_HIGH) begin
+                if (centre_inside) begin
                   phase <= MEASURE;
                 end else if (step == 4'd0) begin
                   centre_missed <= 1'b1;
                   phase         <= MEASURE;
                 end else begin
-                  if (centre_sum > CENTRE_HIGH) centre <= centre - {1'b0, step};
+                  if (centre_above) centre <= centre - {1'b0, step};
                   else centre <= centre + {1'b0, step};
                   step <= step >> 1;
                 end
               end else begin
                 n1        <= first_count;
                 n2        <= event_count;
+                n2_pass   <= event_count >= n2_min;
                 pump_hold <= 1'b0;
                 if (ring_enable) begin
                   phase    <= RING;
@@ -223,7 +242,7 @@ module monitor_control #(
 
         FINISH: begin
           mon_clear <= 1'b1;
-          mon_pass  <= measure_enable && (n1 <= n1_max) && (n2 >= n2_min);
+          mon_pass  <= measure_enable && n1_pass && n2_pass;
           busy      <= 1'b0;
           done      <= 1'b1;
           state     <= IDLE;

@@ -521,3 +521,24 @@ async def reset_outputs_known(dut):
     if results:
         pathlib.Path(results).write_text(json.dumps({"unknown_outputs": len(unknown), "names": sorted(unknown)}))
     expect(not unknown, f"outputs unknown after reset: {sorted(unknown)}")
+
+
+@cocotb.test()
+async def register_clock_quiet(dut):
+    """The register fields' gated clock stays still with the bus idle and runs once on a write."""
+    params = typical()
+    loop = Loop(dut, params, 700.0)
+    await loop.start()
+    await cold_lock(loop)
+    edges = {"count": 0, "last": int(dut.registers.field_clk.value)}
+
+    def count(bench):
+        value = int(dut.registers.field_clk.value)
+        edges["count"] += value != edges["last"]
+        edges["last"] = value
+    loop.checks.append(count)
+    await loop.cycles(200)
+    expect(edges["count"] == 0, f"register clock toggled {edges['count']} times with the bus idle")
+
+    await loop.write(N1_MAX, 77)
+    expect(await loop.read(N1_MAX) == 77, "N1_MAX did not take the write")
