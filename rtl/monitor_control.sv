@@ -54,7 +54,8 @@ module monitor_control #(
 
   state_t state;
   phase_t phase;
-  logic [COUNT_BITS-1:0] count;
+  logic [COUNT_BITS-1:0] count, count_before_end;
+  logic count_end;
   logic [3:0] step;
   logic [9:0] first_count;
   logic [10:0] centre_sum;
@@ -85,12 +86,30 @@ module monitor_control #(
     end
   end
 
+  // Wait decode
+  // The last cycle of each wait is decoded a cycle ahead into count_end, which keeps the 15-bit
+  // compare out of the state logic. Every wait must therefore last at least two cycles, and
+  // every clear of the count clears count_end with it.
+  always_comb begin
+    case (state)
+      HOLD:          count_before_end = COUNT_BITS'(HOLD_WAIT - 2);
+      OPEN:          count_before_end = (phase == CENTRING) ? COUNT_BITS'(CENTRE_WINDOW - 2)
+                                                            : COUNT_BITS'(WINDOW - 2);
+      READ:          count_before_end = COUNT_BITS'(READ_WAIT - 2);
+      RING_SETTLING: count_before_end = COUNT_BITS'(RING_SETTLE - 2);
+      RING_COUNT:    count_before_end = COUNT_BITS'((1 << RING_LOG2) - 2);
+      RING_READ:     count_before_end = COUNT_BITS'(RING_DRAIN - 2);
+      default:       count_before_end = '1;
+    endcase
+  end
+
   // Sequence
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= IDLE;
       phase         <= CENTRING;
       count         <= '0;
+      count_end     <= 1'b0;
       step          <= 4'd8;
       first_count   <= '0;
       mon_meas      <= 1'b0;
@@ -122,7 +141,8 @@ module monitor_control #(
       done      <= 1'b1;
       aborted   <= 1'b1;
     end else begin
-      count <= count + 1'b1;
+      count     <= count + 1'b1;
+      count_end <= count == count_before_end;
 
       case (state)
         IDLE:
@@ -133,6 +153,7 @@ module monitor_control #(
             centre_missed <= 1'b0;
             mon_pass      <= 1'b0;
             count         <= '0;
+            count_end     <= 1'b0;
             if (!locked) begin
               busy    <= 1'b0;
               done    <= 1'b1;
@@ -155,29 +176,32 @@ module monitor_control #(
           end
 
         HOLD:
-          if (count == HOLD_WAIT - 1) state <= CLEAR;
+          if (count_end) state <= CLEAR;
 
         // Counter cleared, trim and centring code settle
         CLEAR: begin
           mon_clear <= 1'b0;
           count     <= '0;
+          count_end <= 1'b0;
           mon_meas  <= 1'b1;
           state     <= OPEN;
         end
 
         OPEN:
-          if (count == ((phase == CENTRING) ? CENTRE_WINDOW - 1 : WINDOW - 1)) begin
-            mon_meas <= 1'b0;
-            count    <= '0;
-            state    <= READ;
+          if (count_end) begin
+            mon_meas  <= 1'b0;
+            count     <= '0;
+            count_end <= 1'b0;
+            state     <= READ;
           end
 
         // The count is static once the window has closed and the last decision has rippled
         // through, so it is read directly.
         READ:
-          if (count == READ_WAIT - 1) begin
+          if (count_end) begin
             mon_clear <= 1'b1;
             count     <= '0;
+            count_end <= 1'b0;
             state     <= CLEAR;
             if (!mon_trim) begin
               first_count <= event_count;
@@ -212,22 +236,25 @@ module monitor_control #(
           end
 
         RING_SETTLING:
-          if (count == RING_SETTLE - 1) begin
+          if (count_end) begin
             ring_gate <= 1'b1;
             count     <= '0;
+            count_end <= 1'b0;
             state     <= RING_COUNT;
           end
 
         RING_COUNT:
-          if (count == (1 << RING_LOG2) - 1) begin
+          if (count_end) begin
             ring_gate <= 1'b0;
             count     <= '0;
+            count_end <= 1'b0;
             state     <= RING_READ;
           end
 
         RING_READ:
-          if (count == RING_DRAIN - 1) begin
-            count <= '0;
+          if (count_end) begin
+            count     <= '0;
+            count_end <= 1'b0;
             if (!mon_trim) begin
               ring1    <= ring_count;
               mon_trim <= 1'b1;
