@@ -97,15 +97,35 @@ module apb_registers #(
     end
   end
 
-  // Access decode
-  logic access, write, known, read_only, engine_busy, monitor_request;
+  // Transfer capture
+  // The address, the direction and the monitor request bit are taken at the end of the setup
+  // phase, so that no port-to-port path runs through the decode in the access phase. The
+  // capture clock runs only in setup phases.
+  logic setup_clk, writing, monitor_request;
+  logic [5:0] address;
 
-  assign access          = psel & penable;
-  assign engine_busy     = busy_sync;
-  assign monitor_request = pwdata[1];
+  sky130_fd_sc_hd__dlclkp setup_gate (.CLK(pclk), .GATE(psel & ~penable), .GCLK(setup_clk));
+
+  always_ff @(posedge setup_clk or negedge presetn) begin
+    if (!presetn) begin
+      address         <= '0;
+      writing         <= 1'b0;
+      monitor_request <= 1'b0;
+    end else begin
+      address         <= paddr;
+      writing         <= pwrite;
+      monitor_request <= pwdata[1];
+    end
+  end
+
+  // Access decode
+  logic access, write, known, read_only, engine_busy;
+
+  assign access      = psel & penable;
+  assign engine_busy = busy_sync;
 
   always_comb begin
-    case (paddr)
+    case (address)
       CONTROL, COMMAND, N1_MAX, N2_MIN: begin
         known     = 1'b1;
         read_only = 1'b0;
@@ -127,20 +147,20 @@ module apb_registers #(
     pslverr = 1'b0;
     if (access) begin
       if (!known) pslverr = 1'b1;
-      else if (pwrite && read_only) pslverr = 1'b1;
-      else if (pwrite && engine_busy && paddr != COMMAND) pslverr = 1'b1;
-      else if (pwrite && engine_busy && monitor_request) pslverr = 1'b1;
+      else if (writing && read_only) pslverr = 1'b1;
+      else if (writing && engine_busy && address != COMMAND) pslverr = 1'b1;
+      else if (writing && engine_busy && monitor_request) pslverr = 1'b1;
     end
   end
 
-  assign write  = access & pwrite & ~pslverr;
+  assign write  = access & writing & ~pslverr;
   assign pready = 1'b1;
 
   // Register clock gate
   // The fields change only on a write, so their clock runs only in the access phase of one.
   logic field_clk;
 
-  sky130_fd_sc_hd__dlclkp field_gate (.CLK(pclk), .GATE(access & pwrite), .GCLK(field_clk));
+  sky130_fd_sc_hd__dlclkp field_gate (.CLK(pclk), .GATE(access & writing), .GCLK(field_clk));
 
   // Registers
   always_ff @(posedge field_clk or negedge presetn) begin
@@ -153,7 +173,7 @@ module apb_registers #(
       restart_toggle <= 1'b0;
       monitor_toggle <= 1'b0;
     end else if (write) begin
-      case (paddr)
+      case (address)
         CONTROL: {ring_enable, measure_enable, auto_relock} <= pwdata[2:0];
         COMMAND: begin
           if (pwdata[0]) restart_toggle <= ~restart_toggle;
@@ -173,8 +193,8 @@ module apb_registers #(
 
   always_comb begin
     prdata = 16'h0000;
-    if (psel && !pwrite) begin
-      case (paddr)
+    if (access && !writing) begin
+      case (address)
         CONTROL: prdata = {13'd0, ring_enable, measure_enable, auto_relock};
         STATUS:  prdata = {3'd0, band_sync, missed_sync, aborted_sync, pass_sync, done_sync,
                            busy_sync, clock_dead, fail_sync, lost_sync, locked_sync};

@@ -524,21 +524,24 @@ async def reset_outputs_known(dut):
 
 
 @cocotb.test()
-async def register_clock_quiet(dut):
-    """The register fields' gated clock stays still with the bus idle and runs once on a write."""
+async def register_clocks_quiet(dut):
+    """The register block's gated clocks stay still in lock with the bus idle, and a write still lands."""
     params = typical()
     loop = Loop(dut, params, 700.0)
     await loop.start()
     await cold_lock(loop)
-    edges = {"count": 0, "last": int(dut.registers.field_clk.value)}
+    names = ("setup_clk", "field_clk")
+    edges = dict.fromkeys(names, 0)
+    last = {name: int(getattr(dut.registers, name).value) for name in names}
 
     def count(bench):
-        value = int(dut.registers.field_clk.value)
-        edges["count"] += value != edges["last"]
-        edges["last"] = value
+        for name in names:
+            value = int(getattr(dut.registers, name).value)
+            edges[name] += value != last[name]
+            last[name] = value
     loop.checks.append(count)
     await loop.cycles(200)
-    expect(edges["count"] == 0, f"register clock toggled {edges['count']} times with the bus idle")
+    expect(edges == dict.fromkeys(names, 0), f"register clocks toggled with the bus idle: {edges}")
 
     await loop.write(N1_MAX, 77)
     expect(await loop.read(N1_MAX) == 77, "N1_MAX did not take the write")
