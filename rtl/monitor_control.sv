@@ -54,11 +54,11 @@ module monitor_control #(
 
   state_t state;
   phase_t phase;
-  logic [COUNT_BITS-1:0] count, count_before_end;
-  logic count_end;
+  logic [COUNT_BITS-1:0] count;
+  logic count_end, count_end_next;
   logic [3:0] step;
   logic [9:0] first_count;
-  logic [10:0] centre_sum;
+  logic signed [11:0] count_low, count_high, second_count;
   logic centre_inside, centre_above, n1_pass, n2_pass;
 
   // Clock gate
@@ -68,38 +68,46 @@ module monitor_control #(
 
   sky130_fd_sc_hd__dlclkp gate (.CLK(clk_logic), .GATE(active), .GCLK(gated_clk));
 
-  assign centre_sum = {1'b0, first_count} + {1'b0, event_count};
+  // Centring compares
+  // The sum n1 + n2 is checked as a range on the second count, with bounds taken from
+  // first_count while the second window runs. The compares are registered a cycle before the
+  // step that uses them, once the event count has had two cycles after its window to settle.
+  assign second_count = {2'b00, event_count};
 
-  // Centring and pass compares
-  // The sum and the compares take a cycle of their own, a cycle before the step and the finish
-  // that use them. Both counts are static by then: the event count has had two cycles after the
-  // window to settle, and first_count is held from the end of the first window.
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
+      count_low     <= '0;
+      count_high    <= '0;
       centre_inside <= 1'b0;
       centre_above  <= 1'b0;
-      n1_pass       <= 1'b0;
     end else begin
-      centre_inside <= (centre_sum >= CENTRE_LOW) && (centre_sum <= CENTRE_HIGH);
-      centre_above  <= centre_sum > CENTRE_HIGH;
-      n1_pass       <= first_count <= n1_max;
+      count_low     <= 12'(CENTRE_LOW) - {2'b00, first_count};
+      count_high    <= 12'(CENTRE_HIGH) - {2'b00, first_count};
+      centre_inside <= (second_count >= count_low) && (second_count <= count_high);
+      centre_above  <= second_count > count_high;
     end
   end
 
   // Wait decode
-  // The last cycle of each wait is decoded a cycle ahead into count_end, which keeps the 15-bit
+  // The last cycle of each wait is decoded a cycle ahead into count_end, which keeps the count
   // compare out of the state logic. Every wait must therefore last at least two cycles, and
   // every clear of the count clears count_end with it.
+  function automatic logic reached(input logic [COUNT_BITS-1:0] value, input int target);
+    // The count rises from zero in every wait, so the first value holding all the set bits of
+    // the target is the target itself.
+    return &(value | ~COUNT_BITS'(target));
+  endfunction
+
   always_comb begin
     case (state)
-      HOLD:          count_before_end = COUNT_BITS'(HOLD_WAIT - 2);
-      OPEN:          count_before_end = (phase == CENTRING) ? COUNT_BITS'(CENTRE_WINDOW - 2)
-                                                            : COUNT_BITS'(WINDOW - 2);
-      READ:          count_before_end = COUNT_BITS'(READ_WAIT - 2);
-      RING_SETTLING: count_before_end = COUNT_BITS'(RING_SETTLE - 2);
-      RING_COUNT:    count_before_end = COUNT_BITS'((1 << RING_LOG2) - 2);
-      RING_READ:     count_before_end = COUNT_BITS'(RING_DRAIN - 2);
-      default:       count_before_end = '1;
+      HOLD:          count_end_next = reached(count, HOLD_WAIT - 2);
+      OPEN:          count_end_next = (phase == CENTRING) ? reached(count, CENTRE_WINDOW - 2)
+                                                          : reached(count, WINDOW - 2);
+      READ:          count_end_next = reached(count, READ_WAIT - 2);
+      RING_SETTLING: count_end_next = reached(count, RING_SETTLE - 2);
+      RING_COUNT:    count_end_next = reached(count, (1 << RING_LOG2) - 2);
+      RING_READ:     count_end_next = reached(count, RING_DRAIN - 2);
+      default:       count_end_next = 1'b0;
     endcase
   end
 
@@ -124,6 +132,7 @@ module monitor_control #(
       aborted       <= 1'b0;
       centre_missed <= 1'b0;
       mon_pass      <= 1'b0;
+      n1_pass       <= 1'b0;
       n2_pass       <= 1'b0;
       n1            <= '0;
       n2            <= '0;
@@ -142,7 +151,7 @@ module monitor_control #(
       aborted   <= 1'b1;
     end else begin
       count     <= count + 1'b1;
-      count_end <= count == count_before_end;
+      count_end <= count_end_next;
 
       case (state)
         IDLE:
@@ -205,6 +214,7 @@ module monitor_control #(
             state     <= CLEAR;
             if (!mon_trim) begin
               first_count <= event_count;
+              n1_pass     <= event_count <= n1_max;
               mon_trim    <= 1'b1;
             end else begin
               mon_trim <= 1'b0;
