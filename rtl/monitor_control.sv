@@ -44,7 +44,8 @@ module monitor_control #(
   output logic [14:0] ring2
 );
 
-  localparam int COUNT_BITS = RING_LOG2 + 1;
+  localparam int COUNT_BITS  = RING_LOG2 + 1;
+  localparam int CENTRE_BITS = $clog2(CENTRE_HIGH + 1);
 
   typedef enum logic [3:0] {
     IDLE, HOLD, CLEAR, OPEN, READ, RING_SETTLING, RING_COUNT, RING_READ, FINISH
@@ -58,7 +59,9 @@ module monitor_control #(
   logic count_end, count_end_next;
   logic [3:0] step;
   logic [9:0] first_count;
-  logic signed [11:0] count_low, count_high, second_count;
+  logic signed [CENTRE_BITS:0] count_low, count_high, second_count;
+  logic first_small, second_small;
+  logic [4:0] centre_down, centre_up;
   logic centre_inside, centre_above, n1_pass, n2_pass;
 
   // Clock gate
@@ -72,19 +75,29 @@ module monitor_control #(
   // The sum n1 + n2 is checked as a range on the second count, with bounds taken from
   // first_count while the second window runs. The compares are registered a cycle before the
   // step that uses them, once the event count has had two cycles after its window to settle.
-  assign second_count = {2'b00, event_count};
+  // Only the bits up to CENTRE_HIGH are compared, and a count above them puts the sum above.
+  // Both candidate codes for the step are ready from the cycle after the last step.
+  assign second_small = ~|event_count[9:CENTRE_BITS];
+  assign second_count = {1'b0, event_count[CENTRE_BITS-1:0]};
 
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
+      first_small   <= 1'b1;
       count_low     <= '0;
       count_high    <= '0;
       centre_inside <= 1'b0;
       centre_above  <= 1'b0;
+      centre_down   <= '0;
+      centre_up     <= '0;
     end else begin
-      count_low     <= 12'(CENTRE_LOW) - {2'b00, first_count};
-      count_high    <= 12'(CENTRE_HIGH) - {2'b00, first_count};
-      centre_inside <= (second_count >= count_low) && (second_count <= count_high);
-      centre_above  <= second_count > count_high;
+      first_small   <= ~|first_count[9:CENTRE_BITS];
+      count_low     <= (CENTRE_BITS + 1)'(CENTRE_LOW) - {1'b0, first_count[CENTRE_BITS-1:0]};
+      count_high    <= (CENTRE_BITS + 1)'(CENTRE_HIGH) - {1'b0, first_count[CENTRE_BITS-1:0]};
+      centre_inside <= first_small && second_small && (second_count >= count_low)
+                       && (second_count <= count_high);
+      centre_above  <= !first_small || !second_small || (second_count > count_high);
+      centre_down   <= centre - {1'b0, step};
+      centre_up     <= centre + {1'b0, step};
     end
   end
 
@@ -225,8 +238,7 @@ module monitor_control #(
                   centre_missed <= 1'b1;
                   phase         <= MEASURE;
                 end else begin
-                  if (centre_above) centre <= centre - {1'b0, step};
-                  else centre <= centre + {1'b0, step};
+                  centre <= centre_above ? centre_down : centre_up;
                   step <= step >> 1;
                 end
               end else begin
