@@ -43,5 +43,8 @@ export DETAILED_ROUTE_END_ITERATION = 16
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
 
 # Timing repair after the tree
+# The repair works to 0.3 ns of setup slack, because paths it leaves at a few ps on placement
+# parasitics come out negative once routed.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
+export SETUP_SLACK_MARGIN = 0.3

@@ -56,7 +56,7 @@ module monitor_control #(
   state_t state;
   phase_t phase;
   logic [COUNT_BITS-1:0] count;
-  logic count_end, count_end_next;
+  logic count_end, count_end_next, count_restart;
   logic [3:0] step;
   logic [9:0] first_count;
   logic signed [CENTRE_BITS:0] count_low, count_high, second_count;
@@ -101,13 +101,12 @@ module monitor_control #(
     end
   end
 
-  // Wait decode
+  // Wait count
   // The last cycle of each wait is decoded a cycle ahead into count_end, which keeps the count
-  // compare out of the state logic. Every wait must therefore last at least two cycles, and
-  // every clear of the count clears count_end with it.
+  // compare out of the state logic. Every wait must therefore last at least two cycles. The
+  // count restarts at the end of every wait, in CLEAR and in IDLE, so it rises from zero in each
+  // wait, and the first value holding all the set bits of a target is the target itself.
   function automatic logic reached(input logic [COUNT_BITS-1:0] value, input int target);
-    // The count rises from zero in every wait, so the first value holding all the set bits of
-    // the target is the target itself.
     return &(value | ~COUNT_BITS'(target));
   endfunction
 
@@ -124,13 +123,26 @@ module monitor_control #(
     endcase
   end
 
+  assign count_restart = count_end || state == CLEAR || state == IDLE;
+
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count     <= '0;
+      count_end <= 1'b0;
+    end else if (count_restart) begin
+      count     <= '0;
+      count_end <= 1'b0;
+    end else begin
+      count     <= count + 1'b1;
+      count_end <= count_end_next;
+    end
+  end
+
   // Sequence
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= IDLE;
       phase         <= CENTRING;
-      count         <= '0;
-      count_end     <= 1'b0;
       step          <= 4'd8;
       first_count   <= '0;
       mon_meas      <= 1'b0;
@@ -163,8 +175,6 @@ module monitor_control #(
       done      <= 1'b1;
       aborted   <= 1'b1;
     end else begin
-      count     <= count + 1'b1;
-      count_end <= count_end_next;
 
       case (state)
         IDLE:
@@ -174,8 +184,6 @@ module monitor_control #(
             aborted       <= 1'b0;
             centre_missed <= 1'b0;
             mon_pass      <= 1'b0;
-            count         <= '0;
-            count_end     <= 1'b0;
             if (!locked) begin
               busy    <= 1'b0;
               done    <= 1'b1;
@@ -203,8 +211,6 @@ module monitor_control #(
         // Counter cleared, trim and centring code settle
         CLEAR: begin
           mon_clear <= 1'b0;
-          count     <= '0;
-          count_end <= 1'b0;
           mon_meas  <= 1'b1;
           state     <= OPEN;
         end
@@ -212,8 +218,6 @@ module monitor_control #(
         OPEN:
           if (count_end) begin
             mon_meas  <= 1'b0;
-            count     <= '0;
-            count_end <= 1'b0;
             state     <= READ;
           end
 
@@ -222,8 +226,6 @@ module monitor_control #(
         READ:
           if (count_end) begin
             mon_clear <= 1'b1;
-            count     <= '0;
-            count_end <= 1'b0;
             state     <= CLEAR;
             if (!mon_trim) begin
               first_count <= event_count;
@@ -260,23 +262,17 @@ module monitor_control #(
         RING_SETTLING:
           if (count_end) begin
             ring_gate <= 1'b1;
-            count     <= '0;
-            count_end <= 1'b0;
             state     <= RING_COUNT;
           end
 
         RING_COUNT:
           if (count_end) begin
             ring_gate <= 1'b0;
-            count     <= '0;
-            count_end <= 1'b0;
             state     <= RING_READ;
           end
 
         RING_READ:
           if (count_end) begin
-            count     <= '0;
-            count_end <= 1'b0;
             if (!mon_trim) begin
               ring1    <= ring_count;
               mon_trim <= 1'b1;
