@@ -18,7 +18,10 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
 # The kit's adder cells ripple too slowly for the slow corner, so ABC builds the adders from gates.
+# For the same reason ABC may not chain comparator carries through the majority cells, which take
+# about 0.7 ns a bit at the slow corner. The platform appends its own list to this one.
 export ADDER_MAP_FILE :=
+export DONT_USE_CELLS = sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4
 
 # Floorplan
 # Neighbouring cells left the detailed router with met1 shorts at their pins, so every cell gets
