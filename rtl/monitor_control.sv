@@ -61,7 +61,7 @@ module monitor_control #(
   logic [9:0] first_count;
   logic signed [CENTRE_BITS:0] count_low, count_high, second_count;
   logic first_small, second_small;
-  logic [4:0] centre_down, centre_up;
+  logic [4:0] offset, offset_down, offset_up;
   logic centre_inside, centre_above, n1_pass, n2_pass;
 
   // Clock gate
@@ -71,12 +71,17 @@ module monitor_control #(
 
   sky130_fd_sc_hd__dlclkp gate (.CLK(clk_logic), .GATE(active), .GCLK(gated_clk));
 
+  // Centring code
+  // The code is held as its offset from 16, so that every bit resets to zero, because the kit's
+  // set flip-flops are too slow for the output budget at the slow corner.
+  assign centre = offset ^ 5'd16;
+
   // Centring compares
   // The sum n1 + n2 is checked as a range on the second count, with bounds taken from
   // first_count while the second window runs. The compares are registered a cycle before the
   // step that uses them, once the event count has had two cycles after its window to settle.
   // Only the bits up to CENTRE_HIGH are compared, and a count above them puts the sum above.
-  // Both candidate codes for the step are ready from the cycle after the last step.
+  // Both candidate offsets for the step are ready from the cycle after the last step.
   assign second_small = ~|event_count[9:CENTRE_BITS];
   assign second_count = {1'b0, event_count[CENTRE_BITS-1:0]};
 
@@ -87,8 +92,8 @@ module monitor_control #(
       count_high    <= '0;
       centre_inside <= 1'b0;
       centre_above  <= 1'b0;
-      centre_down   <= '0;
-      centre_up     <= '0;
+      offset_down   <= '0;
+      offset_up     <= '0;
     end else begin
       first_small   <= ~|first_count[9:CENTRE_BITS];
       count_low     <= (CENTRE_BITS + 1)'(CENTRE_LOW) - {1'b0, first_count[CENTRE_BITS-1:0]};
@@ -96,8 +101,8 @@ module monitor_control #(
       centre_inside <= first_small && second_small && (second_count >= count_low)
                        && (second_count <= count_high);
       centre_above  <= !first_small || !second_small || (second_count > count_high);
-      centre_down   <= centre - {1'b0, step};
-      centre_up     <= centre + {1'b0, step};
+      offset_down   <= offset - {1'b0, step};
+      offset_up     <= offset + {1'b0, step};
     end
   end
 
@@ -148,7 +153,7 @@ module monitor_control #(
       mon_meas      <= 1'b0;
       mon_ring      <= 1'b0;
       mon_trim      <= 1'b0;
-      centre        <= 5'd16;
+      offset        <= '0;
       mon_clear     <= 1'b1;
       pump_hold     <= 1'b0;
       ring_gate     <= 1'b0;
@@ -190,7 +195,7 @@ module monitor_control #(
               aborted <= 1'b1;
             end else if (measure_enable) begin
               phase     <= CENTRING;
-              centre    <= 5'd16;
+              offset    <= '0;
               step      <= 4'd8;
               mon_trim  <= 1'b0;
               pump_hold <= 1'b1;
@@ -240,7 +245,7 @@ module monitor_control #(
                   centre_missed <= 1'b1;
                   phase         <= MEASURE;
                 end else begin
-                  centre <= centre_above ? centre_down : centre_up;
+                  offset <= centre_above ? offset_down : offset_up;
                   step <= step >> 1;
                 end
               end else begin
