@@ -9,6 +9,21 @@ The `flow` bench gives the power of the routed logic at the typical corner in lo
 
 In run 4 the clock tree of `clk_logic` held ten `clkbuf_16`, three of them delay buffers that balance the ungated flip-flops against the branches behind the clock gates. The ten drew about 0.47 mW to clock about 20 flip-flops and the two gates. The tree is now built of `clkbuf_4`. The `logic_power` row is met. The `clk_logic` share now matches the 0.4 mW planned for the gated logic, but the 60 flip-flops on `pclk` (register fields, status synchronisers and the heartbeat watch) are not gated and add about 0.42 mW that the plan did not count. With the analog blocks at 4.91 to 4.94 mW, the `power_total_mw` goal comes to about 5.7 mW against 5 mW. A clock gate on the register fields, which change only on a write, and a slower `pclk` are the two ways to close it, and neither is in the RTL yet.
 
+## Register clock gates
+
+The register block now has two kit clock gates on `pclk`. One clocks the 25 register fields only in the access phase of a write, and the other clocks the captured address, direction and monitor request bit only in a setup phase. With the bus idle both stay closed, and the logic bench checks that (`register_clocks_quiet`). Run 13 of the slow-corner note gives 0.68 mW in all, of which the `pclk` domain draws 0.28 mW against 0.42 mW before. The split comes from the bench's power session run twice on the same routed database, once as it stands and once with `pclk` deleted, so that its pins carry no activity.
+
+| Run | Total | clk_logic | pclk |
+|---|---|---|---|
+| 5 | 0.81 mW | 0.39 mW | 0.42 mW |
+| 8 | 0.66 mW | 0.38 mW | 0.28 mW |
+| 12 | 0.64 mW | 0.38 mW | 0.26 mW |
+| 13 | 0.68 mW | 0.39 mW | 0.28 mW |
+
+Most of what is left on `pclk` is the 12-bit status synchroniser (24 flip-flops, about 0.10 mW in their own cells), the heartbeat watch (11 flip-flops) and the tree that reaches them. The heartbeat watch must run to see a stopped `clk_logic`. The status synchronisers could sleep whenever neither the sequencer's nor the monitor's clock gate is open, because no status bit changes then except through the engine reset, which `clock_dead` already flags. That needs the sequencer's gate enable brought out as a port, and is not done yet. With the analog blocks at 4.91 to 4.94 mW, `power_total_mw` comes to about 5.6 mW against 5 mW.
+
+The bench's power session stops on the four clock gates, because it expects exactly two, so the figures above come from a copy of that session that accepts four. The copy is a scratch file outside the project.
+
 OpenSTA's `report_power` (OpenROAD 26Q2, and `sta` 3.1.0) crashes when `set_case_analysis` holds a clock gate's `GATE` or `GCLK` pin, so the bench closes the gates by disabling their timing arcs and giving their pins zero activity instead.
 
-Runs: `signoff sim signoff/quad_dll.toml flow`, power of the routed layout at tt with the flow's extraction.
+Runs: `signoff sim signoff/quad_dll.toml flow`, power of the routed layout at tt with the flow's extraction. Runs 8 to 13 are numbered as in the slow-corner note.

@@ -1,6 +1,6 @@
 # Setup slack of the logic at the slow corner
 
-The control logic synthesises to 258 flip-flops, two kit clock gates and about 1,200 cells on sky130hd. `clk_logic` is timed at 4.76 ns (ck_in at 840 MHz divided by four) with the kit's slow Liberty (`ss_100C_1v60`, the nearest the PDK has to the specification's slow corner at 1.71 V and 125 C) and a 5% late derate. At that corner a flip-flop's clock-to-output delay is about 0.85 ns and a full-adder carry about 0.75 ns, roughly twice the typical values, so a 210 MHz cycle holds about ten gates.
+The control logic first synthesised to 258 flip-flops, two kit clock gates and about 1,200 cells on sky130hd. `clk_logic` is timed at 4.76 ns (ck_in at 840 MHz divided by four) with the kit's slow Liberty (`ss_100C_1v60`, the nearest the PDK has to the specification's slow corner at 1.71 V and 125 C) and a 5% late derate. At that corner a flip-flop's clock-to-output delay is about 0.85 ns and a full-adder carry about 0.75 ns, roughly twice the typical values, so a 210 MHz cycle holds about ten gates.
 
 Three logic cones are longer than that, and the flow cannot close them by sizing and buffering:
 
@@ -17,6 +17,37 @@ Three logic cones are longer than that, and the flow cannot close them by sizing
 | 4 | the same with 2 ns APB budgets | -2.05 ns, pass bit |
 | 5 | the same with a tree of `clkbuf_4` | -2.12 ns, pass bit |
 
-Mapping the adders from gates removed the slow ripple of the kit's full adders, which was worth about 2 ns. The later runs changed the port budgets and the clock tree and moved the slack by less than 0.1 ns. What is left is logic depth, so the fix belongs in the RTL. On the routed layout of run 4 the typical Liberty gives +1.22 ns of setup slack. Every one of the three cones has inputs that are static for a cycle or more before they are used (the counts are read after `READ_WAIT`, and `n1` and `n2` are held from the end of their windows), so each can be split by one register: the centring sum and its two compares one cycle before the step, the two pass compares one cycle before the finish, and the time-out decoded one count early into a flip-flop. Until the RTL has those stages, `setup_slack` stays open with the best figure above.
+Mapping the adders from gates removed the slow ripple of the kit's full adders, which was worth about 2 ns. The later runs changed the port budgets and the clock tree and moved the slack by less than 0.1 ns. What is left is logic depth, so the fix belongs in the RTL. On the routed layout of run 4 the typical Liberty gives +1.22 ns of setup slack.
 
-Runs: `flow/run.sh` with the bench's timing sessions for run 1, then `signoff sim signoff/quad_dll.toml flow` (routed layout, OpenSTA at the slow and fast corners).
+## Stages in the monitor
+
+Every one of these cones has inputs that are static for a cycle or more before they are used, so each is split by a register. In the monitor the changes are:
+
+- The centring range is checked on the second count against bounds taken from `first_count` while the second window runs, and the two compares are registered a cycle before the step. They sample the event count two cycles after its window closes, against three for `n1` and `n2`. Only the 7 bits up to 115 are compared, because a larger count puts the sum above the range anyway.
+- Both candidate centring codes (`offset` plus and minus `step`) are registered ahead, so the step is a 2-input select.
+- The two pass compares are registered with the counts themselves, a cycle or more before the finish.
+- The end of each wait is decoded a cycle ahead into `count_end`, and the count restarts outside the state logic.
+- The centring code is held as its offset from 16, so that no set flip-flop, about 1.3 ns from clock to output at the slow corner, drives the `centre` outputs.
+
+Each change left the sequence exactly as before. The logic bench passes, and a scratch Icarus testbench ran the old and new monitor side by side for 400,000 cycles with random starts, enables, thresholds, counts and losses of lock, at the default and at two other parameter sets, with no output differing.
+
+In the APB block the address, direction and monitor request bit are now taken at the end of the setup phase. Before that, hold buffers on `paddr` for the register fields sat on the same nets as the `pslverr` decode and pushed it to -0.02 ns.
+
+Two flow settings were added. ABC chained comparator carries through `maj3` cells, about 0.7 ns a bit at the slow corner, which left the centring compare at -0.63 ns in run 9 and at +0.03 ns in run 11. The majority cells are now left out of mapping, and an OpenSTA check of the synthesised netlist at the slow corner, before placement, put the compare's slack at +1.62 ns against +0.19 ns with them. The repair after the clock tree now works to 0.3 ns of setup slack, because paths left at a few ps on placement parasitics came out negative after routing.
+
+| Run | Change | Worst, monitor and APB | Worst, sequencer |
+|---|---|---|---|
+| 6 | registered centring and pass compares, APB field gate | -0.47 ns, wait decode | -0.82 ns |
+| 7 | wait ends decoded ahead | -0.02 ns, `pslverr` (monitor not listed) | -0.52 ns |
+| 8 | APB transfer taken in the setup phase | -0.15 ns, centring compare | -0.10 ns |
+| 9 | centring range as bounds on the second count | -0.63 ns, centring compare | -0.88 ns |
+| 10 | 7-bit compare, step codes ahead | +0.02 ns, wait count | -0.50 ns |
+| 11 | count restart outside the state logic, 0.3 ns repair margin | +0.03 ns, centring compare | -0.17 ns |
+| 12 | no `maj3` cells | -0.05 ns, `centre[4]` output | -0.14 ns |
+| 13 | centring code held as offset | +0.04 ns, `mon_clear` output | -0.35 ns, `band[0]` output -0.08 ns |
+
+In run 13 the monitor's internal paths have at least +0.32 ns, the APB outputs +0.53 ns, and hold at the fast corner +0.09 ns. The outputs to the analog blocks are the tightest of the rest, because their 1 ns budget follows about 2 ns of clock insertion delay.
+
+What is left is the sequencer, with 28 failing endpoints in run 13: the search time-out (`search_count`, a 12-bit increment and its decode into the next state and the counter's own enable) and the band step and wait decodes that feed `band`, `wait_count`, `blank`, `high_run` and the clock gate's enable. Its worst slack moves between -0.10 and -0.88 ns from run to run with placement. The time-out needs the same treatment as the monitor's waits, decoded one count early into a flip-flop, and the band step and wait ends would benefit from the same. Until the sequencer has those stages, `setup_slack` stays open.
+
+Runs: `flow/run.sh` with the bench's timing sessions for run 1, then `signoff sim signoff/quad_dll.toml flow` (routed layout, OpenSTA at the slow and fast corners). From run 6 on the bench stops at its power session, which expects two clock gates (see the power note), so the slacks above come from the timing reports it had already written and from `report_checks` on the same routed database.
