@@ -44,7 +44,8 @@ module monitor_control #(
   output logic [14:0] ring2
 );
 
-  localparam int COUNT_BITS = RING_LOG2 + 1;
+  localparam int COUNT_BITS  = RING_LOG2 + 1;
+  localparam int CENTRE_BITS = $clog2(CENTRE_HIGH + 1);
 
   typedef enum logic [3:0] {
     IDLE, HOLD, CLEAR, OPEN, READ, RING_SETTLING, RING_COUNT, RING_READ, FINISH
@@ -55,9 +56,13 @@ module monitor_control #(
   state_t state;
   phase_t phase;
   logic [COUNT_BITS-1:0] count;
+  logic count_end, count_end_next, count_restart;
   logic [3:0] step;
   logic [9:0] first_count;
-  logic [10:0] centre_sum;
+  logic signed [CENTRE_BITS:0] count_low, count_high, second_count;
+  logic first_small, second_small;
+  logic [4:0] offset, offset_down, offset_up;
+  logic centre_inside, centre_above, n1_pass, n2_pass;
 
   // Clock gate
   logic gated_clk, active;
@@ -66,20 +71,89 @@ module monitor_control #(
 
   sky130_fd_sc_hd__dlclkp gate (.CLK(clk_logic), .GATE(active), .GCLK(gated_clk));
 
-  assign centre_sum = {1'b0, first_count} + {1'b0, event_count};
+  // Centring code
+  // The code is held as its offset from 16, so that every bit resets to zero, because the kit's
+  // set flip-flops are too slow for the output budget at the slow corner.
+  assign centre = offset ^ 5'd16;
+
+  // Centring compares
+  // The sum n1 + n2 is checked as a range on the second count, with bounds taken from
+  // first_count while the second window runs. The compares are registered a cycle before the
+  // step that uses them, once the event count has had two cycles after its window to settle.
+  // Only the bits up to CENTRE_HIGH are compared, and a count above them puts the sum above.
+  // Both candidate offsets for the step are ready from the cycle after the last step.
+  assign second_small = ~|event_count[9:CENTRE_BITS];
+  assign second_count = {1'b0, event_count[CENTRE_BITS-1:0]};
+
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      first_small   <= 1'b1;
+      count_low     <= '0;
+      count_high    <= '0;
+      centre_inside <= 1'b0;
+      centre_above  <= 1'b0;
+      offset_down   <= '0;
+      offset_up     <= '0;
+    end else begin
+      first_small   <= ~|first_count[9:CENTRE_BITS];
+      count_low     <= (CENTRE_BITS + 1)'(CENTRE_LOW) - {1'b0, first_count[CENTRE_BITS-1:0]};
+      count_high    <= (CENTRE_BITS + 1)'(CENTRE_HIGH) - {1'b0, first_count[CENTRE_BITS-1:0]};
+      centre_inside <= first_small && second_small && (second_count >= count_low)
+                       && (second_count <= count_high);
+      centre_above  <= !first_small || !second_small || (second_count > count_high);
+      offset_down   <= offset - {1'b0, step};
+      offset_up     <= offset + {1'b0, step};
+    end
+  end
+
+  // Wait count
+  // The last cycle of each wait is decoded a cycle ahead into count_end, which keeps the count
+  // compare out of the state logic. Every wait must therefore last at least two cycles. The
+  // count restarts at the end of every wait, in CLEAR and in IDLE, so it rises from zero in each
+  // wait, and the first value holding all the set bits of a target is the target itself.
+  function automatic logic reached(input logic [COUNT_BITS-1:0] value, input int target);
+    return &(value | ~COUNT_BITS'(target));
+  endfunction
+
+  always_comb begin
+    case (state)
+      HOLD:          count_end_next = reached(count, HOLD_WAIT - 2);
+      OPEN:          count_end_next = (phase == CENTRING) ? reached(count, CENTRE_WINDOW - 2)
+                                                          : reached(count, WINDOW - 2);
+      READ:          count_end_next = reached(count, READ_WAIT - 2);
+      RING_SETTLING: count_end_next = reached(count, RING_SETTLE - 2);
+      RING_COUNT:    count_end_next = reached(count, (1 << RING_LOG2) - 2);
+      RING_READ:     count_end_next = reached(count, RING_DRAIN - 2);
+      default:       count_end_next = 1'b0;
+    endcase
+  end
+
+  assign count_restart = count_end || state == CLEAR || state == IDLE;
+
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count     <= '0;
+      count_end <= 1'b0;
+    end else if (count_restart) begin
+      count     <= '0;
+      count_end <= 1'b0;
+    end else begin
+      count     <= count + 1'b1;
+      count_end <= count_end_next;
+    end
+  end
 
   // Sequence
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= IDLE;
       phase         <= CENTRING;
-      count         <= '0;
       step          <= 4'd8;
       first_count   <= '0;
       mon_meas      <= 1'b0;
       mon_ring      <= 1'b0;
       mon_trim      <= 1'b0;
-      centre        <= 5'd16;
+      offset        <= '0;
       mon_clear     <= 1'b1;
       pump_hold     <= 1'b0;
       ring_gate     <= 1'b0;
@@ -88,6 +162,8 @@ module monitor_control #(
       aborted       <= 1'b0;
       centre_missed <= 1'b0;
       mon_pass      <= 1'b0;
+      n1_pass       <= 1'b0;
+      n2_pass       <= 1'b0;
       n1            <= '0;
       n2            <= '0;
       ring1         <= '0;
@@ -104,7 +180,6 @@ module monitor_control #(
       done      <= 1'b1;
       aborted   <= 1'b1;
     end else begin
-      count <= count + 1'b1;
 
       case (state)
         IDLE:
@@ -114,14 +189,13 @@ module monitor_control #(
             aborted       <= 1'b0;
             centre_missed <= 1'b0;
             mon_pass      <= 1'b0;
-            count         <= '0;
             if (!locked) begin
               busy    <= 1'b0;
               done    <= 1'b1;
               aborted <= 1'b1;
             end else if (measure_enable) begin
               phase     <= CENTRING;
-              centre    <= 5'd16;
+              offset    <= '0;
               step      <= 4'd8;
               mon_trim  <= 1'b0;
               pump_hold <= 1'b1;
@@ -137,49 +211,47 @@ module monitor_control #(
           end
 
         HOLD:
-          if (count == HOLD_WAIT - 1) state <= CLEAR;
+          if (count_end) state <= CLEAR;
 
         // Counter cleared, trim and centring code settle
         CLEAR: begin
           mon_clear <= 1'b0;
-          count     <= '0;
           mon_meas  <= 1'b1;
           state     <= OPEN;
         end
 
         OPEN:
-          if (count == ((phase == CENTRING) ? CENTRE_WINDOW - 1 : WINDOW - 1)) begin
-            mon_meas <= 1'b0;
-            count    <= '0;
-            state    <= READ;
+          if (count_end) begin
+            mon_meas  <= 1'b0;
+            state     <= READ;
           end
 
         // The count is static once the window has closed and the last decision has rippled
         // through, so it is read directly.
         READ:
-          if (count == READ_WAIT - 1) begin
+          if (count_end) begin
             mon_clear <= 1'b1;
-            count     <= '0;
             state     <= CLEAR;
             if (!mon_trim) begin
               first_count <= event_count;
+              n1_pass     <= event_count <= n1_max;
               mon_trim    <= 1'b1;
             end else begin
               mon_trim <= 1'b0;
               if (phase == CENTRING) begin
-                if (centre_sum >= CENTRE_LOW && centre_sum <= CENTRE_HIGH) begin
+                if (centre_inside) begin
                   phase <= MEASURE;
                 end else if (step == 4'd0) begin
                   centre_missed <= 1'b1;
                   phase         <= MEASURE;
                 end else begin
-                  if (centre_sum > CENTRE_HIGH) centre <= centre - {1'b0, step};
-                  else centre <= centre + {1'b0, step};
+                  offset <= centre_above ? offset_down : offset_up;
                   step <= step >> 1;
                 end
               end else begin
                 n1        <= first_count;
                 n2        <= event_count;
+                n2_pass   <= event_count >= n2_min;
                 pump_hold <= 1'b0;
                 if (ring_enable) begin
                   phase    <= RING;
@@ -193,22 +265,19 @@ module monitor_control #(
           end
 
         RING_SETTLING:
-          if (count == RING_SETTLE - 1) begin
+          if (count_end) begin
             ring_gate <= 1'b1;
-            count     <= '0;
             state     <= RING_COUNT;
           end
 
         RING_COUNT:
-          if (count == (1 << RING_LOG2) - 1) begin
+          if (count_end) begin
             ring_gate <= 1'b0;
-            count     <= '0;
             state     <= RING_READ;
           end
 
         RING_READ:
-          if (count == RING_DRAIN - 1) begin
-            count <= '0;
+          if (count_end) begin
             if (!mon_trim) begin
               ring1    <= ring_count;
               mon_trim <= 1'b1;
@@ -223,7 +292,7 @@ module monitor_control #(
 
         FINISH: begin
           mon_clear <= 1'b1;
-          mon_pass  <= measure_enable && (n1 <= n1_max) && (n2 >= n2_min);
+          mon_pass  <= measure_enable && n1_pass && n2_pass;
           busy      <= 1'b0;
           done      <= 1'b1;
           state     <= IDLE;

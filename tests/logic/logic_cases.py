@@ -573,3 +573,27 @@ async def reset_outputs_known(dut):
     if results:
         pathlib.Path(results).write_text(json.dumps({"unknown_outputs": len(unknown), "names": sorted(unknown)}))
     expect(not unknown, f"outputs unknown after reset: {sorted(unknown)}")
+
+
+@cocotb.test()
+async def register_clocks_quiet(dut):
+    """The register block's gated clocks stay still in lock with the bus idle, and a write still lands."""
+    params = typical()
+    loop = Loop(dut, params, 700.0)
+    await loop.start()
+    await cold_lock(loop)
+    names = ("setup_clk", "field_clk")
+    edges = dict.fromkeys(names, 0)
+    last = {name: int(getattr(dut.registers, name).value) for name in names}
+
+    def count(bench):
+        for name in names:
+            value = int(getattr(dut.registers, name).value)
+            edges[name] += value != last[name]
+            last[name] = value
+    loop.checks.append(count)
+    await loop.cycles(200)
+    expect(edges == dict.fromkeys(names, 0), f"register clocks toggled with the bus idle: {edges}")
+
+    await loop.write(N1_MAX, 77)
+    expect(await loop.read(N1_MAX) == 77, "N1_MAX did not take the write")
