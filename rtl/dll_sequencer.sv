@@ -62,6 +62,9 @@ module dll_sequencer #(
 
   logic release_next, clear_next;
   logic wait_done, blind, lock_now, step_band, slow_fail, fast_fail, timeout, loss_now;
+  logic [$clog2(WAIT_MAX + 1)-1:0] wait_count_next;
+  logic [$clog2(SEARCH_TIMEOUT + 1)-1:0] search_count_next;
+  logic wait_done_next;
 
   // Clock gate
   // The gate opens whenever any register below could change, so a closed gate only ever
@@ -91,18 +94,11 @@ module dll_sequencer #(
   assign restart_band = start_direct ? start_band : 4'd0;
 
   always_comb begin
-    case (state)
-      WAIT_BIAS: wait_done = (wait_count == BIAS_WAIT - 1);
-      SETTLE:    wait_done = (wait_count == SETTLE_WAIT - 1);
-      ACQUIRE:   wait_done = (wait_count == RELEASE_BLANK - 1);
-      default:   wait_done = (wait_count == PRESET_CYCLES - 1);
-    endcase
     lock_now  = clean_now && (clean_run == LOCK_CYCLES - 1);
     step_band = !start_direct && low_seen && (low_run == K - 1) && (band != 4'd15);
     slow_fail = !start_direct && low_seen && (low_run == K - 1) && (band == 4'd15);
     fast_fail = !start_direct && high_seen && (high_run == K - 1) && (band == 4'd0)
                 && (late_in_run || late_seen);
-    timeout   = (search_count == SEARCH_TIMEOUT - 1);
     loss_now  = (phase_dirty && (phase_run == L - 1)) || (!window_inside && (window_run == L - 1));
   end
 
@@ -221,19 +217,39 @@ module dll_sequencer #(
     end
   end
 
-  // Wait counter
-  always_ff @(posedge gated_clk or negedge rst_n) begin
-    if (!rst_n) wait_count <= '0;
-    else if (state_next != state || state_next == TRACK || state_next == STOPPED) wait_count <= '0;
-    else if (!wait_done) wait_count <= wait_count + 1'b1;
+  // Wait counter and search time-out
+  // Both ends are decoded from the next count into flip-flops, one cycle ahead, because the
+  // decode of the count itself into the state logic did not fit a cycle at the slow corner.
+  always_comb begin
+    if (state_next != state || state_next == TRACK || state_next == STOPPED) wait_count_next = '0;
+    else if (!wait_done) wait_count_next = wait_count + 1'b1;
+    else wait_count_next = wait_count;
+
+    case (state_next)
+      WAIT_BIAS: wait_done_next = (wait_count_next == BIAS_WAIT - 1);
+      SETTLE:    wait_done_next = (wait_count_next == SETTLE_WAIT - 1);
+      ACQUIRE:   wait_done_next = (wait_count_next == RELEASE_BLANK - 1);
+      default:   wait_done_next = (wait_count_next == PRESET_CYCLES - 1);
+    endcase
+
+    if (restart || state_next == WAIT_BIAS || state_next == TRACK || state_next == STOPPED)
+      search_count_next = '0;
+    else if (!timeout) search_count_next = search_count + 1'b1;
+    else search_count_next = search_count;
   end
 
-  // Search time-out
   always_ff @(posedge gated_clk or negedge rst_n) begin
-    if (!rst_n) search_count <= '0;
-    else if (restart || state_next == WAIT_BIAS || state_next == TRACK || state_next == STOPPED)
+    if (!rst_n) begin
+      wait_count   <= '0;
+      wait_done    <= (BIAS_WAIT == 1);
       search_count <= '0;
-    else if (!timeout) search_count <= search_count + 1'b1;
+      timeout      <= 1'b0;
+    end else begin
+      wait_count   <= wait_count_next;
+      wait_done    <= wait_done_next;
+      search_count <= search_count_next;
+      timeout      <= (search_count_next == SEARCH_TIMEOUT - 1);
+    end
   end
 
   // Lock detect
