@@ -3,7 +3,7 @@ PYTHON := build/venv/bin/python
 PYTHON_EXE ?= python3
 CONFIG := signoff/quad_dll.toml
 
-.PHONY: all build rtl synth layout layout-plot test loop convergence flow crossings monitor monitor-convergence monitor-mismatch signoff clean
+.PHONY: all build rtl synth layout layout-plot tuning-plot test loop convergence flow crossings monitor monitor-convergence monitor-mismatch signoff clean
 
 all: build
 
@@ -47,6 +47,11 @@ layout-plot: doc/plots/delay_line_layout.png
 
 doc/plots/delay_line_layout.png: build/layout/delay_line.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+# tuning curves of every band of the drawn line, from the band bench runs of the last
+# signoff run of its configuration
+tuning-plot: build
+	$(PYTHON) benches/plot_bands.py build/signoff/delay_line/spec/bands doc/plots/tuning_curves.png
 
 test: build
 	$(PYTHON) -m pytest -q tests
