@@ -1,7 +1,7 @@
 * Delay line bias: vctrl to vbn, with vbp from a PMOS replica of the same current
 .subckt line_bias vctrl vbn vbp vdd vss
 
-* Every branch is four equal units, so the curve from vctrl to vbn and vbp is that of one unit at
+* Every vbp branch is four equal units, so the curve from vctrl to vbp is that of one unit at
 * four times the current. vbp carries the gates of every starving PMOS in both lines, about 2 pF,
 * and one unit alone left it a 5 ns time constant, which rang with the loop.
 
@@ -27,6 +27,9 @@ xrf4 vbp vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.4
 
 * PMOS replica gives vbp
 * a quarter of a starving PMOS a unit
+* The vbn branch mirrors three of these four units into three NMOS units, a quarter less current.
+* vbn carries about a third of the gate capacitance of vbp, and with no decoupling capacitor it
+* follows vctrl as fast as four units with 200 fF did.
 xpd1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -34,17 +37,14 @@ xpd4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 p
 xpm1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpm2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpm3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpm4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS diode gives vbn
 * a quarter of a starving NMOS a unit
 xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd4 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias decoupling
-* 200 fF each: holds vbn and vbp against the stages' gate kicks
-xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 200 fF: holds vbp against the stages' gate kicks
 xcbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends

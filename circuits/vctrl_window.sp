@@ -26,7 +26,9 @@ xntl3 tlow tlow vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4
 xntl4 tlow tlow vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * high comparator, NMOS pair
-xnhtail htail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two units in series, 5 uA: the flags follow a slow vctrl, so the comparators run at half current
+xnhtail1 htail nbias htail_x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnhtail2 htail_x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * long input pair and loads: offset
 xnhin_p hmirror vctrl htail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnhin_n hfirst thigh htail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -35,14 +37,17 @@ xphload_n hfirst hmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16
 
 * high comparator, gain stage and output
 xphgain hsecond hfirst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnhgain hsecond nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnhgain1 hsecond nbias hgain_x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnhgain2 hgain_x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xphout high hsecond vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnhout high hsecond vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * low comparator, PMOS pair
 * Low-threshold PMOS inputs keep the tail source out of triode with vctrl near 0.6 V and vdd
 * at 1.71 V. Low is asserted below the threshold.
-xpltail ltail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two units in series, 5 uA, as in the high comparator
+xpltail1 ltail pbias ltail_x vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpltail2 ltail_x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * two units a side: offset
 xplin_p1 lmirror tlow ltail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xplin_p2 lmirror tlow ltail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -53,7 +58,8 @@ xnlload_n lfirst lmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58
 
 * low comparator, gain stage and output
 xnlgain lsecond lfirst vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplgain lsecond pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xplgain1 lsecond pbias lgain_x vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xplgain2 lgain_x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xplout low lsecond vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnlout low lsecond vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -69,4 +75,8 @@ cw8 ltail vss 0.5f
 cw9 lmirror vss 0.5f
 cw10 lfirst vss 0.5f
 cw11 lsecond vss 0.5f
+cw12 htail_x vss 0.5f
+cw13 hgain_x vss 0.5f
+cw14 ltail_x vss 0.5f
+cw15 lgain_x vss 0.5f
 .ends
