@@ -1,9 +1,9 @@
 Supply power of each block of the IP in lock, monitor idle
 .param freq_mhz=800 duty_in_pct=40 vdd=1.8
-.param band=0 vctrl_start=0.9 cycles=40 window=16 steps=50
+.param band=0 vctrl_start=0.9 cycles=56 window=16 steps=50
 .param period={1e-6/freq_mhz} edge=50p vcm=0.9 vswing=0.2
 .param high_time={period*duty_in_pct/100}
-.param release_at={8*period} start={(cycles-window)*period} stop={cycles*period}
+.param release_at={24*period} start={(cycles-window)*period} stop={cycles*period}
 .option klu method=trap bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-10
 
 .include $ROOT/circuits/delay_line.sp
@@ -34,8 +34,8 @@ cpadp clk_p 0 30f
 cpadn clk_n 0 30f
 
 * logic outputs in lock
-* The corrector is held for the first 5 ns as after reset, and the detector released after
-* eight cycles, with vctrl starting at the lock point of the line alone.
+* The corrector is held for the first 5 ns as after reset, and the detector is released 24
+* cycles in, once the corrector has settled.
 vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
 vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -97,6 +97,13 @@ cload90 ph90 0 50f
 cload180 ph180 0 50f
 cload270 ph270 0 50f
 
+* preset of vctrl, held by the bench until the detector's release
+* The operating point can find the bias not yet started, and the pump's servo then pulls vctrl
+* through its replica tie while the bias starts, so vctrl is held by a switch as in the loop bench.
+vpreset preset_level 0 {vctrl_start}
+vpreset_on preset_on 0 {vdd}
+spreset preset_level vctrl preset_on release preset_switch
+.model preset_switch sw vt={vdd/2} vh=0.05 ron=20 roff=1e13
 .ic v(vctrl)={vctrl_start}
 .tran {period/steps} {stop} 0 {period/steps}
 
