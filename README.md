@@ -45,6 +45,28 @@ Only `SIGNOFF PASS` is signed off. The last `signoff run` of CI ends `SIGNOFF OP
 
 The plot is the run at tt, 800 MHz, 40% input duty and a -30 degree start from the sign-off run (schematic).
 
+## Power by block
+
+The `power` bench runs the whole IP in lock with each block on a supply of its own, and its sum agrees with the `loop` bench's `power_mw` within 0.5%. The figures below are from `signoff sim signoff/quad_dll.toml power --corner tt` (800 MHz, 40% input duty, monitor idle, drawn line's extraction, every other block from its schematic). `doc/power.md` gives the bench, the figures before the last power cuts and the cuts themselves.
+
+| Block | Power at tt (mW) |
+|---|---|
+| Receiver | 0.080 |
+| Corrector | 0.227 |
+| Line, main | 1.398 |
+| Line bias | 0.524 |
+| Output buffers, four phases with 50 fF each | 1.142 |
+| Reference buffer with its 50 fF | 0.295 |
+| Complement tap loads | 0.056 |
+| Detector | 0.354 |
+| Pump | 0.359 |
+| Lock window | 0.183 |
+| vctrl window | 0.079 |
+| Divider | 0.035 |
+| Bias | 0.040 |
+| Monitor, idle | 0.022 |
+| Sum | 4.791 |
+
 ## Run cost
 
 One `loop` run costs 4.4 to 6.0 CPU-minutes at tt, 3.8 to 5.5 at ss and 6.4 to 8.5 at ff, and a run that is repeated for its start up to 8.9. The whole sign-off run took 195 CPU-minutes and 27 minutes, close to the 200 that CI allows. These are from the `.ci/run` of this version in a fresh clone on eight cores, where several runs share the machine. The 4 CPU-minutes a loop run that CI allows are exceeded in most runs, which is listed as `cpu-loop-run`. The bench stops 24 cycles after lock detect and steps at most 50 times a cycle with KLU and `trtol` restored, and `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`).
