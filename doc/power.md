@@ -12,7 +12,7 @@ The `power` bench (`benches/power.py`, `benches/power.sp`) runs the whole IP as 
 | `total_mw` | sum over the blocks, judged by the project's row `power_blocks` (at most 5 mW at tt) |
 | `lock_error_ps` | ph0 against the reference at the end of the window, positive when late |
 
-One run at tt costs 1.0 to 2.0 CPU-minutes.
+One run at tt costs 1.0 to 2.0 CPU-minutes. The row is at tt alone, as the specification states power. Run at ff the bench gave 5.44 mW in lock. At ss the loop still rang by about 55 ps through the window, so the bench failed its lock check there (4.54 mW over that window).
 
 ## Results
 
