@@ -28,7 +28,7 @@ cpadn clk_n 0 30f
 * receiver and corrector, released after 5 ns
 vhold dcc_hold 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 xrx clk_p clk_n rx_out vdd 0 clock_rx
-xdcc rx_out ph0 dcc_hold nbias ck_in vdd 0 dcc
+xdcc rx_out ref_buf dcc_hold 0 nbias ck_in vdd 0 dcc
 
 * line at the lock point with vctrl held, so the loop is open
 vb3 b3 0 {vdd*floor(band/8)}

@@ -22,7 +22,7 @@ cfp clk_p 0 30f
 cfn clk_n 0 30f
 vfhold fhold 0 pwl(0 {vdd} {release_time} {vdd} {release_time+100p} 0)
 xfrx clk_p clk_n rx_out vdd 0 clock_rx
-xfdcc rx_out fph0 fhold nbias ck_in vdd 0 dcc
+xfdcc rx_out fph0 fhold zero nbias ck_in vdd 0 dcc
 xfbuf ck_in fph0 vdd 0 out_buffer
 cfph0 fph0 0 50f
 cfck ck_in 0 20f
@@ -36,33 +36,33 @@ crp rp_pad 0 30f
 crn rn_pad 0 30f
 irtrip 0 xrxa.in_p dc 0
 xrxa rp_pad rn_pad rxa_out vdd 0 clock_rx
-xrxa_load rxa_out zero zero nbias rxa_ck vdd 0 dcc
+xrxa_load rxa_out zero zero zero nbias rxa_ck vdd 0 dcc
 
 * receiver's output inverter, its input driven at the amplifier node
 vramp xrxb.amp 0 dc 0.9 ac 1
 xrxb rn_pad rn_pad rxb_out vdd 0 clock_rx
-xrxb_load rxb_out zero zero nbias rxb_ck vdd 0 dcc
+xrxb_load rxb_out zero zero zero nbias rxb_ck vdd 0 dcc
 
 * corrector's threshold adjuster on the slowed edge, and its sharpening inverter, each driven at
 * its input with the control voltage of the cycle
 vcslow xdcca.slow 0 dc 0.9 ac 1
 vcctla xdcca.vctl 0 dc 0.5
-xdcca zero zero zero nbias dcca_out vdd 0 dcc
+xdcca zero zero zero zero nbias dcca_out vdd 0 dcc
 vcskew xdccb.skew 0 dc 0.9 ac 1
 vcctlb xdccb.vctl 0 dc 0.5
-xdccb zero zero zero nbias dccb_out vdd 0 dcc
+xdccb zero zero zero zero nbias dccb_out vdd 0 dcc
 cdcca dcca_out 0 20f
 cdccb dccb_out 0 20f
 
 * slowed edge held at mid-supply by a noiseless sense resistor, input high (falling) and low (rising)
-xdccc high zero zero nbias dccc_out vdd 0 dcc
-xdccd zero zero zero nbias dccd_out vdd 0 dcc
+xdccc high zero zero zero nbias dccc_out vdd 0 dcc
+xdccd zero zero zero zero nbias dccd_out vdd 0 dcc
 rdccc xdccc.slow mid {sense} noisy=0
 rdccd xdccd.slow mid {sense} noisy=0
 
 * integrator with ph0 at the level that holds the control voltage of the cycle
 vcph0 dcce_ph0 0 dc 0.9 ac 1
-xdcce zero dcce_ph0 zero nbias dcce_out vdd 0 dcc
+xdcce zero dcce_ph0 zero zero nbias dcce_out vdd 0 dcc
 
 .csparam sense={sense}
 .csparam half={vdd/2}
