@@ -1,6 +1,5 @@
-Noise of the receiver and the corrector, each stage at its trip, with their slews over a cycle
-.param sense=1k freq_mhz=800 vdiff_pp=0.4 vcm=0.9 settle_time=120n release_time=5n
-.param period={1e-6/freq_mhz} edge=50p
+Noise of the receiver and the corrector, each stage at its trip and the corrector's control at its level over a cycle
+.param sense=1k vcm=0.9 vctl_cycle=0.5
 * KLU breaks .noise, so this deck keeps the default solver.
 .option klu=0
 
@@ -11,21 +10,6 @@ vhigh high 0 {vdd}
 vzero zero 0 0
 iref vdd nbias 10u
 xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* receiver and corrector in their own loop through an output buffer, for the slews and the
-* corrector's control voltage over a cycle
-vfp src_p 0 pulse({vcm-vdiff_pp/4} {vcm+vdiff_pp/4} {period/2} {edge} {edge} {period/2-edge} {period})
-vfn src_n 0 pulse({vcm+vdiff_pp/4} {vcm-vdiff_pp/4} {period/2} {edge} {edge} {period/2-edge} {period})
-rfp src_p clk_p 50
-rfn src_n clk_n 50
-cfp clk_p 0 30f
-cfn clk_n 0 30f
-vfhold fhold 0 pwl(0 {vdd} {release_time} {vdd} {release_time+100p} 0)
-xfrx clk_p clk_n rx_out vdd 0 clock_rx
-xfdcc rx_out fph0 fhold zero nbias ck_in vdd 0 dcc
-xfbuf ck_in fph0 vdd 0 out_buffer
-cfph0 fph0 0 50f
-cfck ck_in 0 20f
 
 * receiver's amplifier at its trip, set by a noiseless current into in_p, its input the pad source
 vrp rp_src 0 dc {vcm} ac 1
@@ -65,28 +49,16 @@ vcph0 dcce_ph0 0 dc 0.9 ac 1
 xdcce zero dcce_ph0 zero zero nbias dcce_out vdd 0 dcc
 
 .csparam sense={sense}
+.csparam vctl_cycle={vctl_cycle}
 .csparam half={vdd/2}
-.csparam period={period}
 .csparam supply={vdd}
-.csparam settle_time={settle_time}
-.csparam release_time={release_time}
 
 .control
 set num_threads=1
-* receiver and corrector over the last ten cycles of their own loop
-* Each figure is kept in a string variable, because a vector belongs to its analysis's plot and
-* the next analysis hides it.
-let finish = settle_time
-let step = period/100
-tran $&step $&finish 0 $&step
-let from = finish - 10*period
-meas tran vctl_cycle avg v(xfdcc.vctl) from=$&from to=$&finish
-set vctl_cycle = "$&vctl_cycle"
-let input_diff = v(xfrx.in_p) - v(xfrx.in_n)
-set wr_singlescale
-set wr_vecnames
-wrdata front.txt input_diff v(xfrx.amp) v(rx_out) v(xfdcc.slow) v(xfdcc.skew) v(ck_in) v(xfdcc.vctl)
-echo "front = 0 vctl_cycle = $vctl_cycle release_time = $&release_time"
+* The corrector's control over a cycle comes from the cycle deck. That deck's loop stays out of
+* this one, because the DC sweeps below did not converge with it at ss.
+let vctl_level = vctl_cycle
+set vctl_cycle = "$&vctl_level"
 alter vcctla dc = $vctl_cycle
 alter vcctlb dc = $vctl_cycle
 
