@@ -43,7 +43,7 @@ def main(folder, output):
     axes[2].set_ylabel("logic (V)")
     axes[2].set_xlabel("time (ns)")
     axes[2].legend(loc="center right", fontsize=8)
-    axes[0].set_title(f"Closed loop on transistors, schematic, {found[0].parent.name}", fontsize=8)
+    axes[0].set_title(f"Closed loop on transistors, extracted line, {found[0].parent.name}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     print(f"wrote {output}")

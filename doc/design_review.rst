@@ -43,14 +43,18 @@ First review
        loop removes, so no reading came out at 10 ps.
      - serious
      - Multiplexer and dummy are common to both comparator inputs.
-     - ``monitor`` bench (pending)
+     - ``monitor`` bench through ``make monitor`` (its rows pending, see
+       ``cpu-monitor-run``)
    * - DR-4
      - A loop that tracks each period deviation moves the replica's delay
        with it, and the reading comes out high by up to 12.5%.
      - serious
      - The pump's ``hold`` freezes ``vctrl`` during the measurement.
      - logic bench case ``monitor_sequence`` checks ``hold`` in every window;
-       the model run with and without hold is pending
+       the ``model`` bench runs the sequence on a live jittered loop with and
+       without the hold (row ``monitor_hold_model``); the ``pump_hold`` bench
+       bounds the held drift over both windows (rows ``pump_hold_drift`` and
+       ``pump_hold_drift_hot``)
    * - DR-5
      - At 600 MHz a 30 degree preset is 139 ps, and a release 150 ps after
        the reference at ff catches the stale feedback edge, so the loop heads
@@ -73,25 +77,28 @@ First review
      - serious
      - A 5-bit centring code of about 3 ps a step on the trim load, searched
        until n1 + n2 is within 1000 plus or minus 150.
-     - logic bench case ``monitor_sequence`` (centring search); mismatch
-       sweep of the monitor (pending)
+     - logic bench case ``monitor_sequence`` (centring search); ``replica``
+       rows; the mismatch sweep of the monitor (``make monitor-mismatch``) is
+       pending
    * - DR-8
      - The monitor budget added a one-sigma sampling term to worst-case
        terms.
      - serious
      - Budget by root sum of squares, with the injected sigma taken from the
        sequence actually injected.
-     - ``monitor_accuracy`` (pending)
+     - ``monitor_accuracy`` through ``make monitor`` (pending, see
+       ``cpu-monitor-run``)
    * - DR-9
      - A 13-bit ring counter wraps when the replica is 22 ps fast.
      - serious
      - 14-bit counter with an overflow bit that the driver refuses.
-     - driver tests (pending)
+     - ``tests/test_driver.py`` (overflow, counts of 0 and 1000)
    * - DR-10
      - Delta-d written as d2 - d1 gave a negative sigma.
      - serious
      - Delta-d = d1 - d2, from the two ring counts.
-     - driver known-answer test in both orders (pending)
+     - ``tests/test_driver.py`` (known answers, swapped counts in both
+       orders)
    * - DR-11
      - 36 transistor runs at full device counts overran CI on two cores.
      - serious
@@ -102,7 +109,9 @@ First review
      - 86 ungated flip-flops at 200 MHz took the IP to 5.1 mW.
      - serious
      - Clock gates on the sections that are idle in lock.
-     - ``logic_power`` row and ``power_total_mw`` goal (pending)
+     - ``logic_power`` row of the ``flow`` bench (0.71 mW, met);
+       ``power_total_mw`` goal (pending, the ``pclk`` domain still draws about
+       0.28 mW in lock)
    * - DR-13
      - A 100 ns stop of the input left ``locked`` high, wound up the corrector
        and could relock at two periods.
@@ -145,8 +154,9 @@ built yet, and each has its own line in ``signoff/pending``.
      - Assert ``hold`` once before the centring search and keep it until both
        windows end, and bound the droop of ``vctrl`` between them.
      - logic bench case ``monitor_sequence`` (hold from the first centring
-       window through both windows); droop bound and model run with a live,
-       jittered loop pending
+       window through both windows); ``pump_hold_drift`` rows (drift over
+       both windows at 600 MHz); ``monitor_hold_model`` row (the sequence on a
+       live, jittered loop in the model)
    * - R2-2
      - With the clock stopped, ``clk_logic`` stops too, so nothing reads
        ``stall``, ``locked`` stays high and the corrector winds up. When the
@@ -216,15 +226,12 @@ has its fix and the run that covers it, or is marked pending with its item in
      - The loop removed about 5% of the phase error a cycle, a bandwidth of
        about 6 MHz against 15 to 50 MHz.
      - serious
-     - Icp/C raised to about 0.18 V/ns (56 uA on one 0.25 pF MIM unit). The
-       line's delay gain at lock spans 0.8 to 2.1 ns/V over the corners and
-       600 to 800 MHz, so the gain a cycle spans about 0.13 to 0.35 rather
-       than 0.2 to 0.3. Near lock the pump gives about a quarter more charge
-       per ps than at the 100 ps of lead that the model uses, so the
-       small-signal gain is higher still; a 0.35 pF capacitor was tried and
-       is not in the design (loop overshoot note).
-     - ``bandwidth`` row of the ``model`` bench, met at every corner (17.7 to
-       42.4 MHz); ``lock_time`` at every corner
+     - The pump gives about 56 uA, and near lock about 90 uA of charge a ps,
+       into two 0.35 pF MIM units, which with the line's measured taps gives
+       0.07 to 0.27 of the error a cycle over the corners and frequencies
+       (RV-11). The spread is wider than the bandwidth row leaves.
+     - ``bandwidth`` row of the ``model`` bench, met at tt and ff and at ss
+       below 800 MHz (pending at ss, 800 MHz); ``lock_time`` at every corner
    * - RV-3
      - Band 0 needed about 1.22 V for 857 MHz at ss, above the window's upper
        threshold, so the loop locked outside the window and never declared
@@ -252,9 +259,9 @@ has its fix and the run that covers it, or is marked pending with its item in
        about 47% and 53% output duty.
      - serious
      - An integrating amplifier holds the average of ph0 at half of vdd.
-     - ``dcc_residual`` rows of the ``dcc`` bench, met except at ss with 40%
-       input, where the corrector holds a limit cycle (pending); ``duty`` row
-       of the ``loop`` bench
+     - ``dcc_residual`` rows of the ``dcc`` bench, met at every corner since
+       the integrator's tail has four units; ``duty`` row of the ``loop``
+       bench
    * - RV-6
      - The receiver gave 37.9% and 57.0% duty at 0.6 and 1.2 V common mode.
      - serious
@@ -287,18 +294,23 @@ has its fix and the run that covers it, or is marked pending with its item in
        short pulses until the corrector was released, and lock took 84
        cycles at tt.
      - serious
-     - The corrector runs through the bias wait and a six-cycle settle state,
-       about 36 clock cycles, with the detector still held. It settles in 14
-       to 43 ns (85 ns at ss with 40% input, pending as ``dcc_settling``).
+     - The corrector settles once for nine logic cycles, about 36 clock
+       cycles, with the detector still held, and is then frozen until lock.
+       It settles in 8 to 48 ns at every corner with the four-unit integrator
+       tail (``dcc`` bench).
      - ``lock_time`` at 40% input duty at every corner; ``dcc_settling`` rows
    * - RV-10
      - The replica is slower than the main line at every centring code, so
        the comparator always sees ``r0`` lead.
      - serious
-     - A matching fixed load on the main line's last tap, or the trim network
-       behind a buffer shared in kind, with a centring range over the offset
-       and mismatch.
-     - pending: ``monitor`` rows and the mismatch sweep
+     - The trim and centring loads sit behind two equal full-swing stages on
+       the replica's output, and ``r0`` passes the same stages with the bank
+       held mid-code, so the replica's last tap carries exactly the main
+       line's load. The centring range covers the offset and three sigma of
+       mismatch at every corner.
+     - ``replica_low`` and ``replica_high`` rows of the ``replica`` bench at
+       every corner; ``monitor`` bench through ``make monitor`` (its rows
+       pending, see ``cpu-monitor-run``); the mismatch sweep is pending
 
 Review of the loop at the corners
 ---------------------------------
