@@ -30,13 +30,17 @@ EDGES = 5
 EDGE_TIME = 40e-12
 # Once settled, a clock 15% off the line's own frequency moves its delay by under 1%.
 CLOCK_TOLERANCE = 0.15
+# The drawn line at ff passes no clock at its own delay in band 0 near the top of the window (about
+# 670 ps), so no clock runs faster than 1.2 GHz. A point faster than that is measured on the 1.2 GHz
+# clock, and its frequency is the line's delay, above any the loop is asked to lock to.
+SHORTEST_PERIOD = 1 / 1.2e9
 ATTEMPTS = 3
 
 # Band 0 delays at the four operating points, and band 15 over band 0, for each process. They only
 # set the first clock of each run, so a stale entry costs a rerun and changes no figure.
-START = {"ss": ([0.94e-9, 1.02e-9, 1.08e-9, 1.28e-9], 3.6),
-         "tt": ([0.71e-9, 0.80e-9, 0.87e-9, 1.08e-9], 3.3),
-         "ff": ([0.52e-9, 0.61e-9, 0.67e-9, 0.90e-9], 3.0)}
+START = {"ss": ([1.15e-9, 1.30e-9, 1.42e-9, 1.74e-9], 2.6),
+         "tt": ([0.90e-9, 1.08e-9, 1.19e-9, 1.54e-9], 2.4),
+         "ff": ([0.67e-9, 0.84e-9, 0.95e-9, 1.05e-9], 2.5)}
 
 
 def thresholds(log):
@@ -175,9 +179,9 @@ class Line:
             batch = [(band, periods[band]) for band in periods if band not in found]
             for (band, tried), delays in zip(batch, self.run(batch)):
                 # an edge that did not get through means a clock too fast for the line
-                periods[band] = [period * 2 if delay is None else delay for period, delay in zip(tried, delays)]
-                if all(delay is not None and abs(period / delay - 1) < CLOCK_TOLERANCE
-                       for period, delay in zip(tried, delays)):
+                periods[band] = [period * 2 if delay is None else max(delay, SHORTEST_PERIOD)
+                                 for period, delay in zip(tried, delays)]
+                if all(settled(period, delay) for period, delay in zip(tried, delays)):
                     found[band] = delays
             if len(found) == len(periods):
                 return [found[band] for band in periods]
@@ -185,10 +189,18 @@ class Line:
         raise spice.SimulationError(f"the clock did not settle within {CLOCK_TOLERANCE:.0%} of the line in band {missing}")
 
 
+def settled(period, delay):
+    """Whether a point's clock was close enough to the line's delay, or held at the shortest period."""
+    if delay is None:
+        return False
+    return abs(period / delay - 1) < CLOCK_TOLERANCE or (period == SHORTEST_PERIOD and delay < period)
+
+
 def start_periods(process):
     """First clock period of every band at each operating point, in band order."""
     fast, ratio = START.get(process, START["tt"])
-    return [(band, [period * (1 + (ratio - 1) * band / (BANDS - 1)) for period in fast]) for band in range(BANDS)]
+    return [(band, [max(period * (1 + (ratio - 1) * band / (BANDS - 1)), SHORTEST_PERIOD) for period in fast])
+            for band in range(BANDS)]
 
 
 def main():

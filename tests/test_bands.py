@@ -169,3 +169,13 @@ def test_delays_rerun_until_the_clock_matches():
 def test_delays_that_never_settle_fail():
     with pytest.raises(bands.spice.SimulationError):
         FakeLine(settle=False).delays([(0, [1e-9] * 4)])
+
+
+def test_settled_point():
+    assert bands.settled(1.0e-9, 0.95e-9)
+    assert not bands.settled(1.0e-9, 0.80e-9)
+    assert not bands.settled(0.80e-9, 1.0e-9)
+    assert not bands.settled(1.0e-9, None)
+    # a point faster than the shortest clock counts once its clock is held there
+    assert bands.settled(bands.SHORTEST_PERIOD, 0.67e-9)
+    assert not bands.settled(bands.SHORTEST_PERIOD * 1.01, 0.67e-9)
