@@ -18,3 +18,8 @@ Later scratch runs of the `loop` bench (tt, 800 MHz, 40% input, -30 degrees, a c
 7. At ff, 600 MHz, the loop sits in a limit cycle of -13 to +24 ps. With the up and dn pulses equal within 1 ps, vctrl still falls by 1.4 to 1.9 mV a cycle, and the pump's dummy node departs from vctrl by -14 to +21 mV from cycle to cycle. A pump deck with 1 ps of lead at that point loses about 1.3 mV a cycle.
 
 The remaining fixes are therefore in the corrector, which must move only the edge of ck_in that the detector does not use without cycling through a slow line (see "Corrector moved ck_in's rising edge"), in the pump's charge at the minimum pulses, and then in a loop capacitor of about 0.35 pF with the model's pump taken near lock. The rows that this holds open (`lock_time`, and `lock_typical` and `lock_corners` where the hold error comes near 10 ps) stay in `signoff/pending` with their figures.
+
+## Fix
+
+Three changes together removed the overshoot at tt. The model now carries the line's measured taps and the pump's charge per ps near lock (`doc/model.md`), and with them the loop needs Icp/C of about 0.08 to 0.15 V/ns for at most 5% overshoot. The loop capacitor is two 0.35 pF units instead of one 0.25 pF unit, about 0.12 V/ns. The corrector is frozen from the release until lock (`doc/failures/loop-corrector-freeze-duty.md`). On the drawn line at tt the four 800 MHz points then hold 3.0 to 6.8 ps with lock 32 cycles after the release, against 21 ps of ringing on the drawn line before these changes (`signoff sim signoff/quad_dll.toml loop --corner tt`, extracted line). The model gives at most 3.7% of overshoot at tt and ff. At ss the same capacitor leaves the loop slow at 800 MHz (0.07 a cycle, 11 MHz), which is the gain spread that a pump tracking the line would remove (`pump-gain-tracking` in `signoff/pending`).
+
