@@ -48,8 +48,8 @@ The `model` bench measures every parameter at its corner with small decks of its
 | line taps h_k | `model_line_step.sp` | the line with its tap loads, the idle replica and the wires on the bias nodes, at each lock point, vctrl stepped by 40 mV at a buffered reference edge after ten periods, delay of each edge launched at `t0` from two before the step to sixteen after |
 | loop_cap_pf | `model_pump.sp` | a held pump with 10 uA for 2 ns |
 | pulse_min_ps, release_ps | `model_pump.sp` | width of the lagging output, and the detector's reset release after a reference edge |
-| noise densities | `model_noise.sp`, `model_noise_front.sp` | `.noise` of starved nodes, buffer nodes and the pump, each held at mid-supply by a noiseless 1 kΩ sense resistor, at each lock point, and of each receiver and corrector stage at its trip (slow corner only) |
-| slews of the receiver and corrector | `model_noise_front.sp` | the receiver and corrector in their own loop through an output buffer at 800 MHz, 0.4 V peak-to-peak differential with 50 ps edges, the last ten cycles of 120 ns |
+| noise densities | `model_noise.sp`, and `model_noise_front.sp` in the `model_front` bench | `.noise` of starved nodes, buffer nodes and the pump, each held at mid-supply by a noiseless 1 kΩ sense resistor, at each lock point, and of each receiver and corrector stage at its trip (slow corner only) |
+| slews of the receiver and corrector | `model_front_cycle.sp`, in the `model_front` bench | the receiver and corrector in their own loop through an output buffer at 800 MHz, 0.4 V peak-to-peak differential with 50 ps edges, the last ten cycles of 120 ns |
 
 The line model fits ln D against vctrl with a monotone cubic for every band measured at three or more points. A band measured at one or two points takes the shape of the nearest fitted band through its own points, and a band not measured is interpolated from its neighbours. Points closer than 10 mV are averaged first.
 
@@ -148,6 +148,6 @@ These figures are from the model, with every parameter taken from the schematic'
 
 At tt the loop needs Icp/C of 0.076 to 0.159 V/ns and has 0.279, and a single value for all three corners would have to lie between 0.107 and 0.145 V/ns, about 0.4 to 0.5 times today's. The sizing window is that of a, so a pump whose current tracks the line's delay gain (self-biased) would leave more room.
 
-The added jitter at ss shares out as follows (600, 700, 800 MHz): line stages and dummy 1.29, 1.13, 1.13 ps, their bias 0.89, 0.74, 0.70 ps, corrector 0.53, 0.50, 0.48 ps, pump 0.40, 0.39, 0.37 ps, buffers 0.18, 0.18, 0.17 ps and receiver 0.07 ps. Most of the corrector's share is the slowed edge's own current noise (about 0.4 ps), and the receiver's is small because the benches' 50 ps source edges are steep. These ss figures were computed by the bench's own code from the two noise decks' logs, because under `signoff sim` the receiver and corrector deck stalled in gmin stepping of a DC sweep where the same deck run by ngspice from the same script outside signoff finished in 45 s. The plots `doc/plots/phase_noise.png` (800 MHz, by block) and `doc/plots/jitter_transfer.png` come from that ss record (`build/venv/bin/python benches/model.py plot FOLDER doc/plots`).
+The added jitter at ss shares out as follows (600, 700, 800 MHz): line stages and dummy 1.29, 1.13, 1.13 ps, their bias 0.89, 0.74, 0.70 ps, corrector 0.53, 0.50, 0.48 ps, pump 0.40, 0.39, 0.37 ps, buffers 0.18, 0.18, 0.17 ps and receiver 0.07 ps. Most of the corrector's share is the slowed edge's own current noise (about 0.4 ps), and the receiver's is small because the benches' 50 ps source edges are steep. These ss figures were computed by the bench's own code from the two noise decks' logs, on the corrector before its freeze was added, because under `signoff sim` the receiver and corrector deck stalled in gmin stepping of a DC sweep where the same deck run by ngspice with its default settings finished in 45 s. For that reason the receiver and corrector now run only in the `model_front` bench (`benches/model.py front`), which no row reads, and the `model` bench's `added_jitter_ps` sums the line, bias, pump and buffers (`doc/failures/model-front-noise-stall.md`). The plots `doc/plots/phase_noise.png` (800 MHz, by block) and `doc/plots/jitter_transfer.png` come from that ss record (`build/venv/bin/python benches/model.py plot FOLDER doc/plots`).
 
 With 15 ps rms of input jitter and W = 46 ps (the W that the model's own flag deck measures at ff; the lock_window bench gives 26 ps there), a logic sample carries a phase flag 3.7% of the time, so L = 12 is the shortest run that jitter alone gives less than once in ten years. The logic's L of 20 meets that, but with the smaller W of the lock_window bench the choice should be made again.
