@@ -224,18 +224,23 @@ xnout_f dummy diode_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.
 * carried that lag onto vctrl at every turn.
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* preset divider, 0.6 vdd from three units over two
+* preset divider, 0.6 vdd from six units over four
 * Header and footer switch the divider, and a transmission gate joins its tap to vctrl, so all see a
-* full gate drive wherever vctrl is. It is about 2 kohm, which settles vctrl
-* within the 20 ns preset from either end of the range, and draws about
-* 0.2 mA only while preset is asserted.
-xpdiv divtop preset_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* full gate drive wherever vctrl is. It is about 1 kohm, twice the units of one loop capacitor's
+* divider, which settles the two capacitors within the 20 ns preset from either end of the range,
+* and draws about 0.4 mA only while preset is asserted.
+xpdiv divtop preset_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrdiv_top1 divtop divmid vss sky130_fd_pr__res_high_po_0p35 l=8
 xrdiv_top2 divtop divmid vss sky130_fd_pr__res_high_po_0p35 l=8
 xrdiv_top3 divtop divmid vss sky130_fd_pr__res_high_po_0p35 l=8
+xrdiv_top4 divtop divmid vss sky130_fd_pr__res_high_po_0p35 l=8
+xrdiv_top5 divtop divmid vss sky130_fd_pr__res_high_po_0p35 l=8
+xrdiv_top6 divtop divmid vss sky130_fd_pr__res_high_po_0p35 l=8
 xrdiv_bot1 divmid divbot vss sky130_fd_pr__res_high_po_0p35 l=8
 xrdiv_bot2 divmid divbot vss sky130_fd_pr__res_high_po_0p35 l=8
-xndiv divbot preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdiv_bot3 divmid divbot vss sky130_fd_pr__res_high_po_0p35 l=8
+xrdiv_bot4 divmid divbot vss sky130_fd_pr__res_high_po_0p35 l=8
+xndiv divbot preset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * divider to the dummy node outside preset
 * The off header leaks through the divider onto vctrl, 0.16 nA at tt and

@@ -13,3 +13,7 @@ The divider now connects to vctrl directly, with a PMOS header and an NMOS foote
 | ff | 1.142 V | 0.11 mV |
 
 The tap sits slightly above 0.6 vdd because the footer drops more than the header. At ff it is 58 mV below the window's planned high threshold of 1.2 V.
+
+## With two loop capacitors
+
+Doubling the loop capacitor to two 0.35 pF units doubled the preset's time constant, and the sign-off run found the presets from 0.5 V and from 1.3 V still 23.1 mV apart after 20 ns at ss, against 10 mV (`pump_preset_settled`). The divider now has twice the units and switches, six over four, so its level is unchanged and its resistance halved. The spread is 4.6, 9.1 and 1.2 mV at tt, ss and ff, with the preset at 1.06 to 1.14 V (`signoff sim signoff/quad_dll.toml charge_pump --corner tt,ss,ff`).
