@@ -10,70 +10,93 @@ clk_p/n -> clock_rx -> dcc -> ck_in -> delay_line: splitter, dummy stage (t0), 4
                         |       |                  pfd up/dn -> charge_pump -> vctrl (MIM) -> line_bias -> vbn, vbp
                         |       |                  pfd up/dn -> lock_window -> early, late, stall -> dll_ctrl
                         |       |                                vctrl_window -> low, high -> dll_ctrl
-                        +-------|-- average of ph0 against half of vdd
+                        +-------|-- average of the detector's reference against half of vdd
                                 +-> tspc_div4 -> clk_logic -> dll_ctrl (SystemVerilog)
                                 +-> monitor: mux, replica delay_line, trim load, strongarm, event_counter, ring divider
 bias (beta multiplier with start-up) -> every current reference
 ```
 
-The circuits are hand-written SPICE subcircuits in `circuits/`, one block a file, on the PDK's devices under `$PDK_ROOT`. The control logic is synthesisable SystemVerilog in `rtl/` (registers in `doc/registers.md`), which runs inside the transistor simulation through ngspice's `d_cosim` and Icarus, and in its own cocotb bench around the phase-domain model `quad_dll/model.py` (`doc/model.md`). `benches/` holds the ngspice decks and the scripts that drive them, `quad_dll/` the Python measurement code, `signoff/` the sign-off configuration and the list of open items, and `doc/` the design review table, the failure notes and the plots.
+The circuits are hand-written SPICE subcircuits in `circuits/`, one block a file, on the PDK's devices under `$PDK_ROOT`. The control logic is synthesisable SystemVerilog in `rtl/` (registers in `doc/registers.md`), which runs inside the transistor simulation through ngspice's `d_cosim` and Icarus, and in its own cocotb bench around the phase-domain model `quad_dll/model.py` (`doc/model.md`). The delay line is drawn by a short gdstk script (`layout/delay_line.py`), and every bench that uses the line simulates its extracted layout. `benches/` holds the ngspice decks and the scripts that drive them, `quad_dll/` the Python measurement code, the phase-domain model and the monitor's host driver (`quad_dll/driver.py`), `flow/` the OpenROAD flow of the logic, `signoff/` the sign-off configurations and the list of open items, and `doc/` the datasheet, the design review table, the failure notes and the plots.
 
 ## Results
 
-Every transistor figure below is from the schematic (no block is drawn yet), and every figure comes from the `signoff run signoff/quad_dll.toml` that `.ci/run` made on this version in a fresh clone. The `loop` bench runs the whole IP on transistors with the logic in Icarus; the `model` rows come from the phase-domain model with its parameters measured by block decks at the same corner. The limits are the specification's.
+Every figure below comes from the `.ci/run` of this version in a fresh clone: `signoff run signoff/delay_line.toml` for the drawn line alone and `signoff run signoff/quad_dll.toml` for the rest. The delay line is its extracted layout in every bench, and every other block its schematic with estimated wire loads. The `loop` bench runs the whole IP on transistors with the logic in Icarus, and the `model` rows come from the phase-domain model with its parameters measured by block decks at the same corner. Random jitter is an estimate from `.noise` analyses combined in the model. The limits are the specification's.
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest phase error over the last 20 cycles (schematic) | 6.3 to 7.7 ps (met) | 8.5 to 46.5 ps, one run rejected for its start and one with no start | 10.2 to 13.5 ps | 10 ps |
-| The same at 600 MHz (schematic) | 8.2 to 13.7 ps | 8.3 to 11.3 ps | 31.9 to 34.6 ps, lock not declared at -30 degrees | 10 ps |
-| Quadrature error, each spacing (schematic) | -0.89 to +0.79 degrees | -1.17 to +1.93 degrees | -0.82 to +0.80 degrees | 3 degrees |
-| Output duty, 40 and 60% input (schematic) | 49.9 to 50.3% | 49.8 to 50.8% | 49.6 to 50.2% | 48 to 52% |
-| Clock cycles from the detector's release to lock detect (schematic) | 32 to 48 | 32 to 48 | 32 to 48 | 40 cycles |
-| Supply power in lock, monitor idle (schematic) | 4.91 to 4.94 mW (met) | 4.38 to 4.39 mW | 5.42 to 5.47 mW | 5 mW at tt |
-| Band set between the window thresholds (schematic, `bands`) | 271 to 1416 MHz, overlap 69% | 208 to 1067 MHz, overlap 45% | 364 to 1925 MHz, overlap 83% | 570 to 840 MHz, 20% |
-| Quadrature error under mismatch, mean plus 3 sigma of 30 samples (schematic, `phases`) | 4.57 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
-| Loop bandwidth at 600, 700, 800 MHz (model) | 31.7, 29.4, 28.8 MHz | 23.0, 21.5, 18.9 MHz | 40.1, 40.9, 34.9 MHz | 15 to 50 MHz |
-| Cold start to lock at 600, 700, 800 MHz (model) | 0.93, 0.49, 0.28 us | 0.54, 0.30, 0.13 us | 1.31, 0.82, 0.58 us | 20 us |
-| Added random jitter, estimate from slow-corner `.noise` (model) | | 1.57, 1.37, 1.36 ps | | 2 ps at ss |
-| Model against transistors after a 30 degree step (`model_check`) | 39.7% | 104.2% | 24.5% | 20% |
+| Largest phase error over the last 20 cycles (loop) | 3.0 to 6.8 ps (met) | 8.2 to 27.6 ps, over 10 with 40% input | 5.6 to 8.5 ps (met) | 10 ps |
+| The same at 600 MHz (loop) | 8.2 to 9.8 ps (met) | 15.6 to 16.4 ps | 12.6 to 14.8 ps | 10 ps |
+| Clock cycles from the detector's release to lock detect (loop) | 32 (met) | 32 to 48 | 32 (met) | 40 cycles |
+| Quadrature error, each spacing (loop) | -0.94 to +0.53 degrees (met) | -1.05 to +0.78 degrees (met) | -1.27 to +1.02 degrees (met) | 3 degrees |
+| Output duty, 40 and 60% input (loop) | 49.1 to 50.0% (met) | 48.6 to 49.6% (met) | 49.0 to 49.9% (met) | 48 to 52% |
+| Supply power in lock, monitor idle (loop) | 4.82 to 4.83 mW (met) | | | 5 mW at tt |
+| Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 7.1 ps | locked, 19.4 ps | locked, 5.5 ps | own rows, 10 ps |
+| Quadrature error under mismatch, mean plus 3 sigma of 30 samples (`phases`) | 2.85 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
+| Replica minus main line at centring codes 1 and 31 (`replica`) | met | met | -37.8 and +46.0 ps (met) | own rows, -36 and +36 ps |
+| Band set between the window thresholds (`bands`) | 258 to 1114 MHz, overlap 85% | 207 to 870 MHz, overlap 74% | 334 to 1490 MHz, overlap 91% | 570 to 840 MHz, 20% |
+| Loop bandwidth at 600, 700, 800 MHz (model) | 39.9, 34.2, 37.4 MHz (met) | 25.8, 20.4, 10.8 MHz | 34.5, 30.7, 34.9 MHz (met) | 15 to 50 MHz |
+| Overshoot after a release at 600, 700, 800 MHz (model) | 5.0, 1.7, 2.0% | 0.9, 0, 0% | 1.1, 0.3, 0.6% | own aim 5% |
+| Cold start to lock at 600, 700, 800 MHz (model) | 0.39, 0.15, 0.13 us | 0.17, 0.15, 0.11 us | 0.83, 0.34, 0.13 us | 20 us |
+| Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, receiver and corrector left out (model) | | 1.69, 1.26, 0.85 ps | | 2 ps at ss |
+| Model against transistors after a 30 degree step (`model_check`) | 12.6% (met) | 10.1% (met) | 6.6% (met) | 20% |
+| Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | -1.01 ns, +0.07 ns | | | 0 ns |
+| Routing violations and power of the routed logic in lock (`flow`) | 0, 0.71 mW | | | 0, 5 mW |
 
-The loop now locks inside its window at every corner, the duty-cycle corrector holds every output within 0.8% of 50%, and the quadrature error is under 2 degrees everywhere. Two things keep the loop rows open. After the release the loop overshoots and rings for about ten cycles, so lock is declared late in some runs and the phase error comes near or over 10 ps (`doc/failures/loop-overshoot.md`). At ss the runs with a +30 degree start either lose the 40% input pulse in the line or start more than 2 degrees from the asked error, and the bench rejects them. At ff the pump's pulsed up and dn charges still differ, and the loop does not settle at 600 MHz. The gain per cycle spans 0.14 to 0.34 over the corners, because the line's delay gain at lock spans about 2.4 to 1, so the bandwidth row is met without the whole set lying in 0.2 to 0.3. The model takes the pump's current at 100 ps of lead, where the pump gives about a quarter less charge per ps than near lock, so the loop's small-signal bandwidth lies above the model's figures (`review-model-small-signal-gain`). The added jitter (met) sums the line, bias, pump and buffers, as the row asks, and leaves out the receiver and the corrector. These and the other open rows are listed with their reasons in `signoff/pending`.
+The loop locks at every corner and frequency, and at tt every loop row is met on the drawn line. Three design changes did that: the model now carries the line's measured lag and the pump's gain near lock, the loop capacitor was doubled to the gain that model asks for, and the duty-cycle corrector is frozen from the release until lock so that it no longer moves the detector's reference while the loop acquires. What stays open is the gain spread. At ss and 800 MHz band 0 locks near the top of its control range, where the line's delay gain is lowest, and the loop removes only 7% of its error a cycle (10.8 MHz), so 24 cycles after lock the runs with 40% input still hold 20 to 28 ps. No single loop capacitor serves every corner, and a pump that mirrors the line's current made the spread wider in the model (`pump-gain-tracking`). The pump's net charge at the minimum pulse, the logic's setup slack at the slow corner and the total power with the logic (5.5 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
 
-Only `SIGNOFF PASS` is signed off. The last `signoff run` of CI ends `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are still open. CI prints that list.
+Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reaches 870 MHz at ss. The last line of `signoff run signoff/quad_dll.toml` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The plot is the run at tt, 800 MHz, 40% input duty and a -30 degree start from the sign-off run (schematic).
+The plot is the run at tt, 800 MHz, 40% input duty and a -30 degree start (`signoff sim signoff/quad_dll.toml loop --corner tt`, extracted line).
+
+## The drawn delay line
+
+The line is drawn as one stage cell placed five times after the splitter, with the tail load at the end (82.6 by 60.4 um). Each stage holds two lanes mirrored about one ground rail, with the band capacitors in columns over their switches. It passes the kit's KLayout deck and Magic's full rules with no error and matches its schematic in Magic and Netgen (`signoff run signoff/delay_line.toml`). The drawing adds about 4 fF of wiring to each inner node and 8 fF to each output, and an open band switch leaves its capacitor's bottom plate and tab on the node, so the drawn line is about a quarter slower than the schematic was. Its switching pairs were widened by half to keep band 0 above 840 MHz at ss (`doc/failures/layout-band-high.md`). A planted fault, a band switch drawn without its drain contact, is caught by LVS.
+
+![Delay line layout](doc/plots/delay_line_layout.png)
+
+![Tuning curves of the drawn line](doc/plots/tuning_curves.png)
+
+The tuning curves are the `bands` bench of `signoff/delay_line.toml` on the extracted layout at each corner, the frequency that each band locks to at the window's low edge, mid-window and high edge. The shaded band is 570 to 840 MHz.
+
+## The jitter monitor
+
+The monitor's bench (`benches/monitor.py`) runs the multiplexer, dummy and replica line with its trim and centring loads and the StrongARM comparator on a clock with seeded Gaussian period jitter from a 100 ohm source. It searches the centring code as the logic does, makes 1,000 comparisons in each trim state, reads each decision from the comparator's output, closes each delay into a ring for Delta d, and hands the counts to the host driver. One run costs 17 to 27 CPU-minutes, so the bench lives in `benches/monitor.toml` and runs through `make monitor` rather than in CI, and its rows stay open. On the schematic line it read +5.3% at 7.5 ps and +5.0% at 10 ps at tt, +9.3% at 10 ps at ss, and +21.6% at 10 ps at ff, where the ring's trim step is 11% above the spacing of the comparator's two decision points (`doc/failures/monitor-ff-reading-high.md`). The replica now straddles the main line within the centring range at every corner (`replica` bench, in CI).
+
+![Monitor reading](doc/plots/monitor_reading.png)
 
 ## Power by block
 
-The `power` bench runs the whole IP in lock with each block on a supply of its own, and its sum agrees with the `loop` bench's `power_mw` within 0.5%. The figures below are from `signoff sim signoff/quad_dll.toml power --corner tt` (800 MHz, 40% input duty, monitor idle, drawn line's extraction, every other block from its schematic). `doc/power.md` gives the bench, the figures before the last power cuts and the cuts themselves.
+The `power` bench runs the whole IP in lock with each block on a supply of its own. The figures below are from the sign-off run at tt (800 MHz, 40% input duty, monitor idle, extracted line, every other block from its schematic). Its sum, 4.90 mW, lies 1.6% above the `loop` bench's 4.82 mW, because the bench releases the detector without the logic and its loop is still settling over the averaging window. `doc/power.md` gives the bench and the cuts that brought the IP back under 5 mW on the drawn line.
 
 | Block | Power at tt (mW) |
 |---|---|
 | Receiver | 0.080 |
-| Corrector | 0.227 |
-| Line, main | 1.398 |
-| Line bias | 0.524 |
-| Output buffers, four phases with 50 fF each | 1.142 |
-| Reference buffer with its 50 fF | 0.295 |
-| Complement tap loads | 0.056 |
-| Detector | 0.354 |
-| Pump | 0.359 |
-| Lock window | 0.183 |
-| vctrl window | 0.079 |
+| Corrector | 0.278 |
+| Line, main | 1.425 |
+| Line bias | 0.476 |
+| Output buffers, four phases with 50 fF each | 1.152 |
+| Reference buffer with its 50 fF | 0.298 |
+| Complement tap loads | 0.057 |
+| Detector | 0.356 |
+| Pump | 0.356 |
+| Lock window | 0.195 |
+| vctrl window | 0.078 |
 | Divider | 0.035 |
-| Bias | 0.040 |
-| Monitor, idle | 0.022 |
-| Sum | 4.791 |
+| Bias | 0.039 |
+| Monitor, idle | 0.080 |
+| Sum | 4.902 |
+
+The routed logic adds 0.71 mW in lock (`flow` bench), 0.28 mW of it in the `pclk` domain, so the whole IP draws about 5.5 mW against the 5 mW that the specification states for it.
 
 ## Run cost
 
-One `loop` run costs 4.4 to 6.0 CPU-minutes at tt, 3.8 to 5.5 at ss and 6.4 to 8.5 at ff, and a run that is repeated for its start up to 8.9. The whole sign-off run took 195 CPU-minutes and 27 minutes, close to the 200 that CI allows. These are from the `.ci/run` of this version in a fresh clone on eight cores, where several runs share the machine. The 4 CPU-minutes a loop run that CI allows are exceeded in most runs, which is listed as `cpu-loop-run`. The bench stops 24 cycles after lock detect and steps at most 50 times a cycle with KLU and `trtol` restored, and `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`).
+The `.ci/run` of this version took 5.9 CPU-minutes for `signoff run signoff/delay_line.toml` and 244 CPU-minutes and 46 minutes for `signoff run signoff/quad_dll.toml` on eight shared cores, against the 200 CPU-minutes that CI allows in all (`cpu-ci-run` in `signoff/pending`). The loop runs took 104 of them (3.5 to 7.5 CPU-minutes each, one run repeated for its start 7.8, against 4), the replica bench 32, because its two rings run at a 2 ps step on the extracted line, `model_check` 32 and the `model` bench 17, with about 17 more for the capacitor fault's copies. The loop bench steps at most 50 times a cycle with KLU and `trtol` restored and stops 24 cycles after lock detect. `make convergence` compares that with 200 steps a cycle over 200 cycles, and was last run on an earlier corrector (`doc/loop_convergence.md`).
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which runs the benches at every corner of the specification and judges each figure. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. It also needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, GNU make and Python 3 with `venv`; cocotb is among the pinned Python packages. The PDK is SKY130 (`sky130A`) under `$PDK_ROOT`. The Python packages are pinned in `requirements.txt` and installed into `build/venv`.
+The project needs the sign-off command `signoff`, which runs the benches at every corner of the specification and judges each figure. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. It also needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout (through `signoff`), GNU make and Python 3 with `venv`. The PDK is SKY130 (`sky130A`) under `$PDK_ROOT`. The Python packages, cocotb and gdstk among them, are pinned in `requirements.txt` and installed into `build/venv`.
 
 ## Getting started
 
@@ -81,13 +104,13 @@ On a fresh machine with the tools above, two commands do the main work:
 
 ```
 make loop    # the closed loop on transistors at the typical corner, and doc/plots/lock_transient.png
-make test    # builds the logic and the Python environment, then runs the tests
+make test    # builds the logic, the layout and the Python environment, then runs the tests
 ```
 
-`make signoff` runs the whole sign-off, and `make convergence` the step and run-length comparison of the loop bench. `.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the CPU time of each sign-off run and of each `loop` run.
+`make loop` fails, and says so in its last line, when the loop misses a row at the typical corner. `make signoff` runs the whole sign-off. Longer runs are make targets whose results are recorded under `doc/`: `make convergence` (the loop bench's step limit, `doc/loop_convergence.md`), `make monitor`, `make monitor-convergence` and `make monitor-mismatch` (the monitor), `make crossings` (every block's shortest bench at the crossings of the operating ranges, `doc/crossings.md`), `make flow` (the logic through OpenROAD), and `make layout-plot` and `make tuning-plot` (the plots above). `.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the CPU time of each sign-off run and of each `loop` run.
 
 ## How the loop bench starts
 
-The `loop` bench starts every run from a preset band code and control voltage. Its script first measures the line alone (`benches/line_delay.sp`) and takes the first band, counting from band 0 as the logic's search does, whose delay at 0.75 V reaches one period, then the `vctrl` that puts the feedback edge the asked number of degrees from the reference. It then runs the whole IP on transistors (`benches/loop.sp`) with the logic in Icarus, and measures the written waveforms with `quad_dll/measure.py`.
+The `loop` bench starts every run from a preset band code and control voltage, as the logic's own search would reach it. Its script first measures the line alone (`benches/line_delay.sp`) and takes the first band, counting from band 0, whose delay at 0.75 V reaches one period, then the `vctrl` that puts the feedback edge the asked number of degrees from the reference. It then runs the whole IP on transistors (`benches/loop.sp`) with the logic in Icarus and measures the written waveforms with `quad_dll/measure.py`. The clock sources start at their mean, so the receiver's coupling is settled from the start.
 
-The logic starts in direct mode at that band. After a 3 ns reset it waits four logic cycles for the bias with the preset applied, then six more in the settle state, and then releases the detector. The duty-cycle corrector runs through both waits. The bench holds `vctrl` on an ideal source through a switch that opens at the release, and trims that source three times before the release by the measured lag, because the line in the loop does not give exactly the delay of the line alone. A run whose start error at the release is more than 2 degrees from the one asked fails. The run stops 24 cycles after lock detect, or after 110 cycles without lock. Lock time is counted from the release.
+The logic starts in direct mode at that band. After a 3 ns reset it waits for the bias with the preset applied, lets the corrector settle for nine logic cycles with the detector held, freezes it and releases the detector. The bench holds `vctrl` on a source through a switch that opens at the release, and trims that source twice after the freeze by the measured lag, because the line in the loop does not give exactly the delay of the line alone. A run whose start error at the release is more than 2 degrees from the one asked is repeated once from the trimmed level, and fails if it misses again. The run stops 24 cycles after lock detect. Lock time is counted from the release. With `search = 1` the logic instead starts at band 0 and steps through the bands by itself, with the bench's preset at the band of lock, which is the search path on transistors.
