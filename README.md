@@ -20,11 +20,11 @@ The circuits are hand-written SPICE subcircuits in `circuits/`, one block a file
 
 ## Results
 
-Every figure below comes from the `.ci/run` of this version in a fresh clone: `signoff run signoff/delay_line.toml` for the drawn line alone and `signoff run signoff/quad_dll.toml` for the rest. The delay line is its extracted layout in every bench, and every other block its schematic with estimated wire loads. The `loop` bench runs the whole IP on transistors with the logic in Icarus, and the `model` rows come from the phase-domain model with its parameters measured by block decks at the same corner. Random jitter is an estimate from `.noise` analyses combined in the model. The limits are the specification's.
+Every figure below comes from the `.ci/run` in a fresh clone of the version just before the last change to the pump's preset divider: `signoff run signoff/delay_line.toml` for the drawn line alone and `signoff run signoff/quad_dll.toml` for the rest. That change doubled the divider's units so that the preset settles at ss with the doubled loop capacitor. It also moves the loop's figures a little: rerun at ss, 800 MHz, 60% input and -30 degrees, the hold error read 11.8 ps against the 9.7 ps of the sign-off run (`signoff sim signoff/quad_dll.toml loop --corner ss`). The delay line is its extracted layout in every bench, and every other block its schematic with estimated wire loads. The `loop` bench runs the whole IP on transistors with the logic in Icarus, and the `model` rows come from the phase-domain model with its parameters measured by block decks at the same corner. Random jitter is an estimate from `.noise` analyses combined in the model. The limits are the specification's.
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest phase error over the last 20 cycles (loop) | 3.0 to 6.8 ps (met) | 8.2 to 27.6 ps, over 10 with 40% input | 5.6 to 8.5 ps (met) | 10 ps |
+| Largest phase error over the last 20 cycles (loop) | 3.0 to 6.8 ps (met) | 8.2 to 27.6 ps, over 10 with 40% input (11.8 ps at 60% and -30 degrees in the rerun) | 5.6 to 8.5 ps (met) | 10 ps |
 | The same at 600 MHz (loop) | 8.2 to 9.8 ps (met) | 15.6 to 16.4 ps | 12.6 to 14.8 ps | 10 ps |
 | Clock cycles from the detector's release to lock detect (loop) | 32 (met) | 32 to 48 | 32 (met) | 40 cycles |
 | Quadrature error, each spacing (loop) | -0.94 to +0.53 degrees (met) | -1.05 to +0.78 degrees (met) | -1.27 to +1.02 degrees (met) | 3 degrees |

@@ -72,11 +72,11 @@ The registers are in `doc/registers.md`.
 
 ## Results
 
-The figures come from the `.ci/run` of this version in a fresh clone (`signoff run signoff/quad_dll.toml`, and `signoff run signoff/delay_line.toml` for the drawn line alone). The delay line is its extracted layout, every other block its schematic with estimated wire loads, and the `model` rows come from the phase-domain model with its parameters measured at the same corner. The slow corner is ss, 1.71 V, 125 C with high resistance and capacitance, and the fast corner ff, 1.89 V, -40 C with low. The `loop` bench runs the whole IP on transistors with the logic in Icarus at 800 MHz (input duty 40 and 60%, each started -30 and +30 degrees off) and at 600 MHz (50% duty).
+The figures come from the `.ci/run` in a fresh clone of the version just before the pump's preset divider was doubled (`signoff run signoff/quad_dll.toml`, and `signoff run signoff/delay_line.toml` for the drawn line alone). That change moves the loop's figures a little, by about 2 ps of hold error in one rerun point at ss. The delay line is its extracted layout, every other block its schematic with estimated wire loads, and the `model` rows come from the phase-domain model with its parameters measured at the same corner. The slow corner is ss, 1.71 V, 125 C with high resistance and capacitance, and the fast corner ff, 1.89 V, -40 C with low. The `loop` bench runs the whole IP on transistors with the logic in Icarus at 800 MHz (input duty 40 and 60%, each started -30 and +30 degrees off) and at 600 MHz (50% duty).
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest phase error over the last 20 cycles (loop) | 3.0 to 6.8 ps (met) | 8.2 to 27.6 ps, over 10 with 40% input | 5.6 to 8.5 ps (met) | 10 ps |
+| Largest phase error over the last 20 cycles (loop) | 3.0 to 6.8 ps (met) | 8.2 to 27.6 ps, over 10 with 40% input (11.8 ps at 60% and -30 degrees in the rerun) | 5.6 to 8.5 ps (met) | 10 ps |
 | The same at 600 MHz (loop) | 8.2 to 9.8 ps (met) | 15.6 to 16.4 ps | 12.6 to 14.8 ps | 10 ps |
 | Clock cycles from the detector's release to lock detect (loop) | 32 (met) | 32 to 48 | 32 (met) | 40 cycles |
 | Quadrature error, each spacing (loop) | -0.94 to +0.53 degrees (met) | -1.05 to +0.78 degrees (met) | -1.27 to +1.02 degrees (met) | 3 degrees |
