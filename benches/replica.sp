@@ -101,12 +101,14 @@ foreach code 1 16 31
 end
 
 * ring at code 16, six periods after it has settled, in each trim state
+* A 5 ps step moved the ring's trim step by 0.01 ps against a 2 ps step at tt, for 40% of the time.
+* Six periods of the slowest ring end by 42 ns.
 foreach level 0 1
   alterparam code=16
   alterparam trim_high=$level
   alterparam ring=1
   reset
-  tran 2p 50n 0 2p
+  tran 5p 46n 0 5p
   meas tran t_start when v(ring_out)=$&half rise=1 td=12n
   meas tran t_end when v(ring_out)=$&half rise=7 td=12n
   let ring_period_ps = 1e12*(t_end - t_start)/6
