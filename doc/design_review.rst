@@ -389,6 +389,10 @@ the run that covers it, or is marked pending with its item in
      - serious
      - The noise bench runs the receiver and corrector at the cycle's bias
        points of the slow corner, each source taken through its own edge's
-       slew, and the model sums every block from the pads to the phases.
-     - ``added_jitter`` row at ss, with each block's share printed by the
-       ``model`` bench
+       slew, and the ``model_front`` bench sums every block from the pads to
+       the phases.
+     - ``added_jitter`` row at ss for the line, bias, pump and buffers, with
+       each block's share printed by the ``model`` bench; the receiver and
+       corrector run in the ``model_front`` bench, which no row reads,
+       because their noise decks stall under the sign-off run's simulator
+       settings at ss (pending: ``review-added-jitter-front``)
