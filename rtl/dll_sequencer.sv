@@ -45,35 +45,46 @@ module dll_sequencer #(
   localparam int WAIT_LONGER   = (BIAS_WAIT > PRESET_CYCLES) ? BIAS_WAIT : PRESET_CYCLES;
   localparam int WAIT_SETTLE   = (WAIT_LONGER > SETTLE_WAIT) ? WAIT_LONGER : SETTLE_WAIT;
   localparam int WAIT_MAX      = (WAIT_SETTLE > RELEASE_BLANK) ? WAIT_SETTLE : RELEASE_BLANK;
+  localparam int HISTORY       = (LOCK_CYCLES < 2) ? 1 : LOCK_CYCLES - 1;
+
+  // The clean history holds the samples before the last one of a lock, so it needs at least one.
+  if (LOCK_CYCLES < 2) $error("dll_sequencer needs LOCK_CYCLES of at least 2");
 
   typedef enum logic [2:0] {WAIT_BIAS, PRESET, SETTLE, ACQUIRE, TRACK, STOPPED} state_t;
 
-  state_t state, state_next;
+  state_t state, planned, state_next;
   logic [3:0] band_next, restart_band;
   logic lost_next, fail_next;
 
   logic [$clog2(WAIT_MAX + 1)-1:0] wait_count;
-  logic [$clog2(LOCK_CYCLES + 1)-1:0] clean_run;
+  logic [HISTORY-1:0] clean_history;
   logic [$clog2(K + 1)-1:0] low_run, high_run;
   logic [$clog2(L + 1)-1:0] phase_run, window_run;
   logic [$clog2(SEARCH_TIMEOUT + 1)-1:0] search_count;
   logic [1:0] blank, blank_next;
   logic late_in_run;
 
+  logic restart_taken, band_up, stall_retry, search_fail, lock_drop;
   logic release_next, clear_next;
-  logic wait_done, blind, lock_now, step_band, slow_fail, fast_fail, timeout, loss_now;
+  logic wait_done, blind, lock_ready, lock_now, timeout, loss_now;
   logic [$clog2(WAIT_MAX + 1)-1:0] wait_count_next;
   logic [$clog2(SEARCH_TIMEOUT + 1)-1:0] search_count_next;
-  logic wait_done_next;
+  logic wait_done_next, wait_restart, search_restart;
 
   // Clock gate
-  // The gate opens whenever any register below could change, so a closed gate only ever
-  // holds values that the logic would have kept anyway.
+  // The enable is a flip-flop, set a cycle ahead whenever the state, the counts, a restart, a
+  // drop or a flag of the present cycle says that a register below could change. A flag that
+  // arrives in a quiet lock is therefore read a cycle later, once the gate has opened. The phase
+  // and stall flags are sticky and still set then, and a window flag must last a cycle longer to
+  // count, so loss of lock can come one cycle later again.
   logic gated_clk, active;
 
-  assign active = (state != TRACK && state != STOPPED) || restart
-                  || early_seen || late_seen || stall_seen || low_seen || high_seen
-                  || blank != 2'd0 || phase_run != '0 || window_run != '0;
+  always_ff @(posedge clk_logic or negedge rst_n) begin
+    if (!rst_n) active <= 1'b1;
+    else active <= (state != TRACK && state != STOPPED) || restart || restart_taken || lock_drop
+                   || early_seen || late_seen || stall_seen || low_seen || high_seen
+                   || blank != 2'd0 || phase_run != '0 || window_run != '0;
+  end
 
   sky130_fd_sc_hd__dlclkp gate (.CLK(clk_logic), .GATE(active), .GCLK(gated_clk));
 
@@ -90,88 +101,122 @@ module dll_sequencer #(
   assign window_inside = ~low_seen & ~high_seen;
   assign clean_now     = phase_clean & window_inside;
 
-  // Sequencer
+  // Registered decisions
+  // A band step, a retry after a stall, the end of the search and a drop from lock act a cycle
+  // after the sample that calls for them, because the flags' path through the next-state logic
+  // did not fit a cycle at the slow corner. The analog side never counts on that cycle. The
+  // search only waits a cycle longer in each band, and the loop is not timed to the cycle when
+  // it stalls or loses lock. A restart is taken a cycle late too, so that it can open the gate
+  // first. It is a command from the register port, which is never timed to the logic's cycle.
   assign restart_band = start_direct ? start_band : 4'd0;
+  assign loss_now     = (phase_dirty && (phase_run == L - 1)) || (!window_inside && (window_run == L - 1));
 
-  always_comb begin
-    lock_now  = clean_now && (clean_run == LOCK_CYCLES - 1);
-    step_band = !start_direct && low_seen && (low_run == K - 1) && (band != 4'd15);
-    slow_fail = !start_direct && low_seen && (low_run == K - 1) && (band == 4'd15);
-    fast_fail = !start_direct && high_seen && (high_run == K - 1) && (band == 4'd0)
-                && (late_in_run || late_seen);
-    loss_now  = (phase_dirty && (phase_run == L - 1)) || (!window_inside && (window_run == L - 1));
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band_up     <= 1'b0;
+      stall_retry <= 1'b0;
+      search_fail <= 1'b0;
+    end else begin
+      band_up     <= (state == ACQUIRE) && !start_direct && low_seen && (low_run == K - 1) && (band != 4'd15);
+      stall_retry <= (state == ACQUIRE) && stall_seen;
+      search_fail <= (state == ACQUIRE) && !start_direct
+                     && ((low_seen && (low_run == K - 1) && (band == 4'd15))
+                         || (high_seen && (high_run == K - 1) && (band == 4'd0) && (late_in_run || late_seen)));
+    end
   end
 
-  always_comb begin
-    state_next = state;
-    band_next  = band;
-    lost_next  = lock_lost;
-    fail_next  = cal_fail;
+  // The drop must see a flag that arrives while the gate is closed, so it runs on clk_logic.
+  always_ff @(posedge clk_logic or negedge rst_n) begin
+    if (!rst_n) begin
+      restart_taken <= 1'b0;
+      lock_drop     <= 1'b0;
+    end else begin
+      restart_taken <= restart;
+      lock_drop     <= (state == TRACK) && (stall_seen || loss_now);
+    end
+  end
 
-    if (restart) begin
-      state_next = WAIT_BIAS;
-      band_next  = restart_band;
-      lost_next  = 1'b0;
-      fail_next  = 1'b0;
+  // Lock decision
+  // Lock is still declared on the cycle of its last clean sample, because the corrector's
+  // freeze ends with it. The earlier samples are held in clean_history, so only that last
+  // sample's flags pass through to the state.
+  assign lock_ready = (state == ACQUIRE) && (&clean_history) && !restart_taken && !timeout
+                      && !search_fail && !stall_retry && !band_up;
+  assign lock_now   = lock_ready && clean_now && !stall_seen;
+
+  // Sequencer
+  // Everything but the lock follows the planned state, which comes from flip-flops alone.
+  always_comb begin
+    planned   = state;
+    band_next = band;
+    lost_next = lock_lost;
+    fail_next = cal_fail;
+
+    if (restart_taken) begin
+      planned   = WAIT_BIAS;
+      band_next = restart_band;
+      lost_next = 1'b0;
+      fail_next = 1'b0;
     end else begin
       case (state)
         // The band is loaded from the first cycle, so a direct start runs the line at its
         // own band while the corrector settles.
         WAIT_BIAS: begin
           band_next = restart_band;
-          if (wait_done) state_next = SETTLE;
+          if (wait_done) planned = SETTLE;
         end
 
         // The corrector settles here, once after each restart. It moves ck_in's rising edge,
         // the detector's reference, so it must not run while the loop acquires.
         SETTLE:
           if (timeout) begin
-            fail_next  = 1'b1;
-            state_next = STOPPED;
+            fail_next = 1'b1;
+            planned   = STOPPED;
           end else if (wait_done) begin
-            state_next = PRESET;
+            planned = PRESET;
           end
 
         PRESET:
           if (timeout) begin
-            fail_next  = 1'b1;
-            state_next = STOPPED;
+            fail_next = 1'b1;
+            planned   = STOPPED;
           end else if (wait_done) begin
-            state_next = ACQUIRE;
+            planned = ACQUIRE;
           end
 
         // A stall retries the same band from the preset, because a stall says nothing about
         // the band, and a return to band 0 would repeat the same stall.
         ACQUIRE:
-          if (timeout || slow_fail || fast_fail) begin
-            fail_next  = 1'b1;
-            state_next = STOPPED;
-          end else if (stall_seen) begin
-            state_next = PRESET;
-          end else if (lock_now) begin
-            state_next = TRACK;
-          end else if (step_band) begin
-            band_next  = band + 4'd1;
-            state_next = PRESET;
+          if (timeout || search_fail) begin
+            fail_next = 1'b1;
+            planned   = STOPPED;
+          end else if (stall_retry) begin
+            planned = PRESET;
+          end else if (band_up) begin
+            band_next = band + 4'd1;
+            planned   = PRESET;
           end
 
         TRACK:
-          if (stall_seen || loss_now) begin
+          if (lock_drop) begin
             lost_next = 1'b1;
             if (auto_relock) begin
-              band_next  = restart_band;
-              state_next = PRESET;
+              band_next = restart_band;
+              planned   = PRESET;
             end else begin
-              state_next = STOPPED;
+              planned = STOPPED;
             end
           end
 
         STOPPED: ;
 
         default:
-          state_next = WAIT_BIAS;
+          planned = WAIT_BIAS;
       endcase
     end
+
+    if (lock_now) state_next = TRACK;
+    else state_next = planned;
   end
 
   // Window clear and sample blanking
@@ -179,8 +224,8 @@ module dll_sequencer #(
   // in that time, and the clear then starts the qualification at once instead of waiting for
   // the settling flags to come through the synchronisers.
   always_comb begin
-    release_next = (state_next == ACQUIRE) || (state_next == TRACK);
-    blind        = (state_next == ACQUIRE) && (state != ACQUIRE || !wait_done);
+    release_next = (planned == ACQUIRE) || (planned == TRACK);
+    blind        = (planned == ACQUIRE) && (state != ACQUIRE || !wait_done);
     clear_next   = !release_next || blind || phase_dirty;
 
     if (clear_next) blank_next = 2'd3;
@@ -205,12 +250,12 @@ module dll_sequencer #(
       state        <= state_next;
       band         <= band_next;
       pfd_release  <= release_next;
-      dcc_hold     <= (state_next == WAIT_BIAS);
+      dcc_hold     <= (planned == WAIT_BIAS);
       // The preset is applied from the bias wait on, so a direct start also begins from the
       // preset and takes no extra cycles for it.
-      pump_preset  <= (state_next == WAIT_BIAS) || (state_next == SETTLE) || (state_next == PRESET);
+      pump_preset  <= (planned == WAIT_BIAS) || (planned == SETTLE) || (planned == PRESET);
       window_clear <= clear_next;
-      locked       <= (state_next == TRACK);
+      locked       <= lock_now || (planned == TRACK);
       lock_lost    <= lost_next;
       cal_fail     <= fail_next;
       blank        <= blank_next;
@@ -218,22 +263,33 @@ module dll_sequencer #(
   end
 
   // Wait counter and search time-out
-  // Both ends are decoded from the next count into flip-flops, one cycle ahead, because the
-  // decode of the count itself into the state logic did not fit a cycle at the slow corner.
-  always_comb begin
-    if (state_next != state || state_next == TRACK || state_next == STOPPED) wait_count_next = '0;
-    else if (!wait_done) wait_count_next = wait_count + 1'b1;
-    else wait_count_next = wait_count;
-
-    case (state_next)
-      WAIT_BIAS: wait_done_next = (wait_count_next == BIAS_WAIT - 1);
-      SETTLE:    wait_done_next = (wait_count_next == SETTLE_WAIT - 1);
-      ACQUIRE:   wait_done_next = (wait_count_next == RELEASE_BLANK - 1);
-      default:   wait_done_next = (wait_count_next == PRESET_CYCLES - 1);
+  // The end of each wait and the time-out are decoded a cycle ahead into flip-flops, from the
+  // present count. The counters follow the planned state, so at lock they run on for one
+  // cycle and restart in TRACK, where nothing reads them.
+  function automatic int wait_length(input state_t which);
+    case (which)
+      WAIT_BIAS: return BIAS_WAIT;
+      SETTLE:    return SETTLE_WAIT;
+      ACQUIRE:   return RELEASE_BLANK;
+      default:   return PRESET_CYCLES;
     endcase
+  endfunction
 
-    if (restart || state_next == WAIT_BIAS || state_next == TRACK || state_next == STOPPED)
-      search_count_next = '0;
+  always_comb begin
+    wait_restart = (planned != state) || (planned == TRACK) || (planned == STOPPED);
+    if (wait_restart) begin
+      wait_count_next = '0;
+      wait_done_next  = (wait_length(planned) == 1);
+    end else if (!wait_done) begin
+      wait_count_next = wait_count + 1'b1;
+      wait_done_next  = (int'(wait_count) == wait_length(state) - 2);
+    end else begin
+      wait_count_next = wait_count;
+      wait_done_next  = 1'b1;
+    end
+
+    search_restart = (planned == WAIT_BIAS) || (planned == TRACK) || (planned == STOPPED);
+    if (search_restart) search_count_next = '0;
     else if (!timeout) search_count_next = search_count + 1'b1;
     else search_count_next = search_count;
   end
@@ -248,15 +304,15 @@ module dll_sequencer #(
       wait_count   <= wait_count_next;
       wait_done    <= wait_done_next;
       search_count <= search_count_next;
-      timeout      <= (search_count_next == SEARCH_TIMEOUT - 1);
+      timeout      <= !search_restart && (timeout || (int'(search_count) == SEARCH_TIMEOUT - 2));
     end
   end
 
   // Lock detect
   always_ff @(posedge gated_clk or negedge rst_n) begin
-    if (!rst_n) clean_run <= '0;
-    else if (state != ACQUIRE || !clean_now || lock_now) clean_run <= '0;
-    else clean_run <= clean_run + 1'b1;
+    if (!rst_n) clean_history <= '0;
+    else if (state != ACQUIRE) clean_history <= '0;
+    else clean_history <= HISTORY'({clean_history, clean_now});
   end
 
   // Band search
@@ -266,10 +322,10 @@ module dll_sequencer #(
       high_run    <= '0;
       late_in_run <= 1'b0;
     end else begin
-      if (state != ACQUIRE || state_next != ACQUIRE || !low_seen) low_run <= '0;
+      if (state != ACQUIRE || planned != ACQUIRE || !low_seen) low_run <= '0;
       else if (low_run != K - 1) low_run <= low_run + 1'b1;
 
-      if (state != ACQUIRE || state_next != ACQUIRE || !high_seen || band != 4'd0) begin
+      if (state != ACQUIRE || planned != ACQUIRE || !high_seen || band != 4'd0) begin
         high_run    <= '0;
         late_in_run <= 1'b0;
       end else begin
@@ -286,7 +342,7 @@ module dll_sequencer #(
     if (!rst_n) begin
       phase_run  <= '0;
       window_run <= '0;
-    end else if (state != TRACK || state_next != TRACK) begin
+    end else if (state != TRACK || planned != TRACK) begin
       phase_run  <= '0;
       window_run <= '0;
     end else begin
@@ -305,7 +361,7 @@ module dll_sequencer #(
     if (!rst_n)
       dcc_freeze <= 1'b1;
     else
-      dcc_freeze <= (state_next != SETTLE) && (state_next != TRACK);
+      dcc_freeze <= !lock_now && (planned != SETTLE) && (planned != TRACK);
   end
 
 endmodule
