@@ -48,6 +48,39 @@ Two flow settings were added. ABC chained comparator carries through `maj3` cell
 
 In run 13 the monitor's internal paths have at least +0.32 ns, the APB outputs +0.53 ns, and hold at the fast corner +0.09 ns. The outputs to the analog blocks are the tightest of the rest, because their 1 ns budget follows about 2 ns of clock insertion delay.
 
-What is left is the sequencer, with 28 failing endpoints in run 13: the search time-out (`search_count`, a 12-bit increment and its decode into the next state and the counter's own enable) and the band step and wait decodes that feed `band`, `wait_count`, `blank`, `high_run` and the clock gate's enable. Its worst slack moves between -0.10 and -0.88 ns from run to run with placement. The time-out needs the same treatment as the monitor's waits, decoded one count early into a flip-flop, and the band step and wait ends would benefit from the same. Until the sequencer has those stages, `setup_slack` stays open.
+In run 13 the sequencer still had 28 failing endpoints. The worst path ran from a synchronised flag through the band step and the next-state logic into `band[0]`, about nine gates, and the search time-out, the wait decodes, `blank`, the loss counters and the clock gate's enable hung off the same next state. Its worst slack moved between -0.10 and -0.88 ns from run to run with placement, and the bench read -1.01 ns on the same RTL.
 
-Runs: `flow/run.sh` with the bench's timing sessions for run 1, then `signoff sim signoff/quad_dll.toml flow` (routed layout, OpenSTA at the slow and fast corners). From run 6 on the bench stops at its power session, which expects two clock gates (see the power note), so the slacks above come from the timing reports it had already written and from `report_checks` on the same routed database.
+## Stages in the sequencer
+
+The sequencer now plans its next state from flip-flops alone, and only the lock decision reaches the state from the flags of the same cycle. The changes are:
+
+- The band step, the retry after a stall, the search failure (low at band 15, or high with late at band 0) and the drop from lock are registered from the flags and counts, and the state acts on them a cycle later.
+- Lock is still declared on the cycle of its last clean sample, because the corrector's freeze ends with it. The samples before it are held in a short clean history, so only the last sample's flags pass through to the state, where the lock overrides the planned state at the last gate.
+- The release, preset, hold, clear and both counters follow the planned state, so none of them waits for the lock. At lock the counters run on for one cycle and restart in TRACK, where nothing reads them.
+- The end of each wait and the time-out are decoded from the present count, so the 12-bit increment of `search_count` no longer feeds its own compare.
+- The clock gate's enable is a flip-flop on `clk_logic`, set a cycle ahead. The drop from lock runs on `clk_logic` as well, so that it sees a flag that arrives while the gate is closed, and a restart is taken a cycle after the command so that it can open the gate first.
+
+A direct start, the corrector's settling, the release and the lock are exactly as before, so the `loop` bench's direct starts see the same release, preset and freeze. The outputs that moved are these:
+
+| Event | Outputs | Change |
+|---|---|---|
+| Band step in the search | `band`, `release`, `pump_preset`, `window_clear` | one logic cycle later in each band |
+| Stall while acquiring | `release`, `pump_preset`, `window_clear` | retry one cycle later |
+| Search failure | `cal_fail`, `release`, `window_clear` | one cycle later |
+| Stall in lock | `locked`, `lock_lost`, `release`, `pump_preset`, `dcc_freeze`, `band` | one cycle later |
+| Loss of lock over L samples or cycles | the same | up to two cycles later |
+| First phase flag in a quiet lock | `window_clear` | one cycle later |
+| Restart command | every output | one cycle later |
+
+The loss of lock can take two cycles because a flag that arrives in a quiet lock is read only once the gate has opened, a cycle later. The phase and stall flags are sticky and still set then. In the logic bench the drop after a 100 ns clock stop now comes 5 logic cycles after the clock restarts, against 4 before, and the relock 67 cycles after it, against 64. Lock after the release is unchanged at 32 clock cycles.
+
+The logic bench passes all 20 cases, and the planted stall fault, moved onto the registered drop, still fails `stall_stop_100ns`. A scratch Icarus testbench ran the old and new sequencer side by side from 4,000 random starts for each of seven seeds, direct and searching, with random straps, flags, stalls and restarts. It compared every output on every cycle up to the first event that the new sequencer takes a cycle later, about 160,000 cycles and 3,850 locks for each seed, and no output differed. The same testbench also ran the new sequencer against a copy with its gate held open, up to the first flag in lock, and found no difference either. The phase-domain model's own sequencer (the cold start figures) does not take the extra cycle in each band, which is worth at most 16 logic cycles, well under a tenth of a microsecond.
+
+| Run | Change | Worst, monitor and APB | Worst, sequencer |
+|---|---|---|---|
+| 14 | sequencer stages, gate enable from a flip-flop | +0.16 ns, `mon_clear` output | +0.24 ns, `dcc_hold` output; +0.35 ns internal (`search_count`) |
+| 15 | run 14 repeated on the committed RTL | +0.16 ns, `mon_clear` output | the same as run 14 |
+
+Both runs read +0.162 ns of setup slack and +0.104 ns of hold slack at the fast corner, left no routing violation, and powered the logic at 0.70 mW in lock, so the flow gave the same layout twice. The sequencer's clock gate enable has +2.06 ns. The runs took 12.0 and 11.0 CPU-minutes, against 5.5 for the run of the old RTL just before them, because the detailed router spends 3.5 to 4.2 CPU-minutes on one met1 spacing violation in a stubborn-tile iteration.
+
+Runs: `flow/run.sh` with the bench's timing sessions for run 1, then `signoff sim signoff/quad_dll.toml flow` (routed layout, OpenSTA at the slow and fast corners). From run 6 to run 13 the bench stopped at its power session, which then expected two clock gates (see the power note), so those slacks come from the timing reports it had already written and from `report_checks` on the same routed database. Runs 14 and 15 went through the whole bench, and the sequencer's figures come from `report_checks` on their routed databases at the slow corner.
