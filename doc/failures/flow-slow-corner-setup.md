@@ -74,7 +74,7 @@ A direct start, the corrector's settling, the release and the lock are exactly a
 
 The loss of lock can take two cycles because a flag that arrives in a quiet lock is read only once the gate has opened, a cycle later. The phase and stall flags are sticky and still set then. In the logic bench the drop after a 100 ns clock stop now comes 5 logic cycles after the clock restarts, against 4 before, and the relock 67 cycles after it, against 64. Lock after the release is unchanged at 32 clock cycles.
 
-The logic bench passes all 20 cases, and the planted stall fault, moved onto the registered drop, still fails `stall_stop_100ns`. A scratch Icarus testbench ran the old and new sequencer side by side from 4,000 random starts for each of seven seeds, direct and searching, with random straps, flags, stalls and restarts. It compared every output on every cycle up to the first event that the new sequencer takes a cycle later, about 160,000 cycles and 3,850 locks for each seed, and no output differed. The same testbench also ran the new sequencer against a copy with its gate held open, up to the first flag in lock, and found no difference either. The phase-domain model's own sequencer (the cold start figures) does not take the extra cycle in each band, which is worth at most 16 logic cycles, well under a tenth of a microsecond.
+The logic bench passes all 20 cases, and the planted stall fault, moved onto the registered drop, still fails `stall_stop_100ns`. A scratch Icarus testbench ran the old and new sequencer side by side from 4,000 random starts for each of seven seeds, direct and searching, with random straps, flags, stalls and restarts. It compared every output on every cycle up to the first event that the new sequencer takes a cycle later, about 160,000 cycles and 3,850 locks for each seed, and no output differed. The same testbench also ran the new sequencer against a copy with its gate held open, up to the first flag in lock, and found no difference either. On transistors the `loop` bench's search from band 0 at tt, 600 MHz, 40% input and +30 degrees (`signoff sim signoff/quad_dll.toml loop --corner tt --at freq_mhz=600 --at duty_in_pct=40 --at phase_error_deg=30 --at search=1`, extracted line) steps to band 3 and detects lock 32 cycles after the release with the new RTL, as it does with the old one in a scratch copy. Its hold error read 12.1 ps against 15.0 ps with the old RTL, both above the 10 ps that the direct starts meet at that frequency, and this point is not one of the sign-off runs. At 800 MHz the search locks in band 0 with no step, 6.6 ps after 32 cycles. The phase-domain model's own sequencer (the cold start figures) does not take the extra cycle in each band, which is worth at most 16 logic cycles, well under a tenth of a microsecond.
 
 | Run | Change | Worst, monitor and APB | Worst, sequencer |
 |---|---|---|---|
