@@ -49,7 +49,7 @@ def record(folder, document):
     if MARK not in text:
         raise SystemExit(f"monitor_results: {document} has no '{MARK}' heading")
     head = text[: text.index(MARK) + len(MARK)]
-    note = f"Written by `make monitor-mismatch` from the runs under `{folder}` (schematic, tt)."
+    note = f"Written by `make monitor-mismatch` from the runs under `{folder}` (extracted main line, every other block from its schematic, tt)."
     pathlib.Path(document).write_text(f"{head}\n\n{note}\n\n{table([folder])}\n")
 
 

@@ -8,4 +8,19 @@ Each run costs about 18 CPU-minutes at tt, so the target is not part of the sign
 
 ## Readings
 
-Not run yet on this version.
+Written by `make monitor-mismatch` from the runs under `build/monitor_mismatch` (extracted main line, every other block from its schematic, tt).
+
+| Run | Seed | Code | Missed | n1 | n2 | Drawn (ps) | Read (ps) | Error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt_mismatch_seed_1.0_sigma_ps_10.0 | 1 | 29 | 0 | 220 | 798 | 9.954 | 11.0181 | 10.69 |
+| tt_mismatch_seed_10.0_sigma_ps_10.0 | 10 | 12 | 0 | 171 | 801 | 10.0411 | 10.0501 | 0.09 |
+| tt_mismatch_seed_2.0_sigma_ps_10.0 | 2 | 9 | 0 | 264 | 872 | 9.954 | 10.6448 | 6.94 |
+| tt_mismatch_seed_3.0_sigma_ps_10.0 | 3 | 4 | 0 | 210 | 857 | 10.0411 | 9.6408 | -3.987 |
+| tt_mismatch_seed_4.0_sigma_ps_10.0 | 4 | 12 | 0 | 162 | 799 | 10.0411 | 10.1969 | 1.551 |
+| tt_mismatch_seed_5.0_sigma_ps_10.0 | 5 | 3 | 0 | 204 | 800 | 9.954 | 10.7812 | 8.311 |
+| tt_mismatch_seed_6.0_sigma_ps_10.0 | 6 | 14 | 0 | 226 | 838 | 10.2405 | 10.4295 | 1.846 |
+| tt_mismatch_seed_7.0_sigma_ps_10.0 | 7 | 15 | 0 | 173 | 778 | 9.954 | 10.8095 | 8.595 |
+| tt_mismatch_seed_8.0_sigma_ps_10.0 | 8 | 2 | 0 | 272 | 878 | 10.2405 | 10.5363 | 2.889 |
+| tt_mismatch_seed_9.0_sigma_ps_10.0 | 9 | 9 | 0 | 260 | 864 | 9.954 | 10.5458 | 5.945 |
+
+These runs were made on the line bias before its thick-oxide branch. Nine of the ten readings lie within 10% of the drawn jitter, from -4.0 to +8.6%, and seed 1 reads +10.7%. Every centring search ended inside its window. Each run took 22.8 to 26.8 CPU-minutes.
