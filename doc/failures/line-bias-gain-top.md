@@ -57,4 +57,4 @@ We ran the `loop` bench at ss, 800 MHz, 40% input and -30 degrees with the old a
 | tt, new bias, started at -32.1 degrees | about 13 | 32.02 | 8.3 ps | 49.3 to 49.9% | -0.81 to +0.54 degrees |
 | tt, new bias, search from band 0 | about 13 | 32.00 | 7.1 ps | 49.6 to 50.1% | -0.79 to +0.55 degrees |
 
-The new bias halves the time that the ss loop takes to settle, but the hold error at ss is not set by the loop gain any more. In both ss runs the error sits within 11 ps of zero by lock detect, and three cycles later it swings to +24 ps and then to -27 ps (old) or -29 ps (new) and decays over about 15 cycles. That is the corrector, which is let go at lock and moves the rising edge of ck_in, and it falls inside the 20 cycles over which the bench takes the hold error. Lock detect came at the same instant with either bias, so the 48 cycles at ss are not set by the loop gain either. The first tt run started at -28.0 degrees and its repeat at -32.1 degrees against -30 asked, so the bench rejected it. Its figures are listed all the same.
+The new bias halves the time that the ss loop takes to settle, but the hold error at ss is not set by the loop gain any more. In both ss runs the error sits within 11 ps of zero by lock detect, and three cycles later it swings to +23 or +24 ps and then to -27 ps (old) or -29 ps (new) and decays over about 15 cycles. That is the corrector, which is let go at lock and moves the rising edge of ck_in, and it falls inside the 20 cycles over which the bench takes the hold error. Lock detect came at the same instant with either bias, so the 48 cycles at ss are not set by the loop gain either. The first tt run started at -28.0 degrees and its repeat at -32.1 degrees against -30 asked, so the bench rejected it. Its figures are listed all the same.
