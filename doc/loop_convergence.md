@@ -2,17 +2,17 @@
 
 The `loop` bench steps at most 50 times a cycle and stops 24 cycles after lock detect. A run may differ from an accurate one by at most 0.5 ps of phase error, 0.1 degree of quadrature error and 0.1% of duty. `make convergence` checks this at one point (tt, 800 MHz, 40% input duty, -30 degree start, schematic) against a reference run of 200 steps a cycle over 200 cycles. Both runs go through `signoff sim` with the bench's own settings otherwise, and `benches/convergence.py` takes the largest difference of each figure over its values (one phase error, four spacings, four duties).
 
-The figures below are from `make convergence` on the version whose corrector settles once before the release, is frozen until lock and then runs one logic cycle in sixteen, with the bench's runs following the logic's events (schematic, both runs with the convergence point's direct start).
+The figures below are from `make convergence` on the version whose corrector settles once before the release, is frozen until lock and then runs at its own speed, with the line bias from before its thick-oxide branch (extracted line, both runs with the convergence point's direct start).
 
 | Run | Phase error | Spacings | Duty | CPU |
 |---|---|---|---|---|
-| 200 steps a cycle, 200 cycles after lock (reference) | 13.97 ps | -0.27 to +0.11 degrees | 37.94 to 39.72% | 13.9 min |
-| 50 steps a cycle, 24 cycles after lock (the bench) | 5.47 ps | -0.67 to +0.57 degrees | 46.06 to 46.67% | 2.8 min |
+| 200 steps a cycle, 200 cycles after lock (reference) | 3.41 ps | -0.16 to +0.25 degrees | 49.42 to 49.82% | 23.8 min |
+| 50 steps a cycle, 24 cycles after lock (the bench) | 5.55 ps | -0.81 to +0.48 degrees | 49.65 to 50.07% | 3.6 min |
 
 | Comparison | Phase error | Spacings | Duty |
 |---|---|---|---|
-| the bench against the reference | 8.51 ps (outside) | 0.68 degree (outside) | 8.12% (outside) |
+| the bench against the reference | 2.15 ps (outside) | 0.65 degree (outside) | 0.39% (outside) |
 
-The bench does not converge to the bar, and here the run length, not the step limit, is the main cause. Both runs start and lock alike (start at -28.64 and -28.44 degrees, lock after 32.0 cycles). Over the 200 cycles after lock the outputs' duty falls from about 46% to 38 to 40%, and the phase error grows with the moving reference edge, because the corrector's control keeps drifting while frozen and its slow running after lock does not hold it (see "Output duty low with the corrector frozen through acquisition"). Until the corrector holds its control in the loop, a longer comparison measures that drift rather than the bench's step limit. The previous version's comparison, where the corrector ran through acquisition, moved the phase error by 1.13 ps, the spacings by 0.70 degree and the duty by 0.32%, and the step limit alone moved single spacings by about 0.77 degree, so the spacings stay outside at 50 steps a cycle in any case.
+The bench still does not converge to the bar. Both runs start and lock alike (start at -28.46 and -28.17 degrees, lock after 32.0 cycles). The phase error differs mostly through the run length: the bench takes its last 20 cycles from 4 to 24 cycles after lock detect, while the corrector's step at lock is still settling, and the reference takes them 180 cycles later. The spacings and the duty differ through the step limit as well, as in the earlier comparisons, where the step limit alone moved single spacings by about 0.77 degree. The previous comparison, on the corrector that ran one logic cycle in sixteen in lock, moved the phase error by 8.51 ps, the spacings by 0.68 degree and the duty by 8.12%, because that corrector's control drifted.
 
 The runs were made on eight cores with other runs beside them, so the CPU times are a guide only.
