@@ -56,5 +56,8 @@ We ran the `loop` bench at ss, 800 MHz, 40% input and -30 degrees with the old a
 | ss, new bias, search from band 0 | | 48.06 | 30.9 ps | 48.6 to 49.6% | -1.01 to +0.53 degrees |
 | tt, new bias, started at -32.1 degrees | about 13 | 32.02 | 8.3 ps | 49.3 to 49.9% | -0.81 to +0.54 degrees |
 | tt, new bias, search from band 0 | about 13 | 32.00 | 7.1 ps | 49.6 to 50.1% | -0.79 to +0.55 degrees |
+| tt, new bias, 60% input, -30 degrees | | 31.99 | 7.3 ps | 49.8 to 50.0% | -0.44 to +0.41 degrees |
+| tt, new bias, 60% input, +30 degrees | | 32.00 | 6.7 ps | 49.1 to 49.7% | -0.33 to +0.39 degrees |
+| tt, new bias, 40% input, +30 degrees, repeated from 32.5 degrees | | 32.01 | 6.0 ps | 49.3 to 49.9% | -0.80 to +0.58 degrees |
 
-The new bias halves the time that the ss loop takes to settle, but the hold error at ss is not set by the loop gain any more. In both ss runs the error sits within 11 ps of zero by lock detect, and three cycles later it swings to +23 or +24 ps and then to -27 ps (old) or -29 ps (new) and decays over about 15 cycles. That is the corrector, which is let go at lock and moves the rising edge of ck_in, and it falls inside the 20 cycles over which the bench takes the hold error. Lock detect came at the same instant with either bias, so the 48 cycles at ss are not set by the loop gain either. The first tt run started at -28.0 degrees and its repeat at -32.1 degrees against -30 asked, so the bench rejected it. Its figures are listed all the same.
+The new bias halves the time that the ss loop takes to settle, but the hold error at ss is not set by the loop gain any more. In both ss runs the error sits within 11 ps of zero by lock detect, and three cycles later it swings to +23 or +24 ps and then to -27 ps (old) or -29 ps (new) and decays over about 15 cycles. That is the corrector, which is let go at lock and moves the rising edge of ck_in, and it falls inside the 20 cycles over which the bench takes the hold error. Lock detect came at the same instant with either bias, so the 48 cycles at ss are not set by the loop gain either. The first tt run started at -28.0 degrees and its repeat at -32.1 degrees against -30 asked, so the bench rejected it. Its figures are listed all the same. The bench presets that run at 0.888 V, where the new bias has a log-slope of 2.24 /V against 1.75 /V before, so a millivolt of preset error moves the start by a quarter more than it did.
