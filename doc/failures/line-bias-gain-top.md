@@ -17,14 +17,14 @@ As the current rises, the switches and the wiring hold a growing share of each s
 
 ## Fix
 
-The NMOS branch is now three core units (0.5/0.3 um) and four thick-oxide units (`nfet_g5v0d10v5`, 2/0.5 um). The thick-oxide device conducts under 3 uA below 0.7 V at every corner and about 50 to 60 uA at 1 V, and it turns on earliest when hot, which is the ss corner. The control PMOS went from 0.7 to 0.6 um, so the slope at the bottom of the range is lower. At ss the log-slope at 186 uA rose from 1.43 to 2.20 /V, and the 800 MHz lock point moved from 0.987 to 0.931 V, where the pump gives 82 uA of charge per ps instead of 76.
+The NMOS branch is now three core units (0.5/0.3 um) and four thick-oxide units (`nfet_g5v0d10v5`, 2/0.5 um). The thick-oxide device conducts under 3 uA below 0.7 V at every corner and about 50 to 60 uA at 1 V, and it turns on earliest when hot, which is the ss corner. The control PMOS went from 0.7 to 0.6 um, so the slope at the bottom of the range is lower. At ss the log-slope at 186 uA rose from 1.43 to 2.20 /V, and the 800 MHz lock point moved from 0.987 to 0.931 V, where the pump's charge near lock is that of 82 uA instead of 76 uA.
 
-We chose the sizes with a quick estimate before running the model. It scaled each point's a by the ratio of the bias's log-slopes at the same current (DC sweeps of the bias alone) and by the pump's current at the new lock vctrl. Variants with core devices only came out like this:
+We chose the sizes with a quick estimate before running the model. It scaled each point's a by the ratio of the bias's log-slopes at the same current (DC sweeps of the bias alone) and by the pump's current at the new lock vctrl. The variants came out like this:
 
 | Variant | Best margin to the nearest bound of a, over the nine points |
 |---|---|
-| Six to eight core NMOS units, three or four resistors | under 1.0, because tt and ff at 600 MHz went above their overshoot bound |
-| Core NMOS at minimum length (0.42/0.15 um), which turns on later | 1.06 |
+| Six to eight core NMOS units, three or four resistors | under 1.0, because tt at 600 MHz went above its overshoot bound |
+| Core NMOS partly at minimum length (0.42/0.15 um), which turns on later | 1.06 |
 | Thick-oxide NMOS as above | 1.15 |
 
 The estimate came within 9% of the model at every point.
