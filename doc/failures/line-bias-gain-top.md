@@ -17,14 +17,14 @@ As the current rises, the switches and the wiring hold a growing share of each s
 
 ## Fix
 
-The NMOS branch is now three core units (0.5/0.3 um) and four thick-oxide units (`nfet_g5v0d10v5`, 2/0.5 um). The thick-oxide device conducts under 3 uA below 0.7 V at every corner and about 50 to 60 uA at 1 V, and it turns on earliest when hot, which is the ss corner. The control PMOS went from 0.7 to 0.6 um, so the slope at the bottom of the range is lower. At ss the log-slope at 186 uA rose from 1.43 to 2.20 /V, and the 800 MHz lock point moved from 0.987 to 0.931 V, where the pump gives 82 uA of charge per ps instead of 76.
+The NMOS branch is now three core units (0.5/0.3 um) and four thick-oxide units (`nfet_g5v0d10v5`, 2/0.5 um). The thick-oxide device conducts under 3 uA below 0.7 V at every corner and about 50 to 60 uA at 1 V, and it turns on earliest when hot, which is the ss corner. The control PMOS went from 0.7 to 0.6 um, so the slope at the bottom of the range is lower. At ss the log-slope at 186 uA rose from 1.43 to 2.20 /V, and the 800 MHz lock point moved from 0.987 to 0.931 V, where the pump's charge near lock is that of 82 uA instead of 76 uA.
 
-We chose the sizes with a quick estimate before running the model. It scaled each point's a by the ratio of the bias's log-slopes at the same current (DC sweeps of the bias alone) and by the pump's current at the new lock vctrl. Variants with core devices only came out like this:
+We chose the sizes with a quick estimate before running the model. It scaled each point's a by the ratio of the bias's log-slopes at the same current (DC sweeps of the bias alone) and by the pump's current at the new lock vctrl. The variants came out like this:
 
 | Variant | Best margin to the nearest bound of a, over the nine points |
 |---|---|
-| Six to eight core NMOS units, three or four resistors | under 1.0, because tt and ff at 600 MHz went above their overshoot bound |
-| Core NMOS at minimum length (0.42/0.15 um), which turns on later | 1.06 |
+| Six to eight core NMOS units, three or four resistors | under 1.0, because tt at 600 MHz went above its overshoot bound |
+| Core NMOS partly at minimum length (0.42/0.15 um), which turns on later | 1.06 |
 | Thick-oxide NMOS as above | 1.15 |
 
 The estimate came within 9% of the model at every point.
@@ -56,5 +56,8 @@ We ran the `loop` bench at ss, 800 MHz, 40% input and -30 degrees with the old a
 | ss, new bias, search from band 0 | | 48.06 | 30.9 ps | 48.6 to 49.6% | -1.01 to +0.53 degrees |
 | tt, new bias, started at -32.1 degrees | about 13 | 32.02 | 8.3 ps | 49.3 to 49.9% | -0.81 to +0.54 degrees |
 | tt, new bias, search from band 0 | about 13 | 32.00 | 7.1 ps | 49.6 to 50.1% | -0.79 to +0.55 degrees |
+| tt, new bias, 60% input, -30 degrees | | 31.99 | 7.3 ps | 49.8 to 50.0% | -0.44 to +0.41 degrees |
+| tt, new bias, 60% input, +30 degrees | | 32.00 | 6.7 ps | 49.1 to 49.7% | -0.33 to +0.39 degrees |
+| tt, new bias, 40% input, +30 degrees, repeated from 32.5 degrees | | 32.01 | 6.0 ps | 49.3 to 49.9% | -0.80 to +0.58 degrees |
 
-The new bias halves the time that the ss loop takes to settle, but the hold error at ss is not set by the loop gain any more. In both ss runs the error sits within 11 ps of zero by lock detect, and three cycles later it swings to +23 or +24 ps and then to -27 ps (old) or -29 ps (new) and decays over about 15 cycles. That is the corrector, which is let go at lock and moves the rising edge of ck_in, and it falls inside the 20 cycles over which the bench takes the hold error. Lock detect came at the same instant with either bias, so the 48 cycles at ss are not set by the loop gain either. The first tt run started at -28.0 degrees and its repeat at -32.1 degrees against -30 asked, so the bench rejected it. Its figures are listed all the same.
+The new bias halves the time that the ss loop takes to settle, but the hold error at ss is not set by the loop gain any more. In both ss runs the error sits within 11 ps of zero by lock detect, and three cycles later it swings to +23 or +24 ps and then to -27 ps (old) or -29 ps (new) and decays over about 15 cycles. That is the corrector, which is let go at lock and moves the rising edge of ck_in, and it falls inside the 20 cycles over which the bench takes the hold error. Lock detect came at the same instant with either bias, so the 48 cycles at ss are not set by the loop gain either. The first tt run started at -28.0 degrees and its repeat at -32.1 degrees against -30 asked, so the bench rejected it. Its figures are listed all the same. The bench presets that run at 0.888 V, where the new bias has a log-slope of 2.24 /V against 1.75 /V before, so a millivolt of preset error moves the start by a quarter more than it did.
