@@ -13,7 +13,7 @@ An operating point of one pump with both currents on and vctrl held by a source 
 | 1.0 V | 0.29 / 0.21 | 0.19 / 0.33 | 0.40 / 0.23 | 0.25 / 0.24 |
 | 1.2 V | 0.22 / 0.22 | 0.13 / 0.40 | 0.41 / 0.23 | 0.54 / 0.23 |
 
-The up cascode leaves saturation near 0.9 V and the dn cascode is in triode below about 0.75 V.
+The up cascode leaves saturation above about 0.75 V and the dn cascode below about 0.95 V, so near the middle of the window neither is saturated at ss.
 
 A variant with room at both ends (up units w=8 l=0.5 at the same 5 uA, up cascode w=4 l=0.15, `pcas` diode w=8 l=1, dn cascode w=2 l=0.15, `ncas` diode w=0.5 l=2.5) keeps the up array and cascode within 10% of saturation up to 1.2 V at ss (0.165/0.124 and 0.186/0.204 V) and the dn pair within 2% of saturation from 0.55 V. Its supply current at tt is about 2 uA lower than the pump's (operating point, both currents on, 0.6 to 1.2 V).
 

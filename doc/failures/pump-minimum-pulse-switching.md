@@ -50,3 +50,5 @@ Scratch runs of one detector, lock window and pump per level, vctrl held by a so
 The resistor-delayed off gates were also run on an earlier version of the bench, with one more cycle before the two measured, giving -2.03%, +0.45% and -4.43% at tt and +4.96%, +2.02% and -4.60% at ss, against -3.18%, -1.24% and -4.72% at tt for the pump as built. Halving the dummy reservoir gave -2.94%, -1.36% and -5.10% at tt, with 20.1 mV at the edge against 21.0 mV, so the buffer's recovery is not set by the reservoir.
 
 No variant holds every level at both corners, so the pump is unchanged. Every change of the order in which the eight switch halves turn moves the middle of the range by several percent in one direction and the low end in the other, because at 0.9 V both halves of each gate conduct only within about 0.3 V of the rails. Wider cascodes fix the top at tt but add drain capacitance to the steered node, which makes the low end worse. The next step is steering that does not depend on where the gate signals cross the node voltage, for example gate-switched cascodes whose channel charge goes to the deep node, with arrays sized so that both the array and the cascode stay saturated at ss with vctrl at 1.25 V.
+
+Arrays and cascodes saturated over the whole window at ss were tried afterwards on their own. They meet every level at ss and 1.2 V at tt, but move the middle at ff to +2.15% and the bottom at tt to -7.66% (see "Headroom of the pump's arrays and the charge per ps near lock", section Headroom and the net charge).
