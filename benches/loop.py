@@ -152,11 +152,11 @@ def main():
     found = run_loop(params, folder, header, netlist, period, vdd)
     start = found.get("start_error_deg")
     if not search and start is not None and abs(start - phase_error) > START_TOLERANCE_DEG:
-        # The trims chase a corrector that is still settling, so the run is repeated once from
-        # the trimmed level moved by the start error that it gave, with no trims.
+        # The line is still answering the last trim at the release, so the run is repeated once
+        # with the same trims aimed past the asked error by its miss. A repeat without trims from
+        # a level moved by the line-alone gain missed the other way at tt, 40% input and -30 degrees.
         print(f"first_start_error_deg = {start:.4f}")
-        level = retry_level(found["vctrl_release"], start, phase_error, period, gain)
-        params.update({"vctrl_start": f"{level:.5f}", "trim_count": 0})
+        params["trim_offset_deg"] = f"{retry_offset_deg(start, phase_error):.4f}"
         found = run_loop(params, folder, header, netlist, period, vdd)
     for name, value in found.items():
         for one in np.atleast_1d(value):
@@ -167,9 +167,9 @@ def main():
         check_start(found, phase_error)
 
 
-def retry_level(vctrl, start_deg, asked_deg, period, gain):
-    """vctrl that moves a start error to the asked one; a late feedback edge needs a shorter line."""
-    return vctrl + (start_deg - asked_deg) / 360 * period / gain
+def retry_offset_deg(start_deg, asked_deg):
+    """Offset of the trims' aim that moves a repeated run's start from start_deg to asked_deg."""
+    return asked_deg - start_deg
 
 
 def run_loop(params, folder, header, netlist, period, vdd):

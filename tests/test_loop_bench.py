@@ -144,7 +144,8 @@ def test_start_check_fails_without_a_start():
         loop.check_start({"hold_error_ps": 3.0}, 30)
 
 
-def test_retry_level_raises_vctrl_for_a_late_start():
-    # 36 degrees against 30 at 800 MHz is 20.8 ps late, so 1 ns/V asks for 20.8 mV more
-    assert loop.retry_level(0.75, 36, 30, PERIOD, 1e-9) == pytest.approx(0.7708, abs=1e-4)
-    assert loop.retry_level(0.75, 24, 30, PERIOD, 1e-9) == pytest.approx(0.7292, abs=1e-4)
+def test_retry_offset_aims_past_the_miss():
+    # a start of -28.1 degrees against -30 asked aims the trims at -31.9
+    assert loop.retry_offset_deg(-28.1, -30) == pytest.approx(-1.9)
+    assert loop.retry_offset_deg(33.0, 30) == pytest.approx(-3.0)
+    assert loop.retry_offset_deg(27.5, 30) == pytest.approx(2.5)
