@@ -11,3 +11,9 @@ Two trial sign-off runs showed why the trims are spaced as they are. With two tr
 Two things in ngspice cost runs on the way. A `stop when time > T` stays true once passed, so it stops again at every following step until it is deleted, and two trims then used the same lag and doubled the correction. `delete` takes debug numbers, and every vector in the `save` list takes one, so the deck sets its saves first and names the numbers of its stops in a comment. With both fixed, the tt run at 600 MHz and 50% duty started at -30.56 degrees against -30 asked (scratch copy of the bench with the committed circuits).
 
 With the corrector frozen before the release, the line in the loop no longer moves under the trims, so the bench trims twice, 3 and 8 cycles after the corrector's freeze, and the logic releases the detector 12 cycles after it. The deck follows the logic's own events (the freeze, the release, lock detect) rather than fixed times, and counts its run limit from the release. Its earlier form trimmed while the corrector still settled, and in the first runs with the frozen corrector, whose control still drifted, the tt run at 40% input and +30 degrees started at 33.4 and then 27.2 degrees and was rejected. With the corrector's control held, the four tt points at 800 MHz started within 1.9 degrees of the asked error on the first run.
+
+## Repeat of a missed start
+
+A run that starts more than 2 degrees from the asked error is repeated once. The repeat used to run without trims from the level at the release, moved by the miss over the line-alone delay gain. With the line bias whose delay gain steepens near the top of the range, the tt run at 40% input and -30 degrees started at -28.0 degrees, and its repeat at -32.1 degrees, so it was rejected. The level at the release is not the level that gives the start, because the line is still answering the second trim when the detector is released, and a run without trims settles to a different level altogether.
+
+The repeat now keeps both trims and aims them past the asked error by the first run's miss. At tt, 40% input and -30 degrees, with the tolerance narrowed to 1 degree in a scratch copy so that the repeat runs, the first run started at -28.11 degrees and the repeat at -30.82 degrees, with 4.1 ps of hold error (`signoff sim signoff/quad_dll.toml loop --corner tt`, extracted line).
