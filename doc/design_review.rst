@@ -349,11 +349,14 @@ the run that covers it, or is marked pending with its item in
        because the pump's current is fixed while the line's delay gain is not.
      - serious
      - A self-biased pump that mirrors the line's starving current was built
-       in a copy and measured on the model bench. It widened the spread to 2.8
-       to 1, because the starving current at lock is highest where the delay
-       gain is already highest, so it is not in the design. A band-switched
-       loop capacitor needs the band code at the pump and is not built.
-     - pending: ``pump-gain-tracking`` (``doc/failures/pump-self-bias-gain.md``)
+       in a copy and measured on the model bench. It widened the spread, so it
+       is not in the design. What set the spread was the line's own slope,
+       which halves as the starving current rises, so ss at 800 MHz locked
+       near the top of the range at 0.07 a cycle. The line bias now has a
+       thick-oxide branch that steepens its current above about 0.85 V, and
+       the gain spans 0.116 to 0.191, 1.65 to 1, over the nine points.
+     - ``bandwidth`` row of the ``model`` bench at every corner;
+       ``doc/failures/line-bias-gain-top.md``
    * - RV-13
      - The corrector moved the detector's reference inside the loop's
        bandwidth during acquisition, and at ss the two loops rang together.
@@ -363,7 +366,9 @@ the run that covers it, or is marked pending with its item in
        because at one logic cycle in sixteen its frozen control drifted and
        the duty fell below 48%.
      - ``dcc_freeze_hold`` row of the ``dcc`` bench; ``loop`` rows; the
-       slower corrector in lock is pending (``review-corrector-in-lock``)
+       slower corrector in lock is pending (``review-corrector-in-lock``).
+       Let go at lock, the corrector still moves ck_in's rising edge by up to
+       +23 and -29 ps at ss, which is what keeps ``lock_corners`` open there
    * - RV-14
      - The pump's net charge at the minimum pulse is off by 3 to 5% at the
        ends of the window, and its dummy node lags ``vctrl``.
