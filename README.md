@@ -20,35 +20,36 @@ The circuits are hand-written SPICE subcircuits in `circuits/`, one block a file
 
 ## Results
 
-Every figure below comes from the `.ci/run` in a fresh clone of the version just before the last change to the pump's preset divider: `signoff run signoff/delay_line.toml` for the drawn line alone and `signoff run signoff/quad_dll.toml` for the rest. That change doubled the divider's units so that the preset settles at ss with the doubled loop capacitor. It also moves the loop's figures a little: rerun at ss, 800 MHz, 60% input and -30 degrees, the hold error read 11.8 ps against the 9.7 ps of the sign-off run (`signoff sim signoff/quad_dll.toml loop --corner ss`). The delay line is its extracted layout in every bench, and every other block its schematic with estimated wire loads. The `loop` bench runs the whole IP on transistors with the logic in Icarus, and the `model` rows come from the phase-domain model with its parameters measured by block decks at the same corner. Random jitter is an estimate from `.noise` analyses combined in the model. The limits are the specification's.
+Every figure below comes from `.ci/run` in a fresh clone of this version: `signoff run signoff/delay_line.toml` for the drawn line alone and `signoff run signoff/quad_dll.toml` for the rest. The delay line is its extracted layout in every bench, and every other block its schematic with estimated wire loads. The `loop` bench runs the whole IP on transistors with the logic in Icarus, and the `model` rows come from the phase-domain model with its parameters measured by block decks at the same corner. Random jitter is an estimate from `.noise` analyses combined in the model. The limits are the specification's.
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest phase error over the last 20 cycles (loop) | 3.0 to 6.8 ps (met) | 8.2 to 27.6 ps, over 10 with 40% input (11.8 ps at 60% and -30 degrees in the rerun) | 5.6 to 8.5 ps (met) | 10 ps |
-| The same at 600 MHz (loop) | 8.2 to 9.8 ps (met) | 15.6 to 16.4 ps | 12.6 to 14.8 ps | 10 ps |
-| Clock cycles from the detector's release to lock detect (loop) | 32 (met) | 32 to 48 | 32 (met) | 40 cycles |
-| Quadrature error, each spacing (loop) | -0.94 to +0.53 degrees (met) | -1.05 to +0.78 degrees (met) | -1.27 to +1.02 degrees (met) | 3 degrees |
-| Output duty, 40 and 60% input (loop) | 49.1 to 50.0% (met) | 48.6 to 49.6% (met) | 49.0 to 49.9% (met) | 48 to 52% |
-| Supply power in lock, monitor idle (loop) | 4.82 to 4.83 mW (met) | | | 5 mW at tt |
-| Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 7.1 ps | locked, 19.4 ps | locked, 5.5 ps | own rows, 10 ps |
-| Quadrature error under mismatch, mean plus 3 sigma of 30 samples (`phases`) | 2.85 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
-| Replica minus main line at centring codes 1 and 31 (`replica`) | met | met | -37.8 and +46.0 ps (met) | own rows, -36 and +36 ps |
-| Band set between the window thresholds (`bands`) | 258 to 1114 MHz, overlap 85% | 207 to 870 MHz, overlap 74% | 334 to 1490 MHz, overlap 91% | 570 to 840 MHz, 20% |
-| Loop bandwidth at 600, 700, 800 MHz (model) | 39.9, 34.2, 37.4 MHz (met) | 25.8, 20.4, 10.8 MHz | 34.5, 30.7, 34.9 MHz (met) | 15 to 50 MHz |
-| Overshoot after a release at 600, 700, 800 MHz (model) | 5.0, 1.7, 2.0% | 0.9, 0, 0% | 1.1, 0.3, 0.6% | own aim 5% |
+| Largest phase error over the last 20 cycles (loop) | 5.0 to 6.7 ps (met) | 8.7 and 10.0 ps with 60% input, 20.2 and 29.5 ps with 40% | 5.4 to 9.3 ps (met) | 10 ps |
+| The same at 600 MHz (loop) | 9.9 and 10.4 ps | 15.8 and 16.9 ps | 13.5 and 16.5 ps | 10 ps |
+| Clock cycles from the detector's release to lock detect (loop) | 32 (met) | 32, and 48 from -30 degrees | 32 (met) | 40 cycles |
+| Quadrature error, each spacing (loop) | -0.84 to +0.75 degrees (met) | -0.98 to +1.07 degrees (met) | -1.20 to +1.17 degrees (met) | 3 degrees |
+| Output duty, 40 and 60% input (loop) | 49.1 to 50.1% (met) | 48.5 to 49.7% (met) | 49.0 to 49.9% (met) | 48 to 52% |
+| Supply power in lock, monitor idle (loop) | 4.82 to 4.88 mW (met) | | | 5 mW at tt |
+| Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 6.4 ps | locked, 20.3 ps | locked, 1.8 ps | own rows, 10 ps |
+| Quadrature error under mismatch, mean plus 3 sigma of 30 samples (`phases`) | 3.50 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
+| Replica minus main line at centring codes 1 and 31 (`replica`) | -70.8 and +73.4 ps (met) | -116.7 and +120.9 ps (met) | -37.8 and +45.9 ps (met) | own rows, -36 and +36 ps |
+| Band set between the window thresholds (`bands`) | 262 to 1214 MHz, overlap 87% | 211 to 937 MHz, overlap 78% | 341 to 1652 MHz, overlap 93% | 570 to 840 MHz, 20% |
+| Loop bandwidth at 600, 700, 800 MHz (model) | 29.2, 25.6, 39.1 MHz (met) | 22.8, 24.4, 20.9 MHz (met) | 23.4, 25.0, 25.8 MHz (met) | 15 to 50 MHz |
+| Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.191, 0.151, 0.185 | 0.154, 0.143, 0.116 | 0.169, 0.154, 0.140 | |
+| Overshoot after a release at 600, 700, 800 MHz (model) | 1.4, 0.1, 2.3% | 0.3, 0.1, 0% | 0, 0, 0% | own aim 5% |
 | Cold start to lock at 600, 700, 800 MHz (model) | 0.39, 0.15, 0.13 us | 0.17, 0.15, 0.11 us | 0.83, 0.34, 0.13 us | 20 us |
-| Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, receiver and corrector left out (model) | | 1.69, 1.26, 0.85 ps | | 2 ps at ss |
-| Model against transistors after a 30 degree step (`model_check`) | 12.6% (met) | 10.1% (met) | 6.6% (met) | 20% |
-| Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | -1.01 ns, +0.07 ns | | | 0 ns |
-| Routing violations and power of the routed logic in lock (`flow`) | 0, 0.71 mW | | | 0, 5 mW |
+| Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, receiver and corrector left out (model) | | 1.68, 1.26, 0.87 ps | | 2 ps at ss |
+| Model against transistors after a 30 degree step (`model_check`) | 8.1% (met) | 7.9% (met) | 7.3% (met) | 20% |
+| Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.16 ns, +0.10 ns (met) | | | 0 ns |
+| Routing violations and power of the routed logic in lock (`flow`) | 0, 0.70 mW (met) | | | 0, 5 mW |
 
-The loop locks at every corner and frequency, and at tt every loop row is met on the drawn line. Three design changes did that: the model now carries the line's measured lag and the pump's gain near lock, the loop capacitor was doubled to the gain that model asks for, and the duty-cycle corrector is frozen from the release until lock so that it no longer moves the detector's reference while the loop acquires. What stays open is the gain spread. At ss and 800 MHz band 0 locks near the top of its control range, where the line's delay gain is lowest, and the loop removes only 7% of its error a cycle (10.8 MHz), so 24 cycles after lock the runs with 40% input still hold 20 to 28 ps. No single loop capacitor serves every corner, and a pump that mirrors the line's current made the spread wider in the model (`pump-gain-tracking`). The pump's net charge at the minimum pulse, the logic's setup slack at the slow corner and the total power with the logic (5.5 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
+The loop locks at every corner and frequency, every row of the model is met at every corner, and at tt every row at 800 MHz is met on the drawn line. The loop gain now spans 0.116 to 0.191 a cycle over the nine points, 1.65 to 1, because the line bias has a thick-oxide branch that steepens the control current at the top of the range, where ss locks 800 MHz and the line's own delay gain halves (`doc/failures/line-bias-gain-top.md`). What keeps the ss rows open is no longer the loop. The duty-cycle corrector is frozen from the release until lock, and a freeze holds its control at whatever point of its ripple it falls on, so when it is let go at lock it moves ck_in's rising edge by up to about 25 ps, which the loop then has to follow within the bench's last 20 cycles. At 600 MHz the same step and, at ff, a static error of 6 to 9 ps from the pump keep the hold error above 10 ps. The pump's net charge at the minimum pulse and the total power with the logic (5.58 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
 
-Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reaches 870 MHz at ss. The last line of `signoff run signoff/quad_dll.toml` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
+Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reaches 937 MHz at ss. The last line of `signoff run signoff/quad_dll.toml` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The plot is the run at tt, 800 MHz, 40% input duty and a -30 degree start (`signoff sim signoff/quad_dll.toml loop --corner tt`, extracted line).
+The plot is the sign-off run at tt, 800 MHz, 40% input duty and a -30 degree start (`loop` bench, extracted line).
 
 ## The drawn delay line
 
@@ -62,33 +63,33 @@ The tuning curves are the `bands` bench of `signoff/delay_line.toml` on the extr
 
 ## The jitter monitor
 
-The monitor's bench (`benches/monitor.py`) runs the multiplexer, dummy and replica line with its trim and centring loads and the StrongARM comparator on a clock with seeded Gaussian period jitter from a 100 ohm source. It searches the centring code as the logic does, makes 1,000 comparisons in each trim state, reads each decision from the comparator's output, closes each delay into a ring for Delta d, and hands the counts to the host driver. One run costs 17 to 27 CPU-minutes, so the bench lives in `benches/monitor.toml` and runs through `make monitor` rather than in CI, and its rows stay open. On the schematic line it read +5.3% at 7.5 ps and +5.0% at 10 ps at tt, +9.3% at 10 ps at ss, and +21.6% at 10 ps at ff, where the ring's trim step is 11% above the spacing of the comparator's two decision points (`doc/failures/monitor-ff-reading-high.md`). The replica now straddles the main line within the centring range at every corner (`replica` bench, in CI).
+The monitor's bench (`benches/monitor.py`) runs the multiplexer, dummy and replica line with its trim and centring loads and the StrongARM comparator on a clock with seeded Gaussian period jitter from a 100 ohm source. It searches the centring code as the logic does, makes 1,000 comparisons in each trim state, reads each decision from the comparator's output, closes each delay into a ring for Delta d, and hands the counts to the host driver. One run costs 17 to 27 CPU-minutes, so the bench lives in `benches/monitor.toml` and runs through `make monitor` rather than in CI, and its rows stay open. On the schematic line it read +5.3% at 7.5 ps and +5.0% at 10 ps at tt, +9.3% at 10 ps at ss, and +21.6% at 10 ps at ff, where the ring's trim step is 11% above the spacing of the comparator's two decision points (`doc/failures/monitor-ff-reading-high.md`). The replica straddles the main line within the centring range at every corner (`replica` bench, in CI). Under ten mismatch seeds at tt with 10 ps of jitter (`make monitor-mismatch`, on the line bias before its thick-oxide branch), every centring search ended in its window and nine readings lay within 10%, from -4.0 to +8.6%, with seed 1 at +10.7% (`doc/monitor_mismatch.md`).
 
 ![Monitor reading](doc/plots/monitor_reading.png)
 
 ## Power by block
 
-The `power` bench runs the whole IP in lock with each block on a supply of its own. The figures below are from the sign-off run at tt (800 MHz, 40% input duty, monitor idle, extracted line, every other block from its schematic). Its sum, 4.90 mW, lies 1.6% above the `loop` bench's 4.82 mW, because the bench releases the detector without the logic and its loop is still settling over the averaging window. `doc/power.md` gives the bench and the cuts that brought the IP back under 5 mW on the drawn line.
+The `power` bench runs the whole IP in lock with each block on a supply of its own. The figures below are from the sign-off run at tt (800 MHz, 40% input duty, monitor idle, extracted line, every other block from its schematic). Its sum, 4.83 mW, matches the `loop` bench's 4.82 to 4.88 mW. `doc/power.md` gives the bench and the cuts that brought the IP back under 5 mW on the drawn line.
 
 | Block | Power at tt (mW) |
 |---|---|
 | Receiver | 0.080 |
-| Corrector | 0.278 |
-| Line, main | 1.425 |
-| Line bias | 0.476 |
-| Output buffers, four phases with 50 fF each | 1.152 |
+| Corrector | 0.277 |
+| Line, main | 1.412 |
+| Line bias | 0.498 |
+| Output buffers, four phases with 50 fF each | 1.147 |
 | Reference buffer with its 50 fF | 0.298 |
-| Complement tap loads | 0.057 |
-| Detector | 0.356 |
+| Complement tap loads | 0.056 |
+| Detector | 0.346 |
 | Pump | 0.356 |
-| Lock window | 0.195 |
+| Lock window | 0.175 |
 | vctrl window | 0.078 |
 | Divider | 0.035 |
 | Bias | 0.039 |
-| Monitor, idle | 0.080 |
-| Sum | 4.902 |
+| Monitor, idle | 0.029 |
+| Sum | 4.826 |
 
-The routed logic adds 0.71 mW in lock (`flow` bench), 0.28 mW of it in the `pclk` domain, so the whole IP draws about 5.5 mW against the 5 mW that the specification states for it.
+The routed logic adds 0.70 mW in lock (`flow` bench), about 0.28 mW of it in the `pclk` domain, so the whole IP draws 5.58 mW against the 5 mW that the specification states for it.
 
 ## Run cost
 
@@ -113,4 +114,4 @@ make test    # builds the logic, the layout and the Python environment, then run
 
 The `loop` bench starts every run from a preset band code and control voltage, as the logic's own search would reach it. Its script first measures the line alone (`benches/line_delay.sp`) and takes the first band, counting from band 0, whose delay at 0.75 V reaches one period, then the `vctrl` that puts the feedback edge the asked number of degrees from the reference. It then runs the whole IP on transistors (`benches/loop.sp`) with the logic in Icarus and measures the written waveforms with `quad_dll/measure.py`. The clock sources start at their mean, so the receiver's coupling is settled from the start.
 
-The logic starts in direct mode at that band. After a 3 ns reset it waits for the bias with the preset applied, lets the corrector settle for nine logic cycles with the detector held, freezes it and releases the detector. The bench holds `vctrl` on a source through a switch that opens at the release, and trims that source twice after the freeze by the measured lag, because the line in the loop does not give exactly the delay of the line alone. A run whose start error at the release is more than 2 degrees from the one asked is repeated once from the trimmed level, and fails if it misses again. The run stops 24 cycles after lock detect. Lock time is counted from the release. With `search = 1` the logic instead starts at band 0 and steps through the bands by itself, with the bench's preset at the band of lock, which is the search path on transistors.
+The logic starts in direct mode at that band. After a 3 ns reset it waits for the bias with the preset applied, lets the corrector settle for nine logic cycles with the detector held, freezes it and releases the detector. The bench holds `vctrl` on a source through a switch that opens at the release, and trims that source twice after the freeze by the measured lag, because the line in the loop does not give exactly the delay of the line alone. A run whose start error at the release is more than 2 degrees from the one asked is repeated once with the same trims aimed past the asked error by its miss, and fails if it misses again. The run stops 24 cycles after lock detect. Lock time is counted from the release. With `search = 1` the logic instead starts at band 0 and steps through the bands by itself, with the bench's preset at the band of lock, which is the search path on transistors.

@@ -61,7 +61,7 @@ The registers are in `doc/registers.md`.
 | dcc | threshold adjuster on a slowed edge, integrating amplifier holding the average of the detector's reference at half of vdd | hold (mid-scale) and freeze (control held) inputs |
 | delay_line (drawn) | splitter, dummy stage, four stages, tail load | 82.6 x 60.4 um, 284 devices |
 | delay_stage | two starved inverters a side, weak cross-coupled pair, 4-bit MIM band bank on every starved node | starving devices 16 um PMOS and 4 um NMOS at 0.3 um, switching pair 3 um and 1.5 um |
-| line_bias | `vctrl` to `vbn`, PMOS replica to `vbp` | four units on `vbp`, three on `vbn` |
+| line_bias | `vctrl` to a control current (core and thick-oxide NMOS, PMOS, resistor floor), PMOS replica to `vbp` | four units on `vbp`, three on `vbn` |
 | out_buffer, tap_load | four-inverter buffer, and its first inverter as a load | |
 | pfd | TSPC detector with a delay in its reset and a TSPC release flip-flop | |
 | charge_pump | current steering with a replica servo, cascoded arrays, dummy node held at `vctrl`, two 0.35 pF MIM loop capacitors | Icp/C about 0.12 V/ns near lock |
@@ -72,35 +72,37 @@ The registers are in `doc/registers.md`.
 
 ## Results
 
-The figures come from the `.ci/run` in a fresh clone of the version just before the pump's preset divider was doubled (`signoff run signoff/quad_dll.toml`, and `signoff run signoff/delay_line.toml` for the drawn line alone). That change moves the loop's figures a little, by about 2 ps of hold error in one rerun point at ss. The delay line is its extracted layout, every other block its schematic with estimated wire loads, and the `model` rows come from the phase-domain model with its parameters measured at the same corner. The slow corner is ss, 1.71 V, 125 C with high resistance and capacitance, and the fast corner ff, 1.89 V, -40 C with low. The `loop` bench runs the whole IP on transistors with the logic in Icarus at 800 MHz (input duty 40 and 60%, each started -30 and +30 degrees off) and at 600 MHz (50% duty).
+The figures come from `.ci/run` in a fresh clone of this version (`signoff run signoff/quad_dll.toml`, and `signoff run signoff/delay_line.toml` for the drawn line alone). The delay line is its extracted layout, every other block its schematic with estimated wire loads, and the `model` rows come from the phase-domain model with its parameters measured at the same corner. The slow corner is ss, 1.71 V, 125 C with high resistance and capacitance, and the fast corner ff, 1.89 V, -40 C with low. The `loop` bench runs the whole IP on transistors with the logic in Icarus at 800 MHz (input duty 40 and 60%, each started -30 and +30 degrees off) and at 600 MHz (50% duty).
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest phase error over the last 20 cycles (loop) | 3.0 to 6.8 ps (met) | 8.2 to 27.6 ps, over 10 with 40% input (11.8 ps at 60% and -30 degrees in the rerun) | 5.6 to 8.5 ps (met) | 10 ps |
-| The same at 600 MHz (loop) | 8.2 to 9.8 ps (met) | 15.6 to 16.4 ps | 12.6 to 14.8 ps | 10 ps |
-| Clock cycles from the detector's release to lock detect (loop) | 32 (met) | 32 to 48 | 32 (met) | 40 cycles |
-| Quadrature error, each spacing (loop) | -0.94 to +0.53 degrees (met) | -1.05 to +0.78 degrees (met) | -1.27 to +1.02 degrees (met) | 3 degrees |
-| Output duty, 40 and 60% input (loop) | 49.1 to 50.0% (met) | 48.6 to 49.6% (met) | 49.0 to 49.9% (met) | 48 to 52% |
-| Supply power in lock, monitor idle (loop) | 4.82 to 4.83 mW (met) | | | 5 mW at tt |
-| Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 7.1 ps | locked, 19.4 ps | locked, 5.5 ps | own rows, 10 ps |
-| Quadrature error under mismatch, mean plus 3 sigma of 30 samples (`phases`) | 2.85 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
-| Replica minus main line at centring codes 1 and 31 (`replica`) | met | met | -37.8 and +46.0 ps (met) | own rows, -36 and +36 ps |
-| Band set between the window thresholds (`bands`) | 258 to 1114 MHz, overlap 85% | 207 to 870 MHz, overlap 74% | 334 to 1490 MHz, overlap 91% | 570 to 840 MHz, 20% |
-| Loop bandwidth at 600, 700, 800 MHz (model) | 39.9, 34.2, 37.4 MHz (met) | 25.8, 20.4, 10.8 MHz | 34.5, 30.7, 34.9 MHz (met) | 15 to 50 MHz |
-| Overshoot after a release at 600, 700, 800 MHz (model) | 5.0, 1.7, 2.0% | 0.9, 0, 0% | 1.1, 0.3, 0.6% | own aim 5% |
+| Largest phase error over the last 20 cycles (loop) | 5.0 to 6.7 ps (met) | 8.7 and 10.0 ps with 60% input, 20.2 and 29.5 ps with 40% | 5.4 to 9.3 ps (met) | 10 ps |
+| The same at 600 MHz (loop) | 9.9 and 10.4 ps | 15.8 and 16.9 ps | 13.5 and 16.5 ps | 10 ps |
+| Clock cycles from the detector's release to lock detect (loop) | 32 (met) | 32, and 48 from -30 degrees | 32 (met) | 40 cycles |
+| Quadrature error, each spacing (loop) | -0.84 to +0.75 degrees (met) | -0.98 to +1.07 degrees (met) | -1.20 to +1.17 degrees (met) | 3 degrees |
+| Output duty, 40 and 60% input (loop) | 49.1 to 50.1% (met) | 48.5 to 49.7% (met) | 49.0 to 49.9% (met) | 48 to 52% |
+| Supply power in lock, monitor idle (loop) | 4.82 to 4.88 mW (met) | | | 5 mW at tt |
+| Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 6.4 ps | locked, 20.3 ps | locked, 1.8 ps | own rows, 10 ps |
+| Quadrature error under mismatch, mean plus 3 sigma of 30 samples (`phases`) | 3.50 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
+| Replica minus main line at centring codes 1 and 31 (`replica`) | -70.8 and +73.4 ps (met) | -116.7 and +120.9 ps (met) | -37.8 and +45.9 ps (met) | own rows, -36 and +36 ps |
+| Band set between the window thresholds (`bands`) | 262 to 1214 MHz, overlap 87% | 211 to 937 MHz, overlap 78% | 341 to 1652 MHz, overlap 93% | 570 to 840 MHz, 20% |
+| Loop bandwidth at 600, 700, 800 MHz (model) | 29.2, 25.6, 39.1 MHz (met) | 22.8, 24.4, 20.9 MHz (met) | 23.4, 25.0, 25.8 MHz (met) | 15 to 50 MHz |
+| Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.191, 0.151, 0.185 | 0.154, 0.143, 0.116 | 0.169, 0.154, 0.140 | |
+| Overshoot after a release at 600, 700, 800 MHz (model) | 1.4, 0.1, 2.3% | 0.3, 0.1, 0% | 0, 0, 0% | own aim 5% |
 | Cold start to lock at 600, 700, 800 MHz (model) | 0.39, 0.15, 0.13 us | 0.17, 0.15, 0.11 us | 0.83, 0.34, 0.13 us | 20 us |
-| Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, receiver and corrector left out (model) | | 1.69, 1.26, 0.85 ps | | 2 ps at ss |
-| Model against transistors after a 30 degree step (`model_check`) | 12.6% (met) | 10.1% (met) | 6.6% (met) | 20% |
-| Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | -1.01 ns, +0.07 ns | | | 0 ns |
-| Routing violations and power of the routed logic in lock (`flow`) | 0, 0.71 mW | | | 0, 5 mW |
+| Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, receiver and corrector left out (model) | | 1.68, 1.26, 0.87 ps | | 2 ps at ss |
+| Model against transistors after a 30 degree step (`model_check`) | 8.1% (met) | 7.9% (met) | 7.3% (met) | 20% |
+| Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.16 ns, +0.10 ns (met) | | | 0 ns |
+| Routing violations and power of the routed logic in lock (`flow`) | 0, 0.70 mW (met) | | | 0, 5 mW |
 
 Not met yet, each with its best figure in `signoff/pending`:
 
-- Lock at ss with 40% input holds 20.6 to 27.6 ps and lock at 600 MHz 12.6 to 16.4 ps at ss and ff, against 10 ps, and lock takes 48 cycles at ss from a -30 degree start. The loop gain at ss and 800 MHz is only 0.07 a cycle (10.8 MHz against the 15 MHz floor), because band 0 locks there near the top of its range, where the line's delay gain is lowest.
+- At ss with 40% input the loop holds 20.2 to 29.5 ps against 10 ps, and lock takes 48 cycles from a -30 degree start. The loop itself brings the error under 10 ps within about 20 cycles of the release. The duty-cycle corrector, frozen from the release until lock, moves ck_in's rising edge by up to about 25 ps when it is let go at lock, because a freeze holds its control wherever its ripple stands.
+- At 600 MHz the hold error is 9.9 to 10.4 ps at tt, 15.8 to 16.9 ps at ss and 13.5 to 16.5 ps at ff, from the same step and, at ff, a static error of 6 to 9 ps from the pump.
 - The pump's net charge at the minimum pulse is -3.1 to +4.0% at 0.6 V and -3.7 to -4.6% at 1.2 V, against 2%.
-- The routed logic's setup slack at the slow corner is -1.01 ns, and the whole IP draws 5.54 mW with the logic against 5 mW.
-- The monitor bench costs 17 to 27 CPU-minutes a run and runs through `make monitor`, not in CI. On the schematic line it read +5.0 to +9.3% at tt and ss and +21.6% at ff, against 10%.
-- The added random jitter of 0.85 to 1.69 ps at ss is an estimate from `.noise` analyses of the line, bias, pump and buffers, combined in the model. The receiver and corrector are left out, because their noise decks stall under the sign-off run's simulator settings. Run outside them on an earlier corrector, the whole sum came to 1.48 to 1.71 ps. No random jitter is given from a transient.
+- The whole IP draws 5.58 mW with the routed logic against 5 mW.
+- The monitor bench costs 17 to 27 CPU-minutes a run and runs through `make monitor`, not in CI. On the schematic line it read +5.0 to +9.3% at tt and ss and +21.6% at ff, against 10%, and under ten mismatch seeds at tt it read -4.0 to +10.7%.
+- The added random jitter of 0.87 to 1.68 ps at ss is an estimate from `.noise` analyses of the line, bias, pump and buffers, combined in the model. The receiver and corrector are left out, because their noise decks stall under the sign-off run's simulator settings. Run outside them on an earlier corrector, the whole sum came to 1.48 to 1.71 ps. No random jitter is given from a transient.
 
 The event counter holds a count of 700 through a 2 us pause at ff and 125 C (`counter_hold_hot`), and the held `vctrl` drifts by less than 0.2 ps of delay over a monitor measurement at every corner and at ff and 125 C (`pump_hold_drift`).
 
@@ -120,7 +122,7 @@ Phase noise by source and jitter transfer (model, block figures at the slow corn
 
 ![Jitter transfer](plots/jitter_transfer.png)
 
-Monitor reading against the injected sigma (schematic line, `monitor` bench):
+Monitor reading against the injected sigma (schematic line, `monitor` bench through `make monitor`):
 
 ![Monitor reading](plots/monitor_reading.png)
 
