@@ -8,7 +8,7 @@ where both detector outputs pulse for at least the minimum pulse t_min and the l
 
 ## Loop gain and bandwidth
 
-The line does not answer a step of vctrl at once. Its bias nodes (`vbn`, `vbp`, with their decoupling and the gates of both lines) settle over a few cycles, so the edge launched at the step takes only part of the delay change and the next few edges take the rest. We measure that answer at each lock point as taps h_k, the share of the final delay change on the k-th edge launched from the step on (at tt, 800 MHz, about 0.23, 0.47, 0.19, 0.07, 0.03, 0.02). The phase error then follows the sampled loop
+The line does not answer a step of vctrl at once. Its bias nodes (`vbn`, `vbp`, with their decoupling and the gates of both lines) settle over a few cycles, so the edge launched at the step takes only part of the delay change and the next few edges take the rest. We measure that answer at each lock point as taps h_k, the share of the final delay change on the k-th edge launched from the step on (at tt, 800 MHz, about 0.15, 0.36, 0.22, 0.13, 0.06, 0.05). The phase error then follows the sampled loop
 
     e[n+1] = e[n] − a · Σ h_k · e[n−k]
 
@@ -110,13 +110,13 @@ The replica's delay follows vctrl as the main line's does. At the lock point it 
 
 With the pump held, the line's delay is frozen and the reading is off only by the binomial spread, about 3.4% rms at 10 ps. With the loop live, the comparison sees the phase error e = D − T, whose spread is σ·√(2/(2 − a)), so the reading comes out high by that factor (5 to 10% for a of 0.2 to 0.34). The bench prints both errors at each frequency (`monitor_hold_error_pct`, `monitor_live_error_pct`) and the expected rise (`monitor_tracking_pct`), with seed 7. Only the held reading has a row (`monitor_hold_model`, within 10%).
 
-These are from `signoff sim signoff/quad_dll.toml model` at each corner (model, parameters from the schematic's block decks), at 600, 700 and 800 MHz:
+These are from the sign-off run of this version at each corner (model, parameters from block decks on the extracted line and the other blocks' schematics), at 600, 700 and 800 MHz:
 
-| Corner | Loop gain a | Held reading | Live reading | √(2/(2 − a)) − 1 |
+| Corner | Loop gain a | Held reading | Live reading | Expected rise |
 |---|---|---|---|---|
-| tt | 0.279, 0.223, 0.196 | +0.42, -0.50, +0.53% | +5.63, +5.61, +4.51% | 7.8, 6.1, 5.3% |
-| ss | 0.207, 0.170, 0.134 | -1.20, -0.41, +0.70% | +4.55, +4.22, +1.07% | 5.6, 4.5, 3.5% |
-| ff | 0.328, 0.290, 0.227 | -0.41, -0.61, -0.65% | +7.67, +5.82, +5.86% | 9.4, 8.2, 6.2% |
+| tt | 0.191, 0.151, 0.185 | -1.31, -0.82, -0.80% | +5.15, +4.28, +4.07% | 5.1, 4.0, 5.0% |
+| ss | 0.154, 0.143, 0.116 | +0.92, +0.14, -1.47% | +1.28, +3.08, +4.44% | 4.1, 3.8, 3.0% |
+| ff | 0.169, 0.154, 0.140 | -1.71, -0.77, -0.24% | +3.19, +4.07, +4.30% | 4.5, 4.1, 3.7% |
 
 Both readings at one frequency use the same injected sequence (about 10.06 ps rms), so they share their binomial draw. The live readings lie 0.3 to 2.4 points below the prediction, inside the spread of one draw.
 
@@ -128,26 +128,24 @@ The reference edges reach the detector through the receiver and the duty-cycle c
 
 ## Results
 
-These figures are from the model, with every parameter taken from the schematic's block decks at the same corner, in `signoff sim signoff/quad_dll.toml model` and `model_check` runs of this version at each corner. The step comparison runs the whole IP on transistors. Where three values are given, they are for 600, 700 and 800 MHz, and a is the small-signal gain near lock.
+These figures are from the model in the sign-off run of this version (`signoff run signoff/quad_dll.toml`, benches `model` and `model_check`), with every parameter measured by block decks at the same corner on the extracted line and the other blocks' schematics. The step comparison runs the whole IP on transistors. Where three values are given, they are for 600, 700 and 800 MHz, and a is the small-signal gain near lock.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock band | 4, 2, 1 | 2, 1, 0 | 6, 4, 3 | |
-| Line taps at 800 MHz | 0.13, 0.35, 0.23, 0.12, 0.08, 0.03, 0.04, 0.02 | 0.10, 0.31, 0.22, 0.13, 0.10, 0.05, 0.03, 0.06 | 0.19, 0.39, 0.22, 0.11, 0.05, 0.02, 0.01, 0.01 | |
-| Pump near lock and at 100 ps of lead | 96 to 107 uA, 55 to 63 uA | 98 uA, 62 to 67 uA | 94 uA, 52 to 54 uA | |
-| Loop gain a | 0.488, 0.393, 0.343 | 0.324, 0.265, 0.209 | 0.604, 0.542, 0.424 | |
-| Overshoot after a release | 27.0, 21.4, 21.4% | 13.7, 11.9, 9.9% | 30.4, 28.6, 22.7% | |
-| Ring period | 11.4, 14.3, 16.2 cycles | 16.2, 19.1, 23.5 cycles | 9.8, 11.4, 13.1 cycles | |
-| Bandwidth | 76.4, 70.9, 70.0 MHz | 52.6, 50.8, 46.0 MHz | 92.3, 93.9, 89.0 MHz | 15 to 50 MHz |
-| Icp/C near lock, today | 0.279 V/ns | 0.258 V/ns | 0.307 V/ns | |
-| Icp/C for 5% and 15 to 50 MHz at every frequency | 0.076 to 0.159 V/ns | 0.107 to 0.184 V/ns | 0.068 to 0.145 V/ns | |
-| Static phase error | -5.0, -6.7, -6.7 ps | -12.2 ps | -5.4 ps | |
-| Cold start to lock | 0.92, 0.46, 0.29 us | 0.54, 0.30, 0.13 us | 1.31, 0.80, 0.55 us | 20 us |
-| Added random jitter (estimate) | not run | 1.71, 1.50, 1.48 ps | not run | 2 ps at ss |
-| Step against the model, 800 MHz | 18.4% (21.0% with the line-alone taps) | no figure, lock never declared | 8.6% (9.5%) | 20% |
+| Lock band | 1, 0, 0 | 0, 0, 0 | 3, 1, 0 | |
+| Line taps at 800 MHz | 0.15, 0.36, 0.22, 0.13, 0.06, 0.05, 0.02, 0.02 | 0.13, 0.36, 0.23, 0.13, 0.07, 0.04, 0.02, 0.03 | 0.17, 0.40, 0.20, 0.14, 0.05, 0.02, 0.01, 0.01 | |
+| Pump near lock, at the lowest and highest lock point | 107 and 99 uA | 96 and 82 uA | 76 and 85 uA | |
+| Loop gain a | 0.191, 0.151, 0.185 | 0.154, 0.143, 0.116 | 0.169, 0.154, 0.140 | |
+| Overshoot after a release | 1.35, 0.09, 2.33% | 0.30, 0.09, 0% | 0, 0, 0% | |
+| Bandwidth | 29.2, 25.6, 39.1 MHz | 22.8, 24.4, 20.9 MHz | 23.4, 25.0, 25.8 MHz | 15 to 50 MHz |
+| Icp/C near lock, and the range for 5% and 15 to 50 MHz at every frequency | 0.130, 0.092 to 0.149 V/ns | 0.096, 0.083 to 0.150 V/ns | 0.125, 0.083 to 0.188 V/ns | |
+| Static phase error | -2.7, -2.6, -2.3 ps | -9.2, -4.7, -0.8 ps | -3.3, -3.2, -2.8 ps | |
+| Cold start to lock | 0.39, 0.15, 0.13 us | 0.17, 0.15, 0.11 us | 0.83, 0.34, 0.13 us | 20 us |
+| Added random jitter (estimate, receiver and corrector left out) | not run | 1.68, 1.26, 0.87 ps | not run | 2 ps at ss |
+| Step against the model, 800 MHz | 8.1% (7.3% with the line-alone taps) | 7.9% (9.2%) | 7.3% (6.9%) | 20% |
 
-At tt the loop needs Icp/C of 0.076 to 0.159 V/ns and has 0.279, and a single value for all three corners would have to lie between 0.107 and 0.145 V/ns, about 0.4 to 0.5 times today's. The sizing window is that of a, so a pump whose current tracks the line's delay gain (self-biased) would leave more room.
+One Icp/C, 0.096 to 0.130 V/ns across the corners, now lies inside the range that every corner asks for, because the line bias holds the gain spread to 1.65 to 1 (`doc/failures/line-bias-gain-top.md`).
 
-The added jitter at ss shares out as follows (600, 700, 800 MHz): line stages and dummy 1.29, 1.13, 1.13 ps, their bias 0.89, 0.74, 0.70 ps, corrector 0.53, 0.50, 0.48 ps, pump 0.40, 0.39, 0.37 ps, buffers 0.18, 0.18, 0.17 ps and receiver 0.07 ps. Most of the corrector's share is the slowed edge's own current noise (about 0.4 ps), and the receiver's is small because the benches' 50 ps source edges are steep. These ss figures were computed by the bench's own code from the two noise decks' logs, on the corrector before its freeze was added, because under `signoff sim` the receiver and corrector deck stalled in gmin stepping of a DC sweep where the same deck run by ngspice with its default settings finished in 45 s. For that reason the receiver and corrector now run only in the `model_front` bench (`benches/model.py front`), which no row reads, and the `model` bench's `added_jitter_ps` sums the line, bias, pump and buffers (`doc/failures/model-front-noise-stall.md`). The plots `doc/plots/phase_noise.png` (800 MHz, by block) and `doc/plots/jitter_transfer.png` come from that ss record (`build/venv/bin/python benches/model.py plot FOLDER doc/plots`).
+On an earlier version, with the receiver and corrector included, the added jitter at ss shared out as follows (600, 700, 800 MHz): line stages and dummy 1.29, 1.13, 1.13 ps, their bias 0.89, 0.74, 0.70 ps, corrector 0.53, 0.50, 0.48 ps, pump 0.40, 0.39, 0.37 ps, buffers 0.18, 0.18, 0.17 ps and receiver 0.07 ps. Most of the corrector's share is the slowed edge's own current noise (about 0.4 ps), and the receiver's is small because the benches' 50 ps source edges are steep. These ss figures were computed by the bench's own code from the two noise decks' logs, on the corrector before its freeze was added, because under `signoff sim` the receiver and corrector deck stalled in gmin stepping of a DC sweep where the same deck run by ngspice with its default settings finished in 45 s. For that reason the receiver and corrector now run only in the `model_front` bench (`benches/model.py front`), which no row reads, and the `model` bench's `added_jitter_ps` sums the line, bias, pump and buffers (`doc/failures/model-front-noise-stall.md`). The plots `doc/plots/phase_noise.png` (800 MHz, by block) and `doc/plots/jitter_transfer.png` come from that ss record (`build/venv/bin/python benches/model.py plot FOLDER doc/plots`).
 
 With 15 ps rms of input jitter and W = 46 ps (the W that the model's own flag deck measures at ff; the lock_window bench gives 26 ps there), a logic sample carries a phase flag 3.7% of the time, so L = 12 is the shortest run that jitter alone gives less than once in ten years. The logic's L of 20 meets that, but with the smaller W of the lock_window bench the choice should be made again.
