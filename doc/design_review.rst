@@ -310,7 +310,9 @@ has its fix and the run that covers it, or is marked pending with its item in
        mismatch at every corner.
      - ``replica_low`` and ``replica_high`` rows of the ``replica`` bench at
        every corner; ``monitor`` bench through ``make monitor`` (its rows
-       pending, see ``cpu-monitor-run``); the mismatch sweep is pending
+       pending, see ``cpu-monitor-run``); ``make monitor-mismatch`` at tt,
+       ten seeds, every centring search in its window
+       (``doc/monitor_mismatch.md``)
 
 Review of the loop at the corners
 ---------------------------------
