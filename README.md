@@ -93,7 +93,7 @@ The routed logic adds 0.70 mW in lock (`flow` bench), about 0.28 mW of it in the
 
 ## Run cost
 
-The `.ci/run` of this version took 5.9 CPU-minutes for `signoff run signoff/delay_line.toml` and 244 CPU-minutes and 46 minutes for `signoff run signoff/quad_dll.toml` on eight shared cores, against the 200 CPU-minutes that CI allows in all (`cpu-ci-run` in `signoff/pending`). The loop runs took 104 of them (3.5 to 7.5 CPU-minutes each, one run repeated for its start 7.8, against 4), the replica bench 32, because its two rings run at a 2 ps step on the extracted line, `model_check` 32 and the `model` bench 17, with about 17 more for the capacitor fault's copies. The loop bench steps at most 50 times a cycle with KLU and `trtol` restored and stops 24 cycles after lock detect. `make convergence` compares that with 200 steps a cycle over 200 cycles, and was last run on an earlier corrector (`doc/loop_convergence.md`).
+The `.ci/run` of this version took 6.3 CPU-minutes for `signoff run signoff/delay_line.toml` and 247 CPU-minutes and 75 minutes for `signoff run signoff/quad_dll.toml`, four runs at a time on eight cores with two monitor runs beside them, against the 200 CPU-minutes that CI allows in all (`cpu-ci-run` in `signoff/pending`). The 21 loop runs took 106 of them (3.1 to 6.4 CPU-minutes each, and 8.1 and 8.9 for the two runs repeated for their start, against 4), `model_check` 36, the `model` bench 19, the three faults about 20 (the capacitor fault reruns the `model` bench at every corner), the `replica` bench 17, now that its rings run at a 5 ps step, and the `flow` bench 12. The loop bench steps at most 50 times a cycle with KLU and `trtol` restored and stops 24 cycles after lock detect. `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`): the bench moved the phase error by 2.15 ps, the spacings by 0.65 degree and the duty by 0.39%, outside the 0.5 ps, 0.1 degree and 0.1% asked.
 
 ## Tools
 
