@@ -17,3 +17,7 @@ The row is left at its best figure from these runs. The next step is a freeze th
 ## Fix
 
 The corrector now runs at its own speed again once lock is declared, and stays frozen only from the freeze before the release until lock. On the drawn line at tt (`signoff sim signoff/quad_dll.toml loop --corner tt --at freq_mhz=800 --at duty_in_pct=40,60 --at phase_error_deg=-30 --at search=0`, extracted line) the outputs read 49.7 to 50.2% with a hold error of 6.8 to 8.0 ps and lock in 32 cycles, against 47.2 to 49.3% and 7.1 to 10.0 ps with one logic cycle in sixteen after lock. The corrector therefore still moves ck_in's rising edge inside the loop's bandwidth once locked, which the design review asked to avoid, so that part of the fix stays open until the freeze holds the control's average.
+
+## Freeze retimed to the sensed edge
+
+With the line bias that holds the loop gain at ss, the step at lock is what keeps the ss rows open: three cycles after lock detect the error swings to about +23 ps and then to -29 ps, and decays over about 15 cycles. We tried retiming the freeze inside the corrector with a flip-flop clocked by its sensed edge, so that the freeze and its end fall at the same point of the control's ripple and the control resumes where it stopped (scratch copy, not in the design). In the `dcc` bench the step at the freeze moved to -0.37, -0.37 and -0.05% at tt and +1.95, +0.50 and -0.26% at ss (40, 50 and 60% input), against -0.80, -0.45, -0.07% and +0.10, -1.18, -1.83% before. In the `loop` bench at ss, 800 MHz, 40% input and -30 degrees the hold error was 25.4 ps against 29.5 ps, with the error going -34, +25 and then -25 ps after lock detect, and at tt and 600 MHz with +30 degrees 8.7 ps against 9.9 ps (`signoff sim signoff/quad_dll.toml loop`, extracted line). The swing after lock stays, so a freeze at one point of the ripple is not enough. The control that the running corrector applies to each rising edge is the ripple's value at that edge, and no frozen level equals it for both edges.
