@@ -20,4 +20,4 @@ The corrector now runs at its own speed again once lock is declared, and stays f
 
 ## Freeze retimed to the sensed edge
 
-With the line bias that holds the loop gain at ss, the step at lock is what keeps the ss rows open: three cycles after lock detect the error swings to about +23 ps and then to -29 ps, and decays over about 15 cycles. We tried retiming the freeze inside the corrector with a flip-flop clocked by its sensed edge, so that the freeze and its end fall at the same point of the control's ripple and the control resumes where it stopped (scratch copy, not in the design). In the `dcc` bench the step at the freeze moved to -0.37, -0.37 and -0.05% at tt and +1.95, +0.50 and -0.26% at ss (40, 50 and 60% input), against -0.80, -0.45, -0.07% and +0.10, -1.18, -1.83% before. In the `loop` bench at ss, 800 MHz, 40% input and -30 degrees the hold error was 25.4 ps against 29.5 ps, with the error going -34, +25 and then -25 ps after lock detect, and at tt and 600 MHz with +30 degrees 8.7 ps against 9.9 ps (`signoff sim signoff/quad_dll.toml loop`, extracted line). The swing after lock stays, so a freeze at one point of the ripple is not enough. The control that the running corrector applies to each rising edge is the ripple's value at that edge, and no frozen level equals it for both edges.
+With the line bias that holds the loop gain at ss, the step at lock is what keeps the ss rows open: three cycles after lock detect the error swings to about +23 ps and then to -29 ps, and decays over about 15 cycles. We tried retiming the freeze inside the corrector with a flip-flop clocked by its sensed edge, so that the freeze and its end fall at the same point of the control's ripple and the control resumes where it stopped (scratch copy, not in the design). In the `dcc` bench the step at the freeze moved to -0.37, -0.37 and -0.05% at tt and +1.95, +0.50 and -0.26% at ss (40, 50 and 60% input), against -0.80, -0.45, -0.07% and +0.10, -1.18, -1.83% before. In the `loop` bench at ss, 800 MHz, 40% input and -30 degrees the hold error was 25.4 ps against 29.5 ps, with the error going -34, +25 and then -25 ps after lock detect, and at tt and 600 MHz with +30 degrees 8.7 ps against 9.9 ps (`signoff sim signoff/quad_dll.toml loop`, extracted line). The swing after lock stays, so a freeze at one point of the ripple is not enough. A likely reason is that the running corrector applies the ripple's value at each edge, which no single frozen level matches for both edges.
