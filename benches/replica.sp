@@ -101,7 +101,7 @@ foreach code 1 16 31
 end
 
 * ring at code 16, six periods after it has settled, in each trim state
-* A 5 ps step moved the ring's trim step by 0.01 ps against a 2 ps step at tt, for 40% of the time.
+* A 5 ps step moved the ring's trim step by 0.01 ps against a 2 ps step at tt, in 43% of the CPU time.
 * Six periods of the slowest ring end by 42 ns.
 foreach level 0 1
   alterparam code=16
