@@ -66,7 +66,7 @@ module dll_sequencer #(
 
   logic restart_taken, band_up, stall_retry, search_fail, lock_drop;
   logic release_next, clear_next;
-  logic wait_done, blind, lock_ready, lock_now, timeout, loss_now;
+  logic wait_done, blind, lock_ready, lock_now, timeout, loss_now, low_full, high_full;
   logic [$clog2(WAIT_MAX + 1)-1:0] wait_count_next;
   logic [$clog2(SEARCH_TIMEOUT + 1)-1:0] search_count_next;
   logic wait_done_next, wait_restart, search_restart;
@@ -110,6 +110,8 @@ module dll_sequencer #(
   // first. It is a command from the register port, which is never timed to the logic's cycle.
   assign restart_band = start_direct ? start_band : 4'd0;
   assign loss_now     = (phase_dirty && (phase_run == L - 1)) || (!window_inside && (window_run == L - 1));
+  assign low_full     = low_seen && (low_run == K - 1);
+  assign high_full    = high_seen && (high_run == K - 1);
 
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -117,11 +119,10 @@ module dll_sequencer #(
       stall_retry <= 1'b0;
       search_fail <= 1'b0;
     end else begin
-      band_up     <= (state == ACQUIRE) && !start_direct && low_seen && (low_run == K - 1) && (band != 4'd15);
+      band_up     <= (state == ACQUIRE) && !start_direct && low_full && (band != 4'd15);
       stall_retry <= (state == ACQUIRE) && stall_seen;
       search_fail <= (state == ACQUIRE) && !start_direct
-                     && ((low_seen && (low_run == K - 1) && (band == 4'd15))
-                         || (high_seen && (high_run == K - 1) && (band == 4'd0) && (late_in_run || late_seen)));
+                     && ((low_full && (band == 4'd15)) || (high_full && (band == 4'd0) && (late_in_run || late_seen)));
     end
   end
 
