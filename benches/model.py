@@ -812,12 +812,18 @@ def step_error_pct(measured, expected, step):
     return 100 * float(np.max(np.abs(measured[1:] - expected[1:]))) / step
 
 
-def check(blocks, params, pumps, taps, vdd):
-    """The phase step on the whole transistor deck against the model's response."""
+def check(blocks, params, pumps, vdd):
+    """The phase step on the whole transistor deck against the model's response.
+
+    The model takes the line's taps from the front deck, where the corrector senses ph0, so the
+    line-alone step deck is not run here.
+    """
     freq = max(FREQUENCIES)
     period = 1e-6 / freq
-    local, band, vctrl = at_frequency(params, pumps, freq, taps)
-    loop_figures(local, freq, band, vctrl, model.Line(local.line_table))
+    local, band, vctrl = at_frequency(params, pumps, freq)
+    print(f"lock_band = {band}  ({freq:.0f} MHz)")
+    print(f"lock_vctrl = {vctrl:.4f}  ({freq:.0f} MHz)")
+    print(f"icp_small_ua = {local.icp_small_ua:.2f}  ({freq:.0f} MHz)")
     step = period * STEP_DEG / 360
 
     # receiver, corrector and line with the loop open, for their answer to the source and to vctrl
@@ -827,6 +833,7 @@ def check(blocks, params, pumps, taps, vdd):
     opened, coupled = front_step_figures(front_waves, front_log, period, step, vdd)
     coupled_local = dataclasses.replace(local, line_taps=coupled)
     a = model.loop_gain(local, freq)
+    print(f"loop_gain = {a:.4f}  ({freq:.0f} MHz)")
     print(f"front_step_ps = {' '.join(f'{value * 1e12:.1f}' for value in opened)}  (loop open)")
     print(f"coupled_taps = {' '.join(f'{share:.3f}' for share in coupled)}  (line with the corrector)")
     if model.stable(a, coupled):
@@ -863,13 +870,10 @@ def check(blocks, params, pumps, taps, vdd):
     measured = measured[:STEP_CYCLES]
     # The model is the plant with the pump near lock, the line's answer to vctrl as the front deck
     # measured it with the corrector sensing ph0, and the front deck's open-loop answer to the source
-    # step as its disturbance. The same with the line-alone taps is printed beside it.
+    # step as its disturbance.
     expected = model.plant_response(coupled_local, freq, -opened * 1e12) * 1e-12
-    alone = model.plant_response(local, freq, -opened * 1e12) * 1e-12
-    for index, (seen, wanted, line_only) in enumerate(zip(measured, expected, alone)):
-        print(f"step_cycle = {index}  transistors {seen * 1e12:.2f} ps, model {wanted * 1e12:.2f} ps, "
-              f"model with the line-alone taps {line_only * 1e12:.2f} ps")
-    print(f"step_error_line_taps_pct = {step_error_pct(measured, alone, step):.2f}")
+    for index, (seen, wanted) in enumerate(zip(measured, expected)):
+        print(f"step_cycle = {index}  transistors {seen * 1e12:.2f} ps, model {wanted * 1e12:.2f} ps")
     print(f"step_error_pct = {step_error_pct(measured, expected, step):.2f}")
 
 
@@ -954,7 +958,7 @@ def main():
         held = held_frequencies(params, pumps, held)
         if not held:
             raise spice.SimulationError(f"no band holds {max(FREQUENCIES):.0f} MHz inside the window")
-        check(blocks, params, pumps, measure_taps(blocks, params, pumps, held), vdd)
+        check(blocks, params, pumps, vdd)
     else:
         params, pumps, buffer_ps, held = measure_params(blocks)
         held = held_frequencies(params, pumps, held)

@@ -85,27 +85,33 @@ while index < length(bands)
   alter @vclk[pulse] = [ 0 $&vdd $&delay $&edge $&edge $&width $&period ]
   let step = period/steps
   let settle = settle_periods*period
+  let pause = settle - period/2
+  let horizon = settle + (after_periods + 3)*period
 
-  * The first run finds the buffered reference edge, where the pump's charge arrives in the loop,
-  * and the edge launched at t0 that it comes from.
+  * One run: it pauses half a period before the settling ends, and the last buffered reference
+  * edge gives the next one, where the pump's charge arrives in the loop. The ramp of vctrl is set
+  * there while the run is paused, and the run goes on.
   alter @vvc[pwl] = [ 0 $&below 1 $&below ]
-  let finish = settle + 1.2*period
-  tran $&step $&finish 0 $&step
-  meas tran ref_edge when v(o_t0)=$&half rise=1 td=$&settle
-  let before_edge = ref_edge - period
-  meas tran launch when v(t0)=$&half rise=1 td=$&before_edge
-  set at = "$&ref_edge"
-  set launched = "$&launch"
-  destroy all
-
-  * The second steps vctrl at that edge over 50 ps, and takes the delay of each edge launched at t0
-  * from two before the step, as the sum of its four stage delays.
-  let at = $at
-  let launched = $launched
+  stop when time > $&pause
+  tran $&step $&horizon 0 $&step
+  let from = settle - 1.5*period
+  meas tran last_ref when v(o_t0)=$&half rise=1 td=$&from
+  let at = last_ref + period
+  if at <= settle
+    let at = at + period
+  end
   let stop_at = at + 50e-12
   alter @vvc[pwl] = [ 0 $&below $&at $&below $&stop_at $&above 1 $&above ]
-  let finish = launched + (after_periods + 2)*period
-  tran $&step $&finish 0 $&step
+  delete all
+  let finish = at + (after_periods + 2)*period
+  stop when time > $&finish
+  resume
+  delete all
+
+  * delay of each edge launched at t0 from two before the step, as the sum of its four stage delays
+  let before_edge = at - period
+  meas tran launch when v(t0)=$&half rise=1 td=$&before_edge
+  let launched = launch
   let edge_index = -2
   while edge_index < after_periods
     let from = launched + (edge_index - 0.25)*period
