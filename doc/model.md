@@ -124,7 +124,7 @@ Both readings at one frequency use the same injected sequence (about 10.06 ps rm
 
 The `model_check` bench measures the same parameters at 800 MHz, then runs `benches/phase_step.sp`: the whole IP on transistors with the idle monitor and the logic in Icarus, started directly at the lock band with vctrl held at the model's lock point until the detector's release. The hold is the `loop` bench's preset switch, and it saves the hundred or so cycles that vctrl otherwise takes to come down from its operating point and the ringing that this long start leaves behind. Once the logic has declared lock and 8 more cycles have passed, a copy of the source delayed by 30 degrees is switched in while both copies sit at the same level. The bench takes the phase error of each of the next 24 cycles less its mean over the five before the step, and prints the largest difference from the model's response as a share of the step (`step_error_pct`), leaving out the step's own cycle.
 
-The reference edges reach the detector through the receiver and the duty-cycle corrector, and the corrector spreads the source's step over several cycles and answers the line's own duty change. The bench therefore also runs `benches/model_front_step.sp`, the receiver, corrector and line with vctrl held at the lock point (the loop open), and measures two things there: the phase error after the same source step, and the error after a 20 mV step of vctrl at a buffered reference edge, which gives the line's taps with the corrector sensing `ph0` (`coupled_taps`). The model is then the plant with the pump near lock and those taps, driven by the open-loop error as its disturbance. The same with the line-alone taps is printed as `step_error_line_taps_pct`, and only `step_error_pct` is judged.
+The reference edges reach the detector through the receiver and the duty-cycle corrector, and the corrector spreads the source's step over several cycles and answers the line's own duty change. The bench therefore also runs `benches/model_front_step.sp`, the receiver, corrector and line with vctrl held at the lock point (the loop open), and measures two things there: the phase error after the same source step, and the error after a 20 mV step of vctrl at a buffered reference edge, which gives the line's taps with the corrector sensing `ph0` (`coupled_taps`). The model is then the plant with the pump near lock and those taps, driven by the open-loop error as its disturbance, so `model_check` does not run the line-alone step deck.
 
 ## Results
 
@@ -149,3 +149,27 @@ One Icp/C, 0.096 to 0.130 V/ns across the corners, now lies inside the range tha
 On an earlier version, with the receiver and corrector included, the added jitter at ss shared out as follows (600, 700, 800 MHz): line stages and dummy 1.29, 1.13, 1.13 ps, their bias 0.89, 0.74, 0.70 ps, corrector 0.53, 0.50, 0.48 ps, pump 0.40, 0.39, 0.37 ps, buffers 0.18, 0.18, 0.17 ps and receiver 0.07 ps. Most of the corrector's share is the slowed edge's own current noise (about 0.4 ps), and the receiver's is small because the benches' 50 ps source edges are steep. These ss figures were computed by the bench's own code from the two noise decks' logs, on the corrector before its freeze was added, because under `signoff sim` the receiver and corrector deck stalled in gmin stepping of a DC sweep where the same deck run by ngspice with its default settings finished in 45 s. For that reason the receiver and corrector now run only in the `model_front` bench (`benches/model.py front`), which no row reads, and the `model` bench's `added_jitter_ps` sums the line, bias, pump and buffers (`doc/failures/model-front-noise-stall.md`). The plots `doc/plots/phase_noise.png` (800 MHz, by block) and `doc/plots/jitter_transfer.png` come from that ss record (`build/venv/bin/python benches/model.py plot FOLDER doc/plots`).
 
 With 15 ps rms of input jitter and W = 46 ps (the W that the model's own flag deck measures at ff; the lock_window bench gives 26 ps there), a logic sample carries a phase flag 3.7% of the time, so L = 12 is the shortest run that jitter alone gives less than once in ten years. The logic's L of 20 meets that, but with the smaller W of the lock_window bench the choice should be made again.
+
+## Run cost
+
+The model benches share the CI budget with the transistor benches, so their decks are kept as short as their figures allow. In the sign-off run of this version, with four runs at a time on eight cores, the `model` bench took 5.5 to 7.0 CPU-minutes a corner, most of it in the pump deck (six transients of 9.6 ns at a 10 ps step at tt) and the line step deck. `model_check` took 11.5 to 12.3, of which the phase step took 4.5 to 6.5 and the front deck about 3.4.
+
+Two cuts change no figure beyond the bounds that a run may move by.
+
+1. The line step deck runs one transient for each lock point. It pauses half a period before the ten settling periods end, takes the next buffered reference edge as one period after the last, and sets the ramp of vctrl there while the run is paused. The deck used to find that edge in a transient of its own, which repeated the first ten periods of the second.
+2. `model_check` no longer runs the line step deck. Its model of the phase step takes the line's taps from the front deck, with the corrector sensing `ph0`, so the line-alone taps only fed a printed comparison (`step_error_line_taps_pct`). The deck also ran its one lock point twice, because a list of one value is repeated for ngspice.
+
+The table compares the sign-off run with runs of `signoff sim signoff/quad_dll.toml model --corner tt -j 1` after the cuts, and the same for `model_check` and for ss and ff (the model with its parameters from block decks on the extracted line and the other blocks' schematics, and the whole IP on transistors for the step). Every figure not listed is unchanged to its printed digits: loop gain, cold start, held monitor reading, added jitter at ss within 0.001 ps, and `step_error_pct` and `coupled_overshoot_pct` at every corner (8.11, 7.93 and 7.30%; 3.25, 0.17 and 0.29%).
+
+| Figure at 600, 700, 800 MHz | tt | ss | ff | Bound |
+|---|---|---|---|---|
+| Bandwidth, sign-off run (MHz) | 29.196, 25.588, 39.072 | 22.826, 24.367, 20.925 | 23.434, 25.037, 25.802 | |
+| Bandwidth after the cuts (MHz) | 29.163, 25.550, 39.105 | 22.861, 24.319, 20.909 | 23.517, 25.285, 25.730 | 0.5 MHz |
+| Overshoot, sign-off run (%) | 1.35, 0.09, 2.33 | 0.30, 0.09, 0 | 0, 0, 0 | |
+| Overshoot after the cuts (%) | 1.29, 0.07, 2.38 | 0.30, 0.08, 0 | 0, 0, 0 | 0.3 points |
+
+The bandwidth and overshoot move only through the taps, by up to 0.009 a tap, because the ramp now starts at the predicted edge on a slightly different time grid.
+
+CPU time depends on the load of the machine, so the cuts were also measured against the previous decks run beside them. With two runs at a time on a shared machine, `model` at tt took 2.66 CPU-minutes before and 2.54 after, its line step deck 58 s before and 44 s after, and `model_check` at tt 5.69 before and 5.15 after. The other runs after the cuts took 3.07 (`model`, ss), 3.51 (`model`, ff), 5.60 (`model_check`, ss) and 6.12 (`model_check`, ff) CPU-minutes. Scaled by the sign-off run's own share per deck, the cuts save about 0.5 CPU-minutes a corner of `model` and 1.4 to 1.8 of `model_check`, so both stay above their share of about 3.5 and 7. The planted loop capacitor fault still fails the bandwidth row after the cuts (69.2 MHz at 800 MHz and 52.8 MHz at 600 MHz at tt).
+
+The pump deck, the front deck and the phase step are as they were, because every shorter form that was tried moved a figure (`doc/failures/model-run-cost.md`).
