@@ -88,9 +88,9 @@ while index < length(bands)
   let pause = settle - period/2
   let horizon = settle + (after_periods + 3)*period
 
-  * One run: it pauses half a period before the settling ends, and the last buffered reference
-  * edge gives the next one, where the pump's charge arrives in the loop. The ramp of vctrl is set
-  * there while the run is paused, and the run goes on.
+  * A single run pauses half a period before the settling ends and takes the next buffered
+  * reference edge, where the pump's charge arrives in the loop, as one period after the last.
+  * The ramp of vctrl is set at that edge while the run is paused.
   alter @vvc[pwl] = [ 0 $&below 1 $&below ]
   stop when time > $&pause
   tran $&step $&horizon 0 $&step
