@@ -21,7 +21,7 @@ CENTRE_COMPARISONS = 100
 CENTRE_LOW, CENTRE_HIGH = 85, 115
 FIRST_CODE, FIRST_STEP = 16, 8
 RING_CYCLES = 6
-CODES = (1, 16, 31)
+SEARCH_ENDS = (1, 31)
 # longest delay from a source edge to its ck_in edge through the driver
 DRIVER_LAG = 200e-12
 
@@ -36,24 +36,51 @@ def lock_point(folder, header, netlist, period):
     return band, vctrl
 
 
-def replica(folder, header, netlist):
-    """Replica minus main line at the ends of the search's codes, and the ring's trim step against the path's."""
+def replica_offsets(log, codes):
+    """Replica minus main line in each trim state at each code, in ps, as the replica deck printed them."""
+    return {code: tuple(spice.value(log, f"offset_code{code}_trim{trim}_ps") for trim in (0, 1)) for code in codes}
+
+
+def ring_against_path(path_step, ring_low, ring_high):
+    """The ring's trim step and its excess over the path's, in ps and %, from the two ring periods.
+
+    The ring passes the trim node twice a period, so its step is half the change of its period.
+    """
+    if not path_step > 0:
+        raise measure.MeasureError(f"the path's trim step is {path_step} ps, not a delay added by the trim")
+    ring_step = (ring_high - ring_low) / 2
+    return ring_step, 100 * (ring_step / path_step - 1)
+
+
+def run_replica(folder, header, netlist, ring_figures):
     period = 1e-6 / FREQ_MHZ
     band, vctrl = lock_point(folder, header, netlist, period)
-    params = {"freq_mhz": FREQ_MHZ, "band": band, "vctrl": f"{vctrl:.5f}"}
-    log = spice.run(spice.compose(BENCHES / "replica.sp", params, header, netlist), folder, "replica")
-    offsets = {(code, trim): spice.value(log, f"offset_code{code}_trim{trim}_ps") for code in CODES for trim in (0, 1)}
-    for code in CODES:
-        print(f"replica_code{code}_ps = {(offsets[code, 0] + offsets[code, 1]) / 2:.2f}")
-    print(f"replica_low_ps = {(offsets[CODES[0], 0] + offsets[CODES[0], 1]) / 2:.2f}")
-    print(f"replica_high_ps = {(offsets[CODES[-1], 0] + offsets[CODES[-1], 1]) / 2:.2f}")
-    path_step = offsets[16, 1] - offsets[16, 0]
-    ring_step = (spice.value(log, "ring_trim1_ps") - spice.value(log, "ring_trim0_ps")) / 2
+    params = {"freq_mhz": FREQ_MHZ, "band": band, "vctrl": f"{vctrl:.5f}", "ring_figures": ring_figures}
+    return spice.run(spice.compose(BENCHES / "replica.sp", params, header, netlist), folder, "replica")
+
+
+def replica(folder, header, netlist):
+    """Replica minus main line at the ends of the search's codes, the mean of the two trim states."""
+    offsets = replica_offsets(run_replica(folder, header, netlist, 0), SEARCH_ENDS)
+    low, high = SEARCH_ENDS
+    for code in SEARCH_ENDS:
+        print(f"replica_code{code}_ps = {sum(offsets[code]) / 2:.2f}")
+    print(f"replica_low_ps = {sum(offsets[low]) / 2:.2f}")
+    print(f"replica_high_ps = {sum(offsets[high]) / 2:.2f}")
+    print(f"code_step_ps = {(offsets[high][0] - offsets[low][0]) / (high - low):.3f}")
+
+
+def replica_ring(folder, header, netlist):
+    """The ring's trim step against the path's at code 16, where the search starts."""
+    log = run_replica(folder, header, netlist, 1)
+    offsets = replica_offsets(log, [FIRST_CODE])[FIRST_CODE]
+    path_step = offsets[1] - offsets[0]
+    rings = [spice.value(log, f"ring_trim{trim}_ps") for trim in (0, 1)]
+    ring_step, excess = ring_against_path(path_step, *rings)
+    print(f"replica_code{FIRST_CODE}_ps = {sum(offsets) / 2:.2f}")
     print(f"path_step_ps = {path_step:.2f}")
     print(f"ring_step_ps = {ring_step:.2f}")
-    print(f"ring_against_path_pct = {100 * (ring_step / path_step - 1):.2f}")
-    code_step = (offsets[CODES[-1], 0] - offsets[CODES[0], 0]) / (CODES[-1] - CODES[0])
-    print(f"code_step_ps = {code_step:.3f}")
+    print(f"ring_against_path_pct = {excess:.2f}")
 
 
 class Pair:
@@ -196,6 +223,8 @@ def main():
     vdd = float(spice.setting("SIGNOFF_VDD"))
     if sys.argv[1:] == ["replica"]:
         replica(folder, header, netlist)
+    elif sys.argv[1:] == ["ring"]:
+        replica_ring(folder, header, netlist)
     elif not sys.argv[1:]:
         reading(folder, header, netlist, vdd)
     else:

@@ -1,6 +1,6 @@
 Replica against the main line, both on one control voltage, at the ends of the centring range
 .param freq_mhz=800 vctrl=0.9 band=0
-.param code=16 trim_high=0 ring=0
+.param code=16 trim_high=0 ring=0 ring_figures=0
 .param period={1e-6/freq_mhz} settle={8*period}
 .option klu method=trap
 
@@ -72,6 +72,7 @@ cdiv ring_div 0 5f
 .csparam period={period}
 .csparam settle={settle}
 .csparam supply={vdd}
+.csparam ring_figures={ring_figures}
 
 .control
 set num_threads=1
@@ -80,39 +81,45 @@ let stop = settle + 2.2*period
 
 * comparison offset at each code and trim state
 * The replica's edge is compared with the next r0 edge, so each offset is taken modulo the period.
+* The rows take codes 1 and 31. Code 16 and the rings feed only the ring's trim step against the
+* path's and cost more than both, so they run with ring_figures=1 alone, in the monitor's own set.
 foreach code 1 16 31
-  foreach level 0 1
-    alterparam code=$code
-    alterparam trim_high=$level
-    alterparam ring=0
-    reset
-    tran 10p $&stop 0 10p
-    meas tran t_t0 when v(t0)=$&half rise=1 td=$&settle
-    meas tran t_p4 when v(p4)=$&half rise=1 td=$&settle
-    meas tran t_ref when v(xpair.edge_ref)=$&half rise=1 td=$&settle
-    meas tran t_del when v(xpair.edge_del)=$&half rise=1 td=$&settle
-    let offset = (t_del - t_ref) - (t_p4 - t_t0)
-    let offset = offset - period*floor(offset/period + 0.5)
-    let offset_ps = 1e12*offset
-    let main_ps = 1e12*((t_p4 - t_t0) - period*floor((t_p4 - t_t0)/period + 0.5))
-    echo "offset_code{$code}_trim{$level}_ps = $&offset_ps"
-    echo "main_code{$code}_trim{$level}_ps = $&main_ps"
+  if ($code eq 16) eq ring_figures
+    foreach level 0 1
+      alterparam code=$code
+      alterparam trim_high=$level
+      alterparam ring=0
+      reset
+      tran 10p $&stop 0 10p
+      meas tran t_t0 when v(t0)=$&half rise=1 td=$&settle
+      meas tran t_p4 when v(p4)=$&half rise=1 td=$&settle
+      meas tran t_ref when v(xpair.edge_ref)=$&half rise=1 td=$&settle
+      meas tran t_del when v(xpair.edge_del)=$&half rise=1 td=$&settle
+      let offset = (t_del - t_ref) - (t_p4 - t_t0)
+      let offset = offset - period*floor(offset/period + 0.5)
+      let offset_ps = 1e12*offset
+      let main_ps = 1e12*((t_p4 - t_t0) - period*floor((t_p4 - t_t0)/period + 0.5))
+      echo "offset_code{$code}_trim{$level}_ps = $&offset_ps"
+      echo "main_code{$code}_trim{$level}_ps = $&main_ps"
+    end
   end
 end
 
 * ring at code 16, six periods after it has settled, in each trim state
 * A 5 ps step moved the ring's trim step by 0.01 ps against a 2 ps step at tt, in 43% of the CPU time.
 * Six periods of the slowest ring end by 42 ns.
-foreach level 0 1
-  alterparam code=16
-  alterparam trim_high=$level
-  alterparam ring=1
-  reset
-  tran 5p 46n 0 5p
-  meas tran t_start when v(ring_out)=$&half rise=1 td=12n
-  meas tran t_end when v(ring_out)=$&half rise=7 td=12n
-  let ring_period_ps = 1e12*(t_end - t_start)/6
-  echo "ring_trim{$level}_ps = $&ring_period_ps"
+if ring_figures = 1
+  foreach level 0 1
+    alterparam code=16
+    alterparam trim_high=$level
+    alterparam ring=1
+    reset
+    tran 5p 46n 0 5p
+    meas tran t_start when v(ring_out)=$&half rise=1 td=12n
+    meas tran t_end when v(ring_out)=$&half rise=7 td=12n
+    let ring_period_ps = 1e12*(t_end - t_start)/6
+    echo "ring_trim{$level}_ps = $&ring_period_ps"
+  end
 end
 .endc
 .end
