@@ -90,11 +90,13 @@ crossings: build
 	$(PYTHON) benches/crossings.py
 
 # The monitor bench at every corner and jitter of its rows. One run takes 17 to 27 CPU-minutes,
-# so the bench lives in its own configuration beside the sign-off one and runs here, two at a time.
+# so the bench lives in its own configuration beside the sign-off one and runs here, two at a time,
+# followed by the ring's trim step against the comparator path's (replica_ring).
 MONITOR_CONFIG := benches/monitor.toml
 
 monitor: build
 	-signoff sim -j 2 $(MONITOR_CONFIG) monitor --corner tt,ss,ff
+	-signoff sim -j 2 $(MONITOR_CONFIG) replica_ring --corner tt,ss,ff
 	$(PYTHON) benches/monitor_results.py plot build/signoff/monitor.sim.monitor doc/plots/monitor_reading.png
 
 # The monitor bench's step limit against four times as many steps, at one point with 100 comparisons

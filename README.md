@@ -63,7 +63,7 @@ The tuning curves are the `bands` bench of `signoff/delay_line.toml` on the extr
 
 ## The jitter monitor
 
-The monitor's bench (`benches/monitor.py`) runs the multiplexer, dummy and replica line with its trim and centring loads and the StrongARM comparator on a clock with seeded Gaussian period jitter from a 100 ohm source. It searches the centring code as the logic does, makes 1,000 comparisons in each trim state, reads each decision from the comparator's output, closes each delay into a ring for Delta d, and hands the counts to the host driver. One run costs 17 to 27 CPU-minutes, so the bench lives in `benches/monitor.toml` and runs through `make monitor` rather than in CI, and its rows stay open. On the schematic line it read +5.3% at 7.5 ps and +5.0% at 10 ps at tt, +9.3% at 10 ps at ss, and +21.6% at 10 ps at ff, where the ring's trim step is 11% above the spacing of the comparator's two decision points (`doc/failures/monitor-ff-reading-high.md`). The replica straddles the main line within the centring range at every corner (`replica` bench, in CI). Under ten mismatch seeds at tt with 10 ps of jitter (`make monitor-mismatch`, on the line bias before its thick-oxide branch), every centring search ended in its window and nine readings lay within 10%, from -4.0 to +8.6%, with seed 1 at +10.7% (`doc/monitor_mismatch.md`).
+The monitor's bench (`benches/monitor.py`) runs the multiplexer, dummy and replica line with its trim and centring loads and the StrongARM comparator on a clock with seeded Gaussian period jitter from a 100 ohm source. It searches the centring code as the logic does, makes 1,000 comparisons in each trim state, reads each decision from the comparator's output, closes each delay into a ring for Delta d, and hands the counts to the host driver. One run costs 17 to 27 CPU-minutes, so the bench lives in `benches/monitor.toml` and runs through `make monitor` rather than in CI, and its rows stay open. On the schematic line it read +5.3% at 7.5 ps and +5.0% at 10 ps at tt, +9.3% at 10 ps at ss, and +21.6% at 10 ps at ff, where the ring's trim step is 11% above the spacing of the comparator's two decision points (`doc/failures/monitor-ff-reading-high.md`). The replica straddles the main line within the centring range at every corner (`replica` bench, in CI). The ring's trim step against the comparator path's, at code 16, comes from the `replica_ring` bench, which `make monitor` runs after the monitor bench. Under ten mismatch seeds at tt with 10 ps of jitter (`make monitor-mismatch`, on the line bias before its thick-oxide branch), every centring search ended in its window and nine readings lay within 10%, from -4.0 to +8.6%, with seed 1 at +10.7% (`doc/monitor_mismatch.md`).
 
 ![Monitor reading](doc/plots/monitor_reading.png)
 
@@ -93,7 +93,7 @@ The routed logic adds 0.70 mW in lock (`flow` bench), about 0.28 mW of it in the
 
 ## Run cost
 
-The `.ci/run` of this version took 6.3 CPU-minutes for `signoff run signoff/delay_line.toml` and 247 CPU-minutes and 75 minutes for `signoff run signoff/quad_dll.toml`, four runs at a time on eight cores with two monitor runs beside them, against the 200 CPU-minutes that CI allows in all (`cpu-ci-run` in `signoff/pending`). The 21 loop runs took 106 of them (3.1 to 6.4 CPU-minutes each, and 8.1 and 8.9 for the two runs repeated for their start, against 4), `model_check` 36, the `model` bench 19, the three faults about 20 (the capacitor fault reruns the `model` bench at every corner), the `replica` bench 17, now that its rings run at a 5 ps step, and the `flow` bench 12. The loop bench steps at most 50 times a cycle with KLU and `trtol` restored and stops 24 cycles after lock detect. `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`): the bench moved the phase error by 2.15 ps, the spacings by 0.65 degree and the duty by 0.39%, outside the 0.5 ps, 0.1 degree and 0.1% asked.
+The `.ci/run` of this version took 6.3 CPU-minutes for `signoff run signoff/delay_line.toml` and 247 CPU-minutes and 75 minutes for `signoff run signoff/quad_dll.toml`, four runs at a time on eight cores with two monitor runs beside them, against the 200 CPU-minutes that CI allows in all (`cpu-ci-run` in `signoff/pending`). The 21 loop runs took 106 of them (3.1 to 6.4 CPU-minutes each, and 8.1 and 8.9 for the two runs repeated for their start, against 4), `model_check` 36, the `model` bench 19, the three faults about 20 (the capacitor fault reruns the `model` bench at every corner), the `replica` bench 17, two thirds of it in the code 16 runs and rings that now run through `make monitor`, and the `flow` bench 12. The loop bench steps at most 50 times a cycle with KLU and `trtol` restored and stops 24 cycles after lock detect. `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`): the bench moved the phase error by 2.15 ps, the spacings by 0.65 degree and the duty by 0.39%, outside the 0.5 ps, 0.1 degree and 0.1% asked.
 
 ## Tools
 

@@ -1,6 +1,6 @@
 # Centring and trim steps that follow the corner
 
-This one is open. The edge stages that carry the trim and centring loads are plain inverters, whose drive follows the process corner, while the line they sit behind is locked to one period at every corner. One centring code and the trim step therefore change in proportion to the inverters' delay per femtofarad, not to the line's. The `replica` bench (schematic, 800 MHz, band and vctrl of lock) measured:
+This one is open. The edge stages that carry the trim and centring loads are plain inverters, whose drive follows the process corner, while the line they sit behind is locked to one period at every corner. One centring code and the trim step therefore change in proportion to the inverters' delay per femtofarad, not to the line's. The `replica` bench (schematic, 800 MHz, band and vctrl of lock), which then ran the rings as well, measured the figures below. The ring's step against the comparator's now comes from the `replica_ring` bench through `make monitor`.
 
 | Corner | Centring step | Trim step (d2 - d1) | Replica minus main, codes 1 and 31 | Ring step against the comparator's |
 |---|---|---|---|---|
