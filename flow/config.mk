@@ -33,8 +33,10 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Placement and repair effort
 # Routability and timing modes of global placement and the repair after global routing cost most
-# of the flow's CPU time on a block this small, so they are left out.
-export NUM_CORES = 2
+# of the flow's CPU time on a block this small, so they are left out. The flow runs on one thread,
+# because a second thread adds about a tenth to the CPU time of routing and leaves the routed
+# result exactly as it was.
+export NUM_CORES = 1
 export GPL_ROUTABILITY_DRIVEN = 0
 export GPL_TIMING_DRIVEN = 0
 export SKIP_INCREMENTAL_REPAIR = 1
