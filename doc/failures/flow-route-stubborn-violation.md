@@ -1,8 +1,8 @@
 # One routing violation that holds the router for minutes
 
-This one is open. The detailed router starts the logic from about 550 violations, most of them met1 shorts and spacing errors at pin access, and is down to one or two by its fifth iteration. The last one then survives the guide-tile iterations, and a stubborn-tiles iteration with its larger rip-up region clears it. In the sign-off run that iteration took 3.5 of the router's 9.5 CPU-minutes on two threads, and 2.6 CPU-minutes on one thread.
+This one is open. The detailed router starts the logic from about 550 violations, most of them met1 shorts and spacing errors at pin access, and is down to one or two by its fifth iteration. The last one then survives the guide-tile iterations, and a stubborn-tiles iteration with its larger rip-up region clears it. In the sign-off run that iteration took 3.5 of the router's 9.5 CPU-minutes on two threads, and in a later run on one thread 2.6 CPU-minutes.
 
-The last violation is a met1 spacing error at the access pad of input B1 of an `a222oi_1` (net `_0594_`), and the one cleared an iteration earlier sits in another `a222oi_1`. That cell has four of its inputs side by side on li1 at a 0.48 um pitch and at one height, so the met1 pads that the router drops on neighbouring inputs leave little room for a met1 wire to pass between them. The crowding comes from the global router as well, which put 27% of met1's capacity into signal guides, on the layer that also holds every pin's access pad and the rails. The cell placement is not the cause: at 30% utilisation with a free site beside every cell, the violation lies inside one cell.
+The last violation is a met1 spacing error at the access pad of input B1 of an `a222oi_1` (net `_0594_`), and the one cleared an iteration earlier sits in another `a222oi_1`. That cell has four of its inputs side by side on li1 at a 0.48 um pitch and at one height, so the met1 pads that the router drops on neighbouring inputs leave little room for a met1 wire to pass between them. The crowding comes from the global router as well, which put 27% of met1's capacity into signal guides, on the layer that also holds every pin's access pad and the rails. Placement density is not the cause, because the logic is placed at 30% utilisation with a free site beside every cell, and the violation lies inside one cell.
 
 We tried three changes, the last at two settings, each a full flow run on one thread (`flow/run.sh` settings in a scratch work folder, figures read by the flow bench's own functions, routed layout):
 
