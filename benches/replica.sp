@@ -82,7 +82,7 @@ let stop = settle + 2.2*period
 * comparison offset at each code and trim state
 * The replica's edge is compared with the next r0 edge, so each offset is taken modulo the period.
 * The rows take codes 1 and 31. Code 16 and the rings feed only the ring's trim step against the
-* path's and cost more than both, so they run with ring_figures=1 alone, in the monitor's own set.
+* path's and cost more than both, so they run alone with ring_figures=1 (replica_ring, make monitor).
 foreach code 1 16 31
   if ($code eq 16) eq ring_figures
     foreach level 0 1
