@@ -17,10 +17,6 @@ VCTRL_RANGE = (0.55, 1.25)
 BANDS = 16
 LAST_CYCLES = 20
 START_TOLERANCE_DEG = 2
-# The line is still answering the last trim at the release, so a direct start lands 0.1 to 2.5
-# degrees later than the trims aim, 1.2 on average over the 18 direct runs of the sign-off run
-# before this offset. The trims aim that much earlier.
-TRIM_AIM_DEG = -1.2
 # cycles from the first release, enough for the band steps from band 0 to the band of lock
 SEARCH_CYCLES = 400
 # A trim of the preset finds no edge while the line still swallows short pulses, and then skips.
@@ -149,8 +145,6 @@ def main():
     search = bool(float(os.environ.get("SIGNOFF_SEARCH") or 0))
     if search:
         params.update({"direct": 0, "trim_count": 0, "cycles": SEARCH_CYCLES})
-    else:
-        params["trim_offset_deg"] = f"{TRIM_AIM_DEG:.4f}"
     # run settings of the convergence comparison; the deck's defaults otherwise
     for name in ("steps", "cycles", "after_lock"):
         if os.environ.get(f"SIGNOFF_{name.upper()}"):
@@ -162,7 +156,7 @@ def main():
         # with the same trims aimed past the asked error by its miss. A repeat without trims from
         # a level moved by the line-alone gain missed the other way at tt, 40% input and -30 degrees.
         print(f"first_start_error_deg = {start:.4f}")
-        params["trim_offset_deg"] = f"{retry_offset_deg(start, phase_error, TRIM_AIM_DEG):.4f}"
+        params["trim_offset_deg"] = f"{retry_offset_deg(start, phase_error):.4f}"
         found = run_loop(params, folder, header, netlist, period, vdd)
     for name, value in found.items():
         for one in np.atleast_1d(value):
@@ -173,12 +167,9 @@ def main():
         check_start(found, phase_error)
 
 
-def retry_offset_deg(start_deg, asked_deg, aim_deg):
-    """Offset of the trims' aim that moves a repeated run's start from start_deg to asked_deg.
-
-    aim_deg is the offset that the first run's trims aimed with.
-    """
-    return aim_deg + asked_deg - start_deg
+def retry_offset_deg(start_deg, asked_deg):
+    """Offset of the trims' aim that moves a repeated run's start from start_deg to asked_deg."""
+    return asked_deg - start_deg
 
 
 def run_loop(params, folder, header, netlist, period, vdd):

@@ -146,12 +146,6 @@ def test_start_check_fails_without_a_start():
 
 def test_retry_offset_aims_past_the_miss():
     # a start of -28.1 degrees against -30 asked aims the trims at -31.9
-    assert loop.retry_offset_deg(-28.1, -30, 0) == pytest.approx(-1.9)
-    assert loop.retry_offset_deg(33.0, 30, 0) == pytest.approx(-3.0)
-    assert loop.retry_offset_deg(27.5, 30, 0) == pytest.approx(2.5)
-
-
-def test_retry_offset_keeps_the_first_aim():
-    # trims that aimed 1.2 degrees early and still landed 2.5 late aim 3.7 early
-    assert loop.retry_offset_deg(32.5, 30, -1.2) == pytest.approx(-3.7)
-    assert loop.retry_offset_deg(-32.5, -30, -1.2) == pytest.approx(1.3)
+    assert loop.retry_offset_deg(-28.1, -30) == pytest.approx(-1.9)
+    assert loop.retry_offset_deg(33.0, 30) == pytest.approx(-3.0)
+    assert loop.retry_offset_deg(27.5, 30) == pytest.approx(2.5)

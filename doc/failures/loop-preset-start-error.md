@@ -17,7 +17,3 @@ With the corrector frozen before the release, the line in the loop no longer mov
 A run that starts more than 2 degrees from the asked error is repeated once. The repeat used to run without trims from the level at the release, moved by the miss over the line-alone delay gain. With the line bias whose delay gain steepens near the top of the range, the tt run at 40% input and -30 degrees started at -28.0 degrees, and its repeat at -32.1 degrees, so it was rejected. The level at the release is not the level that gives the start, because the line is still answering the second trim when the detector is released, and a run without trims settles to a different level altogether.
 
 The repeat now keeps both trims and aims them past the asked error by the first run's miss. At tt, 40% input and -30 degrees, with the tolerance narrowed to 1 degree in a scratch copy so that the repeat runs, the first run started at -28.11 degrees and the repeat at -30.82 degrees, with 4.1 ps of hold error (`signoff sim signoff/quad_dll.toml loop --corner tt`, extracted line).
-
-## Trims aimed early
-
-In the sign-off run of the line bias with its thick-oxide branch, the 18 direct runs started 0.07 to 2.50 degrees later than asked on their first run, 1.2 degrees on average, and two of them (tt, 800 MHz, 40% input, +30 degrees and ss, 600 MHz, +30 degrees, at 32.5 and 32.0 degrees) were repeated, at about twice the CPU time. The late start is the line still answering the second trim at the release. The trims now aim 1.2 degrees earlier than the asked error, and a repeat keeps that offset besides its own. The two runs that had been repeated then started at 31.25 and 30.86 degrees, and tt at 40% input and -30 degrees at -30.10 degrees, each on its first run (`signoff sim signoff/quad_dll.toml loop`, extracted line).
