@@ -3,7 +3,9 @@ Closed loop on transistors from a preset band code and control voltage
 .param band_start=8 direct=1 vctrl_start=0.9 delay_gain=1.8e-9 trim_count=2 trim_offset_deg=0 cycles=90 after_lock=24 steps=50
 .param period={1e-6/freq_mhz} edge=50p vcm=0.9 vswing=0.2
 .param high_time={period*duty_in_pct/100}
-.option klu method=trap bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-10
+* Device bypass stays off. With it, the BSIM4 devices on the corrector's integrating node
+* skipped updates and fed it about 20 nA, so its frozen control drifted by 16 mV in 60 cycles at ss.
+.option klu method=trap bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10
 
 .include $ROOT/circuits/delay_line.sp
 .include $ROOT/circuits/monitor.sp

@@ -17,3 +17,7 @@ With the corrector frozen before the release, the line in the loop no longer mov
 A run that starts more than 2 degrees from the asked error is repeated once. The repeat used to run without trims from the level at the release, moved by the miss over the line-alone delay gain. With the line bias whose delay gain steepens near the top of the range, the tt run at 40% input and -30 degrees started at -28.0 degrees, and its repeat at -32.1 degrees, so it was rejected. The level at the release is not the level that gives the start, because the line is still answering the second trim when the detector is released, and a run without trims settles to a different level altogether.
 
 The repeat now keeps both trims and aims them past the asked error by the first run's miss. At tt, 40% input and -30 degrees, with the tolerance narrowed to 1 degree in a scratch copy so that the repeat runs, the first run started at -28.11 degrees and the repeat at -30.82 degrees, with 4.1 ps of hold error (`signoff sim signoff/quad_dll.toml loop --corner tt`, extracted line).
+
+## Starts once the corrector holds
+
+In the sign-off run of the thick-oxide line bias the 18 direct runs started 0.07 to 2.50 degrees later than asked on their first run, and two were repeated. The corrector's frozen control was drifting through the trims then (`doc/failures/loop-device-bypass.md`). With device bypass off, the 18 direct runs at tt, ss and ff started within 1.3 degrees of the asked error on their first run, none was repeated, and the trims need no offset (`signoff sim signoff/quad_dll.toml loop --corner tt,ss,ff`, extracted line).
