@@ -98,18 +98,18 @@ monitor: build
 	$(PYTHON) benches/monitor_results.py plot build/signoff/monitor.sim.monitor doc/plots/monitor_reading.png
 
 # The monitor bench's step limit against four times as many steps, at one point with 100 comparisons
-# in each trim state; the comparison fails on a missing figure. The result is recorded in
-# doc/monitor_convergence.md.
+# in each trim state; the comparison fails on a missing figure. Each run keeps its own folder, so the
+# reference's waveforms stay for a look. The result is recorded in doc/monitor_convergence.md.
 MONITOR_POINT := monitor --corner tt --at sigma_ps=10 --at comparisons=100
-MONITOR_RUNS := build/signoff/monitor.sim.monitor/spec/monitor
+MONITOR_CONVERGENCE := build/monitor_convergence
 
 monitor-convergence: build
-	mkdir -p build/monitor_convergence
-	-signoff sim $(MONITOR_CONFIG) $(MONITOR_POINT) --at steps=200
-	cat $(MONITOR_RUNS)/*/command.log > build/monitor_convergence/reference.log
-	-signoff sim $(MONITOR_CONFIG) $(MONITOR_POINT)
-	cat $(MONITOR_RUNS)/*/command.log > build/monitor_convergence/short.log
-	$(PYTHON) benches/monitor_convergence.py build/monitor_convergence/short.log build/monitor_convergence/reference.log
+	mkdir -p $(MONITOR_CONVERGENCE)
+	-signoff sim --out $(MONITOR_CONVERGENCE)/reference $(MONITOR_CONFIG) $(MONITOR_POINT) --at steps=200
+	cat $(MONITOR_CONVERGENCE)/reference/spec/monitor/*/command.log > $(MONITOR_CONVERGENCE)/reference.log
+	-signoff sim --out $(MONITOR_CONVERGENCE)/short $(MONITOR_CONFIG) $(MONITOR_POINT)
+	cat $(MONITOR_CONVERGENCE)/short/spec/monitor/*/command.log > $(MONITOR_CONVERGENCE)/short.log
+	$(PYTHON) benches/monitor_convergence.py $(MONITOR_CONVERGENCE)/short.log $(MONITOR_CONVERGENCE)/reference.log
 
 # The monitor with the centring search at tt under ten mismatch seeds, two runs at a time; the
 # readings and failures replace the table at the end of doc/monitor_mismatch.md.

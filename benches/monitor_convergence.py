@@ -10,7 +10,9 @@ from quad_dll.spice import NUMBER  # noqa: E402
 
 # largest move allowed, in the figure's own unit: a hundredth of the reading and of the delay step
 TOLERANCES = {"sigma_read_ps": 0.1, "delay_step_ps": 0.2}
-SHOWN = ("centre_code", "n1", "n2", "ring1", "ring2", "sigma_drawn_ps")
+# The ring periods are shown beside the logic's counts, because a count moves by one for well under
+# a picosecond of ring period and then moves the delay step by about 0.4 ps.
+SHOWN = ("centre_code", "centre_missed", "n1", "n2", "ring1_ps", "ring2_ps", "ring1", "ring2", "sigma_drawn_ps")
 
 
 class ConvergenceError(ValueError):

@@ -18,7 +18,8 @@ results = load("monitor_results")
 
 
 def log(read=10.2, step=-19.5, n1=160):
-    return (f"centre_code = 16\nn1 = {n1}\nn2 = 840\nring1 = 6100\nring2 = 6040\nsigma_drawn_ps = 10.01\n"
+    return (f"centre_code = 16\ncentre_missed = 0\nn1 = {n1}\nn2 = 840\nring1_ps = 3356.9\nring2_ps = 3390.3\n"
+            f"ring1 = 6100\nring2 = 6040\nsigma_drawn_ps = 10.01\n"
             f"delay_step_ps = {step}\nsigma_read_ps = {read}\nerror_pct = 1.9\ncpu_minutes = 40.1\n")
 
 
