@@ -4,4 +4,31 @@ The `monitor` bench makes its comparisons with at most 50 time steps a clock cyc
 
 ## Record
 
-The whole target has not been run on this version, so the comparison runs' step limit is not yet shown to hold. One part of the comparison was made by hand. The ring periods of the `replica` deck at ff (band 5, vctrl 0.7713 V, code 16) moved by about 23 ps between a 10 ps and a 2 ps step, and the ring's trim step moved from 9.03 to 11.45 ps (`doc/failures/monitor-ring-step.md`). The ring runs were therefore given a tenth of the comparison's step limit. The comparison runs take about 64 steps a cycle at the 50-step limit, so their steps are mostly set by the truncation error rather than by the limit.
+The target was run once on this version (`make monitor-convergence`, tt, extracted delay line and schematic of the other cells), and it failed. Both the reading and the delay step moved by more than their bar:
+
+| Figure | 50 steps a cycle | 200 steps a cycle | Moved | Allowed |
+|---|---|---|---|---|
+| Centring code, missed flag | 15, 0 | 15, 1 | | |
+| n1, n2 (of 100) | 18, 76 | 11, 70 | | |
+| Ring periods, trim low and high | 4001.59, 4038.16 ps | 4001.47, 4038.05 ps | | |
+| Ring counts | 5117, 5071 | 5118, 5071 | | |
+| Reading (9.30 ps drawn) | 11.19 ps | 10.59 ps | 0.60 ps | 0.1 ps |
+| Delay step | -18.15 ps | -18.54 ps | 0.39 ps | 0.2 ps |
+| Accepted steps a cycle | 64 | 211 | | |
+| CPU time | 8.9 min | 25.1 min | | |
+
+The two moves have different causes. The rings have converged at their 2.5 ps step: both periods lie within 0.12 ps of the reference's 0.625 ps step, and the delay step taken from the periods, (ring1 - ring2) / 2, is -18.29 ps in both runs. The trim-low period at 50 steps, however, sits just above the point where the logic's count changes (4001.56 ps at 800 MHz), so ring1 reads one count lower, and one count is worth 0.39 ps of delay step. A bar of 0.2 ps on the counted step cannot be met whenever a period lies that close to a count boundary.
+
+The comparisons have not converged at 50 steps a cycle. In every centring window and in the last window the counts at 50 steps are 1 to 12 higher than at 200 steps, both trim states alike:
+
+| Code | 25 steps | 50 steps | 200 steps |
+|---|---|---|---|
+| 16 | 43, 96 | 46, 96 | 40, 93 |
+| 12 | 6, 30 | 3, 29 | 2, 25 |
+| 14 | 6, 59 | 7, 60 | 4, 57 |
+| 15 | not run at this code | 20, 79 | 8, 68 |
+| 15, last window | 15, 77 | 18, 76 | 11, 70 |
+
+Read against the normal quantiles of 10 ps jitter, this is the comparator's decision point moving by 1.5 to 3 ps with the step limit. Most of it is common to both trim states and cancels in the reading, but at 100 comparisons one count moves the reading by about 0.25 ps, so the 0.1 ps bar needs all four counts to agree. It also moved the last centring window across the logic's band, so the 50-step search ended inside its band (sum 99) and the 200-step search did not (sum 76).
+
+The 25-step run (`--at steps=25`, rings at 5 ps) is the step cut of the note on the step limit. Its reading moved by 0.37 ps and its delay step by 0.39 ps, from the same ring count, while its ring periods lay 0.43 to 0.46 ps above the reference.
