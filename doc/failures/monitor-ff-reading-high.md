@@ -8,3 +8,5 @@ This one is open. The `monitor` run at ff with 10 ps of jitter read 12.11 ps aga
 | ff | -6.3 ps | +3.0 ps | 9.3 ps | 10.4 ps | -0.10 |
 
 At tt the ring's step matches the spacing of the two decision thresholds within 3%, and the rest of the error is the sampling of 1,000 comparisons. At ff the ring's step is 11% above the spacing, and the small trim step (about a sigma) leaves the counts near the middle, where a given step error costs the most. The weight on the previous period is the line's memory of its last half period, about a tenth at ff, and adds well under 1% to the reading. The ring and the comparator therefore still see different trim steps at ff, the fault of the note on trim edges, and the steps that follow the corner (`doc/failures/monitor-centring-tracking.md`) make it worse, because a small step turns the same sub-picosecond difference into a larger share.
+
+The run at ff on this version (`signoff sim benches/monitor.toml monitor --corner ff --at sigma_ps=10 -j 1`, extracted delay line and schematic of the other cells) read 10.00 ps against 10.24 ps drawn (`error_pct` = -2.3), with centring code 14 found in four windows, n1 = 282, n2 = 684 and a delay step of 10.56 ps from ring counts of 5409 and 5379. Its windows drew other periods than the tt and ss runs, which took five centring windows, so the change from +21.6% is not yet traced to the circuit and may in part be the sampling of 1,000 comparisons near the middle of the counts. The note stays open until the trim steps are shown to agree at ff.
