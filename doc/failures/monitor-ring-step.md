@@ -12,4 +12,4 @@ At tt the `monitor` bench's rings (code 15, vctrl of lock) were compared at thre
 | 2.5 ps | 4001.59 ps | 4038.16 ps | -18.29 ps | 5117, 5071 | 129 s |
 | 0.625 ps | 4001.47 ps | 4038.05 ps | -18.29 ps | 5118, 5071 | not taken apart |
 
-At tt the 2.5 ps step has converged to 0.12 ps of period and the 5 ps step to 0.46 ps, and the difference of the two periods hardly moves. The periods of single ring cycles vary by about 5 ps in a pattern that repeats every five ring cycles, the same at every step, because the clock keeps running on ck_in at 3.2 clock cycles a ring cycle. The six-cycle average of the bench therefore depends by up to about 1 ps on which cycles it takes. The step stays at 2.5 ps, since the ff corner, where the step moved the ring most, has not been compared.
+At tt the 2.5 ps step has converged to 0.12 ps of period and the 5 ps step to 0.46 ps, and the difference of the two periods hardly moves. The periods of single ring cycles vary by up to about 5 ps from one cycle to the next, in the same sequence at every step, most likely through the clock that keeps running on ck_in at 3.2 clock cycles a ring cycle. The six-cycle average of the bench therefore depends by up to about 1 ps on which cycles it takes. The step stays at 2.5 ps, since the ff corner, where the step moved the ring most, has not been compared.
