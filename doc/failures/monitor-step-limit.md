@@ -12,6 +12,19 @@ The minute saved came from the rings, which take a tenth of the comparison's ste
 
 The cut also failed the comparison of `doc/monitor_convergence.md`: the reading moved by 0.37 ps and the delay step by 0.39 ps against the 200-step run. The limit of 50 steps a cycle fails the same comparison, so 25 steps is no worse in accuracy, but it brings no time to pay for the risk. The bench keeps 50 steps a cycle.
 
+## Device bypass
+
+The loop bench saves iterations with ngspice's device bypass, so the first centring window at tt (code 16, 218 cycles, the same seeded clock) was rerun by hand with `.option bypass=1` added to a copy of the deck. It cut the window from 61 to 46 CPU-seconds at 50 steps a cycle and from 155 to 120 at 200, but it moved the decisions far more than the step limit does:
+
+| Run of the window | n1, n2 (of 100) |
+|---|---|
+| 50 steps a cycle | 46, 96 |
+| 50 steps a cycle, bypass | 41, 94 |
+| 200 steps a cycle | 40, 93 |
+| 200 steps a cycle, bypass | 24, 90 |
+
+Bypass skips a transistor's evaluation while its voltages move less than the tolerances, and the comparator resolves its decision in exactly that regime, from a few millivolts between its two sides. The monitor decks therefore run without it.
+
 ## Where the time goes
 
 A full run at tt with 10 ps of jitter and 1,000 comparisons in each trim state (`signoff sim benches/monitor.toml monitor --corner tt --at sigma_ps=10 -j 1`) took 17.9 CPU-minutes, the same as the run recorded in the note on the run cost:
