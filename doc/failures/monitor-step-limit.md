@@ -23,7 +23,7 @@ The loop bench saves iterations with ngspice's device bypass, so the first centr
 | 200 steps a cycle | 40, 93 |
 | 200 steps a cycle, bypass | 24, 90 |
 
-Bypass skips a transistor's evaluation while its voltages move less than the tolerances, and the comparator resolves its decision in exactly that regime, from a few millivolts between its two sides. The monitor decks therefore run without it.
+Bypass skips a transistor's evaluation while its voltages move less than the tolerances, most likely the regime in which the comparator resolves its decision from a few millivolts between its two sides. The monitor decks therefore run without it.
 
 ## Where the time goes
 
