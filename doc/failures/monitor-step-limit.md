@@ -14,7 +14,7 @@ The cut also failed the comparison of `doc/monitor_convergence.md`: the reading 
 
 ## Device bypass
 
-The loop bench saves iterations with ngspice's device bypass, so the first centring window at tt (code 16, 218 cycles, the same seeded clock) was rerun by hand with `.option bypass=1` added to a copy of the deck. It cut the window from 61 to 46 CPU-seconds at 50 steps a cycle and from 155 to 120 at 200, but it moved the decisions far more than the step limit does:
+The loop bench saves iterations with ngspice's device bypass, so the first centring window at tt (code 16, 218 cycles, the same seeded clock) was rerun by hand with `.option bypass=1` added to a copy of the deck. Run side by side with the unchanged deck, it cut the window from 64 to 53 CPU-seconds at 50 steps a cycle and from 155 to 141 at 200, but it moved the decisions far more than the step limit does:
 
 | Run of the window | n1, n2 (of 100) |
 |---|---|
