@@ -29,7 +29,7 @@ The comparisons have not converged at 50 steps a cycle. In every centring window
 | 15 | not run at this code | 20, 79 | 8, 68 |
 | 15, last window | 15, 77 | 18, 76 | 11, 70 |
 
-The same point at 100 steps a cycle (`--at steps=100`, rings at 1.25 ps, 13.9 CPU-minutes) gave 40, 93 at code 16, 2, 26 at code 12, 4, 57 at code 14 and 11, 70 at code 15, so it ended on code 15 with `centre_missed` set like the reference. Its last window read 14, 70, its ring counts were those of the reference (periods within 0.04 ps), and its delay step matched exactly, but its reading moved by 0.96 ps. With n1 near 11 of 100, one count of n1 moves the reading by about 0.3 ps, so at 100 comparisons the 0.1 ps bar on the reading passes only when all four counts agree. The decision point has converged to within about a count between 100 and 200 steps a cycle, which 50 and 25 steps do not reach.
+The same point at 100 steps a cycle (`--at steps=100`, rings at 1.25 ps, 13.9 CPU-minutes) gave 40, 93 at code 16, 2, 26 at code 12, 4, 57 at code 14 and 11, 70 at code 15, so it ended on code 15 with `centre_missed` set like the reference. Its last window read 14, 70, its ring counts were those of the reference (periods within 0.04 ps), and its delay step matched exactly, but its reading moved by 0.96 ps. With n1 near 11 of 100, one count of n1 moves the reading by about 0.3 ps, so at 100 comparisons the 0.1 ps bar on the reading passes only when all four counts agree. Between 100 and 200 steps a cycle the counts agree within three, against up to 12 at 50 steps, so the decision point converges only above 50 steps a cycle.
 
 Read against the normal quantiles of 10 ps jitter, this is the comparator's decision point moving by 1.5 to 3 ps with the step limit. Most of it is common to both trim states and cancels in the reading, but at 100 comparisons one count moves the reading by about 0.25 ps, so the 0.1 ps bar needs all four counts to agree. It also moved the last centring window across the logic's band, so the 50-step search ended inside its band (sum 99) and the 200-step search did not (sum 76).
 
