@@ -1,6 +1,6 @@
 # Monitor bench convergence
 
-The `monitor` bench makes its comparisons with at most 50 time steps a clock cycle (`steps`), and runs its two rings with a tenth of that step limit. `make monitor-convergence` repeats one point (tt, 10 ps of injected jitter, 100 comparisons in each trim state) at 200 steps a cycle and compares the reading and the delay step of the two runs. The reading may move by at most 0.1 ps and the delay step by at most 0.2 ps, a hundredth of each, and the target prints the centring code, the counts and the ring counts of both runs beside them.
+The `monitor` bench makes its comparisons with at most 50 time steps a clock cycle (`steps`), and runs its two rings with a tenth of that step limit. `make monitor-convergence` repeats one point (tt, 10 ps of injected jitter, 100 comparisons in each trim state) at 200 steps a cycle and compares the reading and the delay step of the two runs. The reading may move by at most 0.1 ps and the delay step by at most 0.2 ps, a hundredth of each, and the target prints the centring code and flag, the counts, the ring periods and the ring counts of both runs beside them.
 
 ## Record
 
