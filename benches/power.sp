@@ -6,7 +6,9 @@ Supply power of each block of the IP in lock, monitor idle
 .param release_at={24*period} start={(cycles-window)*period} stop={cycles*period}
 * Device bypass stays off. With it, the BSIM4 devices on the corrector's integrating node
 * skipped updates and fed it about 20 nA, so its frozen control drifted by 16 mV in 60 cycles at ss.
-.option klu method=trap bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10
+* Without bypass the operating point at ff, 600 MHz and band 6 failed every gmin and source
+* stepping for 20 CPU-minutes, and took 30 s with more direct Newton iterations.
+.option klu method=trap bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10 itl1=1000
 
 .include $ROOT/circuits/delay_line.sp
 .include $ROOT/circuits/monitor.sp

@@ -369,8 +369,12 @@ the run that covers it, or is marked pending with its item in
        the duty fell below 48%.
      - ``dcc_freeze_hold`` row of the ``dcc`` bench; ``loop`` rows; the
        slower corrector in lock is pending (``review-corrector-in-lock``).
-       Let go at lock, the corrector still moves ck_in's rising edge by up to
-       +23 and -29 ps at ss, which is what keeps ``lock_corners`` open there
+       Most of the step at lock that kept ``lock_corners`` open at ss was the
+       loop deck's device bypass, which let the frozen control drift by
+       16 mV (``doc/failures/loop-device-bypass.md``). Without it, the
+       corrector let go at lock still steps ck_in's rising edge by about
+       9 ps and then moves it by about 20 ps over six cycles at ss with 40%
+       input, from the ripple point that the freeze holds
    * - RV-14
      - The pump's net charge at the minimum pulse is off by 3 to 5% at the
        ends of the window, and its dummy node lags ``vctrl``.

@@ -2,17 +2,19 @@
 
 The `loop` bench steps at most 50 times a cycle and stops 24 cycles after lock detect. A run may differ from an accurate one by at most 0.5 ps of phase error, 0.1 degree of quadrature error and 0.1% of duty. `make convergence` checks this at one point (tt, 800 MHz, 40% input duty, -30 degree start, schematic) against a reference run of 200 steps a cycle over 200 cycles. Both runs go through `signoff sim` with the bench's own settings otherwise, and `benches/convergence.py` takes the largest difference of each figure over its values (one phase error, four spacings, four duties).
 
-The figures below are from `make convergence` on the version whose corrector settles once before the release, is frozen until lock and then runs at its own speed, with the line bias from before its thick-oxide branch (extracted line, both runs with the convergence point's direct start).
+The figures below are from `make convergence` on the version whose decks run without device bypass and whose divider takes ck_in through its own buffer (extracted line, both runs with the convergence point's direct start).
 
 | Run | Phase error | Spacings | Duty | CPU |
 |---|---|---|---|---|
-| 200 steps a cycle, 200 cycles after lock (reference) | 3.41 ps | -0.16 to +0.25 degrees | 49.42 to 49.82% | 23.8 min |
-| 50 steps a cycle, 24 cycles after lock (the bench) | 5.55 ps | -0.81 to +0.48 degrees | 49.65 to 50.07% | 3.6 min |
+| 200 steps a cycle, 200 cycles after lock (reference) | 0.57 ps | -0.28 to +0.32 degrees | 49.56 to 50.09% | 15.6 min |
+| 50 steps a cycle, 24 cycles after lock (the bench) | 1.82 ps | -0.81 to +0.69 degrees | 49.27 to 49.89% | 2.8 min |
 
 | Comparison | Phase error | Spacings | Duty |
 |---|---|---|---|
-| the bench against the reference | 2.15 ps (outside) | 0.65 degree (outside) | 0.39% (outside) |
+| the bench against the reference | 1.25 ps (outside) | 0.72 degree (outside) | 0.29% (outside) |
 
-The bench still does not converge to the bar. Both runs start and lock alike (start at -28.46 and -28.17 degrees, lock after 32.0 cycles). The phase error differs mostly through the run length: the bench takes its last 20 cycles from 4 to 24 cycles after lock detect, while the corrector's step at lock is still settling, and the reference takes them 180 cycles later. The spacings and the duty differ through the step limit as well, as in the earlier comparisons, where the step limit alone moved single spacings by about 0.77 degree. The previous comparison, on the corrector that ran one logic cycle in sixteen in lock, moved the phase error by 8.51 ps, the spacings by 0.68 degree and the duty by 8.12%, because that corrector's control drifted.
+The bench still does not converge to the bar, though the phase error now differs by 1.25 ps against 2.15 ps before. Both runs start and lock alike (start at -29.37 and -29.13 degrees, lock after 32.0 cycles). The phase error differs mostly through the run length, because the bench takes its last 20 cycles from 4 to 24 cycles after lock detect, while the corrector's step at lock is still settling, and the reference takes them 180 cycles later. The spacings and the duty differ through the step limit as well, as in the earlier comparisons, where the step limit alone moved single spacings by about 0.77 degree.
+
+The comparison before, with device bypass on and the corrector's frozen control drifting (`doc/failures/loop-device-bypass.md`), moved the phase error by 2.15 ps, the spacings by 0.65 degree and the duty by 0.39%. The one before that, on the corrector that ran one logic cycle in sixteen in lock, moved them by 8.51 ps, 0.68 degree and 8.12%.
 
 The runs were made on eight cores with other runs beside them, so the CPU times are a guide only.
