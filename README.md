@@ -24,26 +24,26 @@ Every figure below comes from `.ci/run` in a fresh clone of this version: `signo
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest phase error over the last 20 cycles (loop) | 5.0 to 6.7 ps (met) | 8.7 and 10.0 ps with 60% input, 20.2 and 29.5 ps with 40% | 5.4 to 9.3 ps (met) | 10 ps |
-| The same at 600 MHz (loop) | 9.9 and 10.4 ps | 15.8 and 16.9 ps | 13.5 and 16.5 ps | 10 ps |
+| Largest phase error over the last 20 cycles (loop) | 1.8 to 3.5 ps (met) | 6.9 and 9.8 ps with 60% input (met), 10.7 and 12.6 ps with 40% | 5.5 to 6.0 ps (met) | 10 ps |
+| The same at 600 MHz (loop) | 5.8 and 5.9 ps (met) | 10.9 and 12.2 ps | 14.6 ps from -30 degrees; the run from +30 degrees stopped on the logic's co-simulation | 10 ps |
 | Clock cycles from the detector's release to lock detect (loop) | 32 (met) | 32, and 48 from -30 degrees | 32 (met) | 40 cycles |
-| Quadrature error, each spacing (loop) | -0.84 to +0.75 degrees (met) | -0.98 to +1.07 degrees (met) | -1.20 to +1.17 degrees (met) | 3 degrees |
-| Output duty, 40 and 60% input (loop) | 49.1 to 50.1% (met) | 48.5 to 49.7% (met) | 49.0 to 49.9% (met) | 48 to 52% |
-| Supply power in lock, monitor idle (loop) | 4.82 to 4.88 mW (met) | | | 5 mW at tt |
-| Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 6.4 ps | locked, 20.3 ps | locked, 1.8 ps | own rows, 10 ps |
+| Quadrature error, each spacing (loop) | -0.81 to +0.70 degrees (met) | -0.59 to +0.93 degrees (met) | -1.73 to +1.14 degrees (met) | 3 degrees |
+| Output duty, 40 and 60% input (loop) | 49.2 to 49.9% (met) | 49.0 to 49.5% (met) | 48.9 to 50.0% (met) | 48 to 52% |
+| Supply power in lock, monitor idle (loop) | 4.85 mW (met) | | | 5 mW at tt |
+| Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 3.4 ps (met) | locked, 12.6 ps | locked, 1.8 ps (met) | own rows, 10 ps |
 | Quadrature error under mismatch, mean plus 3 sigma of 30 samples (`phases`) | 3.50 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
-| Replica minus main line at centring codes 1 and 31 (`replica`) | -70.8 and +73.4 ps (met) | -116.7 and +120.9 ps (met) | -37.8 and +45.9 ps (met) | own rows, -36 and +36 ps |
+| Replica minus main line at centring codes 1 and 31 (`replica`) | -71.7 and +72.8 ps (met) | -120.5 and +117.9 ps (met) | -39.3 and +44.3 ps (met) | own rows, -36 and +36 ps |
 | Band set between the window thresholds (`bands`) | 262 to 1214 MHz, overlap 87% | 211 to 937 MHz, overlap 78% | 341 to 1652 MHz, overlap 93% | 570 to 840 MHz, 20% |
-| Loop bandwidth at 600, 700, 800 MHz (model) | 29.2, 25.6, 39.1 MHz (met) | 22.8, 24.4, 20.9 MHz (met) | 23.4, 25.0, 25.8 MHz (met) | 15 to 50 MHz |
+| Loop bandwidth at 600, 700, 800 MHz (model) | 29.2, 25.6, 39.1 MHz (met) | 22.9, 24.3, 20.9 MHz (met) | 23.5, 25.3, 25.7 MHz (met) | 15 to 50 MHz |
 | Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.191, 0.151, 0.185 | 0.154, 0.143, 0.116 | 0.169, 0.154, 0.140 | |
-| Overshoot after a release at 600, 700, 800 MHz (model) | 1.4, 0.1, 2.3% | 0.3, 0.1, 0% | 0, 0, 0% | own aim 5% |
+| Overshoot after a release at 600, 700, 800 MHz (model) | 1.3, 0.1, 2.4% | 0.3, 0.1, 0% | 0, 0, 0% | own aim 5% |
 | Cold start to lock at 600, 700, 800 MHz (model) | 0.39, 0.15, 0.13 us | 0.17, 0.15, 0.11 us | 0.83, 0.34, 0.13 us | 20 us |
 | Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, receiver and corrector left out (model) | | 1.68, 1.26, 0.87 ps | | 2 ps at ss |
-| Model against transistors after a 30 degree step (`model_check`) | 8.1% (met) | 7.9% (met) | 7.3% (met) | 20% |
-| Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.16 ns, +0.10 ns (met) | | | 0 ns |
-| Routing violations and power of the routed logic in lock (`flow`) | 0, 0.70 mW (met) | | | 0, 5 mW |
+| Model against transistors after a 30 degree step (`model_check`) | 2.5% (met) | 9.7% (met) | 3.0% (met) | 20% |
+| Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.07 ns, +0.10 ns (met) | | | 0 ns |
+| Routing violations and power of the routed logic in lock (`flow`) | 0, 0.73 mW (met) | | | 0, 5 mW |
 
-The loop locks at every corner and frequency, every row of the model is met at every corner, and at tt every row at 800 MHz is met on the drawn line. The loop gain now spans 0.116 to 0.191 a cycle over the nine points, 1.65 to 1, because the line bias has a thick-oxide branch that steepens the control current at the top of the range, where ss locks 800 MHz and the line's own delay gain halves (`doc/failures/line-bias-gain-top.md`). What keeps the ss rows open is no longer the loop. The duty-cycle corrector is frozen from the release until lock, and a freeze holds its control at whatever point of its ripple it falls on, so when it is let go at lock it moves ck_in's rising edge by up to about 25 ps, which the loop then has to follow within the bench's last 20 cycles. At 600 MHz the same step and, at ff, a static error of 6 to 9 ps from the pump keep the hold error above 10 ps. The pump's net charge at the minimum pulse and the total power with the logic (5.58 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
+The loop locks at every corner and frequency, every row of the model is met at every corner, and at tt every loop row is met at 800 and 600 MHz on the drawn line. Two bench faults had hidden part of this. The loop deck ran with device bypass, which let the corrector's frozen control drift by 16 mV at ss, and the logic divider's input load moved alternate edges of ck_in by about 1.5 ps. With bypass off and the divider behind its own buffer, the hold error at tt fell from 5.0 to 6.7 ps to 1.8 to 3.5 ps, and at ss with 40% input from 20.2 and 29.5 ps to 10.7 and 12.6 ps (`doc/failures/loop-device-bypass.md`, `doc/failures/clock-divider-load.md`). What keeps those ss rows open is the corrector's step when it is let go at lock, about 9 ps and then about 20 ps over six cycles, from the ripple point that its freeze holds. At 600 MHz the same step keeps ss at 10.9 and 12.2 ps, and at ff the reference period varies by 4 to 5 ps from cycle to cycle, which leaves 14.6 ps. Lock from -30 degrees at ss takes 48 cycles against 40. The pump's net charge at the minimum pulse and the total power with the logic (5.57 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
 
 Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reaches 937 MHz at ss. The last line of `signoff run signoff/quad_dll.toml` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
 
@@ -63,37 +63,41 @@ The tuning curves are the `bands` bench of `signoff/delay_line.toml` on the extr
 
 ## The jitter monitor
 
-The monitor's bench (`benches/monitor.py`) runs the multiplexer, dummy and replica line with its trim and centring loads and the StrongARM comparator on a clock with seeded Gaussian period jitter from a 100 ohm source. It searches the centring code as the logic does, makes 1,000 comparisons in each trim state, reads each decision from the comparator's output, closes each delay into a ring for Delta d, and hands the counts to the host driver. One run costs 17 to 27 CPU-minutes, so the bench lives in `benches/monitor.toml` and runs through `make monitor` rather than in CI, and its rows stay open. On the schematic line it read +5.3% at 7.5 ps and +5.0% at 10 ps at tt, +9.3% at 10 ps at ss, and +21.6% at 10 ps at ff, where the ring's trim step is 11% above the spacing of the comparator's two decision points (`doc/failures/monitor-ff-reading-high.md`). The replica straddles the main line within the centring range at every corner (`replica` bench, in CI). The ring's trim step against the comparator path's, at code 16, comes from the `replica_ring` bench, which `make monitor` runs after the monitor bench. Under ten mismatch seeds at tt with 10 ps of jitter (`make monitor-mismatch`, on the line bias before its thick-oxide branch), every centring search ended in its window and nine readings lay within 10%, from -4.0 to +8.6%, with seed 1 at +10.7% (`doc/monitor_mismatch.md`).
+The monitor's bench (`benches/monitor.py`) runs the multiplexer, dummy and replica line with its trim and centring loads and the StrongARM comparator on a clock with seeded Gaussian period jitter from a 100 ohm source. It searches the centring code as the logic does, makes 1,000 comparisons in each trim state, reads each decision from the comparator's output, closes each delay into a ring for Delta d, and hands the counts to the host driver. One run costs 15.5 to 23.1 CPU-minutes, so the bench lives in `benches/monitor.toml` and runs through `make monitor` rather than in CI, and its rows stay open. On the extracted line at 10 ps it read +6.0% at tt, +3.2% at ss, where its centring search ended just outside its window, and -2.3% at ff, one run each at 50 steps a cycle (`doc/failures/monitor-run-cost.md`). `make monitor-convergence` shows that step limit moving the reading by 0.60 ps against 200 steps a cycle, beyond its 0.1 ps bar (`doc/monitor_convergence.md`). The replica straddles the main line within the centring range at every corner (`replica` bench, in CI). The ring's trim step against the comparator path's, at code 16, comes from the `replica_ring` bench, which `make monitor` runs after the monitor bench. Under ten mismatch seeds at tt with 10 ps of jitter (`make monitor-mismatch`, on the line bias before its thick-oxide branch), every centring search ended in its window and nine readings lay within 10%, from -4.0 to +8.6%, with seed 1 at +10.7% (`doc/monitor_mismatch.md`).
 
 ![Monitor reading](doc/plots/monitor_reading.png)
 
 ## Power by block
 
-The `power` bench runs the whole IP in lock with each block on a supply of its own. The figures below are from the sign-off run at tt (800 MHz, 40% input duty, monitor idle, extracted line, every other block from its schematic). Its sum, 4.83 mW, matches the `loop` bench's 4.82 to 4.88 mW. `doc/power.md` gives the bench and the cuts that brought the IP back under 5 mW on the drawn line.
+The `power` bench runs the whole IP in lock with each block on a supply of its own. The figures below are from the sign-off run at tt (800 MHz, 40% input duty, monitor idle, extracted line, every other block from its schematic). Its sum, 4.84 mW, matches the `loop` bench's 4.85 mW. `doc/power.md` gives the bench and the cuts that brought the IP back under 5 mW on the drawn line. Without device bypass the bench now also locks at ss, where it reads 4.59 mW (`signoff sim signoff/quad_dll.toml power --corner ss`).
 
 | Block | Power at tt (mW) |
 |---|---|
 | Receiver | 0.080 |
-| Corrector | 0.277 |
+| Corrector | 0.272 |
 | Line, main | 1.412 |
 | Line bias | 0.498 |
-| Output buffers, four phases with 50 fF each | 1.147 |
-| Reference buffer with its 50 fF | 0.298 |
+| Output buffers, four phases with 50 fF each | 1.146 |
+| Reference buffer with its 50 fF | 0.297 |
 | Complement tap loads | 0.056 |
 | Detector | 0.346 |
-| Pump | 0.356 |
+| Pump | 0.353 |
 | Lock window | 0.175 |
-| vctrl window | 0.078 |
-| Divider | 0.035 |
+| vctrl window | 0.077 |
+| Divider, with its input buffer | 0.065 |
 | Bias | 0.039 |
 | Monitor, idle | 0.029 |
-| Sum | 4.826 |
+| Sum | 4.844 |
 
-The routed logic adds 0.70 mW in lock (`flow` bench), about 0.28 mW of it in the `pclk` domain, so the whole IP draws 5.58 mW against the 5 mW that the specification states for it.
+The routed logic adds 0.73 mW in lock (`flow` bench), about 0.28 mW of it in the `pclk` domain, so the whole IP draws 5.57 mW against the 5 mW that the specification states for it.
 
 ## Run cost
 
-The `.ci/run` of this version took 6.3 CPU-minutes for `signoff run signoff/delay_line.toml` and 247 CPU-minutes and 75 minutes for `signoff run signoff/quad_dll.toml`, four runs at a time on eight cores with two monitor runs beside them, against the 200 CPU-minutes that CI allows in all (`cpu-ci-run` in `signoff/pending`). The 21 loop runs took 106 of them (3.1 to 6.4 CPU-minutes each, and 8.1 and 8.9 for the two runs repeated for their start, against 4), `model_check` 36, the `model` bench 19, the three faults about 20 (the capacitor fault reruns the `model` bench at every corner), the `replica` bench 17, two thirds of it in the code 16 runs and rings that now run through `make monitor`, and the `flow` bench 12. The loop bench steps at most 50 times a cycle with KLU and `trtol` restored and stops 24 cycles after lock detect. `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`): the bench moved the phase error by 2.15 ps, the spacings by 0.65 degree and the duty by 0.39%, outside the 0.5 ps, 0.1 degree and 0.1% asked.
+The `.ci/run` of this version took 5.0 CPU-minutes for `signoff run signoff/delay_line.toml` and 143.8 CPU-minutes and 43 minutes for `signoff run signoff/quad_dll.toml`, four runs at a time on eight cores, against the 200 CPU-minutes that CI allows in all. The 21 loop runs took 74 of them (2.1 to 5.7 CPU-minutes each, seven of them above the 4 asked, at ff and at tt and 600 MHz), `model_check` 19, the `model` bench 9, the capacitor fault, which reruns the `model` bench at every corner, 8.5, the `bands` bench 4.9, the `phases` bench 3.8, the `replica` bench 3.5 and the `flow` bench 4.4. The `replica` bench now runs only the two centring codes of its rows, and its rings run in `make monitor`, the `model` benches measure the line's step once a lock point, and the flow runs on one thread (`doc/model.md`, `doc/failures/flow-run-cpu.md`).
+
+The same decks do not always cost the same. The loop run at tt, 800 MHz, 40% input and +30 degrees took 4.4 CPU-minutes a run in the sign-off run before this one and 2.2 in a `signoff sim` of the same deck, with the same 7,718 time points, while a monitor run cost the same on both days, so CPU figures from different days are compared with care.
+
+The loop bench steps at most 50 times a cycle with KLU, `trtol` restored and device bypass off, and stops 24 cycles after lock detect. `make convergence` compares that with 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`): the bench moved the phase error by 1.25 ps, the spacings by 0.72 degree and the duty by 0.29%, outside the 0.5 ps, 0.1 degree and 0.1% asked.
 
 ## Tools
 
@@ -114,4 +118,4 @@ make test    # builds the logic, the layout and the Python environment, then run
 
 The `loop` bench starts every run from a preset band code and control voltage, as the logic's own search would reach it. Its script first measures the line alone (`benches/line_delay.sp`) and takes the first band, counting from band 0, whose delay at 0.75 V reaches one period, then the `vctrl` that puts the feedback edge the asked number of degrees from the reference. It then runs the whole IP on transistors (`benches/loop.sp`) with the logic in Icarus and measures the written waveforms with `quad_dll/measure.py`. The clock sources start at their mean, so the receiver's coupling is settled from the start.
 
-The logic starts in direct mode at that band. After a 3 ns reset it waits for the bias with the preset applied, lets the corrector settle for nine logic cycles with the detector held, freezes it and releases the detector. The bench holds `vctrl` on a source through a switch that opens at the release, and trims that source twice after the freeze by the measured lag, because the line in the loop does not give exactly the delay of the line alone. A run whose start error at the release is more than 2 degrees from the one asked is repeated once with the same trims aimed past the asked error by its miss, and fails if it misses again. The run stops 24 cycles after lock detect. Lock time is counted from the release. With `search = 1` the logic instead starts at band 0 and steps through the bands by itself, with the bench's preset at the band of lock, which is the search path on transistors.
+The logic starts in direct mode at that band. After a 3 ns reset it waits for the bias with the preset applied, lets the corrector settle for nine logic cycles with the detector held, freezes it and releases the detector. The bench holds `vctrl` on a source through a switch that opens at the release, and trims that source twice after the freeze by the measured lag, because the line in the loop does not give exactly the delay of the line alone. A run whose start error at the release is more than 2 degrees from the one asked is repeated once with the same trims aimed past the asked error by its miss, and fails if it misses again. The run stops 24 cycles after lock detect. Lock time is counted from the release. The deck runs without device bypass, which let the frozen corrector drift, and with more direct Newton iterations for its operating point, which without bypass otherwise fell into minutes of gmin stepping at ff. With `search = 1` the logic instead starts at band 0 and steps through the bands by itself, with the bench's preset at the band of lock, which is the search path on transistors.

@@ -67,7 +67,7 @@ The registers are in `doc/registers.md`.
 | charge_pump | current steering with a replica servo, cascoded arrays, dummy node held at `vctrl`, two 0.35 pF MIM loop capacitors | Icp/C about 0.12 V/ns near lock |
 | lock_window | sticky phase and stall flags, phase window timed by a resistor and a MIM capacitor | |
 | vctrl_window | window comparators on thresholds a PMOS drop below vdd and an NMOS drop above ground | |
-| tspc_div4 | two TSPC stages | |
+| tspc_div4 | two TSPC stages behind a two-inverter input buffer | keeps its state-dependent load off ck_in |
 | monitor | multiplexer, dummy and replica line, trim and centring loads behind two full-swing stages on both comparator paths, StrongARM comparator, static 10-bit event counter, ring divider | idle in lock, replica input held low |
 
 ## Results
@@ -76,32 +76,32 @@ The figures come from `.ci/run` in a fresh clone of this version (`signoff run s
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest phase error over the last 20 cycles (loop) | 5.0 to 6.7 ps (met) | 8.7 and 10.0 ps with 60% input, 20.2 and 29.5 ps with 40% | 5.4 to 9.3 ps (met) | 10 ps |
-| The same at 600 MHz (loop) | 9.9 and 10.4 ps | 15.8 and 16.9 ps | 13.5 and 16.5 ps | 10 ps |
+| Largest phase error over the last 20 cycles (loop) | 1.8 to 3.5 ps (met) | 6.9 and 9.8 ps with 60% input (met), 10.7 and 12.6 ps with 40% | 5.5 to 6.0 ps (met) | 10 ps |
+| The same at 600 MHz (loop) | 5.8 and 5.9 ps (met) | 10.9 and 12.2 ps | 14.6 ps from -30 degrees; the run from +30 degrees stopped on the logic's co-simulation | 10 ps |
 | Clock cycles from the detector's release to lock detect (loop) | 32 (met) | 32, and 48 from -30 degrees | 32 (met) | 40 cycles |
-| Quadrature error, each spacing (loop) | -0.84 to +0.75 degrees (met) | -0.98 to +1.07 degrees (met) | -1.20 to +1.17 degrees (met) | 3 degrees |
-| Output duty, 40 and 60% input (loop) | 49.1 to 50.1% (met) | 48.5 to 49.7% (met) | 49.0 to 49.9% (met) | 48 to 52% |
-| Supply power in lock, monitor idle (loop) | 4.82 to 4.88 mW (met) | | | 5 mW at tt |
-| Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 6.4 ps | locked, 20.3 ps | locked, 1.8 ps | own rows, 10 ps |
+| Quadrature error, each spacing (loop) | -0.81 to +0.70 degrees (met) | -0.59 to +0.93 degrees (met) | -1.73 to +1.14 degrees (met) | 3 degrees |
+| Output duty, 40 and 60% input (loop) | 49.2 to 49.9% (met) | 49.0 to 49.5% (met) | 48.9 to 50.0% (met) | 48 to 52% |
+| Supply power in lock, monitor idle (loop) | 4.85 mW (met) | | | 5 mW at tt |
+| Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 3.4 ps (met) | locked, 12.6 ps | locked, 1.8 ps (met) | own rows, 10 ps |
 | Quadrature error under mismatch, mean plus 3 sigma of 30 samples (`phases`) | 3.50 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
-| Replica minus main line at centring codes 1 and 31 (`replica`) | -70.8 and +73.4 ps (met) | -116.7 and +120.9 ps (met) | -37.8 and +45.9 ps (met) | own rows, -36 and +36 ps |
+| Replica minus main line at centring codes 1 and 31 (`replica`) | -71.7 and +72.8 ps (met) | -120.5 and +117.9 ps (met) | -39.3 and +44.3 ps (met) | own rows, -36 and +36 ps |
 | Band set between the window thresholds (`bands`) | 262 to 1214 MHz, overlap 87% | 211 to 937 MHz, overlap 78% | 341 to 1652 MHz, overlap 93% | 570 to 840 MHz, 20% |
-| Loop bandwidth at 600, 700, 800 MHz (model) | 29.2, 25.6, 39.1 MHz (met) | 22.8, 24.4, 20.9 MHz (met) | 23.4, 25.0, 25.8 MHz (met) | 15 to 50 MHz |
+| Loop bandwidth at 600, 700, 800 MHz (model) | 29.2, 25.6, 39.1 MHz (met) | 22.9, 24.3, 20.9 MHz (met) | 23.5, 25.3, 25.7 MHz (met) | 15 to 50 MHz |
 | Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.191, 0.151, 0.185 | 0.154, 0.143, 0.116 | 0.169, 0.154, 0.140 | |
-| Overshoot after a release at 600, 700, 800 MHz (model) | 1.4, 0.1, 2.3% | 0.3, 0.1, 0% | 0, 0, 0% | own aim 5% |
+| Overshoot after a release at 600, 700, 800 MHz (model) | 1.3, 0.1, 2.4% | 0.3, 0.1, 0% | 0, 0, 0% | own aim 5% |
 | Cold start to lock at 600, 700, 800 MHz (model) | 0.39, 0.15, 0.13 us | 0.17, 0.15, 0.11 us | 0.83, 0.34, 0.13 us | 20 us |
 | Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, receiver and corrector left out (model) | | 1.68, 1.26, 0.87 ps | | 2 ps at ss |
-| Model against transistors after a 30 degree step (`model_check`) | 8.1% (met) | 7.9% (met) | 7.3% (met) | 20% |
-| Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.16 ns, +0.10 ns (met) | | | 0 ns |
-| Routing violations and power of the routed logic in lock (`flow`) | 0, 0.70 mW (met) | | | 0, 5 mW |
+| Model against transistors after a 30 degree step (`model_check`) | 2.5% (met) | 9.7% (met) | 3.0% (met) | 20% |
+| Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.07 ns, +0.10 ns (met) | | | 0 ns |
+| Routing violations and power of the routed logic in lock (`flow`) | 0, 0.73 mW (met) | | | 0, 5 mW |
 
 Not met yet, each with its best figure in `signoff/pending`:
 
-- At ss with 40% input the loop holds 20.2 to 29.5 ps against 10 ps, and lock takes 48 cycles from a -30 degree start. The loop itself brings the error under 10 ps within about 20 cycles of the release. The duty-cycle corrector, frozen from the release until lock, moves ck_in's rising edge by up to about 25 ps when it is let go at lock, because a freeze holds its control wherever its ripple stands.
-- At 600 MHz the hold error is 9.9 to 10.4 ps at tt, 15.8 to 16.9 ps at ss and 13.5 to 16.5 ps at ff, from the same step and, at ff, a static error of 6 to 9 ps from the pump.
+- At ss with 40% input the loop holds 10.7 and 12.6 ps against 10 ps, and 12.6 ps after the band search, and lock takes 48 cycles from a -30 degree start. The duty-cycle corrector, frozen from the release until lock, steps ck_in's rising edge by about 9 ps and then moves it by about 20 ps over six cycles when it is let go at lock, because a freeze holds its control wherever its ripple stands.
+- At 600 MHz the hold error is 10.9 and 12.2 ps at ss, from the same step, and 14.6 ps at ff from -30 degrees, where the reference period varies by 4 to 5 ps from cycle to cycle. The ff run from +30 degrees stopped on a time reversal in the logic's co-simulation and has no figure. At tt both runs are met.
 - The pump's net charge at the minimum pulse is -3.1 to +4.0% at 0.6 V and -3.7 to -4.6% at 1.2 V, against 2%.
-- The whole IP draws 5.58 mW with the routed logic against 5 mW.
-- The monitor bench costs 17 to 27 CPU-minutes a run and runs through `make monitor`, not in CI. On the schematic line it read +5.0 to +9.3% at tt and ss and +21.6% at ff, against 10%, and under ten mismatch seeds at tt it read -4.0 to +10.7%.
+- The whole IP draws 5.57 mW with the routed logic against 5 mW.
+- The monitor bench costs 15.5 to 23.1 CPU-minutes a run and runs through `make monitor`, not in CI. On the extracted line at 10 ps it read +6.0% at tt, +3.2% at ss, where its centring search ended outside its window, and -2.3% at ff, against 10%; 7.5 and 12.5 ps were not run on this version. Under ten mismatch seeds at tt, on the line bias before its thick-oxide branch, it read -4.0 to +10.7%.
 - The added random jitter of 0.87 to 1.68 ps at ss is an estimate from `.noise` analyses of the line, bias, pump and buffers, combined in the model. The receiver and corrector are left out, because their noise decks stall under the sign-off run's simulator settings. Run outside them on an earlier corrector, the whole sum came to 1.48 to 1.71 ps. No random jitter is given from a transient.
 
 The event counter holds a count of 700 through a 2 us pause at ff and 125 C (`counter_hold_hot`), and the held `vctrl` drifts by less than 0.2 ps of delay over a monitor measurement at every corner and at ff and 125 C (`pump_hold_drift`).

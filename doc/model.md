@@ -128,7 +128,7 @@ The reference edges reach the detector through the receiver and the duty-cycle c
 
 ## Results
 
-These figures are from the model in the sign-off run of this version (`signoff run signoff/quad_dll.toml`, benches `model` and `model_check`), with every parameter measured by block decks at the same corner on the extracted line and the other blocks' schematics. The step comparison runs the whole IP on transistors. Where three values are given, they are for 600, 700 and 800 MHz, and a is the small-signal gain near lock.
+These figures are from the model in the sign-off run of this version (`signoff run signoff/quad_dll.toml`, benches `model` and `model_check`), with every parameter measured by block decks at the same corner on the extracted line and the other blocks' schematics. The step comparison runs the whole IP on transistors. In this version its deck runs without device bypass and with the divider behind its input buffer, and the step figure went from 8.1 to 2.5% at tt, from 7.9 to 9.7% at ss and from 7.3 to 3.0% at ff. Where three values are given, they are for 600, 700 and 800 MHz, and a is the small-signal gain near lock.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -136,13 +136,13 @@ These figures are from the model in the sign-off run of this version (`signoff r
 | Line taps at 800 MHz | 0.15, 0.36, 0.22, 0.13, 0.06, 0.05, 0.02, 0.02 | 0.13, 0.36, 0.23, 0.13, 0.07, 0.04, 0.02, 0.03 | 0.17, 0.40, 0.20, 0.14, 0.05, 0.02, 0.01, 0.01 | |
 | Pump near lock, at the lowest and highest lock point | 107 and 99 uA | 96 and 82 uA | 76 and 85 uA | |
 | Loop gain a | 0.191, 0.151, 0.185 | 0.154, 0.143, 0.116 | 0.169, 0.154, 0.140 | |
-| Overshoot after a release | 1.35, 0.09, 2.33% | 0.30, 0.09, 0% | 0, 0, 0% | |
-| Bandwidth | 29.2, 25.6, 39.1 MHz | 22.8, 24.4, 20.9 MHz | 23.4, 25.0, 25.8 MHz | 15 to 50 MHz |
+| Overshoot after a release | 1.29, 0.07, 2.38% | 0.30, 0.08, 0% | 0, 0, 0% | |
+| Bandwidth | 29.2, 25.6, 39.1 MHz | 22.9, 24.3, 20.9 MHz | 23.5, 25.3, 25.7 MHz | 15 to 50 MHz |
 | Icp/C near lock, and the range for 5% and 15 to 50 MHz at every frequency | 0.130, 0.092 to 0.149 V/ns | 0.096, 0.083 to 0.150 V/ns | 0.125, 0.083 to 0.188 V/ns | |
 | Static phase error | -2.7, -2.6, -2.3 ps | -9.2, -4.7, -0.8 ps | -3.3, -3.2, -2.8 ps | |
 | Cold start to lock | 0.39, 0.15, 0.13 us | 0.17, 0.15, 0.11 us | 0.83, 0.34, 0.13 us | 20 us |
 | Added random jitter (estimate, receiver and corrector left out) | not run | 1.68, 1.26, 0.87 ps | not run | 2 ps at ss |
-| Step against the model, 800 MHz | 8.1% (7.3% with the line-alone taps) | 7.9% (9.2%) | 7.3% (6.9%) | 20% |
+| Step against the model, 800 MHz | 2.5% | 9.7% | 3.0% | 20% |
 
 One Icp/C, 0.096 to 0.130 V/ns across the corners, now lies inside the range that every corner asks for, because the line bias holds the gain spread to 1.65 to 1 (`doc/failures/line-bias-gain-top.md`).
 

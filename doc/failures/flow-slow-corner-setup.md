@@ -84,3 +84,5 @@ The logic bench passes all 20 cases, and the planted stall fault, moved onto the
 Both runs read +0.162 ns of setup slack and +0.104 ns of hold slack at the fast corner, left no routing violation, and powered the logic at 0.70 mW in lock, so the flow gave the same layout twice. The sequencer's clock gate enable has +2.06 ns. The runs took 12.0 and 11.0 CPU-minutes, against 5.5 for the run of the old RTL just before them, because the detailed router spends 3.5 to 4.2 CPU-minutes on one met1 spacing violation in a stubborn-tile iteration.
 
 Runs: `flow/run.sh` with the bench's timing sessions for run 1, then `signoff sim signoff/quad_dll.toml flow` (routed layout, OpenSTA at the slow and fast corners). From run 6 to run 13 the bench stopped at its power session, which then expected two clock gates (see the power note), so those slacks come from the timing reports it had already written and from `report_checks` on the same routed database. Runs 14 and 15 went through the whole bench, and the sequencer's figures come from `report_checks` on their routed databases at the slow corner.
+
+The sequencer's band search now names its full low and high runs once, as shared wires (`low_full`, `high_full`), which changes no logic. Synthesis then gave a different netlist, and the flow, on one thread, placed and routed it with +0.072 ns of setup slack, +0.100 ns of hold slack, no routing violation and 0.73 mW in lock, in 4.4 CPU-minutes (sign-off run of this version). The row is still met, with half the margin of runs 14 and 15.
