@@ -3,10 +3,9 @@ Whole IP from reset to the detector's release, logic in Icarus
 .param band_start=0 cycles=150 steps=50
 .param period={1e-6/freq_mhz} edge=50p vcm=0.9 vswing=0.2
 .param high_time={period*duty_in_pct/100}
-* Device bypass stays off. With it, the BSIM4 devices on the corrector's integrating node
-* skipped updates and fed it about 20 nA, so its frozen control drifted by 16 mV in 60 cycles at ss.
-* Without bypass the operating point at ff, 600 MHz and band 6 failed every gmin and source
-* stepping for 20 CPU-minutes, and took 30 s with more direct Newton iterations.
+* Device bypass stays off, as in the loop deck, where it let the corrector's frozen control drift
+* by 16 mV in 60 cycles at ss. More direct Newton iterations keep the operating point out of the
+* long gmin stepping that the loop deck met without bypass.
 .option klu method=trap bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10 itl1=1000
 
 .include $ROOT/circuits/delay_line.sp
