@@ -63,7 +63,7 @@ The tuning curves are the `bands` bench of `signoff/delay_line.toml` on the extr
 
 ## The jitter monitor
 
-The monitor's bench (`benches/monitor.py`) runs the multiplexer, dummy and replica line with its trim and centring loads and the StrongARM comparator on a clock with seeded Gaussian period jitter from a 100 ohm source. It searches the centring code as the logic does, makes 1,000 comparisons in each trim state, reads each decision from the comparator's output, closes each delay into a ring for Delta d, and hands the counts to the host driver. One run costs 15.5 to 23.1 CPU-minutes, so the bench lives in `benches/monitor.toml` and runs through `make monitor` rather than in CI, and its rows stay open. On the extracted line at 10 ps it read +6.0% at tt, +3.2% at ss, where its centring search ended just outside its window, and -2.3% at ff, one run each at 50 steps a cycle (`doc/failures/monitor-run-cost.md`). `make monitor-convergence` shows that step limit moving the reading by 0.60 ps against 200 steps a cycle, beyond its 0.1 ps bar (`doc/monitor_convergence.md`). The replica straddles the main line within the centring range at every corner (`replica` bench, in CI). The ring's trim step against the comparator path's, at code 16, comes from the `replica_ring` bench, which `make monitor` runs after the monitor bench. Under ten mismatch seeds at tt with 10 ps of jitter (`make monitor-mismatch`, on the line bias before its thick-oxide branch), every centring search ended in its window and nine readings lay within 10%, from -4.0 to +8.6%, with seed 1 at +10.7% (`doc/monitor_mismatch.md`).
+The monitor's bench (`benches/monitor.py`) runs the multiplexer, dummy and replica line with its trim and centring loads and the StrongARM comparator on a clock with seeded Gaussian period jitter from a 100 ohm source. It searches the centring code as the logic does, makes 1,000 comparisons in each trim state, reads each decision from the comparator's output, closes each delay into a ring for Delta d, and hands the counts to the host driver. One run costs 15.5 to 23.1 CPU-minutes, so the bench lives in `benches/monitor.toml` and runs through `make monitor` rather than in CI, and its rows stay open. With the divider behind its input buffer, on the extracted line (`signoff sim -j 8 benches/monitor.toml monitor --corner tt,ss,ff`), it read +2.2, +2.4 and +3.5% at tt and -1.8, -2.7 and -2.2% at ss for 7.5, 10 and 12.5 ps, which meets the 10% asked, and +11.3, +11.9 and +10.4% at ff, which does not. At tt the centring search ended one code outside its window, and at ff it did so at 7.5 and 10 ps. The stretch points at tt read -6.8% at 5 ps and +4.8% at 15 ps. One run cost 12.3 to 12.7 CPU-minutes at ss, 13.3 to 18.1 at tt and 24.9 to 26.2 at ff. `make monitor-convergence` shows the bench's 50 steps a cycle moving the reading by 0.60 ps against 200 steps a cycle, beyond its 0.1 ps bar (`doc/monitor_convergence.md`). The replica straddles the main line within the centring range at every corner (`replica` bench, in CI). The ring's trim step against the comparator path's, at code 16, comes from the `replica_ring` bench, which `make monitor` runs after the monitor bench. Under ten mismatch seeds at tt with 10 ps of jitter (`make monitor-mismatch`, on the line bias before its thick-oxide branch), every centring search ended in its window and nine readings lay within 10%, from -4.0 to +8.6%, with seed 1 at +10.7% (`doc/monitor_mismatch.md`).
 
 ![Monitor reading](doc/plots/monitor_reading.png)
 

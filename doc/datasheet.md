@@ -101,7 +101,7 @@ Not met yet, each with its best figure in `signoff/pending`:
 - At 600 MHz the hold error is 10.9 and 12.2 ps at ss, from the same step, and 14.6 ps at ff from -30 degrees, where the reference period varies by 4 to 5 ps from cycle to cycle. The ff run from +30 degrees stopped on a time reversal in the logic's co-simulation and has no figure. At tt both runs are met.
 - The pump's net charge at the minimum pulse is -3.1 to +4.0% at 0.6 V and -3.7 to -4.6% at 1.2 V, against 2%.
 - The whole IP draws 5.57 mW with the routed logic against 5 mW.
-- The monitor bench costs 15.5 to 23.1 CPU-minutes a run and runs through `make monitor`, not in CI. On the extracted line at 10 ps it read +6.0% at tt, +3.2% at ss, where its centring search ended outside its window, and -2.3% at ff, against 10%; 7.5 and 12.5 ps were not run on this version. Under ten mismatch seeds at tt, on the line bias before its thick-oxide branch, it read -4.0 to +10.7%.
+- The monitor bench costs 12 to 26 CPU-minutes a run and runs through `make monitor`, not in CI. On the extracted line it read +2.2 to +3.5% at tt and -2.7 to -1.8% at ss at 7.5, 10 and 12.5 ps, and +10.4 to +11.9% at ff, against 10%. Under ten mismatch seeds at tt, on the line bias before its thick-oxide branch, it read -4.0 to +10.7%.
 - The added random jitter of 0.87 to 1.68 ps at ss is an estimate from `.noise` analyses of the line, bias, pump and buffers, combined in the model. The receiver and corrector are left out, because their noise decks stall under the sign-off run's simulator settings. Run outside them on an earlier corrector, the whole sum came to 1.48 to 1.71 ps. No random jitter is given from a transient.
 
 The event counter holds a count of 700 through a 2 us pause at ff and 125 C (`counter_hold_hot`), and the held `vctrl` drifts by less than 0.2 ps of delay over a monitor measurement at every corner and at ff and 125 C (`pump_hold_drift`).
