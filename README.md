@@ -67,6 +67,8 @@ The monitor's bench (`benches/monitor.py`) runs the multiplexer, dummy and repli
 
 ![Monitor reading](doc/plots/monitor_reading.png)
 
+The plot holds those runs, every corner at 5 to 15 ps on the extracted line. At ss and 5 ps the run gave no reading, because every comparison in one trim state went the same way (n2 = 1,000).
+
 ## Power by block
 
 The `power` bench runs the whole IP in lock with each block on a supply of its own. The figures below are from the sign-off run at tt (800 MHz, 40% input duty, monitor idle, extracted line, every other block from its schematic). Its sum, 4.84 mW, matches the `loop` bench's 4.85 mW. `doc/power.md` gives the bench and the cuts that brought the IP back under 5 mW on the drawn line. Without device bypass the bench now also locks at ss, where it reads 4.59 mW (`signoff sim signoff/quad_dll.toml power --corner ss`).

@@ -122,7 +122,7 @@ Phase noise by source and jitter transfer (model, block figures at the slow corn
 
 ![Jitter transfer](plots/jitter_transfer.png)
 
-Monitor reading against the injected sigma (schematic line, `monitor` bench through `make monitor`):
+Monitor reading against the injected sigma (extracted line, every other block from its schematic, `signoff sim -j 8 benches/monitor.toml monitor --corner tt,ss,ff`; at ss and 5 ps every comparison of one trim state went the same way and gave no reading):
 
 ![Monitor reading](plots/monitor_reading.png)
 
