@@ -43,7 +43,7 @@ Every figure below comes from `.ci/run` in a fresh clone of this version: `signo
 | Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.07 ns, +0.10 ns (met) | | | 0 ns |
 | Routing violations and power of the routed logic in lock (`flow`) | 0, 0.73 mW (met) | | | 0, 5 mW |
 
-The loop locks at every corner and frequency, every row of the model is met at every corner, and at tt every loop row is met at 800 and 600 MHz on the drawn line. Two bench faults had hidden part of this. The loop deck ran with device bypass, which let the corrector's frozen control drift by 16 mV at ss, and the logic divider's input load moved alternate edges of ck_in by about 1.5 ps. With bypass off and the divider behind its own buffer, the hold error at tt fell from 5.0 to 6.7 ps to 1.8 to 3.5 ps, and at ss with 40% input from 20.2 and 29.5 ps to 10.7 and 12.6 ps (`doc/failures/loop-device-bypass.md`, `doc/failures/clock-divider-load.md`). What keeps those ss rows open is the corrector's step when it is let go at lock, about 9 ps and then about 20 ps over six cycles, from the ripple point that its freeze holds. At 600 MHz the same step keeps ss at 10.9 and 12.2 ps, and at ff the reference period varies by 4 to 5 ps from cycle to cycle, which leaves 14.6 ps. Lock from -30 degrees at ss takes 48 cycles against 40. The pump's net charge at the minimum pulse and the total power with the logic (5.57 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
+The loop locks at every corner and frequency, every row of the model is met at every corner, and at tt every loop row is met at 800 and 600 MHz on the drawn line. A simulator setting and a circuit detail had hidden part of this. The loop deck ran with device bypass, which let the corrector's frozen control drift by 16 mV at ss, and the logic divider's input load moved alternate edges of ck_in by about 1.5 ps. With bypass off and the divider behind its own buffer, the hold error at tt fell from 5.0 to 6.7 ps to 1.8 to 3.5 ps, and at ss with 40% input from 20.2 and 29.5 ps to 10.7 and 12.6 ps (`doc/failures/loop-device-bypass.md`, `doc/failures/clock-divider-load.md`). What keeps those ss rows open is the corrector's step when it is let go at lock, about 9 ps and then about 20 ps over six cycles, from the ripple point that its freeze holds. At 600 MHz the same step keeps ss at 10.9 and 12.2 ps, and at ff the reference period varies by 4 to 5 ps from cycle to cycle, which leaves 14.6 ps. Lock from -30 degrees at ss takes 48 cycles against 40. The pump's net charge at the minimum pulse and the total power with the logic (5.57 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
 
 Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reaches 937 MHz at ss. The last line of `signoff run signoff/quad_dll.toml` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
 
