@@ -16,7 +16,7 @@ clk_p/n -> clock_rx -> dcc -> ck_in -> delay_line: splitter, dummy stage (t0), 4
 bias (beta multiplier with start-up) -> every current reference
 ```
 
-The circuits are hand-written SPICE subcircuits in `circuits/`, one block a file, on the PDK's devices under `$PDK_ROOT`. The control logic is synthesisable SystemVerilog in `rtl/` (registers in `doc/registers.md`), which runs inside the transistor simulation through ngspice's `d_cosim` and Icarus, and in its own cocotb bench around the phase-domain model `quad_dll/model.py` (`doc/model.md`). The delay line is drawn by a short gdstk script (`layout/delay_line.py`), and every bench that uses the line simulates its extracted layout. `benches/` holds the ngspice decks and the scripts that drive them, `quad_dll/` the Python measurement code, the phase-domain model and the monitor's host driver (`quad_dll/driver.py`), `flow/` the OpenROAD flow of the logic, `signoff/` the sign-off configurations and the list of open items, and `doc/` the datasheet, the design review table, the failure notes and the plots.
+The circuits are hand-written SPICE subcircuits in `circuits/`, one block a file, on the PDK's devices under `$PDK_ROOT`. The control logic is synthesisable SystemVerilog in `rtl/` (registers in `doc/registers.md`), which runs inside the transistor simulation through ngspice's `d_cosim` and Icarus, and in its own cocotb bench around the phase-domain model `quad_dll/model.py` (`doc/model.md`). The delay line is drawn by a short gdstk script (`layout/delay_line.py`), and the sign-off runs of `signoff/` simulate its extracted layout. The figures at the crossings of the operating ranges (`doc/crossings.md`) come from the schematic line, which runs faster than the drawn one, unless a row there names the extracted line. `benches/` holds the ngspice decks and the scripts that drive them, `quad_dll/` the Python measurement code, the phase-domain model and the monitor's host driver (`quad_dll/driver.py`), `flow/` the OpenROAD flow of the logic, `signoff/` the sign-off configurations and the list of open items, and `doc/` the datasheet, the design review table, the failure notes and the plots.
 
 ## Results
 

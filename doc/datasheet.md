@@ -2,7 +2,7 @@
 
 emmer-quad turns a forwarded 600 to 800 MHz clock into four phases 90 degrees apart for quarter-rate sampling at up to 3.2 Gb/s per lane, in SKY130 at 1.8 V. A delay-locked loop holds four equal current-starved stages at one period, so the four stage outputs, after inverter-chain buffers, are the 0, 90, 180 and 270 degree phases. A replica of the line on the same control voltage and band code serves a period-jitter monitor that measures the clock's own jitter by the two-delay lead/lag technique (Huang and Huang, "A Low-Cost Jitter Measurement Technique for BIST Applications", section 2), so every die can screen its clock.
 
-The delay line is drawn (`layout/delay_line.py`) and every bench that uses it simulates its extracted layout. The other blocks are simulated from their schematics with estimated wire loads. Each figure below says whether it comes from the extracted line, the schematic or the phase-domain model, and names its run. What is not met yet is listed with its best figure in `signoff/pending`.
+The delay line is drawn (`layout/delay_line.py`), and the sign-off runs of `signoff/` simulate its extracted layout. The figures at the crossings of the operating ranges (`doc/crossings.md`) come from the schematic line, which runs faster than the drawn one, unless a row there names the extracted line. The other blocks are simulated from their schematics with estimated wire loads. Each figure below says whether it comes from the extracted line, the schematic or the phase-domain model, and names its run. What is not met yet is listed with its best figure in `signoff/pending`.
 
 ## Operating conditions
 
@@ -24,6 +24,7 @@ The delay line is drawn (`layout/delay_line.py`) and every bench that uses it si
 | pclk, presetn, psel, penable, pwrite, paddr[5:0], pwdata[15:0] | input | APB register access |
 | prdata[15:0], pready, pslverr | output | APB register access, no wait states |
 | locked, cal_fail, mon_pass | output | status, also in the registers |
+| start_band[3:0], start_direct | input | tie low in use; `start_direct` high starts at `start_band` with no band search and no `cal_fail` from the search (test only) |
 | vdd, vss | supply | 1.8 V |
 
 The analog top level `circuits/quad_dll.sp` and the logic `rtl/dll_ctrl.sv` meet at these internal signals, all on `clk_logic` (`ck_in` divided by four, 150 to 210 MHz):
