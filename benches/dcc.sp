@@ -1,7 +1,9 @@
 Duty-cycle corrector behind the receiver, in closed loop through a stand-in for the line up to its sensed tap
 .param vdd=1.8 freq_mhz=800 duty_in_pct=40 vcm=0.6 vdiff_pp=0.4
+* source edge, and pad with wire on each input
+.param edge=50p cpad=30f
 .param steps=60 settled=60n
-.param period={1e-6/freq_mhz} edge=50p
+.param period={1e-6/freq_mhz}
 .param width={period*duty_in_pct/100-edge}
 .param release=30n frozen_cycles=40
 .param freeze_at={release+settled+22*period}
@@ -21,8 +23,12 @@ vp src_p 0 pulse({vcm-vdiff_pp/4} {vcm+vdiff_pp/4} {period/2} {edge} {edge} {wid
 vn src_n 0 pulse({vcm+vdiff_pp/4} {vcm-vdiff_pp/4} {period/2} {edge} {edge} {width} {period})
 rp src_p clk_p 50
 rn src_n clk_n 50
+* The pads stay at a literal 30 fF with the rest of cpad beside them, because a parameter in
+* their place rounds differently and moves the default runs' figures slightly.
 cpadp clk_p 0 30f
 cpadn clk_n 0 30f
+cextp clk_p 0 {cpad-30f}
+cextn clk_n 0 {cpad-30f}
 
 * receiver
 xrx clk_p clk_n rx_out vdd 0 clock_rx
@@ -77,9 +83,43 @@ echo end of operating point >> op_listing.txt
 setplot const
 run
 
-* duty of the tap in every cycle from the release to the freeze
+* rising edges of the input and of ck_in from the last 10 ns of the hold to the end of the run
+* The window is a whole number of input cycles, so a clock that passes every edge gives equal counts.
 let half = v(vdd)[0]/2
 meas tran t_release when v(hold)=$&half fall=1
+let vdiff = v(clk_p) - v(clk_n)
+meas tran in_rise_a when vdiff=0 rise=5
+meas tran in_rise_b when vdiff=0 rise=6
+let in_period = in_rise_b - in_rise_a
+let t_last = time[length(time)-1]
+let window_from = t_release - 10n
+let window_cycles = floor((t_last - window_from)/in_period) - 1
+let window_to = window_from + window_cycles*in_period
+let points = length(time)
+let step_time = time[1,points-1]
+let in_window = (step_time ge window_from) * (step_time lt window_to)
+let in_high = vdiff gt 0
+let ck_is_high = v(ck_in) gt half
+let in_rises = in_high[1,points-1] * (1 - in_high[0,points-2]) * in_window
+let ck_rises = ck_is_high[1,points-1] * (1 - ck_is_high[0,points-2]) * in_window
+let in_edges = mean(in_rises)*(points-1)
+let ck_edges = mean(ck_rises)*(points-1)
+let missed_edges = in_edges - ck_edges
+echo "in_edges = $&in_edges"
+echo "missed_edges = $&missed_edges"
+
+* share of time that ck_in is high while held, which must show that it toggles
+let ck_high = v(ck_in) gt half
+let t_hold = t_release - 10n
+meas tran hold_high avg ck_high from=$&t_hold to=$&t_release
+let hold_duty_pct = 100*hold_high
+echo "hold_duty_pct = $&hold_duty_pct"
+
+* The cycle measures below cannot step over a missing edge, so they run only when ck_in passed
+* every input edge, and the rows that read them fail for want of a figure otherwise.
+if missed_edges = 0
+
+* duty of the tap in every cycle from the release to the freeze
 meas tran t_end when v(freeze)=$&half rise=1
 meas tran t_first when v(tap)=$&half rise=1 from=$&t_release
 meas tran t_second when v(tap)=$&half rise=2 from=$&t_release
@@ -121,13 +161,6 @@ while index >= 0
 end
 echo "settle_ns = $&settle_ns"
 
-* share of time that ck_in is high while held, which must show that it toggles
-let ck_high = v(ck_in) gt half
-let t_hold = t_release - 10n
-meas tran hold_high avg ck_high from=$&t_hold to=$&t_release
-let hold_duty_pct = 100*hold_high
-echo "hold_duty_pct = $&hold_duty_pct"
-
 * receiver duty, control voltage and corrector power over the same cycles
 let t_from = cycle_end[count-21]
 let t_to = cycle_end[count-1]
@@ -146,7 +179,6 @@ echo "power_uw = $&power_uw"
 * detector, and over the last four
 * The tap stops two cycles into the freeze, so a corrector that kept integrating would drive
 * its control to a rail within a few cycles.
-let t_last = time[length(time)-1]
 let window_start = vector(3)
 let window_start[0] = t_end + 11*cycle_time
 let window_start[1] = t_last - 5*cycle_time
@@ -175,5 +207,6 @@ let freeze_step_pct = ck_duty[0] - ck_duty[2]
 echo "freeze_step_pct = $&freeze_step_pct"
 echo "ck_frozen_pct = $&ck_frozen_pct"
 echo "freeze_drift_pct = $&freeze_drift_pct"
+end
 .endc
 .end
