@@ -84,7 +84,9 @@ setplot const
 run
 
 * rising edges of the input and of ck_in from the last 10 ns of the hold to the end of the run
-* The window is a whole number of input cycles, so a clock that passes every edge gives equal counts.
+* The window is a whole number of input cycles and starts half a cycle after a rising edge of
+* ck_in, so a clock that passes every edge gives equal counts while the corrector moves its
+* edges by less than half a cycle.
 let half = v(vdd)[0]/2
 meas tran t_release when v(hold)=$&half fall=1
 let vdiff = v(clk_p) - v(clk_n)
@@ -92,18 +94,24 @@ meas tran in_rise_a when vdiff=0 rise=5
 meas tran in_rise_b when vdiff=0 rise=6
 let in_period = in_rise_b - in_rise_a
 let t_last = time[length(time)-1]
-let window_from = t_release - 10n
-let window_cycles = floor((t_last - window_from)/in_period) - 1
-let window_to = window_from + window_cycles*in_period
 let points = length(time)
 let step_time = time[1,points-1]
-let in_window = (step_time ge window_from) * (step_time lt window_to)
 let in_high = vdiff gt 0
 let ck_is_high = v(ck_in) gt half
-let in_rises = in_high[1,points-1] * (1 - in_high[0,points-2]) * in_window
-let ck_rises = ck_is_high[1,points-1] * (1 - ck_is_high[0,points-2]) * in_window
-let in_edges = mean(in_rises)*(points-1)
-let ck_edges = mean(ck_rises)*(points-1)
+let in_rises = in_high[1,points-1] * (1 - in_high[0,points-2])
+let ck_rises = ck_is_high[1,points-1] * (1 - ck_is_high[0,points-2])
+let hold_end = t_release - 10n
+let after_hold = ck_rises * (step_time ge hold_end)
+let ck_first = vecmin(after_hold*step_time + (1 - after_hold)*t_last)
+let window_from = hold_end + in_period/2
+if ck_first < hold_end + in_period
+  let window_from = ck_first + in_period/2
+end
+let window_cycles = floor((t_last - window_from)/in_period) - 1
+let window_to = window_from + window_cycles*in_period
+let in_window = (step_time ge window_from) * (step_time lt window_to)
+let in_edges = mean(in_rises*in_window)*(points-1)
+let ck_edges = mean(ck_rises*in_window)*(points-1)
 let missed_edges = in_edges - ck_edges
 echo "in_edges = $&in_edges"
 echo "missed_edges = $&missed_edges"

@@ -10,7 +10,7 @@ DECK = (ROOT / "benches" / "dcc.sp").read_text()
 LAST_LINE = 'echo "missed_edges = $&missed_edges"'
 
 # 1 GHz input with its rising crossings at 0.525 ns plus whole cycles, hold released at 30 ns
-# The window runs from 20.05 to 58.05 ns, 38 input cycles.
+# A ck_in rising at 20.8 ns puts the window at 21.3 to 58.3 ns, 37 input cycles.
 SOURCES = """edge count
 vsup vdd 0 1.8
 {hold}
@@ -38,27 +38,32 @@ def count(tmp_path, ck_in, hold=RELEASED):
 
 def test_clock_that_follows_every_edge_misses_none(tmp_path):
     found = count(tmp_path, "vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 450p 1n)")
-    assert found == {"in_edges": 38, "missed_edges": 0}
+    assert found == {"in_edges": 37, "missed_edges": 0}
 
 
 def test_complement_misses_none(tmp_path):
     found = count(tmp_path, "vck ck_in 0 pulse(1.8 0 0.3n 50p 50p 450p 1n)")
-    assert found == {"in_edges": 38, "missed_edges": 0}
+    assert found == {"in_edges": 37, "missed_edges": 0}
+
+
+def test_clock_that_drifts_by_a_fifth_of_a_cycle_misses_none(tmp_path):
+    found = count(tmp_path, "vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 450p 1.005n)")
+    assert found == {"in_edges": 37, "missed_edges": 0}
 
 
 def test_half_rate_clock_misses_half(tmp_path):
     found = count(tmp_path, "vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 950p 2n)")
-    assert found["missed_edges"] == 19
+    assert found == {"in_edges": 37, "missed_edges": 19}
 
 
 def test_clock_that_stops_misses_the_rest(tmp_path):
     found = count(tmp_path, "vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 450p 1n 40)")
-    assert found["missed_edges"] == 18
+    assert found == {"in_edges": 37, "missed_edges": 18}
 
 
 def test_extra_edges_read_negative(tmp_path):
     found = count(tmp_path, "vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 200p 500p)")
-    assert found["missed_edges"] == -38
+    assert found == {"in_edges": 38, "missed_edges": -38}
 
 
 def test_stopped_clock_misses_every_edge(tmp_path):
