@@ -11,10 +11,11 @@ xrbp in_p mid_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.75
 xrbn in_n mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.75
 
 * mid-supply bias, about 4.5 uA
-* in_p rests about 25 mV below in_n, so that out sits low when the clock stops. With equal inputs
+* in_p rests about 12 mV below in_n, so that out sits low when the clock stops. With equal inputs
 * the amplifier rests at its trip point and out at a mid level that the corrector would take.
+* A larger offset pulls the duty down at small swings.
 xrmu vdd mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xroff mid mid_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=1
+xroff mid mid_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
 xrmd mid_p vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
@@ -26,14 +27,16 @@ xn2 amp in_p tail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xnt tail_n bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos input pair and tail
-* twice the nmos widths for equal strength
-xp1 bias in_n tail_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2 amp in_p tail_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt tail_p bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Low-threshold devices, because the plain pmos threshold nears 1 V at ss and -40 C, where with the
+* nmos threshold it took the whole 1.71 V and the amplifier passed no clock. Lmin of the kit's device.
+xp1 bias in_n tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 amp in_p tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpt tail_p bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output inverter
-xpo out amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xno out amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* trip point low, near the middle of the amplifier's slower rising ramp
+xpo out amp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xno out amp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * estimated wire loads
 cw1 bias vss 1f

@@ -8,8 +8,10 @@ xpfv freeze_n freeze vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xnfv freeze_n freeze vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slowed edge
-* 3x Lmin for a ramp of about 150 ps, pmos five times wider for equal rise and fall
-xpsl slow in vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* 3x Lmin for a ramp of about 150 ps
+* Low-threshold pmos, because a plain one rose too slowly at ss and -40 C to pass the short low
+* pulses of a 60% input.
+xpsl slow in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnsl slow in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * threshold adjuster
@@ -51,10 +53,10 @@ xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrup2 vdd park vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
 xrdn2 park vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
 xcpark park vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* wide, and the pmos 1.4 times the nmos so that their channel charges into sum cancel at half
-* of vdd (ss, scratch runs of the dcc bench)
+* Low-threshold pmos, because at ss and -40 C a plain pair barely conducts at half of vdd, and its
+* nonlinear resistance rectified the tap's current into a residual of 4%.
 xnfz sense_r freeze_n sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpfz sense_r freeze sum vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xpfz sense_r freeze sum vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnfr sense_r freeze park vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpfr sense_r freeze_n park vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -73,8 +75,9 @@ xcint sum vctl sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * mid-scale hold
 * An nmos diode sets vctl near the control device's threshold at every corner, so that ck_in, and
-* the logic clock with it, keeps toggling while held.
-xphd vctl hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the logic clock with it, keeps toggling while held. Its low-threshold source still conducts at
+* ss and -40 C.
+xphd vctl hold_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xndd vctl vctl hold_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnds hold_x hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sum shorted to ref while held, so the amplifier is balanced at the release

@@ -535,7 +535,7 @@ pending with its item in ``signoff/pending``.
        were taken out again, because merged with the sequencer's change the
        routed logic missed setup at the slow corner. The line bias keeps its current, which sets the pole the loop is held
        against, and a detector whose release chain stopped in lock was taken
-       out again. The IP comes to about 5.54 mW.
+       out again. The IP comes to about 5.55 mW.
      - pending: ``power_total_mw``
    * - RV-27
      - At ff, 1.71 V and 125 C the ``loop`` and ``power`` decks start from an
@@ -560,3 +560,9 @@ pending with its item in ``signoff/pending``.
      - The plot takes the direct run's waveforms, and the target fails only
        on a missed row or a missing plot.
      - ``tests/test_plot_loop.py``; ``make loop`` in a fresh clone
+   * - RV-29
+     - At ss, 1.71 V and -40 C no clock reached ``ck_in``.
+     - serious
+     - Low-threshold PMOS in the receiver's pair and tail and in the
+       corrector's slowed edge, freeze switch and hold source.
+     - ``dcc_every_edge`` in ``benches/crossings.toml``; ``doc/crossings.md``

@@ -46,7 +46,7 @@ The loop, model, flow and pump figures below come from `.ci/run` of this version
 | Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.136 ns, +0.058 ns (met) | | | 0 ns |
 | Routing violations and power of the routed logic in lock (`flow`) | 0, 0.695 mW (met) | | | 0, 5 mW |
 
-The loop locks at every corner and frequency within 36 cycles, every row of the model is met at every corner, and at tt and ff every loop row is met at 800 and 600 MHz on the drawn line. What keeps the ss rows with 40% input and at 600 MHz open (10.7 to 12.0 ps) is the corrector's step when it is let go at lock, from the point of its control's ripple that the freeze holds. That ripple is the threshold adjuster's kick through the control device, not the integrator's ramp, so a filter of the sensed tap cannot remove it, and a corrector ten times slower in lock met the hold error at ss but left the outputs' duty at 47 to 48% (`doc/failures/clock-dcc-input-filter.md`, `doc/failures/loop-corrector-freeze-duty.md`). At ff the lock window's delay resistors had started the loop and phase-step decks from a second, nonphysical DC solution, which the window's node sets and initial conditions now exclude, and every deck's start is checked against the rails (`doc/failures/window-resistor-operating-point.md`). The sequencer holds the window clear for one more logic cycle after the release, so lock at ss from -30 degrees takes 36 cycles instead of 48 (`doc/failures/logic-lock-time-slow-corner.md`). The pump's net charge at the minimum pulse and the total power with the logic (about 5.54 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
+The loop locks at every corner and frequency within 36 cycles, every row of the model is met at every corner, and at tt and ff every loop row is met at 800 and 600 MHz on the drawn line. What keeps the ss rows with 40% input and at 600 MHz open (10.7 to 12.0 ps) is the corrector's step when it is let go at lock, from the point of its control's ripple that the freeze holds. That ripple is the threshold adjuster's kick through the control device, not the integrator's ramp, so a filter of the sensed tap cannot remove it, and a corrector ten times slower in lock met the hold error at ss but left the outputs' duty at 47 to 48% (`doc/failures/clock-dcc-input-filter.md`, `doc/failures/loop-corrector-freeze-duty.md`). At ff the lock window's delay resistors had started the loop and phase-step decks from a second, nonphysical DC solution, which the window's node sets and initial conditions now exclude, and every deck's start is checked against the rails (`doc/failures/window-resistor-operating-point.md`). The sequencer holds the window clear for one more logic cycle after the release, so lock at ss from -30 degrees takes 36 cycles instead of 48 (`doc/failures/logic-lock-time-slow-corner.md`). The pump's net charge at the minimum pulse and the total power with the logic (about 5.55 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
 
 Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reaches 937 MHz at ss. It did so again in this version's `.ci/run` (5.7 CPU-minutes, 3.1 minutes wall with one job a core). The last line of `signoff run signoff/quad_dll.toml` in this version's `.ci/run` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
 
@@ -99,23 +99,23 @@ The `power` bench runs the whole IP in lock with each block on a supply of its o
 
 | Block | Power at tt (mW) |
 |---|---|
-| Receiver | 0.080 |
-| Corrector | 0.272 |
-| Line, main | 1.412 |
-| Line bias | 0.498 |
-| Output buffers, four phases with 50 fF each | 1.146 |
-| Reference buffer with its 50 fF | 0.297 |
+| Receiver | 0.092 |
+| Corrector | 0.269 |
+| Line, main | 1.413 |
+| Line bias | 0.500 |
+| Output buffers, four phases with 50 fF each | 1.145 |
+| Reference buffer with its 50 fF | 0.300 |
 | Complement tap loads | 0.056 |
-| Detector | 0.346 |
+| Detector | 0.344 |
 | Pump | 0.353 |
 | Lock window | 0.175 |
 | vctrl window | 0.077 |
 | Divider, with its input buffer | 0.065 |
 | Bias | 0.039 |
 | Monitor, idle | 0.029 |
-| Sum | 4.844 |
+| Sum | 4.856 |
 
-The routed logic adds 0.695 mW in lock (`signoff sim signoff/quad_dll.toml flow --corner tt` on this version), so the whole IP draws about 5.54 mW against the 5 mW that the specification states for it. Clock gates on the register port's crossings saved about 0.1 mW but were taken out again, because merged with the sequencer's change the routed logic missed setup (`doc/power.md`).
+The routed logic adds 0.695 mW in lock (`signoff sim signoff/quad_dll.toml flow --corner tt` on this version), so the whole IP draws about 5.55 mW against the 5 mW that the specification states for it. Clock gates on the register port's crossings saved about 0.1 mW but were taken out again, because merged with the sequencer's change the routed logic missed setup (`doc/power.md`).
 
 ## Run cost
 

@@ -27,21 +27,23 @@ Times are counted from the rising edge of `rst_n`. The corrector starts when `dc
 | `ss_fast_rc` | 16.0 ns | 76.2 ns | 45.7 | 4.00 | 1.086 V | 51.3% |
 | `ff_slow_rc` | 13.9 ns | 74.0 ns | 44.4 | 4.00 | 1.224 V | 52.0% |
 
-The IP starts at every crossing. At `ss_cold` the corrector starts about 40 ns later than elsewhere, because the first clock edges reach the logic later, and the sequence after that takes about its usual 60 ns. The deck does not separate the receiver's share of that wait from the corrector's and the divider's.
+These runs were made on a version before the receiver's amplifier was cut to half width and before the corrector had its freeze input. On the half-width receiver no clock reached `ck_in` at `ss_cold`, so the table does not hold for the versions since. The deck has not run since then, because it lacks the `dcc_freeze` port (`signoff/pending`, `crossing-start-deck`), so whether this version starts at every crossing is not shown by it. The corrector bench shows `ck_in` following every input edge at every crossing (see below). In the runs above, the corrector at `ss_cold` started about 40 ns later than elsewhere, because the first clock edges reached the logic later.
 
 ## Block benches
 
-A dash means that the bench has no row for the figure. A figure that failed to measure is described in its cell instead.
+A dash means that the bench has no row for the figure. A figure that failed to measure is described in its cell instead. The clock_rx and dcc rows are from this version, as `signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc -j 2 --samples 0` (schematic).
 
 | Block | Bench | Figure | `ss_cold` | `ff_hot_low` | `ss_fast_rc` | `ff_slow_rc` | Met |
 |---|---|---|---|---|---|---|---|
 | bias | bias | reference current (10 uA planned) | 7.01 uA | 14.66 uA | 17.09 uA | 6.55 uA | - |
 | bias | bias | start from the supply ramp | 95.3 ns | 84.5 ns | 90.7 ns | 84.1 ns | - |
-| clock_rx | clock_rx | `rx_duty`, 0.4 V peak-to-peak, both common modes | no output | 48.8% | 49.5% | 49.9% | no, at `ss_cold` |
-| clock_rx | clock_rx | `rx_duty`, 1.2 V peak-to-peak, both common modes | 54.7% | 51.6% | 52.6% | 49.8% | yes |
-| dcc | dcc | `dcc_residual`, 40, 50, 60% input | no clock | +0.05, -0.01, -0.05% | +3.22, +0.07, +0.03% | +0.12, +0.25, +0.23% | no, at `ss_cold` and `ss_fast_rc` |
-| dcc | dcc | `dcc_settling`, 40, 50, 60% input | no clock | 23.5, 13.5, 24.8 ns | 85.1, 81.4, 16.4 ns | 29.5, 0, 30.8 ns | no, at `ss_cold` and `ss_fast_rc` |
-| dcc | dcc | `dcc_hold_toggles`, 40, 50, 60% input | no clock | 69.4, 58.7, 47.9% | 88.1, 65.4, 54.4% | 56.9, 47.8, 38.3% | no, at `ss_cold` and `ss_fast_rc` |
+| clock_rx | clock_rx | `rx_duty`, 0.4 V peak-to-peak, both common modes | 57.04% | 50.51% | 52.32% | 50.26% | no, at `ss_cold` |
+| clock_rx | clock_rx | `rx_duty`, 1.2 V peak-to-peak, both common modes | 55.27% | 52.07% | 54.05% | 51.91% | yes |
+| dcc | dcc | `dcc_residual`, 40, 50, 60% input | +0.05, +0.05, +0.35% | -0.49, -0.59, -0.61% | -0.28, -0.31, -0.34% | +0.66, +0.16, +0.52% | yes |
+| dcc | dcc | `dcc_settling`, 40, 50, 60% input | 41.4, 51.5, 56.5 ns | 19.7, 21.0, 23.6 ns | 17.6, 10.2, 17.7 ns | 49.5, 49.5, 52.1 ns | yes |
+| dcc | dcc | `dcc_freeze_hold`, largest of 40, 50, 60% input | 0.058% | 0.002% | 0.000% | 0.009% | yes |
+| dcc | dcc | `dcc_hold_toggles`, 40, 50, 60% input | 43.0, 37.0, 27.6% | 71.2, 63.0, 54.8% | 72.6, 64.0, 56.1% | 64.1, 56.5, 48.7% | yes |
+| dcc | dcc | `dcc_every_edge`, 0.8 and 1.2 V peak-to-peak, 600 and 800 MHz | 0 missed | 0 missed | 0 missed | 0 missed | yes |
 | delay line | line_delay | delay at band 8, 0.9 V, 800 MHz | no edge after p1 | 1420 ps | 1789 ps | 1766 ps | - |
 | delay line | line_delay | delay at band 0, 1.15 V, 840 MHz | 945 ps | 676 ps | 901 ps | 573 ps | - |
 | delay line | line_delay | delay at band 15, 0.65 V, 570 MHz | no edge | 2413 ps | 2778 ps | no edge | - |
@@ -64,6 +66,23 @@ A dash means that the bench has no row for the figure. A figure that failed to m
 | monitor | monitor_ring | delta_d | 43.2 ps | 13.5 ps | 17.6 ps | 25.8 ps | - |
 
 The two extra line points ran as `signoff sim benches/crossings.toml line_delay --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc --at band=0 --at vctrl=1.15 --at freq_mhz=840` and the same with `--at band=15 --at vctrl=0.65 --at freq_mhz=570`. They put the band set's ends at the window thresholds that `window_high` and `window_low` allow. The `bands` bench, which is not the line's shortest bench, ran once as well, as `signoff sim benches/crossings.toml bands --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc -j 2` (11.4 CPU-minutes). It searches each band between the window's thresholds moved inward by three times their mismatch bound, and at `ss_cold` that is 0.68 to 0.90 V. Band 0 then reaches only 831 MHz, and bands 0 and 1 leave a gap from 688 to 707 MHz.
+
+## The forwarded clock at the slow-cold crossing
+
+The corrector bench takes its clock through the receiver, and its own rows run at 0.4 V peak-to-peak and 800 MHz. The row `dcc_every_edge` of `benches/crossings.toml` runs the same bench at 0.8 and 1.2 V peak-to-peak and 600 and 800 MHz, with 50% input at 0.9 V, 100 fF of pad and wire on each input and 80 ps edges, as the pads see the clock at the top level. It counts the input's rising edges that `ck_in` does not follow, from the last 10 ns of the hold to the end of the run, and the bench measures its duty rows only when that count is zero.
+
+At ss and -40 C the plain PMOS threshold is close to 1 V, which with the NMOS threshold takes the whole 1.71 V supply. The receiver's complementary amplifier, the corrector's freeze switch at half of vdd, its hold source and its slowed edge therefore have low-threshold PMOS devices. Over the clock's whole range at `ss_cold` the corrector meets its rows. These are 24 runs of `signoff sim benches/crossings.toml dcc --corner ss_cold --samples 0 -j 2 --at vdiff_pp=0.8,1.2 --at freq_mhz=600,800 --at duty_in_pct=40,50,60 --at vcm=0.6,1.2 --at cpad=100f --at edge=80p` (schematic):
+
+| Figure | 24 runs | Row |
+|---|---|---|
+| Input edges missed by `ck_in` | 0 | 0 |
+| `dcc_residual` | -0.15 to +0.24% | -0.7 to 0.7% |
+| `dcc_settling` | 32.6 to 56.5 ns | 60 ns |
+| `dcc_freeze_hold` | 0.004 to 0.033% | -0.5 to 0.5% |
+| `dcc_hold_toggles` | 34.1 to 55.4% | 20 to 80% |
+| Receiver output duty | 48.3 to 59.7% | |
+
+At the other three crossings `dcc_every_edge` holds too, with residuals of -0.63 to +0.39% at its four points. At `ff_slow_rc` with 600 MHz the corrector settles in 62.5 ns at 0.8 V and 64.1 ns at 1.2 V, above the 60 ns of `dcc_settling`, which runs at 800 MHz only, so no row reads these two cases.
 
 ## The operating point at the fast-hot-low crossing
 
@@ -97,32 +116,33 @@ The pump bench itself drives its pumps' preset input to -2 V and two switch cont
 | power bench `total_mw` | stopped at its 20-minute limit | 5.30 mW, lock window 0.168 mW, ph0 0.10 ps from the reference |
 | operating point, largest excursion beyond the rails | 0 V | 0 V |
 
-At `ss_cold` the line passed an edge in band 0 at 0.75 V in this version, so the preset search did not need to move up the range, and it found the asked error at 1.154 V, well above the 0.93 V that the vctrl window's high threshold reaches there. The loop run then failed: after the first stop of the run at 5 ns ngspice started the transient again, which the logic's co-simulation cannot follow ("This VVP simulation has already run and can not be reused"), so the bench reported that the co-simulation lost its ports. The power run at `ss_cold` did not finish within its 20 minutes. Neither miss was traced further. The receiver's missing output at 0.4 V peak-to-peak and the narrow window at this crossing (see below) are open as before.
+At `ss_cold` the line passed an edge in band 0 at 0.75 V in this version, so the preset search did not need to move up the range, and it found the asked error at 1.154 V, well above the 0.93 V that the vctrl window's high threshold reaches there. The loop run then failed: after the first stop of the run at 5 ns ngspice started the transient again, which the logic's co-simulation cannot follow ("This VVP simulation has already run and can not be reused"), so the bench reported that the co-simulation lost its ports. The power run at `ss_cold` did not finish within its 20 minutes. Neither miss was traced further, and neither run was repeated on the low-threshold receiver and corrector. The narrow window at this crossing (see below) is open as before.
 
 At `ff_hot_low` the loop locks in 32 cycles and holds 3.3 ps, and the lock window draws 0.17 mW, against 13.4 mW on the nonphysical start. The IP's analog power there is 5.30 mW. The power rows hold at tt only, where the specification states power, so `signoff sim` reports them as missed at the crossing without their gating anything.
 
 ## What the crossings showed
 
-The bias, divider, comparator, counter and the start work at every crossing. The failures, with their causes where they were found, are in the failure notes named `crossing-*.md`:
+The bias, divider, comparator and counter work at every crossing, and the start deck has not run on this version (see above). The failures, with their causes where they were found, are in the failure notes named `crossing-*.md`:
 
-- The receiver gives no output at `ss_cold` with 0.4 V peak-to-peak (`crossing-receiver-cold-small-swing.md`). The corrector bench, which takes its clock through the receiver at that swing, then has no clock at `ss_cold`.
+- The receiver's output duty at `ss_cold` with 0.4 V peak-to-peak is 57.04%, outside the row's 44 to 56% (`crossing-receiver-cold-small-swing.md`). The corrector takes that offset out and meets its rows there.
 - The detector's dn output carried a runt of 0.62 V at `ff_hot_low`, so the pump bench and the window bench gave no figures there (`crossing-pfd-hot-runt.md`). The runt came from the lock window's nonphysical operating point, and with the window's start fixed the detector meets its rows there (see above).
 - The lock window's W and its stall threshold follow the product of a poly resistor and a MIM capacitor, whose spread is widest when high values meet cold (`crossing-window-passive-spread.md`). In the window bench at `ss_fast_rc` the detector gave no edge in any of the 14 trials, while it gives pulses in the pfd bench at that crossing. The cause was not found.
 - The vctrl window's thresholds move with temperature by more than their range allows (`crossing-vctrl-window-temperature.md`). At `ss_cold` the high threshold of 0.93 V narrows the control range so far that the band set misses 840 MHz and leaves a gap between bands 0 and 1.
-- The corrector misses its residual, settling and hold rows at `ss_fast_rc` with 40% input (`crossing-dcc-fast-passives.md`).
 - The line passes no edge at band 15 and 0.65 V at `ss_cold` and `ff_slow_rc`, and none at band 8 and 0.9 V at `ss_cold` (`crossing-line-low-control.md`).
 - The monitor's ring runs at 261 to 442 MHz against the planned 290 to 390 MHz (`crossing-monitor-ring-range.md`).
 - The bias current spans 6.55 to 17.09 uA over the crossings, against 9.8 to 10.7 uA at the sign-off corners (`signoff sim benches/crossings.toml bias --corner tt,ss,ff`). The beta multiplier's current follows one over the mobility and the square of the resistor, and at the sign-off corners the slow devices meet the high resistor, so the two offset each other. At the crossings they add. The pump, pfd and window benches and the model's decks take an ideal 10 uA reference, so none of their figures includes that spread. Only the corrector bench runs on the bias block. The bias was not changed here.
 
-No block was mended here, so no crossing row was added to `signoff/quad_dll.toml`. Each miss stands as an open item.
+The receiver and the corrector were mended for `ss_cold`, and their row `dcc_every_edge` is kept in `benches/crossings.toml`. No crossing row was added to `signoff/quad_dll.toml`. Each miss stands as an open item.
 
 ## Run cost
+
+The clock_rx and dcc lines are this version's runs, the dcc line with the 16 runs of `dcc_every_edge`.
 
 | Bench | CPU-minutes for four crossings |
 |---|---|
 | bias | 0.07 |
-| clock_rx | 0.52 |
-| dcc | 2.41 |
+| clock_rx | 0.37 |
+| dcc | 5.71 |
 | line_delay | 0.25 |
 | pfd | 3.28 |
 | charge_pump | 7.13 |
@@ -133,4 +153,4 @@ No block was mended here, so no crossing row was added to `signoff/quad_dll.toml
 | counter | 17.88 |
 | monitor_ring | 2.93 |
 | start | 2.67 |
-| total | 50.86 |
+| total | 54.01 |

@@ -57,8 +57,8 @@ The registers are in `doc/registers.md`.
 | Block | Circuit | Notes |
 |---|---|---|
 | bias | beta multiplier with start-up | 10 uA into a unit NMOS (w=2 l=1) and PMOS (w=4 l=1) |
-| clock_rx | self-biased complementary amplifier behind 0.2 pF coupling capacitors, and inverters | duty independent of the input common mode |
-| dcc | threshold adjuster on a slowed edge, integrating amplifier holding the average of the detector's reference at half of vdd | hold (mid-scale) and freeze (control held) inputs |
+| clock_rx | self-biased complementary amplifier with a low-threshold PMOS pair and tail, behind 0.2 pF coupling capacitors, and inverters | duty independent of the input common mode, clock passed at ss, 1.71 V and -40 C |
+| dcc | threshold adjuster on a slowed edge, integrating amplifier holding the average of the detector's reference at half of vdd | hold (mid-scale) and freeze (control held) inputs, low-threshold PMOS in the slowed edge, freeze switch and hold source |
 | delay_line (drawn) | splitter, dummy stage, four stages, tail load | 82.6 x 60.4 um, 284 devices |
 | delay_stage | two starved inverters a side, weak cross-coupled pair, 4-bit MIM band bank on every starved node | starving devices 16 um PMOS and 4 um NMOS at 0.3 um, switching pair 3 um and 1.5 um |
 | line_bias | `vctrl` to a control current (core and thick-oxide NMOS, PMOS, resistor floor), PMOS replica to `vbp` | four units on `vbp`, three on `vbn` |
@@ -101,7 +101,7 @@ Not met yet, each with its best figure in `signoff/pending`:
 
 - At ss with 40% input the loop holds 11.13 and 11.92 ps against 10 ps, 11.99 ps after the band search, and 10.71 and 10.88 ps at 600 MHz (`.ci/run` of this version). The duty-cycle corrector, frozen from the release until lock, steps ck_in's rising edge when it is let go at lock, because a freeze holds its control wherever the adjuster's kick leaves it.
 - The pump's net charge at the minimum pulse is -3.3 to +3.6% at 0.6 V and -4.1 to -4.9% at 1.2 V, against 2%.
-- The whole IP draws about 5.54 mW with the routed logic against 5 mW.
+- The whole IP draws about 5.55 mW with the routed logic against 5 mW.
 - The monitor bench runs through `make monitor`, not in CI, because its eleven runs would take CI past its time. On this version's starved front end it has not yet been run whole. The last full run, at tt and 10 ps on plain edge stages with the six-bit code, read -4.1%.
 
 The added random jitter of 1.06 to 1.81 ps at ss is an estimate from `.noise` analyses of every block from the pads to the phases, combined in the model. No random jitter is given from a transient.

@@ -143,24 +143,24 @@ These figures are from the model in the sign-off run of this version (`signoff r
 | Icp/C near lock, and the range for 5% and 15 to 50 MHz at every frequency | 0.130, 0.092 to 0.149 V/ns | 0.096, 0.083 to 0.150 V/ns | 0.125, 0.083 to 0.188 V/ns | |
 | Static phase error | -2.7, -2.6, -2.3 ps | -9.2, -4.7, -0.8 ps | -3.3, -3.2, -2.8 ps | |
 | Cold start to lock | 0.39, 0.15, 0.13 us | 0.17, 0.15, 0.11 us | 0.83, 0.34, 0.13 us | 20 us |
-| Added random jitter (estimate, pads to phases) | not run | 1.81, 1.41, 1.06 ps | not run | 2 ps at ss |
+| Added random jitter (estimate, pads to phases) | not run | 1.91, 1.51, 1.16 ps | not run | 2 ps at ss |
 | Step against the model, 800 MHz | 2.5% | 9.7% | 3.0% | 20% |
 
 One Icp/C, 0.096 to 0.130 V/ns across the corners, now lies inside the range that every corner asks for, because the line bias holds the gain spread to 1.65 to 1 (`doc/failures/line-bias-gain-top.md`).
 
-The added jitter in the table comes from `signoff sim signoff/quad_dll.toml model --corner ss` on this version (model, parameters from block decks on the extracted line and the other blocks' schematics, 3.6 CPU-minutes for the whole bench). The sign-off run before it left the receiver and corrector out and read 1.68, 1.26 and 0.87 ps. The blocks shared it out as follows.
+The added jitter in the table comes from `signoff sim signoff/quad_dll.toml model --corner ss` on this version (model, parameters from block decks on the extracted line and the other blocks' schematics, 3.4 CPU-minutes for the whole bench). The sign-off run before it left the receiver and corrector out and read 1.68, 1.26 and 0.87 ps. The blocks shared it out as follows.
 
 | Block at ss | 600 MHz | 700 MHz | 800 MHz |
 |---|---|---|---|
 | line stages and dummy | 1.30 ps | 0.96 ps | 0.65 ps |
 | their bias | 1.00 ps | 0.74 ps | 0.46 ps |
-| corrector | 0.68 ps | 0.64 ps | 0.60 ps |
+| corrector | 0.91 ps | 0.83 ps | 0.77 ps |
 | pump | 0.29 ps | 0.30 ps | 0.28 ps |
 | buffers | 0.19 ps | 0.19 ps | 0.19 ps |
-| receiver | 0.08 ps | 0.08 ps | 0.08 ps |
-| rms sum | 1.81 ps | 1.41 ps | 1.06 ps |
+| receiver | 0.11 ps | 0.11 ps | 0.11 ps |
+| rms sum | 1.91 ps | 1.51 ps | 1.16 ps |
 
-The line and its bias set the sum at 600 MHz, where the line's starving current is lowest. The corrector's share is taken with the slews of its own loop at 800 MHz at every frequency, so it changes little, and the receiver's is small because the benches' 50 ps source edges are steep. The plots `doc/plots/phase_noise.png` (800 MHz, by block) and `doc/plots/jitter_transfer.png` come from the same record (`build/venv/bin/python benches/model.py plot FOLDER doc/plots`).
+The line and its bias set the sum at 600 MHz, where the line's starving current is lowest. The corrector's share was 0.68 ps at 600 MHz before the receiver and the corrector took their low-threshold devices. Which of those changes raised it was not separated, and the sum at 600 MHz is now within 0.09 ps of the limit. The corrector's share is taken with the slews of its own loop at 800 MHz at every frequency, so it changes little, and the receiver's is small because the benches' 50 ps source edges are steep. The plots `doc/plots/phase_noise.png` (800 MHz, by block) and `doc/plots/jitter_transfer.png` come from the same record (`build/venv/bin/python benches/model.py plot FOLDER doc/plots`).
 
 With 15 ps rms of input jitter and W = 46 ps (the W that the model's own flag deck measures at ff; the lock_window bench gives 26 ps there), a logic sample carries a phase flag 3.7% of the time, so L = 12 is the shortest run that jitter alone gives less than once in ten years. The logic's L of 20 meets that, but with the smaller W of the lock_window bench the choice should be made again.
 

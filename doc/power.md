@@ -20,23 +20,23 @@ All figures are at tt, 800 MHz, 40% input duty, monitor idle, on the drawn line'
 
 | Block | Power (mW) |
 |---|---|
-| Receiver (`clock_rx`) | 0.080 |
-| Corrector (`dcc`) | 0.272 |
-| Line, main (`delay_line`) | 1.412 |
-| Line bias (`line_bias`) | 0.498 |
-| Output buffers, four phases with 50 fF each | 1.146 |
-| Reference buffer with its 50 fF | 0.297 |
+| Receiver (`clock_rx`) | 0.092 |
+| Corrector (`dcc`) | 0.269 |
+| Line, main (`delay_line`) | 1.413 |
+| Line bias (`line_bias`) | 0.500 |
+| Output buffers, four phases with 50 fF each | 1.145 |
+| Reference buffer with its 50 fF | 0.300 |
 | Complement tap loads, five | 0.056 |
-| Detector (`pfd`) | 0.346 |
+| Detector (`pfd`) | 0.344 |
 | Pump (`charge_pump`) | 0.353 |
 | Lock window | 0.175 |
 | vctrl window | 0.077 |
 | Divider (`tspc_div4`), with its input buffer | 0.065 |
 | Bias | 0.039 |
 | Monitor, idle | 0.029 |
-| Sum | 4.844 |
+| Sum | 4.856 |
 
-The routed logic draws 0.695 mW in lock on this version (see the logic section below), so the IP comes to about 5.54 mW against the 5 mW that the specification states. The `power_total_mw` goal is still open.
+The receiver's PMOS pair and tail are low-threshold devices, so that the clock passes at ss, 1.71 V and -40 C, and the receiver draws about 0.012 mW more than with the plain devices at half width. The routed logic draws 0.695 mW in lock on this version (see the logic section below), so the IP comes to about 5.55 mW against the 5 mW that the specification states. The `power_total_mw` goal is still open.
 
 In the first round of cuts the sum went from 5.042 to 4.791 mW and the `loop` bench from 5.045 to 4.769 mW. Those runs rang by 10 to 25 ps after lock on the drawn line, and `vctrl` moved by about 10 mV over a ring, which moves the line bias, the detector and the pump by a few percent between runs.
 

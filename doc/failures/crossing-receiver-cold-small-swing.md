@@ -12,4 +12,4 @@ Behind the coupling capacitors the amplifier's inputs rest at about half the sup
 | the same, with the inputs biased at 0.42 of the supply | 66.1%, 65.9% | 48.8 to 54.9% |
 | the same, with the inputs biased at 0.46 of the supply | 65.4%, 60.1% | 49.2 to 54.0% |
 
-The lower input bias lets the PMOS pair conduct and the receiver toggles at `ss_cold`, but its output there stays high for about two thirds of the cycle, because the low-threshold NMOS side now pulls down much faster than the PMOS side pulls up. The row allows 44 to 56%. The low-threshold PMOS has a minimum length of 0.35 um, too slow for the PMOS pair at 800 MHz. A receiver that holds the row at `ss_cold` needs a lower stack, for example an NMOS-input stage with a PMOS mirror load ahead of the complementary stage. The receiver is unchanged, and the case stays open with the best figure of 60.1 to 65.4% against 44 to 56%.
+The lower input bias lets the PMOS pair conduct and the receiver toggles at `ss_cold`, but its output there stays high for about two thirds of the cycle, because the low-threshold NMOS side now pulls down much faster than the PMOS side pulls up. The row allows 44 to 56%. The plain PMOS is the weak side there. At ss and -40 C its threshold is close to 1 V (1 uA per um of width at 0.9 V of gate drive, against 16 uA for the plain NMOS), so the NMOS and PMOS thresholds together take the whole 1.71 V. The receiver now has `pfet_01v8_lvt` devices in its PMOS pair and tail (w=2 and w=4 at the kit's 0.35 um minimum length), a 1.5 um output inverter a side and an input offset of about 12 mV, with the NMOS side as before. On the clock_rx bench at `ss_cold` (`signoff sim benches/crossings.toml clock_rx --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc -j 2 --samples 0`, schematic) it gives 57.04% at 0.4 V peak-to-peak and 55.27% at 1.2 V, so the 0.4 V case is still open, 1% outside the row. The corrector takes that offset out, and the corrector bench meets every row at `ss_cold` at 0.4 V as well (doc/crossings.md).
