@@ -1,6 +1,6 @@
 Whole IP from reset to the detector's release, logic in Icarus
 .param freq_mhz=600 duty_in_pct=40 vdd=1.8
-.param band_start=0 cycles=150 steps=50
+.param band_start=0 direct=1 cycles=150 steps=50
 .param period={1e-6/freq_mhz} edge=50p vcm=0.9 vswing=0.2
 .param high_time={period*duty_in_pct/100}
 * Device bypass stays off, as in the loop deck, where it let the corrector's frozen control drift
@@ -24,7 +24,7 @@ cpadp clk_p 0 30f
 cpadn clk_n 0 30f
 
 xdut clk_p clk_n ph0 ph90 ph180 ph270 clk_logic
-+ band3 band2 band1 band0 release dcc_hold pump_hold pump_preset window_clear
++ band3 band2 band1 band0 release dcc_hold dcc_freeze pump_hold pump_preset window_clear
 + early late stall low high
 + mon_meas mon_ring mon_trim c5 c4 c3 c2 c1 c0 mon_clear
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ring_div vdd vdd 0 quad_dll
