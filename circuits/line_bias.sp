@@ -16,6 +16,9 @@
 xnc1 vbp vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnc2 vbp vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnc3 vbp vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum length: at the top of the window its current rises when cold, which lifts band 0 at
+* ss and -40 C, where the thick-oxide units turn on latest
+xnc4 vbp vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * thick oxide: under 3 uA below 0.7 V at every corner, 50 to 60 uA at 1 V
 xnh1 vbp vctrl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnh2 vbp vctrl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

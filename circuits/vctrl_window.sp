@@ -6,18 +6,27 @@
 xnpb pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xppb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* high threshold, a PMOS drop below vdd
-* The thresholds come from device drops rather than a ladder, so they follow the pump's own
-* compliance: its up source runs out of room a PMOS drop below vdd, its dn sink an NMOS drop
-* above vss. Low-threshold devices make each drop about 0.6 V at 10 uA.
-xnth thigh nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* four units: weak inversion, so the drop moves little with corner
-xpth1 thigh thigh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpth2 thigh thigh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpth3 thigh thigh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpth4 thigh thigh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* high threshold, 4/11 of the way from an NMOS drop to vdd
+* A PMOS drop below vdd followed temperature, from 0.93 V at ss and -40 C to 1.33 V at ff, 1.71 V
+* and 125 C. One strongly inverted diode of about 0.9 V, whose drop hardly moves with temperature,
+* now gives 7/11 of the threshold and the supply the rest, so it stays within 1.18 to 1.26 V.
+* 0.69 um wide: at 0.35 um their mismatch put the threshold's sigma at 8.9 mV
+xrht1 vdd thigh_t1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2
+xrht2 thigh_t1 thigh_t2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2
+xrht3 thigh_t2 thigh_t3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2
+xrht4 thigh_t3 thigh_t4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2
+xrht5 thigh_t4 thigh_t5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2
+xrht6 thigh_t5 thigh_t6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2
+xrht7 thigh_t6 thigh vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2
+xrhb1 thigh thigh_b1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2
+xrhb2 thigh_b1 thigh_b2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2
+xrhb3 thigh_b2 thigh_b3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2
+xrhb4 thigh_b3 hdrop vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2
+* W/L of 0.2 at about 5 uA: strong inversion, where the drop is nearly flat in temperature
+xnhd hdrop hdrop vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * low threshold, an NMOS drop above vss
+* The pump's dn sink runs out of room about an NMOS drop above vss, and this drop follows it.
 xptl tlow pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * four long units: mismatch, and about 0.6 V at 10 uA
 xntl1 tlow tlow vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -79,4 +88,5 @@ cw12 htail_x vss 0.5f
 cw13 hgain_x vss 0.5f
 cw14 ltail_x vss 0.5f
 cw15 lgain_x vss 0.5f
+cw16 hdrop vss 0.5f
 .ends

@@ -560,3 +560,9 @@ pending with its item in ``signoff/pending``.
      - The plot takes the direct run's waveforms, and the target fails only
        on a missed row or a missing plot.
      - ``tests/test_plot_loop.py``; ``make loop`` in a fresh clone
+   * - RV-29
+     - At ss, 1.71 V and -40 C the drawn line's bands ended at 567 MHz.
+     - serious
+     - The window's high threshold is a supply share over a flat NMOS drop,
+       and the bias gained a minimum-length unit.
+     - ``band_*_ss_cold`` rows in ``benches/crossings.toml``

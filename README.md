@@ -20,7 +20,7 @@ The circuits are hand-written SPICE subcircuits in `circuits/`, one block a file
 
 ## Results
 
-The loop, model, flow and pump figures below come from `.ci/run` of this version in a fresh clone (`signoff run signoff/quad_dll.toml`, one job a core), and the replica figures from runs named in the table. The delay line is its extracted layout in every bench, and every other block its schematic with estimated wire loads. The `loop` bench runs the whole IP on transistors with the logic in Icarus, at 100 steps a cycle, and the `model` rows come from the phase-domain model with its parameters measured by block decks at the same corner. Random jitter is an estimate from `.noise` analyses combined in the model. The limits are the specification's.
+The loop, flow and pump figures below come from `.ci/run` of the version before the line bias and window were mended for ss at -40 C, in a fresh clone (`signoff run signoff/quad_dll.toml`, one job a core). The band set and model rows come from `signoff sim` of this version (`bands` of `signoff/delay_line.toml` and `model` at each corner), and the replica figures from runs named in the table. The delay line is its extracted layout in every bench, and every other block its schematic with estimated wire loads. The `loop` bench runs the whole IP on transistors with the logic in Icarus, at 100 steps a cycle, and the `model` rows come from the phase-domain model with its parameters measured by block decks at the same corner. Random jitter is an estimate from `.noise` analyses combined in the model. The limits are the specification's.
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -36,19 +36,19 @@ The loop, model, flow and pump figures below come from `.ci/run` of this version
 | Trim step d2 - d1 at code 32 (`replica`, this version) | 22.1 ps (met) | 19.6 ps (met) | 19.7 ps (met) | own rows, 17 to 23 ps |
 | Largest and smallest centring step (`replica`, this version) | 2.04 and 1.71 ps (met) | 1.54 and 1.45 ps (met) | 1.85 and 1.50 ps (met) | own rows, 2.3 ps, 125% and 50% of the mean |
 | Ring's trim step against the path's (`replica`, this version) | -0.54% (met) | +0.20% (met) | +0.52% (met) | own rows, 2% |
-| Band set between the window thresholds (`bands`) | 262 to 1214 MHz, overlap 87% | 211 to 937 MHz, overlap 78% | 341 to 1652 MHz, overlap 93% | 570 to 840 MHz, 20% |
-| Loop bandwidth at 600, 700, 800 MHz (model) | 29.2, 25.6, 39.1 MHz (met) | 22.9, 24.3, 20.9 MHz (met) | 23.5, 25.3, 25.7 MHz (met) | 15 to 50 MHz |
-| Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.191, 0.151, 0.185 | 0.154, 0.143, 0.116 | 0.169, 0.154, 0.140 | |
-| Overshoot after a release at 600, 700, 800 MHz (model) | 1.3, 0.1, 2.4% | 0.3, 0.1, 0% | 0, 0, 0% | own aim 5% |
-| Cold start to lock at 600, 700, 800 MHz (model) | 0.39, 0.15, 0.13 us | 0.17, 0.15, 0.11 us | 0.83, 0.34, 0.13 us | 20 us |
-| Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, every block from the pads to the phases (model) | | 1.81, 1.41, 1.06 ps (met) | | 2 ps at ss |
+| Band set between the window thresholds (`bands`, drawn line, this version's bias and window) | 262 to 1273 MHz, overlap 89% (met) | 211 to 972 MHz, overlap 80% (met) | 341 to 1696 MHz, overlap 93% (met) | 570 to 840 MHz, 20% |
+| Loop bandwidth at 600, 700, 800 MHz (model) | 30.7, 33.9, 43.1 MHz (met) | 23.4, 27.4, 26.4 MHz (met) | 24.0, 25.3, 26.7 MHz (met) | 15 to 50 MHz |
+| Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.198, 0.186, 0.200 | 0.157, 0.156, 0.138 | 0.172, 0.155, 0.144 | |
+| Overshoot after a release at 600, 700, 800 MHz (model) | 1.4, 1.8, 3.5% | 0.3, 0.5, 0% | 0, 0, 0% | own aim 5% |
+| Cold start to lock at 600, 700, 800 MHz (model) | 0.40, 0.15, 0.12 us | 0.15, 0.13, 0.12 us | 0.84, 0.35, 0.14 us | 20 us |
+| Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, every block from the pads to the phases (model) | | 1.82, 1.42, 1.07 ps (met) | | 2 ps at ss |
 | Model against transistors after a 30 degree step (`model_check`) | 3.97% (met) | 9.53% (met) | 3.22% (met) | 20% |
 | Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.136 ns, +0.058 ns (met) | | | 0 ns |
 | Routing violations and power of the routed logic in lock (`flow`) | 0, 0.695 mW (met) | | | 0, 5 mW |
 
-The loop locks at every corner and frequency within 36 cycles, every row of the model is met at every corner, and at tt and ff every loop row is met at 800 and 600 MHz on the drawn line. What keeps the ss rows with 40% input and at 600 MHz open (10.7 to 12.0 ps) is the corrector's step when it is let go at lock, from the point of its control's ripple that the freeze holds. That ripple is the threshold adjuster's kick through the control device, not the integrator's ramp, so a filter of the sensed tap cannot remove it, and a corrector ten times slower in lock met the hold error at ss but left the outputs' duty at 47 to 48% (`doc/failures/clock-dcc-input-filter.md`, `doc/failures/loop-corrector-freeze-duty.md`). At ff the lock window's delay resistors had started the loop and phase-step decks from a second, nonphysical DC solution, which the window's node sets and initial conditions now exclude, and every deck's start is checked against the rails (`doc/failures/window-resistor-operating-point.md`). The sequencer holds the window clear for one more logic cycle after the release, so lock at ss from -30 degrees takes 36 cycles instead of 48 (`doc/failures/logic-lock-time-slow-corner.md`). The pump's net charge at the minimum pulse and the total power with the logic (about 5.54 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
+The loop locks at every corner and frequency within 36 cycles, every row of the model is met at every corner, and at tt and ff every loop row is met at 800 and 600 MHz on the drawn line. What keeps the ss rows with 40% input and at 600 MHz open (10.7 to 12.0 ps) is the corrector's step when it is let go at lock, from the point of its control's ripple that the freeze holds. That ripple is the threshold adjuster's kick through the control device, not the integrator's ramp, so a filter of the sensed tap cannot remove it, and a corrector ten times slower in lock met the hold error at ss but left the outputs' duty at 47 to 48% (`doc/failures/clock-dcc-input-filter.md`, `doc/failures/loop-corrector-freeze-duty.md`). At ff the lock window's delay resistors had started the loop and phase-step decks from a second, nonphysical DC solution, which the window's node sets and initial conditions now exclude, and every deck's start is checked against the rails (`doc/failures/window-resistor-operating-point.md`). The sequencer holds the window clear for one more logic cycle after the release, so lock at ss from -30 degrees takes 36 cycles instead of 48 (`doc/failures/logic-lock-time-slow-corner.md`). The pump's net charge at the minimum pulse and the total power with the logic (about 5.53 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
 
-Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reaches 937 MHz at ss. It did so again in this version's `.ci/run` (5.7 CPU-minutes, 3.1 minutes wall with one job a core). The last line of `signoff run signoff/quad_dll.toml` in this version's `.ci/run` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
+Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reached 937 MHz at ss in the last `.ci/run` (5.7 CPU-minutes, 3.1 minutes wall with one job a core). With this version's line bias and window it reaches 971.6 MHz at ss (`signoff sim signoff/delay_line.toml bands --corner tt,ss,ff`, extracted layout). The last line of `signoff run signoff/quad_dll.toml` in this version's `.ci/run` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
@@ -101,21 +101,21 @@ The `power` bench runs the whole IP in lock with each block on a supply of its o
 |---|---|
 | Receiver | 0.080 |
 | Corrector | 0.272 |
-| Line, main | 1.412 |
-| Line bias | 0.498 |
+| Line, main | 1.413 |
+| Line bias | 0.500 |
 | Output buffers, four phases with 50 fF each | 1.146 |
 | Reference buffer with its 50 fF | 0.297 |
 | Complement tap loads | 0.056 |
 | Detector | 0.346 |
-| Pump | 0.353 |
+| Pump | 0.352 |
 | Lock window | 0.175 |
-| vctrl window | 0.077 |
+| vctrl window | 0.067 |
 | Divider, with its input buffer | 0.065 |
 | Bias | 0.039 |
 | Monitor, idle | 0.029 |
-| Sum | 4.844 |
+| Sum | 4.836 |
 
-The routed logic adds 0.695 mW in lock (`signoff sim signoff/quad_dll.toml flow --corner tt` on this version), so the whole IP draws about 5.54 mW against the 5 mW that the specification states for it. Clock gates on the register port's crossings saved about 0.1 mW but were taken out again, because merged with the sequencer's change the routed logic missed setup (`doc/power.md`).
+The routed logic adds 0.695 mW in lock (`signoff sim signoff/quad_dll.toml flow --corner tt` on this version), so the whole IP draws about 5.53 mW against the 5 mW that the specification states for it. Clock gates on the register port's crossings saved about 0.1 mW but were taken out again, because merged with the sequencer's change the routed logic missed setup (`doc/power.md`).
 
 ## Run cost
 

@@ -45,25 +45,27 @@ A dash means that the bench has no row for the figure. A figure that failed to m
 | delay line | line_delay | delay at band 8, 0.9 V, 800 MHz | no edge after p1 | 1420 ps | 1789 ps | 1766 ps | - |
 | delay line | line_delay | delay at band 0, 1.15 V, 840 MHz | 945 ps | 676 ps | 901 ps | 573 ps | - |
 | delay line | line_delay | delay at band 15, 0.65 V, 570 MHz | no edge | 2413 ps | 2778 ps | no edge | - |
-| delay line | bands | `band_low` | 171 MHz | 363 MHz | 335 MHz | 203 MHz | yes |
-| delay line | bands | `band_high` | 831 MHz | 1522 MHz | 1114 MHz | 1865 MHz | no, at `ss_cold` |
-| delay line | bands | `band_overlap` | -18.5% | 74.6% | 47.1% | 78.9% | no, at `ss_cold` |
+| delay line | bands | `band_low` | 166.8 MHz | 352.0 MHz | 332.6 MHz | 202.7 MHz | yes |
+| delay line | bands | `band_high` | 910.2 MHz | 1322.5 MHz | 1015.2 MHz | 1629.8 MHz | yes |
+| delay line | bands | `band_overlap` | 83.4% | 89.6% | 83.8% | 91.2% | yes |
 | pfd | pfd | `pfd_release` | 456 ps | 308 ps | 474 ps | 252 ps | yes |
 | pfd | pfd | `pfd_release_share` | 49.8% | 46.4% | 53.2% | 45.7% | yes |
 | pfd | pfd | `pfd_pulse_min` | 192 ps | dn peaks at 0.62 V | 173 ps | 108 ps | no, at `ff_hot_low` |
-| charge_pump | charge_pump | `pump_net_charge_low`, `_mid`, `_high` | +1.53, -2.30, -6.74% | no pulse from the detector | +3.73, +1.02, -5.52% | +0.32, -0.61, -4.08% | no, as at the sign-off corners and at `ff_hot_low` |
-| charge_pump | charge_pump | `pump_preset`, `pump_preset_settled` | 1.037 V, 0.17 mV | no pulse from the detector | 1.100 V, 0.22 mV | 1.140 V, 0.04 mV | yes, but for `ff_hot_low` |
+| charge_pump | charge_pump | `pump_net_charge_low`, `_mid`, `_high` | +1.54, -0.23, -5.65% | no pulse from the detector | +3.73, +1.02, -5.52% | +0.32, -0.61, -4.08% | no, as at the sign-off corners and at `ff_hot_low` |
+| charge_pump | charge_pump | `pump_preset`, `pump_preset_settled` | 0.862 V, 229 mV | no pulse from the detector | 1.100 V, 0.22 mV | 1.140 V, 0.04 mV | no, at `ss_cold` |
 | lock_window | lock_window | `window_early`, `window_late` | 61.7, 61.4 ps | no detector pulse | no detector pulse | 45.6, 46.1 ps | no, at every crossing |
 | lock_window | lock_window | `window_stall` | not set by 4 ns | no detector pulse | no detector pulse | 4.12 ns | no, at every crossing |
 | vctrl_window | vctrl_window | `window_low` | 0.639 V | 0.521 V | 0.570 V | 0.596 V | no, at `ff_hot_low` |
-| vctrl_window | vctrl_window | `window_high` | 0.926 V | 1.265 V | 1.178 V | 1.267 V | no, at `ss_cold` |
+| vctrl_window | vctrl_window | `window_high` | 1.178 V | 1.199 V | 1.252 V | 1.231 V | yes |
 | tspc_div4 | tspc_div4 | divide ratio and duty at 840 MHz | 4, 52.1% | 4, 51.3% | 4, 51.9% | 4, 51.3% | - |
 | strongarm | strongarm | decisions at -3, -1, +1, +3 ps, and offset | right, +0.05 ps | right, -0.05 ps | right, -0.05 ps | right, -0.05 ps | - |
 | event_counter | counter | count of 700 events, and after a 2 us hold | 700, 700 | 700, 700 | 700, 700 | 700, 700 | - |
 | monitor | monitor_ring | ring frequency at both trim states | 267, 261 MHz | 415, 411 MHz | 308, 305 MHz | 442, 432 MHz | - |
 | monitor | monitor_ring | delta_d | 43.2 ps | 13.5 ps | 17.6 ps | 25.8 ps | - |
 
-The two extra line points ran as `signoff sim benches/crossings.toml line_delay --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc --at band=0 --at vctrl=1.15 --at freq_mhz=840` and the same with `--at band=15 --at vctrl=0.65 --at freq_mhz=570`. They put the band set's ends at the window thresholds that `window_high` and `window_low` allow. The `bands` bench, which is not the line's shortest bench, ran once as well, as `signoff sim benches/crossings.toml bands --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc -j 2` (11.4 CPU-minutes). It searches each band between the window's thresholds moved inward by three times their mismatch bound, and at `ss_cold` that is 0.68 to 0.90 V. Band 0 then reaches only 831 MHz, and bands 0 and 1 leave a gap from 688 to 707 MHz.
+The two extra line points ran as `signoff sim benches/crossings.toml line_delay --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc --at band=0 --at vctrl=1.15 --at freq_mhz=840` and the same with `--at band=15 --at vctrl=0.65 --at freq_mhz=570`, on the schematic line of that version.
+
+The `bands`, `vctrl_window` and `charge_pump` rows at `ss_cold`, and the `bands` and `window_high` rows at every crossing, are from this version, whose window and line bias were mended for `ss_cold` (`crossing-bands-ss-cold.md`). They ran as `signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc --samples 0`, with the drawn line's extraction in every `bands` run (11.2 CPU-minutes for the four). The bench searches each band between the window's thresholds moved inward by three times their mismatch bound, 0.68 to 1.15 V at `ss_cold`. On the version before, whose high threshold fell to 0.93 V there, the drawn line gave only 566.5 MHz at the top of band 0 and 11.7% overlap at `ss_cold`. The rows `band_low_ss_cold`, `band_high_ss_cold` and `band_overlap_ss_cold` of `benches/crossings.toml` now hold the band set there. With `tap_load` four times wider, as a wider first stage of the output buffers would make every tap, band 0 reaches 811.7 MHz at `ss_cold`, which fails 840 MHz, and 871.4 MHz at ss (scratch runs of the bench's script). The pump's preset at `ss_cold` reaches only 0.862 V from 0.5 V and leaves 229 mV between its two starts after 20 ns, as it did before the window and bias changed (0.863 V and 229.5 mV), so it fails there.
 
 ## The operating point at the fast-hot-low crossing
 
@@ -97,7 +99,9 @@ The pump bench itself drives its pumps' preset input to -2 V and two switch cont
 | power bench `total_mw` | stopped at its 20-minute limit | 5.30 mW, lock window 0.168 mW, ph0 0.10 ps from the reference |
 | operating point, largest excursion beyond the rails | 0 V | 0 V |
 
-At `ss_cold` the line passed an edge in band 0 at 0.75 V in this version, so the preset search did not need to move up the range, and it found the asked error at 1.154 V, well above the 0.93 V that the vctrl window's high threshold reaches there. The loop run then failed: after the first stop of the run at 5 ns ngspice started the transient again, which the logic's co-simulation cannot follow ("This VVP simulation has already run and can not be reused"), so the bench reported that the co-simulation lost its ports. The power run at `ss_cold` did not finish within its 20 minutes. Neither miss was traced further. The receiver's missing output at 0.4 V peak-to-peak and the narrow window at this crossing (see below) are open as before.
+At `ss_cold` the line passed an edge in band 0 at 0.75 V in that version, so the preset search did not need to move up the range, and it found the asked error at 1.154 V, well above the 0.93 V that the vctrl window's high threshold then reached there. The loop run then failed: after the first stop of the run at 5 ns ngspice started the transient again, which the logic's co-simulation cannot follow ("This VVP simulation has already run and can not be reused"), so the bench reported that the co-simulation lost its ports. The power run at `ss_cold` did not finish within its 20 minutes. Neither miss was traced further. The receiver's missing output at 0.4 V peak-to-peak is open as before.
+
+On this version band 0 gives 1262 ps at 1.06 V at `ss_cold` (`signoff sim benches/crossings.toml line_delay --corner ss_cold --samples 0 --at band=0 --at vctrl=1.06,1.09 --at freq_mhz=800`, extracted line), so an 800 MHz lock lies near 1.07 V, inside the window's 0.640 to 1.178 V there. The pump's up current stays within 1% of its value from 0.5 to 1.25 V there (scratch DC sweep of `charge_pump` with up held on), so the pump can hold that point. The loop itself was not rerun at `ss_cold`.
 
 At `ff_hot_low` the loop locks in 32 cycles and holds 3.3 ps, and the lock window draws 0.17 mW, against 13.4 mW on the nonphysical start. The IP's analog power there is 5.30 mW. The power rows hold at tt only, where the specification states power, so `signoff sim` reports them as missed at the crossing without their gating anything.
 
@@ -108,13 +112,13 @@ The bias, divider, comparator, counter and the start work at every crossing. The
 - The receiver gives no output at `ss_cold` with 0.4 V peak-to-peak (`crossing-receiver-cold-small-swing.md`). The corrector bench, which takes its clock through the receiver at that swing, then has no clock at `ss_cold`.
 - The detector's dn output carried a runt of 0.62 V at `ff_hot_low`, so the pump bench and the window bench gave no figures there (`crossing-pfd-hot-runt.md`). The runt came from the lock window's nonphysical operating point, and with the window's start fixed the detector meets its rows there (see above).
 - The lock window's W and its stall threshold follow the product of a poly resistor and a MIM capacitor, whose spread is widest when high values meet cold (`crossing-window-passive-spread.md`). In the window bench at `ss_fast_rc` the detector gave no edge in any of the 14 trials, while it gives pulses in the pfd bench at that crossing. The cause was not found.
-- The vctrl window's thresholds move with temperature by more than their range allows (`crossing-vctrl-window-temperature.md`). At `ss_cold` the high threshold of 0.93 V narrows the control range so far that the band set misses 840 MHz and leaves a gap between bands 0 and 1.
+- The vctrl window's low threshold moves with temperature by more than its range allows and misses at `ff_hot_low` (`crossing-vctrl-window-temperature.md`). The high threshold fell to 0.93 V at `ss_cold`, where the drawn line's band set then ended at 566.5 MHz. It is now a share of the supply over a strongly inverted diode and meets its row at every crossing, and the band set reaches 910.2 MHz there (`crossing-bands-ss-cold.md`).
 - The corrector misses its residual, settling and hold rows at `ss_fast_rc` with 40% input (`crossing-dcc-fast-passives.md`).
 - The line passes no edge at band 15 and 0.65 V at `ss_cold` and `ff_slow_rc`, and none at band 8 and 0.9 V at `ss_cold` (`crossing-line-low-control.md`).
 - The monitor's ring runs at 261 to 442 MHz against the planned 290 to 390 MHz (`crossing-monitor-ring-range.md`).
 - The bias current spans 6.55 to 17.09 uA over the crossings, against 9.8 to 10.7 uA at the sign-off corners (`signoff sim benches/crossings.toml bias --corner tt,ss,ff`). The beta multiplier's current follows one over the mobility and the square of the resistor, and at the sign-off corners the slow devices meet the high resistor, so the two offset each other. At the crossings they add. The pump, pfd and window benches and the model's decks take an ideal 10 uA reference, so none of their figures includes that spread. Only the corrector bench runs on the bias block. The bias was not changed here.
 
-No block was mended here, so no crossing row was added to `signoff/quad_dll.toml`. Each miss stands as an open item.
+The window and the line bias were mended for `ss_cold` (`crossing-bands-ss-cold.md`), and the band set there is held by own rows in `benches/crossings.toml`. Every other miss stands as an open item.
 
 ## Run cost
 

@@ -61,12 +61,12 @@ The registers are in `doc/registers.md`.
 | dcc | threshold adjuster on a slowed edge, integrating amplifier holding the average of the detector's reference at half of vdd | hold (mid-scale) and freeze (control held) inputs |
 | delay_line (drawn) | splitter, dummy stage, four stages, tail load | 82.6 x 60.4 um, 284 devices |
 | delay_stage | two starved inverters a side, weak cross-coupled pair, 4-bit MIM band bank on every starved node | starving devices 16 um PMOS and 4 um NMOS at 0.3 um, switching pair 3 um and 1.5 um |
-| line_bias | `vctrl` to a control current (core and thick-oxide NMOS, PMOS, resistor floor), PMOS replica to `vbp` | four units on `vbp`, three on `vbn` |
+| line_bias | `vctrl` to a control current (core NMOS, one unit at minimum length, thick-oxide NMOS, PMOS, resistor floor), PMOS replica to `vbp` | four units on `vbp`, three on `vbn` |
 | out_buffer, tap_load | four-inverter buffer, and its first inverter as a load | |
 | pfd | TSPC detector with a delay in its reset and a TSPC release flip-flop | |
 | charge_pump | current steering with a replica servo, cascoded arrays, dummy node held at `vctrl`, two 0.35 pF MIM loop capacitors | Icp/C about 0.12 V/ns near lock |
 | lock_window | sticky phase and stall flags, phase window timed by a resistor and a MIM capacitor | |
-| vctrl_window | window comparators on thresholds a PMOS drop below vdd and an NMOS drop above ground | |
+| vctrl_window | window comparators, the high threshold 4/11 of the way from a strongly inverted NMOS drop to vdd, the low one an NMOS drop above ground | high threshold 1.18 to 1.26 V over the corners and crossings |
 | tspc_div4 | two TSPC stages behind a two-inverter input buffer | keeps its state-dependent load off ck_in |
 | monitor | multiplexer, dummy and replica line, trim and centring loads on two stages starved from `vbn` and `vbp` with a copy of the line's band bank, matched stages on the reference path, StrongARM comparator, static 10-bit event counter, ring divider | idle in lock, replica input held low |
 
@@ -87,12 +87,12 @@ The figures come from `.ci/run` in a fresh clone of the version before this one 
 | Replica minus main line at centring codes 1 and 63 (`replica`, this version) | -55.3 and +58.7 ps (met) | -44.9 and +48.6 ps (met) | -47.7 and +54.1 ps (met) | own rows, -36 and +36 ps |
 | Trim step d2 - d1 at code 32 (`replica`, this version) | 22.1 ps (met) | 19.6 ps (met) | 19.7 ps (met) | own rows, 17 to 23 ps |
 | Largest centring step (`replica`, this version) | 2.04 ps (met) | 1.54 ps (met) | 1.85 ps (met) | own rows, 2.3 ps |
-| Band set between the window thresholds (`bands`) | 262 to 1214 MHz, overlap 87% | 211 to 937 MHz, overlap 78% | 341 to 1652 MHz, overlap 93% | 570 to 840 MHz, 20% |
-| Loop bandwidth at 600, 700, 800 MHz (model) | 29.2, 25.6, 39.1 MHz (met) | 22.9, 24.3, 20.9 MHz (met) | 23.5, 25.3, 25.7 MHz (met) | 15 to 50 MHz |
-| Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.191, 0.151, 0.185 | 0.154, 0.143, 0.116 | 0.169, 0.154, 0.140 | |
-| Overshoot after a release at 600, 700, 800 MHz (model) | 1.3, 0.1, 2.4% | 0.3, 0.1, 0% | 0, 0, 0% | own aim 5% |
-| Cold start to lock at 600, 700, 800 MHz (model) | 0.39, 0.15, 0.13 us | 0.17, 0.15, 0.11 us | 0.83, 0.34, 0.13 us | 20 us |
-| Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, every block from the pads to the phases (model) | | 1.81, 1.41, 1.06 ps (met) | | 2 ps at ss |
+| Band set between the window thresholds (`bands`, drawn line, this version's bias and window) | 262 to 1273 MHz, overlap 89% (met) | 211 to 972 MHz, overlap 80% (met) | 341 to 1696 MHz, overlap 93% (met) | 570 to 840 MHz, 20% |
+| Loop bandwidth at 600, 700, 800 MHz (model) | 30.7, 33.9, 43.1 MHz (met) | 23.4, 27.4, 26.4 MHz (met) | 24.0, 25.3, 26.7 MHz (met) | 15 to 50 MHz |
+| Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.198, 0.186, 0.200 | 0.157, 0.156, 0.138 | 0.172, 0.155, 0.144 | |
+| Overshoot after a release at 600, 700, 800 MHz (model) | 1.4, 1.8, 3.5% | 0.3, 0.5, 0% | 0, 0, 0% | own aim 5% |
+| Cold start to lock at 600, 700, 800 MHz (model) | 0.40, 0.15, 0.12 us | 0.15, 0.13, 0.12 us | 0.84, 0.35, 0.14 us | 20 us |
+| Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, every block from the pads to the phases (model) | | 1.82, 1.42, 1.07 ps (met) | | 2 ps at ss |
 | Model against transistors after a 30 degree step (`model_check`) | 3.97% (met) | 9.53% (met) | 3.22% (met) | 20% |
 | Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.136 ns, +0.058 ns (met) | | | 0 ns |
 | Routing violations and power of the routed logic in lock (`flow`) | 0, 0.695 mW (met) | | | 0, 5 mW |
@@ -101,10 +101,10 @@ Not met yet, each with its best figure in `signoff/pending`:
 
 - At ss with 40% input the loop holds 11.13 and 11.92 ps against 10 ps, 11.99 ps after the band search, and 10.71 and 10.88 ps at 600 MHz (`.ci/run` of this version). The duty-cycle corrector, frozen from the release until lock, steps ck_in's rising edge when it is let go at lock, because a freeze holds its control wherever the adjuster's kick leaves it.
 - The pump's net charge at the minimum pulse is -3.3 to +3.6% at 0.6 V and -4.1 to -4.9% at 1.2 V, against 2%.
-- The whole IP draws about 5.54 mW with the routed logic against 5 mW.
+- The whole IP draws about 5.53 mW with the routed logic against 5 mW.
 - The monitor bench runs through `make monitor`, not in CI, because its eleven runs would take CI past its time. On this version's starved front end it has not yet been run whole. The last full run, at tt and 10 ps on plain edge stages with the six-bit code, read -4.1%.
 
-The added random jitter of 1.06 to 1.81 ps at ss is an estimate from `.noise` analyses of every block from the pads to the phases, combined in the model. No random jitter is given from a transient.
+The added random jitter of 1.07 to 1.82 ps at ss is an estimate from `.noise` analyses of every block from the pads to the phases, combined in the model. No random jitter is given from a transient.
 
 The event counter holds a count of 700 through a 2 us pause at ff and 125 C (`counter_hold_hot`), and the held `vctrl` drifts by less than 0.2 ps of delay over a monitor measurement at every corner and at ff and 125 C (`pump_hold_drift`).
 

@@ -22,21 +22,21 @@ All figures are at tt, 800 MHz, 40% input duty, monitor idle, on the drawn line'
 |---|---|
 | Receiver (`clock_rx`) | 0.080 |
 | Corrector (`dcc`) | 0.272 |
-| Line, main (`delay_line`) | 1.412 |
-| Line bias (`line_bias`) | 0.498 |
+| Line, main (`delay_line`) | 1.413 |
+| Line bias (`line_bias`) | 0.500 |
 | Output buffers, four phases with 50 fF each | 1.146 |
 | Reference buffer with its 50 fF | 0.297 |
 | Complement tap loads, five | 0.056 |
 | Detector (`pfd`) | 0.346 |
-| Pump (`charge_pump`) | 0.353 |
+| Pump (`charge_pump`) | 0.352 |
 | Lock window | 0.175 |
-| vctrl window | 0.077 |
+| vctrl window | 0.067 |
 | Divider (`tspc_div4`), with its input buffer | 0.065 |
 | Bias | 0.039 |
 | Monitor, idle | 0.029 |
-| Sum | 4.844 |
+| Sum | 4.836 |
 
-The routed logic draws 0.695 mW in lock on this version (see the logic section below), so the IP comes to about 5.54 mW against the 5 mW that the specification states. The `power_total_mw` goal is still open.
+The routed logic draws 0.695 mW in lock on this version (see the logic section below), so the IP comes to about 5.53 mW against the 5 mW that the specification states. The `power_total_mw` goal is still open.
 
 In the first round of cuts the sum went from 5.042 to 4.791 mW and the `loop` bench from 5.045 to 4.769 mW. Those runs rang by 10 to 25 ps after lock on the drawn line, and `vctrl` moved by about 10 mV over a ring, which moves the line bias, the detector and the pump by a few percent between runs.
 
@@ -56,7 +56,7 @@ In that round the lock window, the detector, the pump, the corrector and the lin
 
 ## Line bias
 
-The line bias was left at 0.498 mW. Its two branches carry about 160 and 120 uA at the tt lock point, and each branch's current sets the pole of its node against the gate load of both lines. A bias at half the current, with half the replica units and half the control devices, would keep `vbp` and `vbn` at their levels but halve both poles, and the `vbp` pole at about 95 MHz is already the lag that the loop's overshoot rows are held against (the failure notes "Smaller loop capacitor rings against the line bias" and "Half the vbn branch lags the loop"). The vbn branch at two units was tried before and lagged by 36 degrees at 30 MHz. The control devices are three, four and four units, so a three-quarter bias is not a whole number of units either.
+The line bias was left at 0.500 mW. Its two branches carry about 160 and 120 uA at the tt lock point, and each branch's current sets the pole of its node against the gate load of both lines. A bias at half the current, with half the replica units and half the control devices, would keep `vbp` and `vbn` at their levels but halve both poles, and the `vbp` pole at about 95 MHz is already the lag that the loop's overshoot rows are held against (the failure notes "Smaller loop capacitor rings against the line bias" and "Half the vbn branch lags the loop"). The vbn branch at two units was tried before and lagged by 36 degrees at 30 MHz. The control devices are three, four and four units, so a three-quarter bias is not a whole number of units either.
 
 ## Logic in lock
 
