@@ -566,3 +566,9 @@ pending with its item in ``signoff/pending``.
      - Low-threshold PMOS in the receiver's pair and tail and in the
        corrector's slowed edge, freeze switch and hold source.
      - ``dcc_every_edge`` in ``benches/crossings.toml``; ``doc/crossings.md``
+   * - RV-30
+     - At ss, 1.71 V and -40 C the drawn line's bands ended at 567 MHz.
+     - serious
+     - The window's high threshold is a supply share over a flat NMOS drop,
+       and the bias gained a minimum-length unit.
+     - ``band_*_ss_cold`` rows in ``benches/crossings.toml``

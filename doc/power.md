@@ -30,7 +30,7 @@ All figures are at tt, 800 MHz, 40% input duty, monitor idle, on the drawn line'
 | Detector (`pfd`) | 0.344 |
 | Pump (`charge_pump`) | 0.353 |
 | Lock window | 0.175 |
-| vctrl window | 0.077 |
+| vctrl window | 0.067 |
 | Divider (`tspc_div4`), with its input buffer | 0.065 |
 | Bias | 0.039 |
 | Monitor, idle | 0.029 |
@@ -56,7 +56,7 @@ In that round the lock window, the detector, the pump, the corrector and the lin
 
 ## Line bias
 
-The line bias was left at 0.498 mW. Its two branches carry about 160 and 120 uA at the tt lock point, and each branch's current sets the pole of its node against the gate load of both lines. A bias at half the current, with half the replica units and half the control devices, would keep `vbp` and `vbn` at their levels but halve both poles, and the `vbp` pole at about 95 MHz is already the lag that the loop's overshoot rows are held against (the failure notes "Smaller loop capacitor rings against the line bias" and "Half the vbn branch lags the loop"). The vbn branch at two units was tried before and lagged by 36 degrees at 30 MHz. The control devices are three, four and four units, so a three-quarter bias is not a whole number of units either.
+The line bias was left at 0.500 mW. Its two branches carry about 160 and 120 uA at the tt lock point, and each branch's current sets the pole of its node against the gate load of both lines. A bias at half the current, with half the replica units and half the control devices, would keep `vbp` and `vbn` at their levels but halve both poles, and the `vbp` pole at about 95 MHz is already the lag that the loop's overshoot rows are held against (the failure notes "Smaller loop capacitor rings against the line bias" and "Half the vbn branch lags the loop"). The vbn branch at two units was tried before and lagged by 36 degrees at 30 MHz. The control devices are three, four and four units, so a three-quarter bias is not a whole number of units either.
 
 ## Logic in lock
 
