@@ -1,5 +1,5 @@
-Main delay line under mismatch, band and control voltage searched to one period at 800 MHz
-.param freq_mhz=800 vmid=0.9 vtop=1.3 steps=50
+Output phases under mismatch, band and control voltage searched to the detector's lock at 800 MHz
+.param freq_mhz=800 vmid=0.9 vtop=1.3 steps=50 lock_tolerance=1p
 .param period={1e-6/freq_mhz}
 .option klu method=trap
 
@@ -26,16 +26,19 @@ xd2n ck_in ckb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 xbias vctrl vbn vbp vdd_line 0 line_bias
 xline ck_in t0 t0_n p1 n1 p2 n2 p3 n3 p4 n4 vbn vbp b3 b2 b1 b0 vdd_line 0 delay_line
 
-* tap loads
-* Every tap sees one buffer input, as at the top level. tap_load is that input stage, so the
-* buffers' later stages and their 50 fF loads are left out to save run time.
-xl_t0 t0 vdd_buf 0 tap_load
-xl_p1 p1 vdd_buf 0 tap_load
-xl_p2 p2 vdd_buf 0 tap_load
-xl_p3 p3 vdd_buf 0 tap_load
-xl_p4 p4 vdd_buf 0 tap_load
-xl_n4 n4 vdd_buf 0 tap_load
+* output and reference buffers with their loads, complement taps loaded as at the top level
+xb0 p4 ph0 vdd_buf 0 out_buffer
+xb90 p1 ph90 vdd_buf 0 out_buffer
+xb180 p2 ph180 vdd_buf 0 out_buffer
+xb270 p3 ph270 vdd_buf 0 out_buffer
+xbref t0 ref_buf vdd_buf 0 out_buffer
+cl0 ph0 0 50f
+cl90 ph90 0 50f
+cl180 ph180 0 50f
+cl270 ph270 0 50f
+clref ref_buf 0 50f
 xl_t0n t0_n vdd_buf 0 tap_load
+xl_n4 n4 vdd_buf 0 tap_load
 xl_n1 n1 vdd_buf 0 tap_load
 xl_n2 n2 vdd_buf 0 tap_load
 xl_n3 n3 vdd_buf 0 tap_load
@@ -48,6 +51,7 @@ xl_n3 n3 vdd_buf 0 tap_load
 .csparam tstep={period/steps}
 .csparam vmid={vmid}
 .csparam vtop={vtop}
+.csparam lock_tolerance={lock_tolerance}
 
 .control
 set num_threads=1
@@ -60,8 +64,8 @@ set num_threads=1
 * chooses it. Codes 0 and 1 give the step of one code, which guesses the answer, and the
 * search then closes in on it from both sides. The chosen band reaches one period at vmid,
 * so its lock lies between vmid and vtop, and the secant is clamped there.
-* Band points settle 4 cycles, which is within 1 ps of the delay. Lock points settle 5,
-* within 0.1 ps of longer runs.
+* Band points settle 4 cycles, which is within 1 ps of the delay. Lock points settle 5. On one
+* sample at tt, 8 cycles moved no output spacing by more than 0.16 degree.
 set state = 0
 set code = 0
 set low = -1
@@ -91,16 +95,17 @@ repeat 24
       let tstop = settle + 1.05*period
       tran $&tstep $&tstop 0 $&tstep
 
-      * four stages from t0 to p4, each under one period
-      meas tran t0_rise when v(t0)=$&half rise=1 td=$&settle
-      meas tran p1_rise when v(p1)=$&half rise=1 td=$&settle
-      meas tran p2_rise when v(p2)=$&half rise=1 td=$&settle
-      meas tran p3_rise when v(p3)=$&half rise=1 td=$&settle
-      meas tran p4_rise when v(p4)=$&half rise=1 td=$&settle
-      let stage1 = p1_rise - t0_rise
-      let stage2 = p2_rise - p1_rise
-      let stage3 = p3_rise - p2_rise
-      let stage4 = p4_rise - p3_rise
+      * The detector holds ref_buf to ph0 at one period, so the delay is the sum of the four
+      * spacings from ref_buf through ph90, ph180 and ph270 to ph0, each under one period.
+      meas tran ref_rise when v(ref_buf)=$&half rise=1 td=$&settle
+      meas tran ph90_rise when v(ph90)=$&half rise=1 td=$&settle
+      meas tran ph180_rise when v(ph180)=$&half rise=1 td=$&settle
+      meas tran ph270_rise when v(ph270)=$&half rise=1 td=$&settle
+      meas tran ph0_rise when v(ph0)=$&half rise=1 td=$&settle
+      let stage1 = ph90_rise - ref_rise
+      let stage2 = ph180_rise - ph90_rise
+      let stage3 = ph270_rise - ph180_rise
+      let stage4 = ph0_rise - ph270_rise
       if stage1 < 0
         let stage1 = stage1 + period
       end
@@ -158,16 +163,22 @@ repeat 24
           set code = "$&next"
         end
       else
-        if abs(delay - period) < 1e-12
+        if abs(delay - period) < lock_tolerance
           echo "band = $&code"
           echo "vctrl = $&vnow"
           let delay_ps = delay*1e12
           echo "delay_ps = $&delay_ps"
-          echo "edge t0 $&t0_rise"
-          echo "edge p1 $&p1_rise"
-          echo "edge p2 $&p2_rise"
-          echo "edge p3 $&p3_rise"
-          echo "edge p4 $&p4_rise"
+          * edges in ps after the settling time, which keeps their printed digits
+          let edge = (ref_rise - settle)*1e12
+          echo "edge ref_buf $&edge"
+          let edge = (ph0_rise - settle)*1e12
+          echo "edge ph0 $&edge"
+          let edge = (ph90_rise - settle)*1e12
+          echo "edge ph90 $&edge"
+          let edge = (ph180_rise - settle)*1e12
+          echo "edge ph180 $&edge"
+          let edge = (ph270_rise - settle)*1e12
+          echo "edge ph270 $&edge"
           set state = 3
         else
           set v0 = "$v1"
@@ -190,7 +201,7 @@ repeat 24
   end
 end
 if $state < 3
-  echo "note: search ended in state $state without reaching one period within 1 ps"
+  echo "note: search ended in state $state without reaching one period"
 end
 .endc
 .end

@@ -20,7 +20,7 @@ The circuits are hand-written SPICE subcircuits in `circuits/`, one block a file
 
 ## Results
 
-The loop, model, flow and pump figures below come from `.ci/run` of this version in a fresh clone (`signoff run signoff/quad_dll.toml`, one job a core), and the replica figures from runs named in the table. The delay line is its extracted layout in every bench, and every other block its schematic with estimated wire loads. The `loop` bench runs the whole IP on transistors with the logic in Icarus, at 100 steps a cycle, and the `model` rows come from the phase-domain model with its parameters measured by block decks at the same corner. Random jitter is an estimate from `.noise` analyses combined in the model. The limits are the specification's.
+The loop, model, flow and pump figures below come from `.ci/run` of this version in a fresh clone (`signoff run signoff/quad_dll.toml`, one job a core), and the replica and mismatch figures from runs named in the table and below it. The delay line is its extracted layout in every bench, and every other block its schematic with estimated wire loads. The `loop` bench runs the whole IP on transistors with the logic in Icarus, at 100 steps a cycle, and the `model` rows come from the phase-domain model with its parameters measured by block decks at the same corner. Random jitter is an estimate from `.noise` analyses combined in the model. The limits are the specification's.
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ The loop, model, flow and pump figures below come from `.ci/run` of this version
 | Output duty, 40 to 60% input (loop) | 49.2 to 49.9% (met) | 48.8 to 49.6% (met) | 49.1 to 50.3% (met) | 48 to 52% |
 | Supply power in lock, monitor idle (loop) | 4.84 mW (met) | | | 5 mW at tt |
 | Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 1.96 ps (met) | locked, 11.99 ps | locked, 2.20 ps (met) | own rows, 10 ps |
-| Quadrature error under mismatch, mean plus 3 sigma of 30 samples (`phases`) | 3.50 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
+| Quadrature error at the outputs under mismatch, mean plus 3 sigma of 30 samples (`phases`, this version) | 9.49 degrees | not run, the mismatch rows run at tt | not run | 5 degrees |
 | Replica minus main line at centring codes 1 and 63 (`replica`, this version) | -55.3 and +58.7 ps (met) | -44.9 and +48.6 ps (met) | -47.7 and +54.1 ps (met) | own rows, -36 and +36 ps |
 | Trim step d2 - d1 at code 32 (`replica`, this version) | 22.1 ps (met) | 19.6 ps (met) | 19.7 ps (met) | own rows, 17 to 23 ps |
 | Largest and smallest centring step (`replica`, this version) | 2.04 and 1.71 ps (met) | 1.54 and 1.45 ps (met) | 1.85 and 1.50 ps (met) | own rows, 2.3 ps, 125% and 50% of the mean |
@@ -46,7 +46,7 @@ The loop, model, flow and pump figures below come from `.ci/run` of this version
 | Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.136 ns, +0.058 ns (met) | | | 0 ns |
 | Routing violations and power of the routed logic in lock (`flow`) | 0, 0.695 mW (met) | | | 0, 5 mW |
 
-The loop locks at every corner and frequency within 36 cycles, every row of the model is met at every corner, and at tt and ff every loop row is met at 800 and 600 MHz on the drawn line. What keeps the ss rows with 40% input and at 600 MHz open (10.7 to 12.0 ps) is the corrector's step when it is let go at lock, from the point of its control's ripple that the freeze holds. That ripple is the threshold adjuster's kick through the control device, not the integrator's ramp, so a filter of the sensed tap cannot remove it, and a corrector ten times slower in lock met the hold error at ss but left the outputs' duty at 47 to 48% (`doc/failures/clock-dcc-input-filter.md`, `doc/failures/loop-corrector-freeze-duty.md`). At ff the lock window's delay resistors had started the loop and phase-step decks from a second, nonphysical DC solution, which the window's node sets and initial conditions now exclude, and every deck's start is checked against the rails (`doc/failures/window-resistor-operating-point.md`). The sequencer holds the window clear for one more logic cycle after the release, so lock at ss from -30 degrees takes 36 cycles instead of 48 (`doc/failures/logic-lock-time-slow-corner.md`). The pump's net charge at the minimum pulse and the total power with the logic (about 5.54 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
+The loop locks at every corner and frequency within 36 cycles, every row of the model is met at every corner, and at tt and ff every loop row is met at 800 and 600 MHz on the drawn line. What keeps the ss rows with 40% input and at 600 MHz open (10.7 to 12.0 ps) is the corrector's step when it is let go at lock, from the point of its control's ripple that the freeze holds. That ripple is the threshold adjuster's kick through the control device, not the integrator's ramp, so a filter of the sensed tap cannot remove it, and a corrector ten times slower in lock met the hold error at ss but left the outputs' duty at 47 to 48% (`doc/failures/clock-dcc-input-filter.md`, `doc/failures/loop-corrector-freeze-duty.md`). At ff the lock window's delay resistors had started the loop and phase-step decks from a second, nonphysical DC solution, which the window's node sets and initial conditions now exclude, and every deck's start is checked against the rails (`doc/failures/window-resistor-operating-point.md`). The sequencer holds the window clear for one more logic cycle after the release, so lock at ss from -30 degrees takes 36 cycles instead of 48 (`doc/failures/logic-lock-time-slow-corner.md`). Under mismatch the output phases miss their 5 degree row at 9.49 degrees at tt (`signoff sim signoff/quad_dll.toml phases --corner tt`), because each output buffer's delay varies by 6 to 8 ps rms from its minimum first stage on the line's slow tap edge, while the line's taps alone read 3.46 degrees on the same samples (`doc/failures/phases-buffers-left-out.md`). The pump's net charge at the minimum pulse and the total power with the logic (about 5.54 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
 
 Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reaches 937 MHz at ss. It did so again in this version's `.ci/run` (5.7 CPU-minutes, 3.1 minutes wall with one job a core). The last line of `signoff run signoff/quad_dll.toml` in this version's `.ci/run` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
 

@@ -72,7 +72,7 @@ The registers are in `doc/registers.md`.
 
 ## Results
 
-The figures come from `.ci/run` in a fresh clone of the version before this one (`signoff run signoff/quad_dll.toml`, and `signoff run signoff/delay_line.toml` for the drawn line alone), except the rows marked this version, which come from the `replica` and `flow` benches of this version (README). The delay line is its extracted layout, every other block its schematic with estimated wire loads, and the `model` rows come from the phase-domain model with its parameters measured at the same corner. The slow corner is ss, 1.71 V, 125 C with high resistance and capacitance, and the fast corner ff, 1.89 V, -40 C with low. The `loop` bench runs the whole IP on transistors with the logic in Icarus at 800 MHz (input duty 40 and 60%, each started -30 and +30 degrees off) and at 600 MHz (50% duty).
+The figures come from `.ci/run` in a fresh clone of the version before this one (`signoff run signoff/quad_dll.toml`, and `signoff run signoff/delay_line.toml` for the drawn line alone), except the rows marked this version, which come from the `replica`, `flow` and `phases` benches of this version (README). The delay line is its extracted layout, every other block its schematic with estimated wire loads, and the `model` rows come from the phase-domain model with its parameters measured at the same corner. The slow corner is ss, 1.71 V, 125 C with high resistance and capacitance, and the fast corner ff, 1.89 V, -40 C with low. The `loop` bench runs the whole IP on transistors with the logic in Icarus at 800 MHz (input duty 40 and 60%, each started -30 and +30 degrees off) and at 600 MHz (50% duty).
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ The figures come from `.ci/run` in a fresh clone of the version before this one 
 | Output duty, 40 to 60% input (loop) | 49.2 to 49.9% (met) | 48.8 to 49.6% (met) | 49.1 to 50.3% (met) | 48 to 52% |
 | Supply power in lock, monitor idle (loop) | 4.84 mW (met) | | | 5 mW at tt |
 | Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 1.96 ps (met) | locked, 11.99 ps | locked, 2.20 ps (met) | own rows, 10 ps |
-| Quadrature error under mismatch, mean plus 3 sigma of 30 samples (`phases`) | 3.50 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
+| Quadrature error at the outputs under mismatch, mean plus 3 sigma of 30 samples (`phases`, this version) | 9.49 degrees | not run, the mismatch rows run at tt | not run | 5 degrees |
 | Replica minus main line at centring codes 1 and 63 (`replica`, this version) | -55.3 and +58.7 ps (met) | -44.9 and +48.6 ps (met) | -47.7 and +54.1 ps (met) | own rows, -36 and +36 ps |
 | Trim step d2 - d1 at code 32 (`replica`, this version) | 22.1 ps (met) | 19.6 ps (met) | 19.7 ps (met) | own rows, 17 to 23 ps |
 | Largest centring step (`replica`, this version) | 2.04 ps (met) | 1.54 ps (met) | 1.85 ps (met) | own rows, 2.3 ps |
@@ -100,6 +100,7 @@ The figures come from `.ci/run` in a fresh clone of the version before this one 
 Not met yet, each with its best figure in `signoff/pending`:
 
 - At ss with 40% input the loop holds 11.13 and 11.92 ps against 10 ps, 11.99 ps after the band search, and 10.71 and 10.88 ps at 600 MHz (`.ci/run` of this version). The duty-cycle corrector, frozen from the release until lock, steps ck_in's rising edge when it is let go at lock, because a freeze holds its control wherever the adjuster's kick leaves it.
+- Under mismatch the output phases' quadrature error is 9.49 degrees (mean plus 3 sigma of 30 samples at tt, `signoff sim signoff/quad_dll.toml phases --corner tt` on this version) against 5 degrees. Each output buffer's first stage is a minimum inverter driven by the line's slow tap edge, so its threshold mismatch gives 6 to 8 ps rms of delay a buffer.
 - The pump's net charge at the minimum pulse is -3.3 to +3.6% at 0.6 V and -4.1 to -4.9% at 1.2 V, against 2%.
 - The whole IP draws about 5.54 mW with the routed logic against 5 mW.
 - The monitor bench runs through `make monitor`, not in CI, because its eleven runs would take CI past its time. On this version's starved front end it has not yet been run whole. The last full run, at tt and 10 ps on plain edge stages with the six-bit code, read -4.1%.

@@ -4,6 +4,6 @@ The `phases` bench runs once per corner and mismatch sample, 90 runs in all, and
 
 Reading the netlist with mismatch takes about 7 s of that, before any analysis. That is 10.5 CPU-minutes for 90 runs, nearly the whole budget. A run then takes 5 to 7 transients: codes 0 and 1 give the step of one band code, a guess and its neighbour close the band, and two or three secant steps bring the delay within 1 ps of one period.
 
-We cut what we could without moving the figure. The taps are loaded by `tap_load`, the input stage of the output buffer, rather than whole buffers with 50 fF. The time step is a fiftieth of a period, which moves the stage delays relative to each other by about 0.2 ps against a two-hundredth. Band points settle 4 cycles and lock points 5. On one sample at tt, against an 8-cycle settle at the same step, the first stage was 3.7 ps short after 3 cycles, 0.8 ps after 4 and 0.05 ps after 5.
+We cut what we could without moving the figure. The time step is a fiftieth of a period, which moves the stage delays relative to each other by about 0.2 ps against a two-hundredth. Band points settle 4 cycles and lock points 5. On one sample at tt, against an 8-cycle settle at the same step, the first stage was 3.7 ps short after 3 cycles, 0.8 ps after 4 and 0.05 ps after 5. Loading the taps with `tap_load` alone, rather than whole buffers with 50 fF, was tried too, and it hid the buffers' own mismatch (`phases-buffers-left-out.md`). With the buffers the 30 runs at tt took 4.6 CPU-minutes on a quiet machine, 6 to 11 s each.
 
 The bench stays over its budget. Fewer points would need a band guess that depends on the band plan, and a shorter settle moves the figure.
