@@ -36,7 +36,7 @@ xti_n trim_n trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 * delayed edge stages
 * first inverter as the first out_buffer stage, so the replica output is loaded as the main line's p4
 xd0_p del_0 rep_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd0_n del_0 rep_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd0_n del_0 rep_out vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
 * 3.8 times a line stage's inverter, for the unit step below, with the same lengths so that it tracks
 xda_sp h_da vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60.8 l=0.3 ad=17.632 as=17.632 pd=122.18 ps=122.18
 xda_p del_a del_0 h_da vdd sky130_fd_pr__pfet_01v8 w=11.4 l=0.15 ad=3.306 as=3.306 pd=23.38 ps=23.38
@@ -63,7 +63,7 @@ xdd_n del_d del_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174
 * reference edge stages
 * ref_a is held as the high trim state and ref_b as the low one, so the reference lies between them
 xr0_p ref_0 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr0_n ref_0 r0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xr0_n ref_0 r0 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xra_sp h_ra vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60.8 l=0.3 ad=17.632 as=17.632 pd=122.18 ps=122.18
 xra_p ref_a ref_0 h_ra vdd sky130_fd_pr__pfet_01v8 w=11.4 l=0.15 ad=3.306 as=3.306 pd=23.38 ps=23.38
 xra_n ref_a ref_0 t_ra vss sky130_fd_pr__nfet_01v8 w=5.7 l=0.15 ad=1.653 as=1.653 pd=11.98 ps=11.98

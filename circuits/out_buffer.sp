@@ -1,8 +1,12 @@
 * Output clock buffer, four inverters tapering up to a 50 fF clock load
 .subckt out_buffer in out vdd vss
 * first stage kept small: it is the load that every line tap sees
+* The NMOS starts the rising output edge on the line's slow tap edge, so its mismatch sets the
+* phases' spread. At 0.5/0.15 um it gave 6 to 8 ps rms a buffer, and at 0.8/0.3 um 2.1 to 3.3 ps
+* for 1.2 fF more on each tap. Its strength is kept near the old device's, so the buffer keeps
+* its duty and the corrector its range.
 xp1 a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 a1 in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn1 a1 in vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
 * Inner stages are small, because with a fanout-2.5 taper they drew as much power as the load.
 * The output edge is 3 to 5 ps slower for it (65 ps rising, 49 ps falling, 10 to 90%, at tt
 * from a 150 ps input ramp).

@@ -535,7 +535,7 @@ pending with its item in ``signoff/pending``.
        were taken out again, because merged with the sequencer's change the
        routed logic missed setup at the slow corner. The line bias keeps its current, which sets the pole the loop is held
        against, and a detector whose release chain stopped in lock was taken
-       out again. The IP comes to about 5.54 mW.
+       out again. The IP comes to about 5.61 mW.
      - pending: ``power_total_mw``
    * - RV-27
      - At ff, 1.71 V and 125 C the ``loop`` and ``power`` decks start from an
@@ -560,3 +560,10 @@ pending with its item in ``signoff/pending``.
      - The plot takes the direct run's waveforms, and the target fails only
        on a missed row or a missing plot.
      - ``tests/test_plot_loop.py``; ``make loop`` in a fresh clone
+   * - RV-29
+     - The ``phases`` bench took the line's taps, so the output buffers'
+       mismatch passed unseen (9.49 degrees at the outputs).
+     - serious
+     - The bench takes ``ph0`` to ``ph270`` at the detector's lock, and the
+       first buffer NMOS is 0.8/0.3 um.
+     - ``quad_mismatch``, 4.72 degrees

@@ -29,13 +29,13 @@ The loop, model, flow and pump figures below come from `.ci/run` of this version
 | Clock cycles from the detector's release to lock detect (loop) | 36 (met) | 36 (met) | 36 (met) | 40 cycles |
 | Quadrature error, each spacing (loop) | -0.29 to +0.28 degrees (met) | -0.45 to +1.07 degrees (met) | -1.35 to +0.72 degrees (met) | 3 degrees |
 | Output duty, 40 to 60% input (loop) | 49.2 to 49.9% (met) | 48.8 to 49.6% (met) | 49.1 to 50.3% (met) | 48 to 52% |
-| Supply power in lock, monitor idle (loop) | 4.84 mW (met) | | | 5 mW at tt |
+| Supply power in lock, monitor idle (loop) | 4.84 mW (met), 4.90 mW (met) in one case with this version's buffers | | | 5 mW at tt |
 | Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 1.96 ps (met) | locked, 11.99 ps | locked, 2.20 ps (met) | own rows, 10 ps |
-| Quadrature error at the outputs under mismatch, mean plus 3 sigma of 30 samples (`phases`, this version) | 9.49 degrees | not run, the mismatch rows run at tt | not run | 5 degrees |
-| Replica minus main line at centring codes 1 and 63 (`replica`, this version) | -55.3 and +58.7 ps (met) | -44.9 and +48.6 ps (met) | -47.7 and +54.1 ps (met) | own rows, -36 and +36 ps |
-| Trim step d2 - d1 at code 32 (`replica`, this version) | 22.1 ps (met) | 19.6 ps (met) | 19.7 ps (met) | own rows, 17 to 23 ps |
-| Largest and smallest centring step (`replica`, this version) | 2.04 and 1.71 ps (met) | 1.54 and 1.45 ps (met) | 1.85 and 1.50 ps (met) | own rows, 2.3 ps, 125% and 50% of the mean |
-| Ring's trim step against the path's (`replica`, this version) | -0.54% (met) | +0.20% (met) | +0.52% (met) | own rows, 2% |
+| Quadrature error at the outputs under mismatch, mean plus 3 sigma of 30 samples (`phases`, this version) | 4.72 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
+| Replica minus main line at centring codes 1 and 63 (`replica`, this version) | -53.6 and +56.9 ps (met) | -44.9 and +48.6 ps (met) | -47.7 and +54.1 ps (met) | own rows, -36 and +36 ps |
+| Trim step d2 - d1 at code 32 (`replica`, this version) | 21.3 ps (met) | 19.6 ps (met) | 19.7 ps (met) | own rows, 17 to 23 ps |
+| Largest and smallest centring step (`replica`, this version) | 1.92 and 1.72 ps (met) | 1.54 and 1.45 ps (met) | 1.85 and 1.50 ps (met) | own rows, 2.3 ps, 125% and 50% of the mean |
+| Ring's trim step against the path's (`replica`, this version) | -0.65% (met) | +0.20% (met) | +0.52% (met) | own rows, 2% |
 | Band set between the window thresholds (`bands`) | 262 to 1214 MHz, overlap 87% | 211 to 937 MHz, overlap 78% | 341 to 1652 MHz, overlap 93% | 570 to 840 MHz, 20% |
 | Loop bandwidth at 600, 700, 800 MHz (model) | 29.2, 25.6, 39.1 MHz (met) | 22.9, 24.3, 20.9 MHz (met) | 23.5, 25.3, 25.7 MHz (met) | 15 to 50 MHz |
 | Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.191, 0.151, 0.185 | 0.154, 0.143, 0.116 | 0.169, 0.154, 0.140 | |
@@ -46,7 +46,7 @@ The loop, model, flow and pump figures below come from `.ci/run` of this version
 | Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.136 ns, +0.058 ns (met) | | | 0 ns |
 | Routing violations and power of the routed logic in lock (`flow`) | 0, 0.695 mW (met) | | | 0, 5 mW |
 
-The loop locks at every corner and frequency within 36 cycles, every row of the model is met at every corner, and at tt and ff every loop row is met at 800 and 600 MHz on the drawn line. What keeps the ss rows with 40% input and at 600 MHz open (10.7 to 12.0 ps) is the corrector's step when it is let go at lock, from the point of its control's ripple that the freeze holds. That ripple is the threshold adjuster's kick through the control device, not the integrator's ramp, so a filter of the sensed tap cannot remove it, and a corrector ten times slower in lock met the hold error at ss but left the outputs' duty at 47 to 48% (`doc/failures/clock-dcc-input-filter.md`, `doc/failures/loop-corrector-freeze-duty.md`). At ff the lock window's delay resistors had started the loop and phase-step decks from a second, nonphysical DC solution, which the window's node sets and initial conditions now exclude, and every deck's start is checked against the rails (`doc/failures/window-resistor-operating-point.md`). The sequencer holds the window clear for one more logic cycle after the release, so lock at ss from -30 degrees takes 36 cycles instead of 48 (`doc/failures/logic-lock-time-slow-corner.md`). Under mismatch the output phases miss their 5 degree row at 9.49 degrees at tt (`signoff sim signoff/quad_dll.toml phases --corner tt`), because each output buffer's delay varies by 6 to 8 ps rms from its minimum first stage on the line's slow tap edge, while the line's taps alone read 3.46 degrees on the same samples (`doc/failures/phases-buffers-left-out.md`). The pump's net charge at the minimum pulse and the total power with the logic (about 5.54 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
+The loop locks at every corner and frequency within 36 cycles, every row of the model is met at every corner, and at tt and ff every loop row is met at 800 and 600 MHz on the drawn line. What keeps the ss rows with 40% input and at 600 MHz open (10.7 to 12.0 ps) is the corrector's step when it is let go at lock, from the point of its control's ripple that the freeze holds. That ripple is the threshold adjuster's kick through the control device, not the integrator's ramp, so a filter of the sensed tap cannot remove it, and a corrector ten times slower in lock met the hold error at ss but left the outputs' duty at 47 to 48% (`doc/failures/clock-dcc-input-filter.md`, `doc/failures/loop-corrector-freeze-duty.md`). At ff the lock window's delay resistors had started the loop and phase-step decks from a second, nonphysical DC solution, which the window's node sets and initial conditions now exclude, and every deck's start is checked against the rails (`doc/failures/window-resistor-operating-point.md`). The sequencer holds the window clear for one more logic cycle after the release, so lock at ss from -30 degrees takes 36 cycles instead of 48 (`doc/failures/logic-lock-time-slow-corner.md`). Under mismatch the output phases read 4.72 degrees at tt against 5 (`signoff sim signoff/quad_dll.toml phases --corner tt`). Before the output buffers' first NMOS was made 0.8 um wide and 0.3 um long they read 9.49 degrees, because that minimum device, driven by the line's slow tap edge, gave each buffer 6 to 8 ps rms of delay, which the bench had missed by judging the line's taps (`doc/failures/phases-buffers-left-out.md`). That change came after the CI run of the table. One loop case at each of tt and ss on it (800 MHz, 40% input, -30 degrees) gave output duties of 49.34 to 49.99% and 48.98 to 49.55%, spacings within 0.29 and 0.46 degree and hold errors of 1.88 and 11.67 ps, against 49.34 to 49.93%, 49.10 to 49.53%, 0.24 and 0.64 degree and 1.90 and 11.13 ps on the buffer before, and the `bands` rows hold at every corner (`signoff sim signoff/quad_dll.toml loop` and `bands`, extracted line). The pump's net charge at the minimum pulse and the total power with the logic (about 5.61 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
 
 Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reaches 937 MHz at ss. It did so again in this version's `.ci/run` (5.7 CPU-minutes, 3.1 minutes wall with one job a core). The last line of `signoff run signoff/quad_dll.toml` in this version's `.ci/run` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
 
@@ -72,12 +72,14 @@ The `replica` bench holds the replica and the main line on one control voltage w
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| Trim step d2 - d1 at code 32 | 22.1 ps | 19.6 ps | 19.7 ps | 17 to 23 ps |
-| Mean centring step, code 1 to 63 | 1.79 ps | 1.49 ps | 1.60 ps | |
-| Largest centring step | 2.04 ps (62 to 63) | 1.54 ps (47 to 48) | 1.85 ps (62 to 63) | 2.3 ps, 125% of the mean |
-| Smallest centring step | 1.71 ps (1 to 2) | 1.45 ps (1 to 2) | 1.50 ps (3 to 4) | 50% of the mean |
-| Replica minus main line at codes 1 and 63 | -55.3, +58.7 ps | -44.9, +48.6 ps | -47.7, +54.1 ps | -36 and +36 ps |
-| Ring's trim step against the path's | -0.54% | +0.20% | +0.52% | within 2% |
+| Trim step d2 - d1 at code 32 | 21.3 ps | 19.6 ps | 19.7 ps | 17 to 23 ps |
+| Mean centring step, code 1 to 63 | 1.74 ps | 1.49 ps | 1.60 ps | |
+| Largest centring step | 1.92 ps (31 to 32) | 1.54 ps (47 to 48) | 1.85 ps (62 to 63) | 2.3 ps, 125% of the mean |
+| Smallest centring step | 1.72 ps (2 to 3) | 1.45 ps (1 to 2) | 1.50 ps (3 to 4) | 50% of the mean |
+| Replica minus main line at codes 1 and 63 | -53.6, +56.9 ps | -44.9, +48.6 ps | -47.7, +54.1 ps | -36 and +36 ps |
+| Ring's trim step against the path's | -0.65% | +0.20% | +0.52% | within 2% |
+
+The tt column comes from `signoff sim signoff/quad_dll.toml replica --corner tt` with this version's output buffers, whose longer first NMOS is copied on the replica's taps. The heavier taps lock the lines at a higher `vctrl` (0.841 against 0.819 V), so the trim step fell from 22.1 to 21.3 ps and the reach from -55.3 and +58.7 ps. The ss and ff columns were not rerun on these buffers.
 
 Before the starved stages the trim step was 18.5 ps at tt, 31.0 ps at ss and 10.6 ps at ff (`doc/failures/monitor-front-process-steps.md`).
 
@@ -101,21 +103,21 @@ The `power` bench runs the whole IP in lock with each block on a supply of its o
 |---|---|
 | Receiver | 0.080 |
 | Corrector | 0.272 |
-| Line, main | 1.412 |
-| Line bias | 0.498 |
-| Output buffers, four phases with 50 fF each | 1.146 |
-| Reference buffer with its 50 fF | 0.297 |
-| Complement tap loads | 0.056 |
+| Line, main | 1.445 |
+| Line bias | 0.517 |
+| Output buffers, four phases with 50 fF each | 1.152 |
+| Reference buffer with its 50 fF | 0.300 |
+| Complement tap loads | 0.062 |
 | Detector | 0.346 |
 | Pump | 0.353 |
 | Lock window | 0.175 |
-| vctrl window | 0.077 |
+| vctrl window | 0.078 |
 | Divider, with its input buffer | 0.065 |
 | Bias | 0.039 |
 | Monitor, idle | 0.029 |
-| Sum | 4.844 |
+| Sum | 4.910 |
 
-The routed logic adds 0.695 mW in lock (`signoff sim signoff/quad_dll.toml flow --corner tt` on this version), so the whole IP draws about 5.54 mW against the 5 mW that the specification states for it. Clock gates on the register port's crossings saved about 0.1 mW but were taken out again, because merged with the sequencer's change the routed logic missed setup (`doc/power.md`).
+The routed logic adds 0.695 mW in lock (`signoff sim signoff/quad_dll.toml flow --corner tt` on this version), so the whole IP draws about 5.61 mW against the 5 mW that the specification states for it. The output buffers' longer first NMOS and its copies on the complement taps added 0.066 mW, most of it in the line and its bias, which lock at a higher `vctrl` with the heavier taps (4.844 mW before). Clock gates on the register port's crossings saved about 0.1 mW but were taken out again, because merged with the sequencer's change the routed logic missed setup (`doc/power.md`).
 
 ## Run cost
 

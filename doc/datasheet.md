@@ -62,7 +62,7 @@ The registers are in `doc/registers.md`.
 | delay_line (drawn) | splitter, dummy stage, four stages, tail load | 82.6 x 60.4 um, 284 devices |
 | delay_stage | two starved inverters a side, weak cross-coupled pair, 4-bit MIM band bank on every starved node | starving devices 16 um PMOS and 4 um NMOS at 0.3 um, switching pair 3 um and 1.5 um |
 | line_bias | `vctrl` to a control current (core and thick-oxide NMOS, PMOS, resistor floor), PMOS replica to `vbp` | four units on `vbp`, three on `vbn` |
-| out_buffer, tap_load | four-inverter buffer, and its first inverter as a load | |
+| out_buffer, tap_load | four-inverter buffer, and its first inverter as a load | first NMOS 0.8/0.3 um, whose mismatch sets the phases' spread |
 | pfd | TSPC detector with a delay in its reset and a TSPC release flip-flop | |
 | charge_pump | current steering with a replica servo, cascoded arrays, dummy node held at `vctrl`, two 0.35 pF MIM loop capacitors | Icp/C about 0.12 V/ns near lock |
 | lock_window | sticky phase and stall flags, phase window timed by a resistor and a MIM capacitor | |
@@ -81,12 +81,12 @@ The figures come from `.ci/run` in a fresh clone of the version before this one 
 | Clock cycles from the detector's release to lock detect (loop) | 36 (met) | 36 (met) | 36 (met) | 40 cycles |
 | Quadrature error, each spacing (loop) | -0.29 to +0.28 degrees (met) | -0.45 to +1.07 degrees (met) | -1.35 to +0.72 degrees (met) | 3 degrees |
 | Output duty, 40 to 60% input (loop) | 49.2 to 49.9% (met) | 48.8 to 49.6% (met) | 49.1 to 50.3% (met) | 48 to 52% |
-| Supply power in lock, monitor idle (loop) | 4.84 mW (met) | | | 5 mW at tt |
+| Supply power in lock, monitor idle (loop) | 4.84 mW (met), 4.90 mW (met) in one case with this version's buffers | | | 5 mW at tt |
 | Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 1.96 ps (met) | locked, 11.99 ps | locked, 2.20 ps (met) | own rows, 10 ps |
-| Quadrature error at the outputs under mismatch, mean plus 3 sigma of 30 samples (`phases`, this version) | 9.49 degrees | not run, the mismatch rows run at tt | not run | 5 degrees |
-| Replica minus main line at centring codes 1 and 63 (`replica`, this version) | -55.3 and +58.7 ps (met) | -44.9 and +48.6 ps (met) | -47.7 and +54.1 ps (met) | own rows, -36 and +36 ps |
-| Trim step d2 - d1 at code 32 (`replica`, this version) | 22.1 ps (met) | 19.6 ps (met) | 19.7 ps (met) | own rows, 17 to 23 ps |
-| Largest centring step (`replica`, this version) | 2.04 ps (met) | 1.54 ps (met) | 1.85 ps (met) | own rows, 2.3 ps |
+| Quadrature error at the outputs under mismatch, mean plus 3 sigma of 30 samples (`phases`, this version) | 4.72 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
+| Replica minus main line at centring codes 1 and 63 (`replica`, this version) | -53.6 and +56.9 ps (met) | -44.9 and +48.6 ps (met) | -47.7 and +54.1 ps (met) | own rows, -36 and +36 ps |
+| Trim step d2 - d1 at code 32 (`replica`, this version) | 21.3 ps (met) | 19.6 ps (met) | 19.7 ps (met) | own rows, 17 to 23 ps |
+| Largest centring step (`replica`, this version) | 1.92 ps (met) | 1.54 ps (met) | 1.85 ps (met) | own rows, 2.3 ps |
 | Band set between the window thresholds (`bands`) | 262 to 1214 MHz, overlap 87% | 211 to 937 MHz, overlap 78% | 341 to 1652 MHz, overlap 93% | 570 to 840 MHz, 20% |
 | Loop bandwidth at 600, 700, 800 MHz (model) | 29.2, 25.6, 39.1 MHz (met) | 22.9, 24.3, 20.9 MHz (met) | 23.5, 25.3, 25.7 MHz (met) | 15 to 50 MHz |
 | Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.191, 0.151, 0.185 | 0.154, 0.143, 0.116 | 0.169, 0.154, 0.140 | |
@@ -100,10 +100,11 @@ The figures come from `.ci/run` in a fresh clone of the version before this one 
 Not met yet, each with its best figure in `signoff/pending`:
 
 - At ss with 40% input the loop holds 11.13 and 11.92 ps against 10 ps, 11.99 ps after the band search, and 10.71 and 10.88 ps at 600 MHz (`.ci/run` of this version). The duty-cycle corrector, frozen from the release until lock, steps ck_in's rising edge when it is let go at lock, because a freeze holds its control wherever the adjuster's kick leaves it.
-- Under mismatch the output phases' quadrature error is 9.49 degrees (mean plus 3 sigma of 30 samples at tt, `signoff sim signoff/quad_dll.toml phases --corner tt` on this version) against 5 degrees. Each output buffer's first stage is a minimum inverter driven by the line's slow tap edge, so its threshold mismatch gives 6 to 8 ps rms of delay a buffer.
 - The pump's net charge at the minimum pulse is -3.3 to +3.6% at 0.6 V and -4.1 to -4.9% at 1.2 V, against 2%.
-- The whole IP draws about 5.54 mW with the routed logic against 5 mW.
+- The whole IP draws about 5.61 mW with the routed logic against 5 mW.
 - The monitor bench runs through `make monitor`, not in CI, because its eleven runs would take CI past its time. On this version's starved front end it has not yet been run whole. The last full run, at tt and 10 ps on plain edge stages with the six-bit code, read -4.1%.
+
+The output buffers' first NMOS was made longer after the CI run of the table (3.1 fF on each tap instead of 1.9 fF). One loop case at each of tt and ss on this version (800 MHz, 40% input, -30 degrees, `signoff sim signoff/quad_dll.toml loop`, extracted line) gave output duties of 49.34 to 49.99% and 48.98 to 49.55%, spacings within 0.29 and 0.46 degree, hold errors of 1.88 and 11.67 ps and 4.90 mW at tt. The `bands` bench on it gave 258.5 to 1186.4, 208.6 to 917.4 and 336.5 to 1612.9 MHz at tt, ss and ff, with overlaps of 87.7, 79.1 and 93.0%, and the `replica` rows hold at tt.
 
 The added random jitter of 1.06 to 1.81 ps at ss is an estimate from `.noise` analyses of every block from the pads to the phases, combined in the model. No random jitter is given from a transient.
 

@@ -22,21 +22,21 @@ All figures are at tt, 800 MHz, 40% input duty, monitor idle, on the drawn line'
 |---|---|
 | Receiver (`clock_rx`) | 0.080 |
 | Corrector (`dcc`) | 0.272 |
-| Line, main (`delay_line`) | 1.412 |
-| Line bias (`line_bias`) | 0.498 |
-| Output buffers, four phases with 50 fF each | 1.146 |
-| Reference buffer with its 50 fF | 0.297 |
-| Complement tap loads, five | 0.056 |
+| Line, main (`delay_line`) | 1.445 |
+| Line bias (`line_bias`) | 0.517 |
+| Output buffers, four phases with 50 fF each | 1.152 |
+| Reference buffer with its 50 fF | 0.300 |
+| Complement tap loads, five | 0.062 |
 | Detector (`pfd`) | 0.346 |
 | Pump (`charge_pump`) | 0.353 |
 | Lock window | 0.175 |
-| vctrl window | 0.077 |
+| vctrl window | 0.078 |
 | Divider (`tspc_div4`), with its input buffer | 0.065 |
 | Bias | 0.039 |
 | Monitor, idle | 0.029 |
-| Sum | 4.844 |
+| Sum | 4.910 |
 
-The routed logic draws 0.695 mW in lock on this version (see the logic section below), so the IP comes to about 5.54 mW against the 5 mW that the specification states. The `power_total_mw` goal is still open.
+The routed logic draws 0.695 mW in lock on this version (see the logic section below), so the IP comes to about 5.61 mW against the 5 mW that the specification states. The `power_total_mw` goal is still open.
 
 In the first round of cuts the sum went from 5.042 to 4.791 mW and the `loop` bench from 5.045 to 4.769 mW. Those runs rang by 10 to 25 ps after lock on the drawn line, and `vctrl` moved by about 10 mV over a ring, which moves the line bias, the detector and the pump by a few percent between runs.
 
@@ -57,6 +57,20 @@ In that round the lock window, the detector, the pump, the corrector and the lin
 ## Line bias
 
 The line bias was left at 0.498 mW. Its two branches carry about 160 and 120 uA at the tt lock point, and each branch's current sets the pole of its node against the gate load of both lines. A bias at half the current, with half the replica units and half the control devices, would keep `vbp` and `vbn` at their levels but halve both poles, and the `vbp` pole at about 95 MHz is already the lag that the loop's overshoot rows are held against (the failure notes "Smaller loop capacitor rings against the line bias" and "Half the vbn branch lags the loop"). The vbn branch at two units was tried before and lagged by 36 degrees at 30 MHz. The control devices are three, four and four units, so a three-quarter bias is not a whole number of units either.
+
+## Output buffers' first stage
+
+The first NMOS of every output buffer and tap load is now 0.8 um wide and 0.3 um long instead of 0.5 by 0.15 um, to hold the phases' spread under mismatch (`doc/failures/phases-buffers-left-out.md`). Each tap's input capacitance went from 1.92 to 3.11 fF. The heavier taps slow the line, so it locks at a higher `vctrl` (0.839 against 0.816 V), and most of the 0.066 mW that the change costs is drawn by the line and its bias. Both columns come from `signoff sim signoff/quad_dll.toml power --corner tt`, one run on each buffer.
+
+| Block | Before (mW) | After (mW) |
+|---|---|---|
+| Line, main | 1.413 | 1.445 |
+| Line bias | 0.498 | 0.517 |
+| Output buffers, four | 1.146 | 1.152 |
+| Reference buffer | 0.297 | 0.300 |
+| Complement tap loads | 0.056 | 0.062 |
+| Every other block | 1.434 | 1.435 |
+| Sum | 4.844 | 4.910 |
 
 ## Logic in lock
 
