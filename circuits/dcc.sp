@@ -84,6 +84,11 @@ xnds hold_x hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xnsh sum hold ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpsh sum hold_n ref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* start aids
+* At ff and -40 C gmin stepping took the kit's poly resistors here to voltages where their body
+* model fails. The resistor nodes rest near half of vdd, and the node set only steers an op.
+.nodeset v(park)={vdd/2} v(ref)={vdd/2} v(sum)={vdd/2} v(sense_r)={vdd/2}
+
 * estimated wire loads
 cw1 hold_n vss 1f
 cw2 slow vss 1f

@@ -70,7 +70,7 @@ First review
      - serious
      - Stage sigma budget of 1.3%, from starving devices of about 2.4 times
        the area.
-     - ``quad_mismatch`` row, 4.4 to 4.8 degrees over the corners
+     - ``quad_mismatch`` row, 30 mismatch samples at tt
    * - DR-7
      - Replica and main line differ by eight stage mismatches, so at 7.5 ps
        an offset of 15 ps pushes one count to 1000.

@@ -21,13 +21,14 @@ Times are counted from the rising edge of `rst_n`. The corrector starts when `dc
 
 | Corner | Corrector start | Release | Release in clock cycles | Divide ratio | vctrl at release | ck_in duty before release |
 |---|---|---|---|---|---|---|
-| tt (`signoff sim benches/crossings.toml start --corner tt`) | 15.8 ns | 75.9 ns | 45.6 | 4.00 | 1.186 V | 51.7% |
-| `ss_cold` | 55.2 ns | 120.0 ns | 72.0 | 4.00 | 1.075 V | 47.9% |
-| `ff_hot_low` | 15.7 ns | 75.8 ns | 45.5 | 4.00 | 1.122 V | 50.8% |
-| `ss_fast_rc` | 16.0 ns | 76.2 ns | 45.7 | 4.00 | 1.086 V | 51.3% |
-| `ff_slow_rc` | 13.9 ns | 74.0 ns | 44.4 | 4.00 | 1.224 V | 52.0% |
+| tt | 22.8 ns | 102.7 ns | 61.6 | 4.00 | 1.100 V | 49.4% |
+| `ss_cold` | 28.4 ns | 108.1 ns | 64.8 | 4.00 | 0.945 V | 49.4% |
+| `ff_hot_low` | 22.6 ns | 102.6 ns | 61.6 | 4.00 | 1.065 V | 50.1% |
+| `ss_fast_rc` | 28.5 ns | 108.0 ns | 64.8 | 4.00 | 1.087 V | 49.3% |
+| `ff_slow_rc` | no figure, operating point failed | | | | | |
+| ff (sign-off corner) | no figure, operating point failed | | | | | |
 
-These runs were made on a version before the receiver's amplifier was cut to half width and before the corrector had its freeze input. On the half-width receiver no clock reached `ck_in` at `ss_cold`, so the table does not hold for the versions since. The deck has not run since then, because it lacks the `dcc_freeze` port (`signoff/pending`, `crossing-start-deck`), so whether this version starts at every crossing is not shown by it. The corrector bench shows `ck_in` following every input edge at every crossing (see below). In the runs above, the corrector at `ss_cold` started about 40 ns later than elsewhere, because the first clock edges reached the logic later.
+The runs are of this version, as `signoff sim benches/crossings.toml start --corner tt,ss_cold,ff_hot_low,ss_fast_rc --samples 0 -j 2` and the same at `ff,ff_slow_rc`, with the drawn line's extraction and every other block from its schematic. The IP starts at tt, `ss_cold`, `ff_hot_low` and `ss_fast_rc`. At `ff_slow_rc` and at the sign-off ff corner the start deck fails, because ngspice finds no operating point: Newton iteration, gmin stepping and source stepping all fail, the last on a singular matrix at the source of the receiver's low-threshold PMOS pair. The loop deck, whose clock sources start at their mean, finds its operating point at ff and locks there, so the failure is the start deck's own start and not a stop of the IP, but no run shows the IP starting at those two corners. At `ss_cold` vctrl reaches only 0.945 V by the release, because the pump's preset is slow there (`crossing-pump-preset-ss-cold`), which is still inside the vctrl window there (0.640 to 1.178 V).
 
 ## Block benches
 
@@ -105,7 +106,7 @@ The pump bench itself drives its pumps' preset input to -2 V and two switch cont
 
 ## The loop and power benches
 
-`make crossings` runs the loop and power benches at `ss_cold` and `ff_hot_low`, at 800 MHz with 40% input duty, the loop from a preset of -30 degrees in direct mode (`search = 0`). At `ss_cold` band 0 passes no edge at the middle of the control range, so the loop bench's preset search follows band 0 up the range in 0.1 V steps until the line passes an edge. The figures are from single runs on this version (`signoff sim benches/crossings.toml loop --corner CROSSING --at freq_mhz=800 --at duty_in_pct=40 --at phase_error_deg=-30 --at search=0`, and the same for power without the phase and search), with the schematic line:
+`make crossings` runs the loop and power benches at `ss_cold` and `ff_hot_low`, at 800 MHz with 40% input duty, the loop from a preset of -30 degrees in direct mode (`search = 0`). At `ss_cold` band 0 passes no edge at the middle of the control range, so the loop bench's preset search follows band 0 up the range in 0.1 V steps until the line passes an edge. The figures in the table are from single runs on an earlier version, before the receiver, the corrector, the window and the line bias were mended for `ss_cold` (`signoff sim benches/crossings.toml loop --corner CROSSING --at freq_mhz=800 --at duty_in_pct=40 --at phase_error_deg=-30 --at search=0`, and the same for power without the phase and search), with the schematic line:
 
 | Figure | `ss_cold` | `ff_hot_low` |
 |---|---|---|
@@ -120,13 +121,15 @@ The pump bench itself drives its pumps' preset input to -2 V and two switch cont
 
 At `ss_cold` the line passed an edge in band 0 at 0.75 V in that version, so the preset search did not need to move up the range, and it found the asked error at 1.154 V, well above the 0.93 V that the vctrl window's high threshold then reached there. The loop run then failed: after the first stop of the run at 5 ns ngspice started the transient again, which the logic's co-simulation cannot follow ("This VVP simulation has already run and can not be reused"), so the bench reported that the co-simulation lost its ports. The power run at `ss_cold` did not finish within its 20 minutes. Neither miss was traced further. Neither run was repeated on the low-threshold receiver and corrector.
 
-On this version band 0 gives 1262 ps at 1.06 V at `ss_cold` (`signoff sim benches/crossings.toml line_delay --corner ss_cold --samples 0 --at band=0 --at vctrl=1.06,1.09 --at freq_mhz=800`, extracted line), so an 800 MHz lock lies near 1.07 V, inside the window's 0.640 to 1.178 V there. The pump's up current stays within 1% of its value from 0.5 to 1.25 V there (scratch DC sweep of `charge_pump` with up held on), so the pump can hold that point. The loop itself was not rerun at `ss_cold`.
+On this version band 0 gives 1262 ps at 1.06 V at `ss_cold` (`signoff sim benches/crossings.toml line_delay --corner ss_cold --samples 0 --at band=0 --at vctrl=1.06,1.09 --at freq_mhz=800`, extracted line), so an 800 MHz lock lies near 1.07 V, inside the window's 0.640 to 1.178 V there. The pump's up current stays within 1% of its value from 0.5 to 1.25 V there (scratch DC sweep of `charge_pump` with up held on), so the pump can hold that point.
+
+The loop bench was rerun at `ss_cold` with the same command on this version's receiver, corrector, window and line bias, with the output buffers' first NMOS still at 0.5/0.15 um, on the extracted line. It preset band 0 at 1.120 V, declared lock 36 cycles after the release and ended with vctrl at 1.061 V, inside the window. Over the last 20 cycles it held 7.01 ps, the four spacings lay within -0.56 and +0.35 degree, the outputs' duty within 49.2 and 49.6%, and the IP drew 4.17 mW. The bench still fails the run, because the start error at the release was -23.7 degrees against the -30 asked (-27.0 in its first try), outside the 2 degrees it allows. The line's delay gain at band 0 there is 0.41 ns/V, and the bench's trims of the preset did not close that gap. The power bench was not rerun at `ss_cold`.
 
 At `ff_hot_low` the loop locks in 32 cycles and holds 3.3 ps, and the lock window draws 0.17 mW, against 13.4 mW on the nonphysical start. The IP's analog power there is 5.30 mW. The power rows hold at tt only, where the specification states power, so `signoff sim` reports them as missed at the crossing without their gating anything.
 
 ## What the crossings showed
 
-The bias, divider, comparator and counter work at every crossing, and the start deck has not run on this version (see above). The failures, with their causes where they were found, are in the failure notes named `crossing-*.md`:
+The bias, divider, comparator and counter work at every crossing, and the IP starts at every crossing but `ff_slow_rc`, where the start deck finds no operating point (see above). The failures, with their causes where they were found, are in the failure notes named `crossing-*.md`:
 
 - The receiver's output duty at `ss_cold` with 0.4 V peak-to-peak is 57.04%, outside the row's 44 to 56% (`crossing-receiver-cold-small-swing.md`). The corrector takes that offset out and meets its rows there.
 - The detector's dn output carried a runt of 0.62 V at `ff_hot_low`, so the pump bench and the window bench gave no figures there (`crossing-pfd-hot-runt.md`). The runt came from the lock window's nonphysical operating point, and with the window's start fixed the detector meets its rows there (see above).
