@@ -25,10 +25,10 @@ Times are counted from the rising edge of `rst_n`. The corrector starts when `dc
 | `ss_cold` | 28.4 ns | 108.1 ns | 64.8 | 4.00 | 0.945 V | 49.4% |
 | `ff_hot_low` | 22.6 ns | 102.6 ns | 61.6 | 4.00 | 1.065 V | 50.1% |
 | `ss_fast_rc` | 28.5 ns | 108.0 ns | 64.8 | 4.00 | 1.087 V | 49.3% |
-| `ff_slow_rc` | no figure, operating point failed | | | | | |
-| ff (sign-off corner) | no figure, operating point failed | | | | | |
+| `ff_slow_rc` | no figure, run not finished in 20 minutes | | | | | |
+| ff (sign-off corner) | 22.2 ns | 102.4 ns | 61.4 | 4.00 | 1.139 V | 51.1% |
 
-The runs are of this version, as `signoff sim benches/crossings.toml start --corner tt,ss_cold,ff_hot_low,ss_fast_rc --samples 0 -j 2` and the same at `ff,ff_slow_rc`, with the drawn line's extraction and every other block from its schematic. The IP starts at tt, `ss_cold`, `ff_hot_low` and `ss_fast_rc`. At `ff_slow_rc` and at the sign-off ff corner the start deck fails, because ngspice finds no operating point: Newton iteration, gmin stepping and source stepping all fail, the last on a singular matrix at the source of the receiver's low-threshold PMOS pair. The loop deck, whose clock sources start at their mean, finds its operating point at ff and locks there, so the failure is the start deck's own start and not a stop of the IP, but no run shows the IP starting at those two corners. At `ss_cold` vctrl reaches only 0.945 V by the release, because the pump's preset is slow there (`crossing-pump-preset-ss-cold`), which is still inside the vctrl window there (0.640 to 1.178 V).
+The runs are of this version, as `signoff sim benches/crossings.toml start --corner tt,ss_cold,ff_hot_low,ss_fast_rc --samples 0 -j 2` and the same at `ff,ff_slow_rc`, with the drawn line's extraction and every other block from its schematic. The IP starts at tt, ff, `ss_cold`, `ff_hot_low` and `ss_fast_rc`. At ff and `ff_slow_rc` the deck first found no operating point, with Newton, gmin and source stepping failing in turn, until the corrector's resistor nodes were given a node set at half of vdd (`clock-dcc-operating-point-ff.md`). With it the deck starts at ff, but at `ff_slow_rc` its run had not finished after 20 minutes, so no run shows the IP starting there. At `ss_cold` vctrl reaches only 0.945 V by the release, because the pump's preset is slow there (`crossing-pump-preset-ss-cold`), which is still inside the vctrl window there (0.640 to 1.178 V).
 
 ## Block benches
 
@@ -129,7 +129,7 @@ At `ff_hot_low` the loop locks in 32 cycles and holds 3.3 ps, and the lock windo
 
 ## What the crossings showed
 
-The bias, divider, comparator and counter work at every crossing, and the IP starts at every crossing but `ff_slow_rc`, where the start deck finds no operating point (see above). The failures, with their causes where they were found, are in the failure notes named `crossing-*.md`:
+The bias, divider, comparator and counter work at every crossing, and the IP starts at every crossing but `ff_slow_rc`, where the start deck did not finish (see above). The failures, with their causes where they were found, are in the failure notes named `crossing-*.md`:
 
 - The receiver's output duty at `ss_cold` with 0.4 V peak-to-peak is 57.04%, outside the row's 44 to 56% (`crossing-receiver-cold-small-swing.md`). The corrector takes that offset out and meets its rows there.
 - The detector's dn output carried a runt of 0.62 V at `ff_hot_low`, so the pump bench and the window bench gave no figures there (`crossing-pfd-hot-runt.md`). The runt came from the lock window's nonphysical operating point, and with the window's start fixed the detector meets its rows there (see above).
