@@ -97,27 +97,27 @@ The plot holds the readings of the front end before this version (five-bit code,
 
 ## Power by block
 
-The `power` bench runs the whole IP in lock with each block on a supply of its own. The figures below are from `signoff sim signoff/quad_dll.toml power --corner tt` on this version's analog blocks (800 MHz, 40% input duty, monitor idle, extracted line, every other block from its schematic). `doc/power.md` gives the bench and the cuts so far. A detector whose release chain stops in lock saved 40 uW but was taken out again (`doc/failures/pfd-release-chain-stop.md`). Without device bypass the bench also locks at ss, where it read 4.59 mW on the version before (`signoff sim signoff/quad_dll.toml power --corner ss`).
+The `power` bench runs the whole IP in lock with each block on a supply of its own. The figures below are from `signoff sim signoff/quad_dll.toml power --corner tt` on this version's analog blocks, after the receiver, corrector, window, line bias and output buffer changes (800 MHz, 40% input duty, monitor idle, extracted line, every other block from its schematic). `doc/power.md` gives the bench and the cuts so far. A detector whose release chain stops in lock saved 40 uW but was taken out again (`doc/failures/pfd-release-chain-stop.md`). Without device bypass the bench also locks at ss, where it read 4.59 mW on the version before (`signoff sim signoff/quad_dll.toml power --corner ss`).
 
 | Block | Power at tt (mW) |
 |---|---|
-| Receiver | 0.080 |
-| Corrector | 0.272 |
-| Line, main | 1.445 |
-| Line bias | 0.517 |
-| Output buffers, four phases with 50 fF each | 1.152 |
+| Receiver | 0.092 |
+| Corrector | 0.269 |
+| Line, main | 1.446 |
+| Line bias | 0.519 |
+| Output buffers, four phases with 50 fF each | 1.151 |
 | Reference buffer with its 50 fF | 0.300 |
 | Complement tap loads | 0.062 |
-| Detector | 0.346 |
+| Detector | 0.344 |
 | Pump | 0.353 |
 | Lock window | 0.175 |
-| vctrl window | 0.078 |
+| vctrl window | 0.067 |
 | Divider, with its input buffer | 0.065 |
 | Bias | 0.039 |
 | Monitor, idle | 0.029 |
-| Sum | 4.910 |
+| Sum | 4.909 |
 
-The routed logic adds 0.695 mW in lock (`signoff sim signoff/quad_dll.toml flow --corner tt` on this version), so the whole IP draws about 5.61 mW against the 5 mW that the specification states for it. The output buffers' longer first NMOS and its copies on the complement taps added 0.066 mW, most of it in the line and its bias, which lock at a higher `vctrl` with the heavier taps (4.844 mW before). Clock gates on the register port's crossings saved about 0.1 mW but were taken out again, because merged with the sequencer's change the routed logic missed setup (`doc/power.md`).
+The routed logic adds 0.695 mW in lock (`signoff sim signoff/quad_dll.toml flow --corner tt` on this version), so the whole IP draws about 5.60 mW against the 5 mW that the specification states for it. Against the 4.844 mW of the version before, the output buffers' longer first NMOS and its copies on the complement taps added about 0.066 mW, most of it in the line and its bias, which lock at a higher `vctrl` with the heavier taps, the low-threshold receiver about 0.012 mW, and the new vctrl window saved about 0.010 mW. Clock gates on the register port's crossings saved about 0.1 mW but were taken out again, because merged with the sequencer's change the routed logic missed setup (`doc/power.md`).
 
 ## Run cost
 

@@ -16,27 +16,27 @@ One run at tt costs 1.0 to 2.0 CPU-minutes. The row is at tt alone, as the speci
 
 ## Results
 
-All figures are at tt, 800 MHz, 40% input duty, monitor idle, on the drawn line's extraction with every other block from its schematic. The figures come from `signoff sim signoff/quad_dll.toml power --corner tt` on the analog blocks of this version.
+All figures are at tt, 800 MHz, 40% input duty, monitor idle, on the drawn line's extraction with every other block from its schematic. The figures come from `signoff sim signoff/quad_dll.toml power --corner tt` on the analog blocks of this version, with the receiver, corrector, window, line bias and output buffers as changed for the slow-cold crossing and for mismatch.
 
 | Block | Power (mW) |
 |---|---|
-| Receiver (`clock_rx`) | 0.080 |
-| Corrector (`dcc`) | 0.272 |
-| Line, main (`delay_line`) | 1.445 |
-| Line bias (`line_bias`) | 0.517 |
-| Output buffers, four phases with 50 fF each | 1.152 |
+| Receiver (`clock_rx`) | 0.092 |
+| Corrector (`dcc`) | 0.269 |
+| Line, main (`delay_line`) | 1.446 |
+| Line bias (`line_bias`) | 0.519 |
+| Output buffers, four phases with 50 fF each | 1.151 |
 | Reference buffer with its 50 fF | 0.300 |
 | Complement tap loads, five | 0.062 |
-| Detector (`pfd`) | 0.346 |
+| Detector (`pfd`) | 0.344 |
 | Pump (`charge_pump`) | 0.353 |
 | Lock window | 0.175 |
-| vctrl window | 0.078 |
+| vctrl window | 0.067 |
 | Divider (`tspc_div4`), with its input buffer | 0.065 |
 | Bias | 0.039 |
 | Monitor, idle | 0.029 |
-| Sum | 4.910 |
+| Sum | 4.909 |
 
-The receiver's PMOS pair and tail are low-threshold devices, so that the clock passes at ss, 1.71 V and -40 C, and the receiver draws about 0.012 mW more than with the plain devices at half width. The routed logic draws 0.695 mW in lock on this version (see the logic section below), so the IP comes to about 5.61 mW against the 5 mW that the specification states. The `power_total_mw` goal is still open.
+The receiver's PMOS pair and tail are low-threshold devices, so that the clock passes at ss, 1.71 V and -40 C, and the receiver draws about 0.012 mW more than with the plain devices at half width. The routed logic draws 0.695 mW in lock on this version (see the logic section below), so the IP comes to about 5.60 mW against the 5 mW that the specification states. The `power_total_mw` goal is still open.
 
 In the first round of cuts the sum went from 5.042 to 4.791 mW and the `loop` bench from 5.045 to 4.769 mW. Those runs rang by 10 to 25 ps after lock on the drawn line, and `vctrl` moved by about 10 mV over a ring, which moves the line bias, the detector and the pump by a few percent between runs.
 
