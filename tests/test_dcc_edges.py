@@ -36,39 +36,21 @@ def count(tmp_path, ck_in, hold=RELEASED):
     return {name: float(value) for name, value in re.findall(r"(?m)^(in_edges|missed_edges) = (\S+)$", done.stdout)}
 
 
-def test_clock_that_follows_every_edge_misses_none(tmp_path):
-    found = count(tmp_path, "vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 450p 1n)")
-    assert found == {"in_edges": 37, "missed_edges": 0}
+CASES = {
+    "follows every edge": ("vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 450p 1n)", 37, 0),
+    "complement": ("vck ck_in 0 pulse(1.8 0 0.3n 50p 50p 450p 1n)", 37, 0),
+    "drifts by a fifth of a cycle": ("vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 450p 1.005n)", 37, 0),
+    "half rate": ("vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 950p 2n)", 37, 19),
+    "stops after 40 cycles": ("vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 450p 1n 40)", 37, 18),
+    "extra edges read negative": ("vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 200p 500p)", 38, -38),
+    "stopped": ("vck ck_in 0 0", 38, 38),
+}
 
 
-def test_complement_misses_none(tmp_path):
-    found = count(tmp_path, "vck ck_in 0 pulse(1.8 0 0.3n 50p 50p 450p 1n)")
-    assert found == {"in_edges": 37, "missed_edges": 0}
-
-
-def test_clock_that_drifts_by_a_fifth_of_a_cycle_misses_none(tmp_path):
-    found = count(tmp_path, "vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 450p 1.005n)")
-    assert found == {"in_edges": 37, "missed_edges": 0}
-
-
-def test_half_rate_clock_misses_half(tmp_path):
-    found = count(tmp_path, "vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 950p 2n)")
-    assert found == {"in_edges": 37, "missed_edges": 19}
-
-
-def test_clock_that_stops_misses_the_rest(tmp_path):
-    found = count(tmp_path, "vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 450p 1n 40)")
-    assert found == {"in_edges": 37, "missed_edges": 18}
-
-
-def test_extra_edges_read_negative(tmp_path):
-    found = count(tmp_path, "vck ck_in 0 pulse(0 1.8 0.8n 50p 50p 200p 500p)")
-    assert found == {"in_edges": 38, "missed_edges": -38}
-
-
-def test_stopped_clock_misses_every_edge(tmp_path):
-    found = count(tmp_path, "vck ck_in 0 0")
-    assert found == {"in_edges": 38, "missed_edges": 38}
+@pytest.mark.parametrize("case", CASES)
+def test_missed_edges_known_answers(tmp_path, case):
+    source, in_edges, missed_edges = CASES[case]
+    assert count(tmp_path, source) == {"in_edges": in_edges, "missed_edges": missed_edges}
 
 
 def test_run_without_a_release_gives_no_figure(tmp_path):
