@@ -535,7 +535,7 @@ pending with its item in ``signoff/pending``.
        were taken out again, because merged with the sequencer's change the
        routed logic missed setup at the slow corner. The line bias keeps its current, which sets the pole the loop is held
        against, and a detector whose release chain stopped in lock was taken
-       out again. The IP comes to about 5.61 mW.
+       out again. The IP comes to 5.60 mW.
      - pending: ``power_total_mw``
    * - RV-27
      - At ff, 1.71 V and 125 C the ``loop`` and ``power`` decks start from an

@@ -20,39 +20,39 @@ The circuits are hand-written SPICE subcircuits in `circuits/`, one block a file
 
 ## Results
 
-The loop, flow and pump figures below come from `.ci/run` of the version before the line bias and window were mended for ss at -40 C, in a fresh clone (`signoff run signoff/quad_dll.toml`, one job a core). The band set and model rows come from `signoff sim` of this version (`bands` of `signoff/delay_line.toml` and `model` at each corner), and the replica figures from runs named in the table. The delay line is its extracted layout in every bench, and every other block its schematic with estimated wire loads. The `loop` bench runs the whole IP on transistors with the logic in Icarus, at 100 steps a cycle, and the `model` rows come from the phase-domain model with its parameters measured by block decks at the same corner. Random jitter is an estimate from `.noise` analyses combined in the model. The limits are the specification's.
+The figures below come from `.ci/run` of this version in a fresh clone (`signoff run signoff/quad_dll.toml`, one job a core). The delay line is its extracted layout in every bench of the table, and every other block its schematic with estimated wire loads. The `loop` bench runs the whole IP on transistors with the logic in Icarus, at 100 steps a cycle, and the `model` rows come from the phase-domain model with its parameters measured by block decks at the same corner. Random jitter is an estimate from `.noise` analyses combined in the model. The limits are the specification's.
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest phase error over the last 20 cycles (loop) | 1.90 to 2.23 ps (met) | 7.11 and 8.15 ps with 60% input (met), 11.13 and 11.92 ps with 40% | 5.71 to 6.01 ps (met) | 10 ps |
-| The same at 600 MHz (loop) | 6.49 and 7.11 ps (met) | 10.71 and 10.88 ps | 6.06 and 7.04 ps (met) | 10 ps |
+| Largest phase error over the last 20 cycles, 40 and 60% input (loop) | 2.89 to 3.69 ps (met) | 6.25 to 7.77 ps (met) | 4.94 to 5.46 ps (met) | 10 ps |
+| The same at 600 MHz (loop) | 7.31 and 8.22 ps (met) | 13.09 and 12.58 ps | 7.58 and 6.86 ps (met) | 10 ps |
 | Clock cycles from the detector's release to lock detect (loop) | 36 (met) | 36 (met) | 36 (met) | 40 cycles |
-| Quadrature error, each spacing (loop) | -0.29 to +0.28 degrees (met) | -0.45 to +1.07 degrees (met) | -1.35 to +0.72 degrees (met) | 3 degrees |
-| Output duty, 40 to 60% input (loop) | 49.2 to 49.9% (met) | 48.8 to 49.6% (met) | 49.1 to 50.3% (met) | 48 to 52% |
-| Supply power in lock, monitor idle (loop) | 4.84 mW (met), 4.90 mW (met) in one case with this version's buffers | | | 5 mW at tt |
-| Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 1.96 ps (met) | locked, 11.99 ps | locked, 2.20 ps (met) | own rows, 10 ps |
-| Quadrature error at the outputs under mismatch, mean plus 3 sigma of 30 samples (`phases`, this version) | 4.72 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
-| Replica minus main line at centring codes 1 and 63 (`replica`, this version) | -53.6 and +56.9 ps (met) | -44.9 and +48.6 ps (met) | -47.7 and +54.1 ps (met) | own rows, -36 and +36 ps |
-| Trim step d2 - d1 at code 32 (`replica`, this version) | 21.3 ps (met) | 19.6 ps (met) | 19.7 ps (met) | own rows, 17 to 23 ps |
-| Largest and smallest centring step (`replica`, this version) | 1.92 and 1.72 ps (met) | 1.54 and 1.45 ps (met) | 1.85 and 1.50 ps (met) | own rows, 2.3 ps, 125% and 50% of the mean |
-| Ring's trim step against the path's (`replica`, this version) | -0.65% (met) | +0.20% (met) | +0.52% (met) | own rows, 2% |
-| Band set between the window thresholds (`bands`, drawn line, this version's bias and window) | 262 to 1273 MHz, overlap 89% (met) | 211 to 972 MHz, overlap 80% (met) | 341 to 1696 MHz, overlap 93% (met) | 570 to 840 MHz, 20% |
-| Loop bandwidth at 600, 700, 800 MHz (model) | 30.7, 33.9, 43.1 MHz (met) | 23.4, 27.4, 26.4 MHz (met) | 24.0, 25.3, 26.7 MHz (met) | 15 to 50 MHz |
-| Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.198, 0.186, 0.200 | 0.157, 0.156, 0.138 | 0.172, 0.155, 0.144 | |
-| Overshoot after a release at 600, 700, 800 MHz (model) | 1.4, 1.8, 3.5% | 0.3, 0.5, 0% | 0, 0, 0% | own aim 5% |
-| Cold start to lock at 600, 700, 800 MHz (model) | 0.40, 0.15, 0.12 us | 0.15, 0.13, 0.12 us | 0.84, 0.35, 0.14 us | 20 us |
-| Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, every block from the pads to the phases (model) | | 1.82, 1.42, 1.07 ps (met) | | 2 ps at ss |
-| Model against transistors after a 30 degree step (`model_check`) | 3.97% (met) | 9.53% (met) | 3.22% (met) | 20% |
+| Quadrature error, each spacing (loop) | -0.20 to +0.33 degrees (met) | -0.43 to +0.83 degrees (met) | -1.30 to +0.90 degrees (met) | 3 degrees |
+| Output duty, 40 to 60% input (loop) | 48.9 to 49.8% (met) | 48.9 to 49.6% (met) | 49.0 to 50.1% (met) | 48 to 52% |
+| Supply power in lock, monitor idle (loop) | 4.90 mW (met) | | | 5 mW at tt |
+| Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 2.90 ps (met) | locked, 7.47 ps (met) | locked, 2.27 ps (met) | own rows, 10 ps |
+| Quadrature error at the outputs under mismatch, mean plus 3 sigma of 30 samples (`phases`) | 4.26 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
+| Replica minus main line at centring codes 1 and 63 (`replica`) | -53.6 and +56.9 ps (met) | -43.3 and +47.3 ps (met) | -50.4 and +57.8 ps (met) | own rows, -36 and +36 ps |
+| Trim step d2 - d1 at code 32 (`replica`) | 21.3 ps (met) | 18.7 ps (met) | 20.4 ps (met) | own rows, 17 to 23 ps |
+| Largest centring step, and the largest and smallest against the mean (`replica`) | 1.94 ps, 111% and 99% (met) | 1.49 ps, 103% and 98% (met) | 1.99 ps, 117% and 93% (met) | own rows, 2.3 ps, 125% and 50% |
+| Ring's trim step against the path's (`replica`) | -0.15% (met) | +0.90% (met) | +0.03% (met) | own rows, 2% |
+| Band set between the window thresholds (`bands`) | 259 to 1244 MHz, overlap 89% (met) | 209 to 951 MHz, overlap 81% (met) | 337 to 1655 MHz, overlap 93% (met) | 570 to 840 MHz, 20% |
+| Loop bandwidth at 600, 700, 800 MHz (model) | 33.6, 32.9, 46.8 MHz (met) | 24.4, 28.5, 23.1 MHz (met) | 27.7, 24.9, 33.6 MHz (met) | 15 to 50 MHz |
+| Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.214, 0.183, 0.216 | 0.163, 0.162, 0.125 | 0.190, 0.155, 0.170 | |
+| Overshoot after a release at 600, 700, 800 MHz (model) | 2.5, 1.2, 4.9% | 0.5, 0.7, 0% | 0, 0, 0.3% | own aim 5% |
+| Cold start to lock at 600, 700, 800 MHz (model) | 0.41, 0.13, 0.12 us | 0.15, 0.13, 0.12 us | 0.84, 0.35, 0.14 us | 20 us |
+| Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, every block from the pads to the phases (model) | | 1.88, 1.49, 1.13 ps (met) | | 2 ps at ss |
+| Model against transistors after a 30 degree step (`model_check`) | 5.95% (met) | 4.27% (met) | 6.35% (met) | 20% |
 | Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.136 ns, +0.058 ns (met) | | | 0 ns |
 | Routing violations and power of the routed logic in lock (`flow`) | 0, 0.695 mW (met) | | | 0, 5 mW |
 
-The loop locks at every corner and frequency within 36 cycles, every row of the model is met at every corner, and at tt and ff every loop row is met at 800 and 600 MHz on the drawn line. What keeps the ss rows with 40% input and at 600 MHz open (10.7 to 12.0 ps) is the corrector's step when it is let go at lock, from the point of its control's ripple that the freeze holds. That ripple is the threshold adjuster's kick through the control device, not the integrator's ramp, so a filter of the sensed tap cannot remove it, and a corrector ten times slower in lock met the hold error at ss but left the outputs' duty at 47 to 48% (`doc/failures/clock-dcc-input-filter.md`, `doc/failures/loop-corrector-freeze-duty.md`). At ff the lock window's delay resistors had started the loop and phase-step decks from a second, nonphysical DC solution, which the window's node sets and initial conditions now exclude, and every deck's start is checked against the rails (`doc/failures/window-resistor-operating-point.md`). The sequencer holds the window clear for one more logic cycle after the release, so lock at ss from -30 degrees takes 36 cycles instead of 48 (`doc/failures/logic-lock-time-slow-corner.md`). Under mismatch the output phases read 4.72 degrees at tt against 5 (`signoff sim signoff/quad_dll.toml phases --corner tt`). Before the output buffers' first NMOS was made 0.8 um wide and 0.3 um long they read 9.49 degrees, because that minimum device, driven by the line's slow tap edge, gave each buffer 6 to 8 ps rms of delay, which the bench had missed by judging the line's taps (`doc/failures/phases-buffers-left-out.md`). That change came after the CI run of the table. One loop case at each of tt and ss on it (800 MHz, 40% input, -30 degrees) gave output duties of 49.34 to 49.99% and 48.98 to 49.55%, spacings within 0.29 and 0.46 degree and hold errors of 1.88 and 11.67 ps, against 49.34 to 49.93%, 49.10 to 49.53%, 0.24 and 0.64 degree and 1.90 and 11.13 ps on the buffer before, and the `bands` rows hold at every corner (`signoff sim signoff/quad_dll.toml loop` and `bands`, extracted line). The pump's net charge at the minimum pulse and the total power with the logic (about 5.61 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
+The loop locks at every corner within 36 cycles, every row of the model is met at every corner, and every loop row at 800 MHz is met at every corner, the search path at ss among them. With the low-threshold receiver and corrector the corrector's step when it is let go at lock no longer keeps ss with 40% input above 10 ps (6.25 to 7.77 ps against 10.7 to 12.0 before), but at 600 MHz it still does at ss (12.58 and 13.09 ps). That step comes from the point of the corrector's control ripple that the freeze holds. The ripple is the threshold adjuster's kick through the control device, so a filter of the sensed tap cannot remove it, and a corrector ten times slower in lock met the hold error at ss but left the outputs' duty at 47 to 48% (`doc/failures/clock-dcc-input-filter.md`, `doc/failures/loop-corrector-freeze-duty.md`). Under mismatch the output phases read 4.26 degrees at tt against 5, with the output buffers' first NMOS at 0.8 by 0.3 um. With the minimum device there they read 9.49 degrees, because that device, driven by the line's slow tap edge, gave each buffer 6 to 8 ps rms of delay, which the bench had missed by judging the line's taps (`doc/failures/phases-buffers-left-out.md`). The pump's net charge at the minimum pulse and the total power with the logic (5.60 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
 
-Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reached 937 MHz at ss in the last `.ci/run` (5.7 CPU-minutes, 3.1 minutes wall with one job a core). With this version's line bias and window it reaches 971.6 MHz at ss (`signoff sim signoff/delay_line.toml bands --corner tt,ss,ff`, extracted layout). The last line of `signoff run signoff/quad_dll.toml` in this version's `.ci/run` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
+Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reaches 951 MHz at ss, in this version's `.ci/run` (5.1 CPU-minutes, 2.5 minutes wall with one job a core). The last line of `signoff run signoff/quad_dll.toml` in this version's `.ci/run` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The plot is the sign-off run at tt, 800 MHz, 40% input duty and a -30 degree start (`loop` bench, extracted line).
+The plot is `make loop` on this version, at tt, 800 MHz, 40% input duty and a -30 degree start (`loop` bench, extracted line).
 
 ## The drawn delay line
 
@@ -121,9 +121,9 @@ The routed logic adds 0.695 mW in lock (`signoff sim signoff/quad_dll.toml flow 
 
 ## Run cost
 
-This version's `.ci/run` in a fresh clone took 51 minutes from start to end on eight cores: 5.7 CPU-minutes and 3.1 minutes for `signoff run signoff/delay_line.toml`, and 273.2 CPU-minutes and 45.6 minutes for `signoff run signoff/quad_dll.toml`, one job a core. That lands within the hour but above the 200 CPU-minutes asked (`signoff/pending`, `cpu-ci-run`). The 21 loop runs took 6.6 to 9.6 CPU-minutes each there, against the 4 asked for one run (`cpu-loop-run`), the `model_check` runs 9.1 to 11.4 and the `replica` runs 4.8 to 8.5 a corner. The monitor bench still runs through `make monitor`, because its eleven runs would not fit. The machine gives about four cores' worth of ngspice throughput, so more jobs raise the CPU-minutes without shortening the run.
+This version's `.ci/run` in a fresh clone took about 35 minutes from start to end on eight cores: 5.1 CPU-minutes and 2.5 minutes for `signoff run signoff/delay_line.toml`, and 186.4 CPU-minutes and 32.0 minutes for `signoff run signoff/quad_dll.toml`, one job a core. That lands within the hour and within the 200 CPU-minutes aimed at, without the monitor bench, which still runs through `make monitor` because its eleven runs would not fit. The 21 loop runs took 4.0 to 5.8 CPU-minutes each there, against the 4 asked for one run (`cpu-loop-run`), the `model_check` runs 5.7 to 7.7 and the `replica` runs 5.2 to 6.1 a corner. The machine gives about four cores' worth of ngspice throughput, so more jobs raise the CPU-minutes without shortening the run.
 
-The same decks do not always cost the same. The loop run at tt, 800 MHz, 40% input and +30 degrees took 4.4 CPU-minutes a run in the sign-off run before this one and 2.2 in a `signoff sim` of the same deck, with the same 7,718 time points, while a monitor run cost the same on both days, so CPU figures from different days are compared with care.
+The same decks do not always cost the same. The loop run at tt, 800 MHz, 40% input and +30 degrees took 4.4 CPU-minutes a run in an earlier sign-off run and 2.2 in a `signoff sim` of the same deck, with the same 7,718 time points, while a monitor run cost the same on both days, so CPU figures from different days are compared with care.
 
 The loop bench steps at most 100 times a cycle with KLU, `trtol` restored and device bypass off, and stops 24 cycles after lock detect. At 50 steps a cycle `make convergence` moved the phase error by 1.10 ps, the spacings by 0.73 degree and the duty by 0.28% against 200 steps a cycle over 200 cycles (`doc/loop_convergence.md`), outside the 0.5 ps, 0.1 degree and 0.1% asked. It was not run at 100 steps.
 

@@ -48,9 +48,9 @@ A dash means that the bench has no row for the figure. A figure that failed to m
 | delay line | line_delay | delay at band 8, 0.9 V, 800 MHz | no edge after p1 | 1420 ps | 1789 ps | 1766 ps | - |
 | delay line | line_delay | delay at band 0, 1.15 V, 840 MHz | 945 ps | 676 ps | 901 ps | 573 ps | - |
 | delay line | line_delay | delay at band 15, 0.65 V, 570 MHz | no edge | 2413 ps | 2778 ps | no edge | - |
-| delay line | bands | `band_low` | 166.8 MHz | 352.0 MHz | 332.6 MHz | 202.7 MHz | yes |
-| delay line | bands | `band_high` | 910.2 MHz | 1322.5 MHz | 1015.2 MHz | 1629.8 MHz | yes |
-| delay line | bands | `band_overlap` | 83.4% | 89.6% | 83.8% | 91.2% | yes |
+| delay line | bands | `band_low` | 165.3 MHz | 352.0 MHz | 332.6 MHz | 202.7 MHz | yes |
+| delay line | bands | `band_high` | 888.8 MHz | 1322.5 MHz | 1015.2 MHz | 1629.8 MHz | yes |
+| delay line | bands | `band_overlap` | 84.0% | 89.6% | 83.8% | 91.2% | yes |
 | pfd | pfd | `pfd_release` | 456 ps | 308 ps | 474 ps | 252 ps | yes |
 | pfd | pfd | `pfd_release_share` | 49.8% | 46.4% | 53.2% | 45.7% | yes |
 | pfd | pfd | `pfd_pulse_min` | 192 ps | dn peaks at 0.62 V | 173 ps | 108 ps | no, at `ff_hot_low` |
@@ -68,7 +68,7 @@ A dash means that the bench has no row for the figure. A figure that failed to m
 
 The two extra line points ran as `signoff sim benches/crossings.toml line_delay --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc --at band=0 --at vctrl=1.15 --at freq_mhz=840` and the same with `--at band=15 --at vctrl=0.65 --at freq_mhz=570`, on the schematic line of that version.
 
-The `bands`, `vctrl_window` and `charge_pump` rows at `ss_cold`, and the `bands` and `window_high` rows at every crossing, are from this version, whose window and line bias were mended for `ss_cold` (`crossing-bands-ss-cold.md`). They ran as `signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc --samples 0`, with the drawn line's extraction in every `bands` run (11.2 CPU-minutes for the four). The bench searches each band between the window's thresholds moved inward by three times their mismatch bound, 0.68 to 1.15 V at `ss_cold`. On the version before, whose high threshold fell to 0.93 V there, the drawn line gave only 566.5 MHz at the top of band 0 and 11.7% overlap at `ss_cold`. The rows `band_low_ss_cold`, `band_high_ss_cold` and `band_overlap_ss_cold` of `benches/crossings.toml` now hold the band set there. With `tap_load` four times wider, as a wider first stage of the output buffers would make every tap, band 0 reaches 811.7 MHz at `ss_cold`, which fails 840 MHz, and 871.4 MHz at ss (scratch runs of the bench's script). The pump's preset at `ss_cold` reaches only 0.862 V from 0.5 V and leaves 229 mV between its two starts after 20 ns, as it did before the window and bias changed (0.863 V and 229.5 mV), so it fails there.
+The `bands`, `vctrl_window` and `charge_pump` rows at `ss_cold`, and the `bands` and `window_high` rows at every crossing, are from this version, whose window and line bias were mended for `ss_cold` (`crossing-bands-ss-cold.md`). They ran as `signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc --samples 0`, with the drawn line's extraction in every `bands` run (11.2 CPU-minutes for the four). The bench searches each band between the window's thresholds moved inward by three times their mismatch bound, 0.68 to 1.15 V at `ss_cold`. On the version before, whose high threshold fell to 0.93 V there, the drawn line gave only 566.5 MHz at the top of band 0 and 11.7% overlap at `ss_cold`. The rows `band_low_ss_cold`, `band_high_ss_cold` and `band_overlap_ss_cold` of `benches/crossings.toml` now hold the band set there. The `ss_cold` column of the band rows is from the version with every change merged, the output buffers' longer first NMOS among them (`signoff sim benches/crossings.toml bands --corner ss_cold --samples 0`, extracted line). Before that NMOS was lengthened the bench gave 166.8 to 910.2 MHz with 83.4% overlap there, and the other crossings' band figures are from that run. With `tap_load` four times wider, as a wider first stage of the output buffers would make every tap, band 0 reaches 811.7 MHz at `ss_cold`, which fails 840 MHz, and 871.4 MHz at ss (scratch runs of the bench's script). The pump's preset at `ss_cold` reaches only 0.862 V from 0.5 V and leaves 229 mV between its two starts after 20 ns, as it did before the window and bias changed (0.863 V and 229.5 mV), so it fails there.
 
 ## The forwarded clock at the slow-cold crossing
 
@@ -134,7 +134,7 @@ The bias, divider, comparator and counter work at every crossing, and the IP sta
 - The receiver's output duty at `ss_cold` with 0.4 V peak-to-peak is 57.04%, outside the row's 44 to 56% (`crossing-receiver-cold-small-swing.md`). The corrector takes that offset out and meets its rows there.
 - The detector's dn output carried a runt of 0.62 V at `ff_hot_low`, so the pump bench and the window bench gave no figures there (`crossing-pfd-hot-runt.md`). The runt came from the lock window's nonphysical operating point, and with the window's start fixed the detector meets its rows there (see above).
 - The lock window's W and its stall threshold follow the product of a poly resistor and a MIM capacitor, whose spread is widest when high values meet cold (`crossing-window-passive-spread.md`). In the window bench at `ss_fast_rc` the detector gave no edge in any of the 14 trials, while it gives pulses in the pfd bench at that crossing. The cause was not found.
-- The vctrl window's low threshold moves with temperature by more than its range allows and misses at `ff_hot_low` (`crossing-vctrl-window-temperature.md`). The high threshold fell to 0.93 V at `ss_cold`, where the drawn line's band set then ended at 566.5 MHz. It is now a share of the supply over a strongly inverted diode and meets its row at every crossing, and the band set reaches 910.2 MHz there (`crossing-bands-ss-cold.md`).
+- The vctrl window's low threshold moves with temperature by more than its range allows and misses at `ff_hot_low` (`crossing-vctrl-window-temperature.md`). The high threshold fell to 0.93 V at `ss_cold`, where the drawn line's band set then ended at 566.5 MHz. It is now a share of the supply over a strongly inverted diode and meets its row at every crossing, and the band set reaches 888.8 MHz there (`crossing-bands-ss-cold.md`).
 - The line passes no edge at band 15 and 0.65 V at `ss_cold` and `ff_slow_rc`, and none at band 8 and 0.9 V at `ss_cold` (`crossing-line-low-control.md`).
 - The monitor's ring runs at 261 to 442 MHz against the planned 290 to 390 MHz (`crossing-monitor-ring-range.md`).
 - The bias current spans 6.55 to 17.09 uA over the crossings, against 9.8 to 10.7 uA at the sign-off corners (`signoff sim benches/crossings.toml bias --corner tt,ss,ff`). The beta multiplier's current follows one over the mobility and the square of the resistor, and at the sign-off corners the slow devices meet the high resistor, so the two offset each other. At the crossings they add. The pump, pfd and window benches and the model's decks take an ideal 10 uA reference, so none of their figures includes that spread. Only the corrector bench runs on the bias block. The bias was not changed here.

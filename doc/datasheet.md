@@ -73,41 +73,40 @@ The registers are in `doc/registers.md`.
 
 ## Results
 
-The figures come from `.ci/run` in a fresh clone of the version before this one (`signoff run signoff/quad_dll.toml`, and `signoff run signoff/delay_line.toml` for the drawn line alone), except the rows marked this version, which come from the `replica`, `flow` and `phases` benches of this version (README). The delay line is its extracted layout, every other block its schematic with estimated wire loads, and the `model` rows come from the phase-domain model with its parameters measured at the same corner. The slow corner is ss, 1.71 V, 125 C with high resistance and capacitance, and the fast corner ff, 1.89 V, -40 C with low. The `loop` bench runs the whole IP on transistors with the logic in Icarus at 800 MHz (input duty 40 and 60%, each started -30 and +30 degrees off) and at 600 MHz (50% duty).
+The figures come from `.ci/run` of this version in a fresh clone (`signoff run signoff/quad_dll.toml`, and `signoff run signoff/delay_line.toml` for the drawn line alone). The delay line is its extracted layout, every other block its schematic with estimated wire loads, and the `model` rows come from the phase-domain model with its parameters measured at the same corner. The slow corner is ss, 1.71 V, 125 C with high resistance and capacitance, and the fast corner ff, 1.89 V, -40 C with low. The `loop` bench runs the whole IP on transistors with the logic in Icarus at 800 MHz (input duty 40 and 60%, each started -30 and +30 degrees off) and at 600 MHz (50% duty).
 
 | Figure, 800 MHz unless noted | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest phase error over the last 20 cycles (loop) | 1.90 to 2.23 ps (met) | 7.11 and 8.15 ps with 60% input (met), 11.13 and 11.92 ps with 40% | 5.71 to 6.01 ps (met) | 10 ps |
-| The same at 600 MHz (loop) | 6.49 and 7.11 ps (met) | 10.71 and 10.88 ps | 6.06 and 7.04 ps (met) | 10 ps |
+| Largest phase error over the last 20 cycles, 40 and 60% input (loop) | 2.89 to 3.69 ps (met) | 6.25 to 7.77 ps (met) | 4.94 to 5.46 ps (met) | 10 ps |
+| The same at 600 MHz (loop) | 7.31 and 8.22 ps (met) | 13.09 and 12.58 ps | 7.58 and 6.86 ps (met) | 10 ps |
 | Clock cycles from the detector's release to lock detect (loop) | 36 (met) | 36 (met) | 36 (met) | 40 cycles |
-| Quadrature error, each spacing (loop) | -0.29 to +0.28 degrees (met) | -0.45 to +1.07 degrees (met) | -1.35 to +0.72 degrees (met) | 3 degrees |
-| Output duty, 40 to 60% input (loop) | 49.2 to 49.9% (met) | 48.8 to 49.6% (met) | 49.1 to 50.3% (met) | 48 to 52% |
-| Supply power in lock, monitor idle (loop) | 4.84 mW (met), 4.90 mW (met) in one case with this version's buffers | | | 5 mW at tt |
-| Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 1.96 ps (met) | locked, 11.99 ps | locked, 2.20 ps (met) | own rows, 10 ps |
-| Quadrature error at the outputs under mismatch, mean plus 3 sigma of 30 samples (`phases`, this version) | 4.72 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
-| Replica minus main line at centring codes 1 and 63 (`replica`, this version) | -53.6 and +56.9 ps (met) | -44.9 and +48.6 ps (met) | -47.7 and +54.1 ps (met) | own rows, -36 and +36 ps |
-| Trim step d2 - d1 at code 32 (`replica`, this version) | 21.3 ps (met) | 19.6 ps (met) | 19.7 ps (met) | own rows, 17 to 23 ps |
-| Largest centring step (`replica`, this version) | 1.92 ps (met) | 1.54 ps (met) | 1.85 ps (met) | own rows, 2.3 ps |
-| Band set between the window thresholds (`bands`, drawn line, this version's bias and window) | 262 to 1273 MHz, overlap 89% (met) | 211 to 972 MHz, overlap 80% (met) | 341 to 1696 MHz, overlap 93% (met) | 570 to 840 MHz, 20% |
-| Loop bandwidth at 600, 700, 800 MHz (model) | 30.7, 33.9, 43.1 MHz (met) | 23.4, 27.4, 26.4 MHz (met) | 24.0, 25.3, 26.7 MHz (met) | 15 to 50 MHz |
-| Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.198, 0.186, 0.200 | 0.157, 0.156, 0.138 | 0.172, 0.155, 0.144 | |
-| Overshoot after a release at 600, 700, 800 MHz (model) | 1.4, 1.8, 3.5% | 0.3, 0.5, 0% | 0, 0, 0% | own aim 5% |
-| Cold start to lock at 600, 700, 800 MHz (model) | 0.40, 0.15, 0.12 us | 0.15, 0.13, 0.12 us | 0.84, 0.35, 0.14 us | 20 us |
-| Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, every block from the pads to the phases (model) | | 1.82, 1.42, 1.07 ps (met) | | 2 ps at ss |
-| Model against transistors after a 30 degree step (`model_check`) | 3.97% (met) | 9.53% (met) | 3.22% (met) | 20% |
+| Quadrature error, each spacing (loop) | -0.20 to +0.33 degrees (met) | -0.43 to +0.83 degrees (met) | -1.30 to +0.90 degrees (met) | 3 degrees |
+| Output duty, 40 to 60% input (loop) | 48.9 to 49.8% (met) | 48.9 to 49.6% (met) | 49.0 to 50.1% (met) | 48 to 52% |
+| Supply power in lock, monitor idle (loop) | 4.90 mW (met) | | | 5 mW at tt |
+| Lock through the logic's band search from band 0, 40% input, +30 degrees (loop) | locked, 2.90 ps (met) | locked, 7.47 ps (met) | locked, 2.27 ps (met) | own rows, 10 ps |
+| Quadrature error at the outputs under mismatch, mean plus 3 sigma of 30 samples (`phases`) | 4.26 degrees (met) | not run, the mismatch rows run at tt | not run | 5 degrees |
+| Replica minus main line at centring codes 1 and 63 (`replica`) | -53.6 and +56.9 ps (met) | -43.3 and +47.3 ps (met) | -50.4 and +57.8 ps (met) | own rows, -36 and +36 ps |
+| Trim step d2 - d1 at code 32 (`replica`) | 21.3 ps (met) | 18.7 ps (met) | 20.4 ps (met) | own rows, 17 to 23 ps |
+| Largest centring step, and the largest and smallest against the mean (`replica`) | 1.94 ps, 111% and 99% (met) | 1.49 ps, 103% and 98% (met) | 1.99 ps, 117% and 93% (met) | own rows, 2.3 ps, 125% and 50% |
+| Ring's trim step against the path's (`replica`) | -0.15% (met) | +0.90% (met) | +0.03% (met) | own rows, 2% |
+| Band set between the window thresholds (`bands`) | 259 to 1244 MHz, overlap 89% (met) | 209 to 951 MHz, overlap 81% (met) | 337 to 1655 MHz, overlap 93% (met) | 570 to 840 MHz, 20% |
+| Loop bandwidth at 600, 700, 800 MHz (model) | 33.6, 32.9, 46.8 MHz (met) | 24.4, 28.5, 23.1 MHz (met) | 27.7, 24.9, 33.6 MHz (met) | 15 to 50 MHz |
+| Loop gain a cycle near lock at 600, 700, 800 MHz (model) | 0.214, 0.183, 0.216 | 0.163, 0.162, 0.125 | 0.190, 0.155, 0.170 | |
+| Overshoot after a release at 600, 700, 800 MHz (model) | 2.5, 1.2, 4.9% | 0.5, 0.7, 0% | 0, 0, 0.3% | own aim 5% |
+| Cold start to lock at 600, 700, 800 MHz (model) | 0.41, 0.13, 0.12 us | 0.15, 0.13, 0.12 us | 0.84, 0.35, 0.14 us | 20 us |
+| Added random jitter at 600, 700, 800 MHz, estimate from slow-corner `.noise`, every block from the pads to the phases (model) | | 1.88, 1.49, 1.13 ps (met) | | 2 ps at ss |
+| Model against transistors after a 30 degree step (`model_check`) | 5.95% (met) | 4.27% (met) | 6.35% (met) | 20% |
 | Worst setup and hold slack of the routed logic, slow and fast corners with a 5% derate (`flow`) | +0.136 ns, +0.058 ns (met) | | | 0 ns |
 | Routing violations and power of the routed logic in lock (`flow`) | 0, 0.695 mW (met) | | | 0, 5 mW |
 
 Not met yet, each with its best figure in `signoff/pending`:
 
-- At ss with 40% input the loop holds 11.13 and 11.92 ps against 10 ps, 11.99 ps after the band search, and 10.71 and 10.88 ps at 600 MHz (`.ci/run` of this version). The duty-cycle corrector, frozen from the release until lock, steps ck_in's rising edge when it is let go at lock, because a freeze holds its control wherever the adjuster's kick leaves it.
-- The pump's net charge at the minimum pulse is -3.3 to +3.6% at 0.6 V and -4.1 to -4.9% at 1.2 V, against 2%.
-- The whole IP draws about 5.61 mW with the routed logic against 5 mW.
+- At ss and 600 MHz the loop holds 13.09 and 12.58 ps against 10 ps. The duty-cycle corrector, frozen from the release until lock, steps ck_in's rising edge when it is let go at lock, because a freeze holds its control wherever the adjuster's kick leaves it.
+- The pump's net charge at the minimum pulse is -3.3 to +3.7% at 0.6 V and -4.2 to -4.9% at 1.2 V, against 2%.
+- The whole IP draws 5.60 mW with the routed logic against 5 mW.
 - The monitor bench runs through `make monitor`, not in CI, because its eleven runs would take CI past its time. On this version's starved front end it has not yet been run whole. The last full run, at tt and 10 ps on plain edge stages with the six-bit code, read -4.1%.
 
-The output buffers' first NMOS was made longer after the CI run of the table (3.1 fF on each tap instead of 1.9 fF). One loop case at each of tt and ss on this version (800 MHz, 40% input, -30 degrees, `signoff sim signoff/quad_dll.toml loop`, extracted line) gave output duties of 49.34 to 49.99% and 48.98 to 49.55%, spacings within 0.29 and 0.46 degree, hold errors of 1.88 and 11.67 ps and 4.90 mW at tt. The `bands` bench on it gave 258.5 to 1186.4, 208.6 to 917.4 and 336.5 to 1612.9 MHz at tt, ss and ff, with overlaps of 87.7, 79.1 and 93.0%, and the `replica` rows hold at tt.
-
-The added random jitter of 1.07 to 1.82 ps at ss is an estimate from `.noise` analyses of every block from the pads to the phases, combined in the model. No random jitter is given from a transient.
+The added random jitter of 1.13 to 1.88 ps at ss is an estimate from `.noise` analyses of every block from the pads to the phases, combined in the model. No random jitter is given from a transient.
 
 The event counter holds a count of 700 through a 2 us pause at ff and 125 C (`counter_hold_hot`), and the held `vctrl` drifts by less than 0.2 ps of delay over a monitor measurement at every corner and at ff and 125 C (`pump_hold_drift`).
 

@@ -21,4 +21,4 @@ The thick-oxide gates load vctrl. Ten 4/1 um units added about 104 fF at 1.06 V 
 
 The high threshold is now 4/11 of the way from one strongly inverted low-threshold NMOS diode (about 0.9 V at 5 uA, nearly flat in temperature) to vdd, through 0.69 um resistors. It reads 1.178 to 1.263 V over the sign-off corners and the four crossings, and its sigma under mismatch is 5.75 mV at tt. The line bias has one more core NMOS unit at minimum length, whose current at the top of the window rises when cold. It adds under 1 fF on vctrl, and the preset settles to 9.88 mV at ss.
 
-At `ss_cold` the bench now gives 166.8 to 910.2 MHz with 83.4% overlap (`signoff sim benches/crossings.toml bands --corner ss_cold --samples 0`, extracted line). With `tap_load` four times wider band 0 reaches 811.7 MHz there, short of 840 MHz, so a wider buffer input needs more reach from the line itself.
+At `ss_cold` the bench now gives 166.8 to 910.2 MHz with 83.4% overlap (`signoff sim benches/crossings.toml bands --corner ss_cold --samples 0`, extracted line). With the output buffers' first NMOS at 0.8 by 0.3 um, 3.1 fF on each tap instead of 1.9 fF, it gives 165.3 to 888.8 MHz with 84.0% overlap. With `tap_load` four times wider band 0 reaches 811.7 MHz there, short of 840 MHz, so a wider buffer input needs more reach from the line itself.
