@@ -249,14 +249,19 @@ class Lane:
         horizontal(self.cell, MET1, self.y(WIRE), x0, x1, 0.29)
 
 
+# rails with a tap row under each, and the tap's implant
+RAILS = ((-0.4, 0.4, PSDM), (GRID_RAIL[0], GRID_RAIL[1], PSDM), (-GRID_RAIL[1], -GRID_RAIL[0], PSDM),
+         (VDD_RAIL[0], VDD_RAIL[1], NSDM), (-VDD_RAIL[1], -VDD_RAIL[0], NSDM))
+IMPLANT_ENCLOSURE = 0.125
+
+
 def rails(cell, width, bands=True):
     """Ground rails with their taps, supply rails, bias and band lines of both lanes."""
-    for v0, v1, implant in ((-0.4, 0.4, PSDM), (GRID_RAIL[0], GRID_RAIL[1], PSDM), (-GRID_RAIL[1], -GRID_RAIL[0], PSDM),
-                            (VDD_RAIL[0], VDD_RAIL[1], NSDM), (-VDD_RAIL[1], -VDD_RAIL[0], NSDM)):
+    for v0, v1, implant in RAILS:
         box(cell, MET1, 0, v0, width, v1)
         middle = (v0 + v1) / 2
         box(cell, TAP, 0, middle - 0.25, width, middle + 0.25)
-        box(cell, implant, 0, middle - 0.375, width, middle + 0.375)
+        box(cell, implant, 0, middle - IMPLANT_ENCLOSURE - 0.25, width, middle + IMPLANT_ENCLOSURE + 0.25)
         box(cell, LI, 0, middle - 0.165, width, middle + 0.165)
         x = 0.3
         while x <= width - 0.3:
@@ -388,6 +393,12 @@ def main(path):
     width = load_origin + load_width
     for sign in (1, -1):
         box(top, NWELL, -0.3, sign * NWELL_SPAN[0], width + 0.3, sign * NWELL_SPAN[1])
+
+    # Each cell's tap rows end flush with its edges, so the implants reach past the line's two ends.
+    for v0, v1, implant in RAILS:
+        middle = (v0 + v1) / 2
+        box(top, implant, -IMPLANT_ENCLOSURE, middle - IMPLANT_ENCLOSURE - 0.25, width + IMPLANT_ENCLOSURE,
+            middle + IMPLANT_ENCLOSURE + 0.25)
 
     # Taps: a met4 strap from each output past its lane's supply rail, where the level above
     # reaches it down the gap between capacitor columns. Each output leaves on its own lane's

@@ -56,7 +56,7 @@ The plot is `make loop` on this version, at tt, 800 MHz, 40% input duty and a -3
 
 ## The drawn delay line
 
-The line is drawn as one stage cell placed five times after the splitter, with the tail load at the end (82.6 by 60.4 um). Each stage holds two lanes mirrored about one ground rail, with the band capacitors in columns over their switches. It passes the kit's KLayout deck and Magic's full rules with no error and matches its schematic in Magic and Netgen (`signoff run signoff/delay_line.toml`). The drawing adds about 4 fF of wiring to each inner node and 8 fF to each output, and an open band switch leaves its capacitor's bottom plate and tab on the node, so the drawn line is about a quarter slower than the schematic was. Its switching pairs were widened by half to keep band 0 above 840 MHz at ss (`doc/failures/layout-band-high.md`). A planted fault, a band switch drawn without its drain contact, is caught by LVS.
+The line is drawn as one stage cell placed five times after the splitter, with the tail load at the end (82.6 by 60.4 um). Each stage holds two lanes mirrored about one ground rail, with the band capacitors in columns over their switches. It passes the kit's KLayout deck and Magic's full rules with no error and matches its schematic in Magic and Netgen (`signoff run signoff/delay_line.toml`). The sign-off's decks do not check how far the n+ and p+ implants enclose diffusion and tap (rules nsd.5a and psd.5a, 0.125 um), so `layout/implant_check.py` checks that in `make test`, and finds no violation. The tap rows under the rails end flush with each cell's edges, so their implants reach 0.125 um past the line's two ends. The drawing adds about 4 fF of wiring to each inner node and 8 fF to each output, and an open band switch leaves its capacitor's bottom plate and tab on the node, so the drawn line is about a quarter slower than the schematic was. Its switching pairs were widened by half to keep band 0 above 840 MHz at ss (`doc/failures/layout-band-high.md`). A planted fault, a band switch drawn without its drain contact, is caught by LVS.
 
 ![Delay line layout](doc/plots/delay_line_layout.png)
 
