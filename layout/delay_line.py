@@ -253,6 +253,11 @@ class Lane:
 RAILS = ((-0.4, 0.4, PSDM), (GRID_RAIL[0], GRID_RAIL[1], PSDM), (-GRID_RAIL[1], -GRID_RAIL[0], PSDM),
          (VDD_RAIL[0], VDD_RAIL[1], NSDM), (-VDD_RAIL[1], -VDD_RAIL[0], NSDM))
 IMPLANT_ENCLOSURE = 0.125
+TAP_HALF = 0.25
+
+
+def tap_implant(cell, implant, middle, x0, x1):
+    box(cell, implant, x0, middle - TAP_HALF - IMPLANT_ENCLOSURE, x1, middle + TAP_HALF + IMPLANT_ENCLOSURE)
 
 
 def rails(cell, width, bands=True):
@@ -260,8 +265,8 @@ def rails(cell, width, bands=True):
     for v0, v1, implant in RAILS:
         box(cell, MET1, 0, v0, width, v1)
         middle = (v0 + v1) / 2
-        box(cell, TAP, 0, middle - 0.25, width, middle + 0.25)
-        box(cell, implant, 0, middle - IMPLANT_ENCLOSURE - 0.25, width, middle + IMPLANT_ENCLOSURE + 0.25)
+        box(cell, TAP, 0, middle - TAP_HALF, width, middle + TAP_HALF)
+        tap_implant(cell, implant, middle, 0, width)
         box(cell, LI, 0, middle - 0.165, width, middle + 0.165)
         x = 0.3
         while x <= width - 0.3:
@@ -396,9 +401,7 @@ def main(path):
 
     # Each cell's tap rows end flush with its edges, so the implants reach past the line's two ends.
     for v0, v1, implant in RAILS:
-        middle = (v0 + v1) / 2
-        box(top, implant, -IMPLANT_ENCLOSURE, middle - IMPLANT_ENCLOSURE - 0.25, width + IMPLANT_ENCLOSURE,
-            middle + IMPLANT_ENCLOSURE + 0.25)
+        tap_implant(top, implant, (v0 + v1) / 2, -IMPLANT_ENCLOSURE, width + IMPLANT_ENCLOSURE)
 
     # Taps: a met4 strap from each output past its lane's supply rail, where the level above
     # reaches it down the gap between capacitor columns. Each output leaves on its own lane's
