@@ -48,7 +48,7 @@ The figures below come from `.ci/run` of this version in a fresh clone (`signoff
 
 The loop locks at every corner within 36 cycles, every row of the model is met at every corner, and every loop row at 800 MHz is met at every corner, the search path at ss among them. With the low-threshold receiver and corrector the corrector's step when it is let go at lock no longer keeps ss with 40% input above 10 ps (6.25 to 7.77 ps against 10.7 to 12.0 before), but at 600 MHz it still does at ss (12.58 and 13.09 ps). That step comes from the point of the corrector's control ripple that the freeze holds. The ripple is the threshold adjuster's kick through the control device, so a filter of the sensed tap cannot remove it, and a corrector ten times slower in lock met the hold error at ss but left the outputs' duty at 47 to 48% (`doc/failures/clock-dcc-input-filter.md`, `doc/failures/loop-corrector-freeze-duty.md`). Under mismatch the output phases read 4.26 degrees at tt against 5, with the output buffers' first NMOS at 0.8 by 0.3 um. With the minimum device there they read 9.49 degrees, because that device, driven by the line's slow tap edge, gave each buffer 6 to 8 ps rms of delay, which the bench had missed by judging the line's taps (`doc/failures/phases-buffers-left-out.md`). The pump's net charge at the minimum pulse and the total power with the logic (5.60 mW) are open too. Every open row and part is in `signoff/pending` with its reason.
 
-Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reaches 951 MHz at ss, in this version's `.ci/run` (6.4 CPU-minutes, 3.1 minutes wall with one job a core). The last line of `signoff run signoff/quad_dll.toml` in this version's `.ci/run` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
+Only `SIGNOFF PASS` is signed off. `signoff run signoff/delay_line.toml` ends `SIGNOFF PASS`: the drawn line has no DRC error in either deck, matches its schematic, and its band 0 reaches 951 MHz at ss, in this version's `.ci/run` (5.6 CPU-minutes, 2.9 minutes wall with one job a core). The last line of `signoff run signoff/quad_dll.toml` in this version's `.ci/run` is `SIGNOFF OPEN`, because the items in `signoff/pending` are open. CI prints that list.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
@@ -121,7 +121,7 @@ The routed logic adds 0.695 mW in lock (`signoff sim signoff/quad_dll.toml flow 
 
 ## Run cost
 
-This version's `.ci/run` in a fresh clone took about 45 minutes from start to end on eight cores: 6.4 CPU-minutes and 3.1 minutes for `signoff run signoff/delay_line.toml`, and 254.6 CPU-minutes and 41.4 minutes for `signoff run signoff/quad_dll.toml`, one job a core. That lands within the hour but above the 200 CPU-minutes aimed at (`cpu-ci-run`), without the monitor bench, which still runs through `make monitor` because its eleven runs would not fit. The 21 loop runs took 5.5 to 8.5 CPU-minutes each there, against the 4 asked for one run (`cpu-loop-run`). Two earlier CI runs with the same circuits and benches took 186.4 and 236.8 CPU-minutes for the same sign-off run, with loop runs of 4.0 to 5.8 and 5.6 to 7.9 CPU-minutes, and gave the same figures. The machine gives about four cores' worth of ngspice throughput, so more jobs raise the CPU-minutes without shortening the run.
+This version's `.ci/run` in a fresh clone took about 40 minutes from start to end on eight cores: 5.6 CPU-minutes and 2.9 minutes for `signoff run signoff/delay_line.toml`, and 212.9 CPU-minutes and 35.1 minutes for `signoff run signoff/quad_dll.toml`, one job a core. That lands within the hour but above the 200 CPU-minutes aimed at (`cpu-ci-run`), without the monitor bench, which still runs through `make monitor` because its eleven runs would not fit. The 21 loop runs took 4.6 to 6.9 CPU-minutes each there, against the 4 asked for one run (`cpu-loop-run`). Three earlier CI runs with the same circuits and benches took 186.4, 236.8 and 254.6 CPU-minutes for the same sign-off run, with loop runs of 4.0 to 5.8, 5.6 to 7.9 and 5.5 to 8.5 CPU-minutes, and gave the same figures. The machine gives about four cores' worth of ngspice throughput, so more jobs raise the CPU-minutes without shortening the run.
 
 The same decks do not always cost the same. The loop run at tt, 800 MHz, 40% input and +30 degrees took 4.4 CPU-minutes a run in an earlier sign-off run and 2.2 in a `signoff sim` of the same deck, with the same 7,718 time points, while a monitor run cost the same on both days, so CPU figures from different days are compared with care.
 
