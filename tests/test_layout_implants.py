@@ -24,12 +24,12 @@ def write(path, shapes, cells=1):
     return path
 
 
-def diffusion(implant, left=0.125, right=0.125, bottom=0.125, top=0.125):
-    return [(DIFF, (0, 0), (1, 1)), (implant, (-left, -bottom), (1 + right, 1 + top))]
+def diffusion(implant, left=0.125, right=0.125):
+    return [(DIFF, (0, 0), (1, 1)), (implant, (-left, -0.125), (1 + right, 1.125))]
 
 
-@pytest.mark.parametrize("implant, rule", [(NSDM, "nsd.5a"), (PSDM, "psd.5a")])
-def test_exact_enclosure_passes(tmp_path, implant, rule):
+@pytest.mark.parametrize("implant", [NSDM, PSDM])
+def test_exact_enclosure_passes(tmp_path, implant):
     assert implant_check.violations(write(tmp_path / "a.gds", diffusion(implant))) == []
 
 
